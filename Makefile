@@ -1,0 +1,71 @@
+# ============================================================================
+# Makefile   netlists, layouts, tests and sign-off of the nanobias cells
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+BUILD    := build
+VENV     := $(BUILD)/venv
+PYTHON   := $(VENV)/bin/python
+DESIGN   := design/nanobias.toml
+CELLS    := bmult_a bmult_b
+
+NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
+SCRIPTS  := $(CELLS:%=$(BUILD)/mag/%.tcl)
+GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
+SOURCES  := $(wildcard truebias/*.py truebias/layout/*.py) pyproject.toml
+
+export OMP_NUM_THREADS := 1
+
+.PHONY: all venv netlists layout test signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists layout
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Netlists and layout
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+$(NETLISTS) &: $(DESIGN) $(wildcard templates/cells/*.j2) $(SOURCES) | $(VENV)/.done
+	$(PYTHON) -m truebias.cli netlists --design $(DESIGN) --build $(BUILD)
+
+layout: $(GDS)
+
+$(SCRIPTS) &: $(DESIGN) $(SOURCES) | $(VENV)/.done
+	$(PYTHON) -m truebias.cli layout --design $(DESIGN) --build $(BUILD)
+
+# Magic leaves no GDS when its script stops early, which fails the rule.
+$(BUILD)/gds/%.gds: $(BUILD)/mag/%.tcl
+	@rm -f $@
+	cd $(BUILD)/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout: magic wrote no $@, see $(BUILD)/mag/$*.log" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+# pytest exits with 5 when it collects nothing, which counts as a failure
+test: $(VENV)/.done
+	@$(PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "test: pytest collected no tests" >&2; fi; \
+	exit $$status
+
+signoff: netlists layout
+	signoff run signoff/nanobias.toml
+
+clean:
+	rm -rf $(BUILD) spec

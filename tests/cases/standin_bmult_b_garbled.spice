@@ -1,0 +1,17 @@
+* standin_bmult_b_garbled: stand-in for bmult_b with an unbalanced expression
+* ============================================================================
+* standin_bmult_b_garbled.spice   a garbled bmult_b stand-in
+* ============================================================================
+* Draws three branches of b_i0 (A at 27 C, 3.3 V) with a linear temperature
+* coefficient b_tc (1/C) and line slope b_line (1/V), holds s2 at
+* b_n U_T ln(b_ratio) and g5 at b_g5 (V).
+
+.subckt bmult_b VDD VSS NBIAS PBIAS
+bsupply VDD VSS i = 3*b_i0*(1 + b_tc*(temper - 27))*(1 + b_line*(v(VDD, VSS) - 3.3))
+bs2 s2 VSS v = b_n*8.617333e-5*(temper + 273.15*ln(b_ratio)
+bg5 g5 VSS v = b_g5
+rs2 s2 VSS 1meg
+rg5 g5 VSS 1meg
+rn NBIAS VSS 1meg
+rp PBIAS VDD 1meg
+.ends bmult_b

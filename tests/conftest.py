@@ -1,0 +1,48 @@
+# ============================================================================
+# conftest.py   shared helpers of the truebias tests
+# ============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+# nominal stand-in figures, near the first cut
+NOMINAL = {
+    "a_i0": 30e-9, "a_tc": 2e-3, "a_line": 0.0, "a_n": 1.4, "a_ratio": 4, "a_g5": 1.0,
+    "b_i0": 20e-9, "b_tc": 4e-3, "b_line": 0.0, "b_n": 1.4, "b_ratio": 2, "b_g5": 1.0,
+}
+
+
+def bench_ratios(bench):
+    """K2/K1 that a bench deck assumes for each cell."""
+    text = (ROOT / "benches" / bench).read_text()
+    return {cell: float(value) for cell, value in re.findall(r"^let ratio_(\w) = (\S+)$", text, re.M)}
+
+
+def run_bench(tmp_path, bench, vdd=3.3, cells=("standin_bmult_a", "standin_bmult_b"), **overrides):
+    """Run a bench deck on the stand-in cells; return its figures and log."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    params = dict(NOMINAL, **overrides)
+    text = (ROOT / "benches" / bench).read_text().splitlines()
+    lines = [text[0], f".param vdd={vdd}"]
+    lines += [f".param {name}={value!r}" for name, value in params.items()]
+    lines += [f".include {CASES / cell}.spice" for cell in cells]
+    lines += text[1:]
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(tmp_path))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=env,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", log, re.M):
+        figures[name] = float(value)
+    return figures, log

@@ -1,0 +1,197 @@
+# ============================================================================
+# design.py   reads and checks design/nanobias.toml
+# ============================================================================
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+
+# devices each cell template draws
+TEMPLATES = {
+    "bmult": {"mp1": "pmos", "mp1c": "pmos", "mp2": "pmos", "mp2c": "pmos",
+              "mp3": "pmos", "mp3c": "pmos", "m1": "nmos", "m1c": "nmos",
+              "m2": "nmos", "m2c": "nmos", "m5": "nmos", "m6": "nmos"},
+}
+
+# common-centroid arrays, or stacks laid end to end
+STYLES = ("centroid", "chain")
+
+# drawn length range of the hv models, um
+LENGTH_RANGE = {"nmos": (0.45, 10.0), "pmos": (0.4, 10.0)}
+WIDTH_RANGE = (0.3, 10.0)
+
+
+class DesignError(Exception):
+    pass
+
+
+@dataclass
+class Unit:
+    type: str
+    model: str
+    w: float
+
+
+@dataclass
+class Device:
+    name: str
+    type: str
+    l: float
+    m: int
+    stack: int
+
+    @property
+    def units(self):
+        return self.m * self.stack
+
+
+@dataclass
+class Array:
+    name: str
+    type: str
+    style: str
+    rows: int
+    devices: list
+
+
+@dataclass
+class Cell:
+    name: str
+    template: str
+    about: str
+    devices: dict
+    arrays: dict
+    ratio: float = field(init=False)
+
+    def __post_init__(self):
+        self.ratio = self.devices["m2"].m / self.devices["m1"].m
+
+
+@dataclass
+class Design:
+    path: Path
+    kit: str
+    units: dict
+    cells: dict
+
+
+# ----------------------------------------------------------------------------
+# Field access
+# ----------------------------------------------------------------------------
+
+def _get(table, key, where, kind):
+    if key not in table:
+        raise DesignError(f"{where}: missing key '{key}'")
+    value = table[key]
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise DesignError(f"{where}: key '{key}' must be {kind.__name__}, not {value!r}")
+    return value
+
+
+def _count(table, key, where, default=None):
+    if key not in table and default is not None:
+        return default
+    value = _get(table, key, where, int)
+    if value < 1:
+        raise DesignError(f"{where}: key '{key}' must be at least 1, not {value}")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Loader
+# ----------------------------------------------------------------------------
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise DesignError(f"{path}: cannot read ({err.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as err:
+        raise DesignError(f"{path}: not valid TOML ({err})") from None
+
+    kit = _get(data, "kit", str(path), str)
+    if kit != KIT:
+        raise DesignError(f"{path}: kit '{kit}' is not supported, only '{KIT}'")
+
+    units = {}
+    unit_table = _get(data, "unit", str(path), dict)
+    for kind, model in DEVICES.items():
+        where = f"{path}: [unit.{kind}]"
+        entry = _get(unit_table, kind, f"{path}: [unit]", dict)
+        if _get(entry, "device", where, str) != model:
+            raise DesignError(f"{where}: device must be '{model}'")
+        w = _get(entry, "w", where, float)
+        if not WIDTH_RANGE[0] <= w <= WIDTH_RANGE[1]:
+            raise DesignError(f"{where}: w = {w} um lies outside {WIDTH_RANGE} um")
+        units[kind] = Unit(kind, model, w)
+
+    cells = {}
+    for name, entry in _get(data, "cell", str(path), dict).items():
+        cells[name] = _cell(path, name, entry)
+    return Design(path, kit, units, cells)
+
+
+def _cell(path, name, entry):
+    where = f"{path}: [cell.{name}]"
+    template = _get(entry, "template", where, str)
+    if template not in TEMPLATES:
+        raise DesignError(f"{where}: template '{template}' is not one of {sorted(TEMPLATES)}")
+    about = _get(entry, "about", where, str)
+
+    devices = {}
+    for dev_name, dev in _get(entry, "device", where, dict).items():
+        dwhere = f"{where} device '{dev_name}'"
+        if not isinstance(dev, dict):
+            raise DesignError(f"{dwhere}: must be a table")
+        kind = _get(dev, "type", dwhere, str)
+        if kind not in DEVICES:
+            raise DesignError(f"{dwhere}: type '{kind}' is not one of {sorted(DEVICES)}")
+        l = _get(dev, "l", dwhere, float)
+        low, high = LENGTH_RANGE[kind]
+        if not low <= l <= high:
+            raise DesignError(f"{dwhere}: l = {l} um lies outside {low} to {high} um")
+        devices[dev_name] = Device(dev_name, kind, l, _count(dev, "m", dwhere),
+                                   _count(dev, "stack", dwhere, default=1))
+
+    arrays = {}
+    placed = set()
+    for arr_name, arr in _get(entry, "array", where, dict).items():
+        awhere = f"{where} array '{arr_name}'"
+        kind = _get(arr, "type", awhere, str)
+        members = _get(arr, "devices", awhere, list)
+        for member in members:
+            if member not in devices:
+                raise DesignError(f"{awhere}: device '{member}' is not defined")
+            if devices[member].type != kind:
+                raise DesignError(f"{awhere}: device '{member}' is not {kind}")
+            if member in placed:
+                raise DesignError(f"{awhere}: device '{member}' is in two arrays")
+            placed.add(member)
+        lengths = {devices[m].l for m in members}
+        if len(lengths) != 1:
+            raise DesignError(f"{awhere}: devices of one array must share one length")
+        style = _get(arr, "style", awhere, str)
+        if style not in STYLES:
+            raise DesignError(f"{awhere}: style '{style}' is not one of {sorted(STYLES)}")
+        arrays[arr_name] = Array(arr_name, kind, style, _count(arr, "rows", awhere), members)
+
+    missing = sorted(set(devices) - placed)
+    if missing:
+        raise DesignError(f"{where}: devices {missing} are in no array")
+    for needed, kind in TEMPLATES[template].items():
+        if needed not in devices:
+            raise DesignError(f"{where}: missing device '{needed}'")
+        if devices[needed].type != kind:
+            raise DesignError(f"{where}: device '{needed}' must be {kind}")
+    extra = sorted(set(devices) - set(TEMPLATES[template]))
+    if extra:
+        raise DesignError(f"{where}: devices {extra} are not drawn by template '{template}'")
+    return Cell(name, template, about, devices, arrays)

@@ -1,0 +1,67 @@
+# truebias
+
+truebias sizes, draws and signs off nanoampere current references and their bias distribution on IHP SG13G2, using the 3.3 V devices sg13_hv_nmos, sg13_hv_pmos and cap_cmim. The reference is the one of Chapter 5 of "Research on area-efficient, low power reference circuit" (Kumara, 2011). Two beta-multipliers, whose resistor is an nMOS (M5) held in deep triode by a diode-connected nMOS (M6), give two currents that both rise with temperature at different rates, and the weighted difference of the two cancels the temperature coefficient.
+
+This release holds the two beta-multipliers, bmult_a and bmult_b, from their design file to a signed-off layout. Their sizes are a hand-chosen first cut. The reference core, the distribution tree, the device characterisation and the sizer follow in later releases, and every part not built yet stands in signoff/pending.
+
+## 1 Cells
+
+Both cells have the same topology and differ in their sizes. The table lists their ports in netlist order.
+
+| Port | Direction | Meaning |
+| --- | --- | --- |
+| VDD | supply | 3.0 V to 3.6 V |
+| VSS | supply | ground and substrate |
+| NBIAS | output | gate of M1 and M2 |
+| PBIAS | output | gate of the pMOS mirror |
+
+M1 is a diode, and M2, with K2/K1 times its width, has M5 in its source. A cascoded pMOS mirror forces equal currents into M1, M2 and M6, and M2 is cascoded by an nMOS so that its drain no longer follows the supply. Section 1 of docs/bmult.md gives the schematic in words, the sizes and the measured figures.
+
+## 2 Set-up
+
+Two commands do all the set-up on a fresh machine, from the repository's root.
+
+| Command | What it does |
+| --- | --- |
+| `bash .ci/run` | installs what is missing, builds every netlist and layout, runs the tests and `signoff run signoff/nanobias.toml` |
+| `make test` | builds the Python environment in build/venv and runs the tests |
+
+The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
+
+| Tool | Used for |
+| --- | --- |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the benches at the corners |
+| ngspice | benches and bench tests |
+| Magic | layout from the kit's device generators, GDS output |
+| KLayout | DRC deck of the kit, run by `signoff` |
+| Python 3.11 or newer | truebias itself (Jinja2, NumPy, SciPy, pytest) |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which .ci/run prints after the run.
+
+## 3 Flow
+
+Each stage reads files and writes files that the next stage reads. The renderer and the layout writer both read design/nanobias.toml and neither reads the other, so LVS compares two independent renderings of the same sizes.
+
+| Stage | Reads | Writes | Command |
+| --- | --- | --- | --- |
+| Rendering | design/nanobias.toml, templates/cells | build/cells/CELL.spice | `make netlists` |
+| Layout | design/nanobias.toml | build/mag/CELL.tcl, build/layout/CELL.json, build/gds/CELL.gds | `make layout` |
+| Tests | truebias, tests | | `make test` |
+| Sign-off | build, benches, signoff | build/signoff/nanobias/report.json | `make signoff` |
+
+`make clean` removes build/. GDS, Magic views, waveforms and extraction output are never committed.
+
+## 4 Repository
+
+The folders hold the following.
+
+| Folder | Contents |
+| --- | --- |
+| design | nanobias.toml, the device sizes and array plans of every cell |
+| templates/cells | Jinja2 templates of the cell netlists |
+| truebias | renderer, design file reader and the layout writer (truebias/layout) |
+| benches | ngspice benches that signoff runs on the extracted cells |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| tests | pytest tests, with their inputs in tests/cases |
+| docs | cell datasheet and the review table |
+| doc | notes of the second review of the plan |
