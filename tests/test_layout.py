@@ -47,7 +47,7 @@ def test_ring_taps_match_device_type(nanobias):
 
 
 def test_ports_are_labelled_in_order(nanobias):
-    script = tcl.write(layout.build(nanobias.cells["bmult_a"], nanobias.units), nanobias.units, "x.gds")
+    script = tcl.write(layout.build(nanobias.cells["bmult_a"], nanobias.units), "x.gds")
     ports = []
     lines = script.splitlines()
     for k, line in enumerate(lines):
@@ -57,7 +57,7 @@ def test_ports_are_labelled_in_order(nanobias):
 
 
 def test_units_come_from_the_kit_generators(nanobias):
-    script = tcl.write(layout.build(nanobias.cells["bmult_a"], nanobias.units), nanobias.units, "x.gds")
+    script = tcl.write(layout.build(nanobias.cells["bmult_a"], nanobias.units), "x.gds")
     assert "magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.5" in script
     assert "magic::gencell_makecell sg13g2::sg13_hv_pmos w 1" in script
 

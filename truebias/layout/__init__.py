@@ -66,6 +66,6 @@ def main(design_path, build_dir):
     for name, cell in design.cells.items():
         layout = build(cell, design.units)
         gds = Path("..") / "gds" / f"{name}.gds"
-        (build_dir / "mag" / f"{name}.tcl").write_text(tcl.write(layout, design.units, gds.as_posix()))
+        (build_dir / "mag" / f"{name}.tcl").write_text(tcl.write(layout, gds.as_posix()))
         (build_dir / "layout" / f"{name}.json").write_text(json.dumps(report(layout), indent=1) + "\n")
         print(f"layout: wrote {build_dir}/mag/{name}.tcl and {build_dir}/layout/{name}.json")

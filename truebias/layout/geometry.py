@@ -85,7 +85,6 @@ class Site:
     x: float
     y: float
     group: str
-    unit: int           # index inside its group
     left: str           # net of the left diffusion
     gate: str
     right: str          # net of the right diffusion
@@ -98,7 +97,6 @@ class ArrayLayout:
     shape: UnitShape
     grid: list
     sites: list
-    rows_y: list
     channels: dict                      # row -> {net: track y}
     bbox: tuple                         # units and channels
     ring: tuple = None                  # centre x, centre y, width, height
@@ -144,7 +142,7 @@ def build_array(name, kind, style, unit_shape, devices, topology, rows, rail, ke
             else:
                 top, gate, bottom = terminals(by_name[group], index, topology[group])
             left, right = (bottom, top) if backwards[row][column] else (top, bottom)
-            sites.append(Site(row, column, column * pitch, 0.0, group, index, left, gate, right))
+            sites.append(Site(row, column, column * pitch, 0.0, group, left, gate, right))
     sites.sort(key=lambda site: (site.row, site.column))
 
     bridges, stubbed = _bridges(sites, keep)
@@ -173,7 +171,7 @@ def build_array(name, kind, style, unit_shape, devices, topology, rows, rail, ke
     x2 = (len(grid[0]) - 1) * pitch + half_width
     y1 = origin_y
     y2 = rows_y[-1] + unit_shape.half_height
-    layout = ArrayLayout(name, kind, unit_shape, grid, sites, rows_y, channels, (x1, y1, x2, y2))
+    layout = ArrayLayout(name, kind, unit_shape, grid, sites, channels, (x1, y1, x2, y2))
     for left, right in bridges:
         x_left = left.x + unit_shape.drain_x
         x_right = right.x + unit_shape.source_x

@@ -11,6 +11,16 @@ class PatternError(Exception):
     pass
 
 
+def _check(counts, rows):
+    if rows < 1:
+        raise PatternError(f"rows must be at least 1, not {rows}")
+    for group, count in counts.items():
+        if not isinstance(count, int) or count < 1:
+            raise PatternError(f"group '{group}' needs a whole count of at least 1, not {count!r}")
+        if group == DUMMY:
+            raise PatternError(f"'{DUMMY}' is reserved for spare sites")
+
+
 def _site_pairs(rows, columns):
     """Point-symmetric site pairs, nearest to the centre first."""
     centre = ((rows - 1) / 2, (columns - 1) / 2)
@@ -37,13 +47,7 @@ def common_centroid(counts, rows):
     exists only when rows and columns are both odd. Spare sites become
     dummies. Returns the active grid as a list of rows of group names.
     """
-    if rows < 1:
-        raise PatternError(f"rows must be at least 1, not {rows}")
-    for group, count in counts.items():
-        if not isinstance(count, int) or count < 1:
-            raise PatternError(f"group '{group}' needs a whole count of at least 1, not {count!r}")
-        if group == DUMMY:
-            raise PatternError(f"'{DUMMY}' is reserved for spare sites")
+    _check(counts, rows)
 
     odd = sorted(group for group, count in counts.items() if count % 2)
     if len(odd) > 1:
@@ -125,13 +129,7 @@ def chains(counts, rows):
     Returns the active grid and, for each site, whether its row runs right
     to left, so that neighbouring stages of a stack can share a bridge.
     """
-    if rows < 1:
-        raise PatternError(f"rows must be at least 1, not {rows}")
-    for group, count in counts.items():
-        if not isinstance(count, int) or count < 1:
-            raise PatternError(f"group '{group}' needs a whole count of at least 1, not {count!r}")
-        if group == DUMMY:
-            raise PatternError(f"'{DUMMY}' is reserved for spare sites")
+    _check(counts, rows)
     order = [group for group, count in counts.items() for _ in range(count)]
     columns = math.ceil(len(order) / rows)
     order += [DUMMY] * (rows * columns - len(order))

@@ -42,7 +42,7 @@ def _fmt(value):
     return f"{snap(value):.3f}".rstrip("0").rstrip(".")
 
 
-def write(cell_layout, units, gds_path):
+def write(cell_layout, gds_path):
     lines = [
         f"# {cell_layout.name}.tcl   written by truebias.layout; do not edit",
         "",
