@@ -241,6 +241,8 @@ def _route_stubs(layout, stubbed):
 
 
 def ring_outer(layout):
+    # the pMOS ring's own NWell reaches 0.62 um past its tap; the nMOS ring
+    # is given the same margin
     cx, cy, w, h = layout.ring
     half = RING_DIFF / 2 + 0.62
     return (cx - w / 2 - half, cy - h / 2 - half, cx + w / 2 + half, cy + h / 2 + half)
@@ -265,11 +267,11 @@ def build_cell(cell, units, topology, rails, ports, probes):
     """Stack the cell's arrays bottom-up and join their tracks on trunks."""
     arrays = []
     y = 0.0
+    keep = set(ports) | set(probes) | set(rails.values())
     order = sorted(cell.arrays.values(), key=lambda a: (a.type != "nmos", a.name))
     for array in order:
         devices = [cell.devices[name] for name in array.devices]
         unit_shape = UnitShape(array.type, units[array.type].w, devices[0].l)
-        keep = set(ports) | set(probes) | set(rails.values())
         built = build_array(array.name, array.type, array.style, unit_shape, devices, topology,
                             array.rows, rails[array.type], keep, y + RING_MARGIN + 1.0)
         arrays.append(built)
@@ -298,7 +300,8 @@ def build_cell(cell, units, topology, rails, ports, probes):
                 vias.append(("via3", x, track_y))
                 low, high = spans.get(net, (track_y, track_y))
                 spans[net] = (min(low, track_y), max(high, track_y))
-        # rail track to the ring's right side
+        # rail track to the ring's right side; the Metal2 between the two
+        # vias is stretched past the minimum area
         cx, cy, w, h = built.ring
         rail = rails[built.type]
         for channel in built.channels.values():
@@ -307,6 +310,7 @@ def build_cell(cell, units, topology, rails, ports, probes):
             rects.append(Rect("metal2", cx + w / 2 - PAD / 2, channel[rail] - 0.25,
                               cx + w / 2 + PAD / 2, channel[rail] + 0.25))
 
+    # a trunk that meets a single track still gets room for its label
     trunks = {}
     for net, (low, high) in spans.items():
         x = trunk_x[net]

@@ -2,7 +2,7 @@
 
 ## 1 Findings
 
-The plan was reviewed before any of it was built, and its eleven findings (R1 to R11) each carry a test that is run once the part it guards exists. The table gives each finding, its test, and the result of that test on this release. "Not built yet" means that the part the test needs does not exist, and the part stands in signoff/pending.
+The design review of the plan lists eleven findings (R1 to R11), each with a test that is run once the part it guards exists. The table gives each finding, its test, and the result of that test on this release. "Not built yet" means that the part the test needs does not exist, and the part stands in signoff/pending.
 
 | No. | Finding | Test | Result |
 | --- | --- | --- | --- |
