@@ -15,7 +15,7 @@ The design review of the plan lists eleven findings (R1 to R11), each with a tes
 | R7 | Start-up bench referred to a value that the fault moves | clean design passes with nodesets at the rails, startup_open fails spec:startup with and without them | Not built yet (iref_core). |
 | R8 | Mismatch row printed eight times a sample | `signoff run -v` measures the mismatch row from 30 values, and mc500 agrees over the same seeds | Not built yet (dc bench, mc500). |
 | R9 | gm cross-check on a 10 mV grid | the check passes on the -20 C nMOS deck with 1 mV steps, and a case on a 10 mV grid fails | Not built yet (characterisation). |
-| R10 | CI time on two cores | `bash .ci/run` and `taskset -c 0,1 bash .ci/run` both within 60 minutes | Held. 33 s on 8 cores and 51 s on two, on a clean clone of commit d2a50ac. |
+| R10 | CI time on two cores | `bash .ci/run` and `taskset -c 0,1 bash .ci/run` both within 60 minutes | Held. 26 s on 8 cores and 37 s on two, on a clean clone of commit cc01ecd with an empty HOME. |
 | R11 | Area of dummy borders and rings | sizer area within 15 % of iref_top.area_um2 | Not built yet (sizer, iref_top). The drawn areas are 12 112 um2 (bmult_a) and 10 077 um2 (bmult_b). |
 
 ## 2 Cases of the second review
