@@ -15,10 +15,14 @@ NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 SCRIPTS  := $(CELLS:%=$(BUILD)/mag/%.tcl)
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 SOURCES  := $(wildcard truebias/*.py truebias/layout/*.py) pyproject.toml
+MODEL    := model/ekv_fit.toml
+
+# nproc follows OMP_NUM_THREADS, so count the cores without it
+JOBS     ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv netlists layout test signoff clean
+.PHONY: all venv netlists layout characterise fit fit-check bench-char test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -55,11 +59,32 @@ $(BUILD)/gds/%.gds: $(BUILD)/mag/%.tcl
 	@test -s $@ || { echo "layout: magic wrote no $@, see $(BUILD)/mag/$*.log" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Characterisation and model fit
+# ----------------------------------------------------------------------------
+
+characterise: $(BUILD)/char/.done
+
+$(BUILD)/char/.done: $(DESIGN) $(wildcard templates/char/*.j2) $(SOURCES) | $(VENV)/.done
+	$(PYTHON) -m truebias.cli characterise --design $(DESIGN) --build $(BUILD) --jobs $(JOBS)
+	touch $@
+
+# writes the committed model file
+fit: $(BUILD)/char/.done
+	$(PYTHON) -m truebias.cli fit --design $(DESIGN) --build $(BUILD) --out $(MODEL)
+
+fit-check: $(BUILD)/char/.done
+	$(PYTHON) -m truebias.cli fit-check --design $(DESIGN) --build $(BUILD) --committed $(MODEL)
+
+# not a test: times the whole grid against one deck a bias point
+bench-char: $(VENV)/.done
+	$(PYTHON) -m truebias.cli bench-char --design $(DESIGN) --build $(BUILD) --jobs $(JOBS)
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 # pytest exits with 5 when it collects nothing, which counts as a failure
-test: $(VENV)/.done
+test: $(VENV)/.done $(BUILD)/char/.done
 	@$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "test: pytest collected no tests" >&2; fi; \
 	exit $$status

@@ -15,6 +15,8 @@ xb vddb 0 nbb pbb bmult_b
 .nodeset v(nbb)=0.6 v(pbb)=2.5 v(xb.g5)=0.9
 
 .control
+* this ngspice is built with OpenMP and ignores OMP_NUM_THREADS
+set num_threads = 1
 dc vsup 3.0 3.6 0.05
 
 let ia = i(va)/3

@@ -17,6 +17,8 @@ xb vddb 0 nbb pbb bmult_b
 .nodeset v(nbb)=0.6 v(pbb)={vdd-0.8} v(xb.g5)=0.9
 
 .control
+* this ngspice is built with OpenMP and ignores OMP_NUM_THREADS
+set num_threads = 1
 dc temp -20 80 5
 
 * K2/K1 of each cell

@@ -3,28 +3,102 @@
 # ============================================================================
 
 import argparse
+import os
 import sys
+from pathlib import Path
 
-from . import design, layout, render
+from . import benchchar, char, design, ekv, layout, render
 from .layout import pattern
+
+MODEL = "model/ekv_fit.toml"
+
+
+def _design_build(sub):
+    sub.add_argument("--design", default="design/nanobias.toml")
+    sub.add_argument("--build", default="build")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="truebias")
+    commands = top.add_subparsers(dest="command", required=True)
+    _design_build(commands.add_parser("netlists", help="render build/cells/CELL.spice"))
+    _design_build(commands.add_parser("layout", help="write build/mag/CELL.tcl and build/layout/CELL.json"))
+
+    sub = commands.add_parser("characterise", help="write build/char/DEVICE_CORNER.csv")
+    _design_build(sub)
+    sub.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+
+    sub = commands.add_parser("bench-char", help="time the batched grid against one deck a point")
+    _design_build(sub)
+    sub.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+
+    sub = commands.add_parser("fit", help="fit the Appendix C model to the tables")
+    _design_build(sub)
+    sub.add_argument("--out", default=MODEL)
+
+    sub = commands.add_parser("fit-check", help="refit and compare with the committed model file")
+    _design_build(sub)
+    sub.add_argument("--committed", default=MODEL)
+
+    sub = commands.add_parser("model", help="print the fitted parameters of one device")
+    sub.add_argument("device")
+    sub.add_argument("--corner", required=True, choices=char.CORNERS)
+    sub.add_argument("--temp", required=True, type=float)
+    sub.add_argument("--l", required=True, type=float)
+    sub.add_argument("--file", default=MODEL)
+    return top
+
+
+def fit(args, out):
+    text = ekv.format_model(ekv.fit_tables(args.design, args.build))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"fit: wrote {out}")
+    return out
+
+
+def fit_check(args):
+    committed = ekv.load_model(args.committed)
+    fresh = ekv.load_model(fit(args, Path(args.build) / "model" / "ekv_fit.toml"))
+    misses, (drift, label) = ekv.compare(committed, fresh)
+    print(f"fit-check: largest drift {100 * drift:.3f} % ({label})")
+    for miss in misses:
+        print(f"fit-check: {miss}", file=sys.stderr)
+    if misses:
+        print(f"fit-check: {len(misses)} figures moved by more than "
+              f"{100 * ekv.DRIFT_LIMIT:g} % from {args.committed}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def model(args):
+    if args.device not in design.DEVICES.values():
+        raise ekv.FitError(f"device '{args.device}' is not one of {sorted(design.DEVICES.values())}")
+    row = ekv.lookup(ekv.load_model(args.file), args.device, args.corner, args.temp, args.l)
+    for name in ekv.PARAMETERS:
+        print(f"{name} = {row[name]:.4g}")
+    return 0
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="truebias")
-    commands = parser.add_subparsers(dest="command", required=True)
-    for name, text in (("netlists", "render build/cells/CELL.spice"),
-                       ("layout", "write build/mag/CELL.tcl and build/layout/CELL.json")):
-        sub = commands.add_parser(name, help=text)
-        sub.add_argument("--design", default="design/nanobias.toml")
-        sub.add_argument("--build", default="build")
-    args = parser.parse_args(argv)
-
+    args = parser().parse_args(argv)
     try:
         if args.command == "netlists":
             render.main(args.design, args.build)
-        else:
+        elif args.command == "layout":
             layout.main(args.design, args.build)
-    except (design.DesignError, pattern.PatternError) as err:
+        elif args.command == "characterise":
+            char.main(args.design, args.build, args.jobs)
+        elif args.command == "bench-char":
+            benchchar.main(args.design, args.build, args.jobs)
+        elif args.command == "fit":
+            fit(args, args.out)
+        elif args.command == "fit-check":
+            return fit_check(args)
+        elif args.command == "model":
+            return model(args)
+    except (design.DesignError, pattern.PatternError, char.CharError, ekv.FitError) as err:
         print(f"truebias {args.command}: {err}", file=sys.stderr)
         return 1
     return 0

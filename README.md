@@ -2,7 +2,7 @@
 
 truebias sizes, draws and signs off nanoampere current references and their bias distribution on IHP SG13G2, using the 3.3 V devices sg13_hv_nmos, sg13_hv_pmos and cap_cmim. The reference is the one of Chapter 5 of "Research on area-efficient, low power reference circuit" (Kumara, 2011). Two beta-multipliers, whose resistor is an nMOS (M5) held in deep triode by a diode-connected nMOS (M6), give two currents that both rise with temperature at different rates, and the weighted difference of the two cancels the temperature coefficient.
 
-This release holds the two beta-multipliers, bmult_a and bmult_b, from their design file to a signed-off layout. Their sizes are a hand-chosen first cut. The reference core, the distribution tree, the device characterisation and the sizer follow in later releases, and every part not built yet stands in signoff/pending.
+This release holds the two beta-multipliers, bmult_a and bmult_b, from their design file to a signed-off layout, and the characterisation of the kit's hv devices with the fit of the all-region model of Appendix C of the same work. The cell sizes are a hand-chosen first cut. The reference core, the distribution tree and the sizer follow in later releases, and every part not built yet stands in signoff/pending.
 
 ## 1 Cells
 
@@ -23,15 +23,15 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
 
 | Command | What it does |
 | --- | --- |
-| `bash .ci/run` | installs what is missing, builds every netlist and layout, runs the tests and `signoff run signoff/nanobias.toml` |
-| `make test` | builds the Python environment in build/venv and runs the tests |
+| `bash .ci/run` | installs what is missing, builds every netlist and layout, characterises the devices, checks the fit against model/ekv_fit.toml, runs the tests and `signoff run signoff/nanobias.toml` |
+| `make test` | builds the Python environment in build/venv, characterises the devices and runs the tests |
 
 The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
 
 | Tool | Used for |
 | --- | --- |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the benches at the corners |
-| ngspice | benches and bench tests |
+| ngspice | device sweeps, benches and bench tests |
 | Magic | layout from the kit's device generators, GDS output |
 | KLayout | DRC deck of the kit, run by `signoff` |
 | Python 3.11 or newer | truebias itself (Jinja2, NumPy, SciPy, pytest) |
@@ -44,12 +44,14 @@ Each stage reads files and writes files that the next stage reads. The renderer 
 
 | Stage | Reads | Writes | Command |
 | --- | --- | --- | --- |
+| Characterisation | kit models, design/nanobias.toml (unit widths), templates/char | build/char/DEVICE_CORNER.csv, build/char/DEVICE_noise.txt | `make characterise` |
+| Fit | build/char | model/ekv_fit.toml (committed, generated) | `make fit` |
 | Rendering | design/nanobias.toml, templates/cells | build/cells/CELL.spice | `make netlists` |
 | Layout | design/nanobias.toml | build/mag/CELL.tcl, build/layout/CELL.json, build/gds/CELL.gds | `make layout` |
 | Tests | truebias, tests | | `make test` |
 | Sign-off | build, benches, signoff | build/signoff/nanobias/report.json | `make signoff` |
 
-`make clean` removes build/. GDS, Magic views, waveforms and extraction output are never committed.
+`make fit-check` refits the tables into build/model and fails when a figure moves by more than 0.5 % from the committed model file, which CI runs. `truebias model DEVICE --corner C --temp T --l L` prints the fitted parameters of one device, and `make bench-char` times the batched sweeps against one deck a bias point. Section 1 of docs/characterisation.md gives the fitted figures. `make clean` removes build/. GDS, Magic views, waveforms and extraction output are never committed.
 
 ## 4 Repository
 
@@ -59,9 +61,11 @@ The folders hold the following.
 | --- | --- |
 | design | nanobias.toml, the device sizes and array plans of every cell |
 | templates/cells | Jinja2 templates of the cell netlists |
-| truebias | renderer, design file reader and the layout writer (truebias/layout) |
+| templates/char | Jinja2 templates of the device sweep and noise decks |
+| model | ekv_fit.toml, the fitted device model |
+| truebias | design file reader, characterisation, model fit, renderer and the layout writer (truebias/layout) |
 | benches | ngspice benches that signoff runs on the extracted cells |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | pytest tests, with their inputs in tests/cases |
-| docs | cell datasheet and the review table |
+| docs | cell datasheet, device characterisation and the review table |
 | doc | notes of the second review of the plan |
