@@ -15,7 +15,7 @@ The design review of the plan lists eleven findings (R1 to R11), each with a tes
 | R7 | Start-up bench referred to a value that the fault moves | clean design passes with nodesets at the rails, startup_open fails spec:startup with and without them | Not built yet (iref_core). |
 | R8 | Mismatch row printed eight times a sample | `signoff run -v` measures the mismatch row from 30 values, and mc500 agrees over the same seeds | Not built yet (dc bench, mc500). |
 | R9 | gm cross-check on a 10 mV grid | the check passes on the -20 C nMOS deck with 1 mV steps, and a case on a 10 mV grid fails | Held. Against the 1 mV central difference the worst gm error of every -20 C nMOS table is at most 0.28 %, and the same check on the stored 10 mV rows of the tt table fails with 2.08 % (tests/test_second_source.py in .ci/run). Two pMOS rows at a zero crossing of gm miss by 2.2 % and 2.6 % and are listed in tests/second_source_misses.txt. |
-| R10 | CI time on two cores | `bash .ci/run` and `taskset -c 0,1 bash .ci/run` both within 60 minutes | Held. 26 s on 8 cores and 37 s on two, on a clean clone of commit cc01ecd with an empty HOME. |
+| R10 | CI time on two cores | `bash .ci/run` and `taskset -c 0,1 bash .ci/run` both within 60 minutes | Held. 52 s on 8 cores and 81 s on two, on a clean clone of commit 0fd1766 with an empty HOME. The step times were not taken apart. |
 | R11 | Area of dummy borders and rings | sizer area within 15 % of iref_top.area_um2 | Not built yet (sizer, iref_top). The drawn areas are 12 112 um2 (bmult_a) and 10 077 um2 (bmult_b). |
 
 ## 2 Cases of the second review
