@@ -47,8 +47,7 @@ def main(design_path, build, jobs):
     started = time.perf_counter()
     decks = char.characterise(design_path, root, jobs)
     grid_s = time.perf_counter() - started
-    stored = sum(len(deck.instances) for deck in decks) * len(char.TEMPS) * len(char.VDS) \
-        * (char.VGS_STOP_MV // char.STORE_EVERY + 1)
+    stored = sum(char.stored_rows(deck) for deck in decks)
 
     units = list(design.units.values())
     points = [(unit, mv) for unit in units for mv in SUBSET_VGS_MV]

@@ -3,10 +3,8 @@
 # ============================================================================
 
 import csv
-import os
 import re
 import shutil
-import subprocess
 from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +13,7 @@ import jinja2
 import numpy as np
 
 from . import design as design_file
-from . import noise
+from . import noise, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates" / "char"
@@ -162,28 +160,13 @@ def reduce(data, deck, temp_c, vds):
 # Runs
 # ----------------------------------------------------------------------------
 
-def ngspice_env(folder):
-    return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", HOME=str(folder))
-
-
 def copy_spiceinit(folder):
-    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not source.is_file():
-        raise CharError(f"no ngspice set-up file at {source}")
-    shutil.copy(source, folder / ".spiceinit")
+    spice.copy_spiceinit(folder, CharError)
 
 
 def run_ngspice(deck_name, folder, deck_file):
     """Run one deck in its folder and return its log, or raise naming the deck."""
-    if shutil.which("ngspice") is None:
-        raise CharError("ngspice is not on PATH")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_file], cwd=folder, env=ngspice_env(folder),
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise CharError(f"{deck_name}: ngspice did not finish within {TIMEOUT_S} s") from None
-    log = result.stdout + result.stderr
-    (folder / f"{Path(deck_file).stem}.log").write_text(log)
+    result, log = spice.run(deck_name, folder, deck_file, TIMEOUT_S, CharError)
     errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
     if result.returncode != 0 or errors:
         first = errors[0].strip() if errors else f"exit status {result.returncode}"
@@ -250,9 +233,14 @@ def table_path(build, model, corner):
     return Path(build) / "char" / f"{model}_{corner}.csv"
 
 
+def stored_rows(deck):
+    """Rows that one deck leaves in its table."""
+    return len(TEMPS) * len(VDS) * len(deck.instances) * (VGS_STOP_MV // STORE_EVERY + 1)
+
+
 def _job(deck, folder, out):
     rows = run_deck(deck, folder)
-    expected = len(TEMPS) * len(VDS) * len(deck.instances) * (VGS_STOP_MV // STORE_EVERY + 1)
+    expected = stored_rows(deck)
     if len(rows) != expected:
         raise CharError(f"{deck.name}: {len(rows)} stored rows, expected {expected}")
     write_csv(out, rows)

@@ -75,9 +75,8 @@ def forward_current(vg, vs, params, w, l, temp_c):
 
 
 def reverse_current(vg, vd, params, w, l, temp_c):
-    """Equation C.3."""
-    i_s = specific_current(w, l, params.is_per_square)
-    return i_s * _branch(vg, vd, params.vt0, params.n, thermal_voltage(temp_c))
+    """Equation C.3: equation C.2 with the drain in place of the source."""
+    return forward_current(vg, vd, params, w, l, temp_c)
 
 
 def drain_current(vg, vd, vs, params, w, l, temp_c):

@@ -3,10 +3,7 @@
 # ============================================================================
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import jinja2
@@ -14,6 +11,7 @@ import numpy as np
 from scipy import optimize
 
 from . import design as design_file
+from . import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates" / "char"
@@ -108,26 +106,11 @@ def _check_log(log, deck):
 def run_noise(kind, model, w, run_dir):
     deck = deck_file(kind)
     text = render_noise(kind, model, w)
-    if shutil.which("ngspice") is None:
-        raise NoiseError(f"{deck}: ngspice is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    spiceinit = Path(pdk_root) / design_file.KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise NoiseError(f"{deck}: no {spiceinit}")
-
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / deck).write_text(text)
-    shutil.copyfile(spiceinit, run_dir / ".spiceinit")
-
-    env = dict(os.environ, PDK_ROOT=pdk_root, PDK=design_file.KIT, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, env=env,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise NoiseError(f"{deck}: ngspice did not finish within {TIMEOUT_S} s") from None
-    log = result.stdout + result.stderr
-    (run_dir / deck).with_suffix(".log").write_text(log)
+    spice.copy_spiceinit(run_dir, NoiseError)
+    result, log = spice.run(deck, run_dir, deck, TIMEOUT_S, NoiseError)
 
     _check_log(log, deck)
     if result.returncode != 0:
