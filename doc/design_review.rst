@@ -1,50 +1,189 @@
-==================================
-Second review of the plan: cases
-==================================
+================================
+truebias design review findings
+================================
 
-The cases below were found by reading the plan and the specification. Each
-was checked with the shortest simulation that shows it, and each held for the
-plan as written.
+1 Findings
+==========
 
-1 M2 of each beta-multiplier is not cascoded
-============================================
+The plan and every later change to it were read for failing cases. The first
+review gave R1 to R11, the second review of the plan gave S1 and S2, and the
+review of the landed work at commit 0b65d8b gave T1 to T6. Each case is kept
+until the test or run that covers it has been made. "Not built yet" means that
+the part the test needs does not exist, and that part stands in
+signoff/pending. Severity is high for a case that lets a block miss a row of
+the specification unseen, or stops CI, and medium or low otherwise.
 
-M2's drain sits one pMOS diode stack below VDD and follows the supply. The
-loop turns a change of M2's current into a change of V_DS5, and the current
-goes with V_DS5 squared, so the drain sensitivity is multiplied by
-2 / ln(K2/K1). The subtraction then adds the two subcircuits' figures with a
-gain of up to 2G - 1. The plan's core line budget of 1.0 %/V cannot hold.
+The table gives each case with its severity, the fix, and the test or run
+with its result on this release. `make test` and `signoff run` are the runs of
+.ci/run on a clean clone, and the figures of a `pytest -s` line are those that
+the named test prints.
 
-Run: the line bench (benches/bmult_line.sp), made once, on copies of the rendered bmult_a
-and bmult_b with M2C removed and M2's drain on pcas, schematic, tt, 27 C.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 24 42
 
-======== ============ ==============
-Cell     Without M2C  With M2C
-======== ============ ==============
-bmult_a  12.8 %/V     0.049 %/V
-bmult_b  29.9 %/V     0.085 %/V
-======== ============ ==============
-
-Mended: both cells cascode M2 with M2C, whose gate comes from the diode stack
-of M1C and M1. The rows bmult_line_a and bmult_line_b of
-signoff/nanobias.toml hold each subcircuit within 0.125 %/V at tt, ss_cold
-and ff_hot on the extracted netlists. The sizer, not built yet, must carry the
-loop factor 2 / ln(K2/K1) and the gain G in its line prediction, which the
-pending row build:step:sizer says.
-
-2 The mismatch figure can hide one output's sigma
-=================================================
-
-branch_dev_pct is the signed deviation of largest magnitude among the eight
-outputs. When one output carries a fixed offset, it is the largest in nearly
-every sample, and the row reads that output's small sigma.
-
-Run: a NumPy draw of 100 000 samples, made once and not kept, with ISRC1 5 % above the other sources,
-a sigma of 0.5 % on every source and 1.5 % on every sink, each deviation taken
-against the mean of its kind. The row's statistic came to a sigma of 0.93 %
-over all samples and a median of 0.45 % over 30-sample groups, while each sink
-had 1.3 %. The row passes and four outputs miss 1 %.
-
-Not built yet: the dc bench and mc500 must keep the row and also fail when
-the sigma of any of the eight deviations printed under their own names is
-above 1 %. The pending row build:step:mc500 says so.
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - A fault aimed at an unmet row fails CI
+     - high
+     - The locked pending list holds nanobias:faults:NAME for the four faults
+       aimed at specification rows. Such a row is copied only with its
+       [[fault]] and dropped once the target row is met.
+     - `signoff run` ends in OPEN or PASS, and each fault row that stands has
+       its [[fault]] and an unmet target row. Not built yet: no [[fault]]
+       exists, so no fault row is copied. The run ends in SIGNOFF OPEN.
+   * - R2
+     - Model error amplified by the subtraction gain
+     - high
+     - Every matched or ratioed device is built from units of one width for
+       its type, characterised at that width. A simulation trim of the
+       rendered cells sets the weights.
+     - Schematic dc bench of iref_top within 3 % of 100 nA, temp bench at most
+       200 ppm/C at tt, and a 5 % model error in TC_A removed by the trim. Not
+       built yet (trim, iref_top). The unit widths are 0.5 um (nMOS) and
+       1.0 um (pMOS), and both cells use them.
+   * - R3
+     - Whole-unit rounding amplified by the subtraction gain
+     - medium
+     - At least 8 units on each side of alpha and beta, and a re-solve of both
+       loops with the width of M5 free. The residual times G is printed.
+     - A sizer case whose ideal ratio falls mid-step gives under 100 ppm/C and
+       I_REF within 2 %. Not built yet (sizer).
+   * - R4
+     - Line sensitivity of uncascoded nMOS outputs
+     - high
+     - The sinks, the alpha device and the core outputs are cascoded. The
+       device tables reach VDS = 3.6 V, and the sizer predicts each output's
+       line figure from the gds tables.
+     - Schematic line bench at most 1.5 %/V on every output at tt, ss_cold and
+       ff_hot, outputs within 2 %, prediction within 30 %. Not built yet
+       (iref_top). The tables reach 3.6 V (docs/characterisation.md,
+       section 3).
+   * - R5
+     - Start-up settling of the gate filters
+     - high
+     - Two core outputs, so that every output sees one filter. The settling
+       estimate uses tau ln((gm/ID) dV / 0.01) with slewing, and tau is held
+       to about 37 us at ss_cold.
+     - Startup bench at ss_cold on the extracted iref_top within 500 us, and
+       the sizer's estimate within 20 %. Not built yet (iref_top).
+   * - R6
+     - Noise with uncorrelated subcircuits and the smallest filter
+     - high
+     - The sizer adds the subcircuits' noise as uncorrelated and computes a
+       window from tau_min (noise, ff_hot) to tau_max (start-up).
+     - Noise bench at ff_hot and ss_cold within 1 nA rms, and the sizer's core
+       noise within 30 % of .noise at tt. Not built yet (iref_core, sizer).
+   * - R7
+     - Start-up bench referred to a value that the fault moves
+     - high
+     - The final value is taken at the end of the transient, and a measure
+       fails below half of 100 nA.
+     - The clean design passes with nodesets at the rails, and startup_open
+       fails spec:startup with and without them. Not built yet (iref_core).
+   * - R8
+     - Mismatch row printed eight times a sample
+     - medium
+     - branch_dev_pct is the signed deviation of largest magnitude among the
+       eight outputs, one value a sample.
+     - `signoff run -v` measures the row from 30 values, and mc500 agrees over
+       the same seeds. Not built yet (dc bench, mc500).
+   * - R9
+     - gm cross-check on a 10 mV grid
+     - medium
+     - The difference is taken on the 1 mV sweep above 1e-13 A, and the 2 %
+       bound stays.
+     - tests/test_second_source.py in `make test`: passes. The worst nMOS
+       error at any corner is 0.28 % (ff), and the 10 mV case fails with
+       2.08 %. Two pMOS rows at a zero crossing of gm miss by 2.2 % and 2.6 %
+       and are listed in tests/second_source_misses.txt.
+   * - R10
+     - CI time on two cores
+     - medium
+     - The eight-core sign-off run is held to 12 minutes, and every issue
+       records both times.
+     - `bash .ci/run` and `taskset -c 0,1 bash .ci/run` within 60 minutes.
+       Passes: 55 s on 8 cores for a clean clone of 0b65d8b. The times of
+       each later commit are in its issue's closing note.
+   * - R11
+     - Area of dummy borders and rings
+     - medium
+     - The sizer's area counts units, dummies and rings, and arrays of one
+       type share a border and ring where matching allows.
+     - Sizer area within 15 % of iref_top.area_um2. Not built yet (sizer,
+       iref_top). `signoff run` gives 12 112 um2 (bmult_a) and 10 077 um2
+       (bmult_b).
+   * - S1
+     - M2 of each beta-multiplier is not cascoded, so its drain follows the
+       supply, and the loop multiplies the drain sensitivity by
+       2 / ln(K2/K1)
+     - high
+     - Both cells cascode M2 with M2C, whose gate comes from the diode stack
+       of M1C and M1.
+     - `signoff sim signoff/nanobias.toml bmult_line --corner tt --schematic`
+       gives 12.8 %/V (A) and 29.9 %/V (B) on copies of the rendered netlists
+       with Xm2c deleted and M2's drain on pcas, and 0.049 %/V and 0.085 %/V
+       as rendered. The rows bmult_line_a and bmult_line_b (at most
+       0.125 %/V at tt, ss_cold and ff_hot, extracted) pass in `signoff run`.
+   * - S2
+     - The mismatch figure can hide one output's sigma, because an output
+       with a fixed offset is the largest in nearly every sample
+     - medium
+     - The dc bench and mc500 also fail when the sigma of any of the eight
+       deviations printed under their own names is above 1 %.
+     - Not built yet (dc bench, mc500). The pending row build:step:mc500
+       holds the rule. A NumPy draw of 100 000 samples, run once and not kept
+       (ISRC1 5 % high, sigma 0.5 % on sources and 1.5 % on sinks), gave the
+       row 0.45 % as the median of 30-sample groups while each sink had
+       1.3 %.
+   * - T1
+     - The findings stood in two files, and R1 read "held" with no [[fault]]
+     - low
+     - This table replaces both, and R1 is not built yet until a fault runs.
+     - None. The table is documentation.
+   * - T2
+     - fit-check passes a model file with vt0 = nan, n = inf, or a repeated
+       row, with a drift of 0.000 %
+     - high
+     - The model reader refuses a number that is not finite and a repeated
+       row, naming the file and row, and a drift that is not finite is a miss.
+     - tests/test_ekv.py, one case file for each: passes.
+   * - T3
+     - bmult_line accepts the high state of the loop (about 500 nA, g5 at
+       3.25 V) with a line figure of 0.0
+     - high
+     - bmult_line applies the working-state window of bmult_temp (V_DS5 and
+       the headroom of g5) over the whole supply sweep.
+     - tests/test_benches.py: the high-state stand-in is refused by both
+       benches, and each window limit has a case on each side. Passes.
+   * - T4
+     - The flicker fit reads another device's noise log without noticing
+     - medium
+     - The parser compares the log's device kind, model and width with the
+       unit being fitted.
+     - tests/test_noise.py: the pMOS log read as the nMOS one fails. Passes.
+   * - T5
+     - Limits with no case just past them (bias tolerance of the noise
+       points, W and L bounds, fit residual, the factor-of-2 window of the
+       hand figures, the K spread), a ring test that never read the Tcl, and
+       bench tests that passed on any error
+     - medium
+     - A case on each side of each limit, unequal K in both orders, a ring
+       test that reads the written script, and bench runs that check the
+       exit status and the message of the failure.
+     - tests/test_noise.py, test_render.py, test_crosscheck.py,
+       test_layout.py and test_benches.py: pass.
+   * - T6
+     - Words that claimed more than was done: second-source tolerances set
+       after the data, dummy counts taken from the layout, figures without
+       their run, edited logs without their origin
+     - low
+     - docs/characterisation.md says how the n and m tolerances were set.
+       The netlist counts its dummies apart from the layout. Each figure
+       names its run, and each edited log says what was changed.
+     - tests/test_render.py compares the two dummy counts, and
+       tests/test_second_source.py makes the avalanche figure. Passes.

@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -26,8 +27,24 @@ def bench_ratios(bench):
     return {cell: float(value) for cell, value in re.findall(r"^let ratio_(\w) = (\S+)$", text, re.M)}
 
 
+@dataclass
+class BenchRun:
+    figures: dict
+    log: str
+    status: int
+
+    @property
+    def clean(self):
+        """ngspice exited with 0 and reported no error and no failed measure."""
+        return self.status == 0 and not re.search(r"error|failed", self.log, re.I)
+
+    def refused(self, measure):
+        """The run ended normally, and the named measure failed."""
+        return self.status == 0 and re.search(rf"^\s*meas dc {measure} .* failed!$", self.log, re.M)
+
+
 def run_bench(tmp_path, bench, vdd=3.3, cells=("standin_bmult_a", "standin_bmult_b"), **overrides):
-    """Run a bench deck on the stand-in cells; return its figures and log."""
+    """Run a bench deck on the stand-in cells."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     params = dict(NOMINAL, **overrides)
@@ -40,9 +57,7 @@ def run_bench(tmp_path, bench, vdd=3.3, cells=("standin_bmult_a", "standin_bmult
     deck.write_text("\n".join(lines) + "\n")
     env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(tmp_path))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=env,
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, timeout=60)
     log = result.stdout + result.stderr
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", log, re.M):
-        figures[name] = float(value)
-    return figures, log
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)\s*$", log, re.M)}
+    return BenchRun(figures, log, result.returncode)

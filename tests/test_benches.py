@@ -11,99 +11,125 @@ from conftest import ROOT, bench_ratios, run_bench
 TEMP = "bmult_temp.sp"
 LINE = "bmult_line.sp"
 
+# the measure that gates each cell's figures, and the figure it gates
+GATES = {
+    (TEMP, "a"): ("ia27", "i_a_na"), (TEMP, "b"): ("ib27", "i_b_na"),
+    (LINE, "a"): ("ia_ref", "line_a_pct_v"), (LINE, "b"): ("ib_ref", "line_b_pct_v"),
+}
+
+
+def holds(run, bench, cell):
+    """True when the cell's figure is printed, False when its gate refused it."""
+    measure, figure = GATES[(bench, cell)]
+    if figure in run.figures:
+        assert not run.refused(measure), run.log
+        return True
+    assert run.refused(measure), run.log
+    return False
+
 
 # ----------------------------------------------------------------------------
 # Figures against hand calculation
 # ----------------------------------------------------------------------------
 
 def test_temp_figures_match_hand_calculation(tmp_path):
-    figures, log = run_bench(tmp_path, TEMP)
+    run = run_bench(tmp_path, TEMP)
+    figures = run.figures
+    assert run.clean, run.log
     # linear in T: box TC is the slope itself, I at 27 C is i0
-    assert figures["i_a_na"] == pytest.approx(30.0, rel=1e-4), log
-    assert figures["i_b_na"] == pytest.approx(20.0, rel=1e-4), log
-    assert figures["tc_a_ppm"] == pytest.approx(2000.0, rel=1e-3), log
-    assert figures["tc_b_ppm"] == pytest.approx(4000.0, rel=1e-3), log
-    assert figures["tc_gap_ppm"] == pytest.approx(2000.0, rel=1e-3), log
+    assert figures["i_a_na"] == pytest.approx(30.0, rel=1e-4)
+    assert figures["i_b_na"] == pytest.approx(20.0, rel=1e-4)
+    assert figures["tc_a_ppm"] == pytest.approx(2000.0, rel=1e-3)
+    assert figures["tc_b_ppm"] == pytest.approx(4000.0, rel=1e-3)
+    assert figures["tc_gap_ppm"] == pytest.approx(2000.0, rel=1e-3)
     # 1.4 x U_T(27 C) x ln 4
-    assert figures["vds5_a_mv"] == pytest.approx(1.4 * 25.865 * 1.3863, rel=1e-3), log
+    assert figures["vds5_a_mv"] == pytest.approx(1.4 * 25.865 * 1.3863, rel=1e-3)
 
 
 @pytest.mark.parametrize("tc_a, tc_b", [(2e-3, -1e-3), (-1e-3, 2e-3)])
 def test_temp_sign_follows_slope_in_both_orders(tmp_path, tc_a, tc_b):
-    figures, log = run_bench(tmp_path, TEMP, a_tc=tc_a, b_tc=tc_b)
-    assert figures["tc_a_ppm"] == pytest.approx(tc_a * 1e6, rel=1e-3), log
-    assert figures["tc_b_ppm"] == pytest.approx(tc_b * 1e6, rel=1e-3), log
-    assert figures["tc_gap_ppm"] == pytest.approx((tc_b - tc_a) * 1e6, rel=1e-3), log
+    run = run_bench(tmp_path, TEMP, a_tc=tc_a, b_tc=tc_b)
+    assert run.clean, run.log
+    assert run.figures["tc_a_ppm"] == pytest.approx(tc_a * 1e6, rel=1e-3)
+    assert run.figures["tc_b_ppm"] == pytest.approx(tc_b * 1e6, rel=1e-3)
+    assert run.figures["tc_gap_ppm"] == pytest.approx((tc_b - tc_a) * 1e6, rel=1e-3)
 
 
 def test_line_figures_match_hand_calculation(tmp_path):
-    figures, log = run_bench(tmp_path, LINE, a_line=0.004, b_line=-0.002)
+    run = run_bench(tmp_path, LINE, a_line=0.004, b_line=-0.002)
+    assert run.clean, run.log
     # linear in VDD: (max - min) / (I at 3.3 V x 0.6 V) is the slope
-    assert figures["line_a_pct_v"] == pytest.approx(0.4, rel=1e-3), log
-    assert figures["line_b_pct_v"] == pytest.approx(0.2, rel=1e-3), log
+    assert run.figures["line_a_pct_v"] == pytest.approx(0.4, rel=1e-3)
+    assert run.figures["line_b_pct_v"] == pytest.approx(0.2, rel=1e-3)
 
 
 # ----------------------------------------------------------------------------
 # Working state, a case on each side of every limit
 # ----------------------------------------------------------------------------
 
-def _passes(tmp_path, bench, **overrides):
-    figures, log = run_bench(tmp_path, bench, **overrides)
-    return "i_a_na" in figures or "line_a_pct_v" in figures, log
-
-
-# the sweep's lowest current is at -20 C, where it is i0 (1 - 47 tc)
-@pytest.mark.parametrize("floor, holds", [(0.99e-9, False), (1.01e-9, True)])
-def test_temp_current_floor(tmp_path, floor, holds):
+# the temp sweep's lowest current is at -20 C, where it is i0 (1 - 47 tc)
+@pytest.mark.parametrize("floor, expected", [(0.99e-9, False), (1.01e-9, True)])
+def test_temp_current_floor(tmp_path, floor, expected):
     tc = 2e-3
-    ok, log = _passes(tmp_path, TEMP, a_tc=tc, a_i0=floor / (1 - 47 * tc))
-    assert ok == holds, log
+    run = run_bench(tmp_path, TEMP, a_tc=tc, a_i0=floor / (1 - 47 * tc))
+    assert holds(run, TEMP, "a") == expected
 
 
-@pytest.mark.parametrize("floor, holds", [(0.99e-9, False), (1.01e-9, True)])
-def test_line_current_floor(tmp_path, floor, holds):
-    # current falls with the supply, lowest at 3.0 V
+# the line sweep's lowest current is at 3.0 V when the current rises with the supply
+@pytest.mark.parametrize("floor, expected", [(0.99e-9, False), (1.01e-9, True)])
+def test_line_current_floor(tmp_path, floor, expected):
     slope = 0.1
-    ok, log = _passes(tmp_path, LINE, a_line=slope, a_i0=floor / (1 - 0.3 * slope))
-    assert ok == holds, log
+    run = run_bench(tmp_path, LINE, a_line=slope, a_i0=floor / (1 - 0.3 * slope))
+    assert holds(run, LINE, "a") == expected
 
 
-@pytest.mark.parametrize("n, holds", [(0.99, False), (1.01, True), (1.99, True), (2.01, False)])
-def test_temp_vds5_window(tmp_path, n, holds):
-    ok, log = _passes(tmp_path, TEMP, a_n=n)
-    assert ok == holds, log
+@pytest.mark.parametrize("bench", [TEMP, LINE])
+@pytest.mark.parametrize("cell", ["a", "b"])
+@pytest.mark.parametrize("n, expected", [(0.99, False), (1.01, True), (1.99, True), (2.01, False)])
+def test_vds5_window(tmp_path, bench, cell, n, expected):
+    run = run_bench(tmp_path, bench, **{f"{cell}_n": n})
+    assert holds(run, bench, cell) == expected
 
 
-@pytest.mark.parametrize("n, holds", [(0.99, False), (2.01, False)])
-def test_temp_vds5_window_of_b(tmp_path, n, holds):
-    figures, log = run_bench(tmp_path, TEMP, b_n=n)
-    assert ("i_b_na" in figures) == holds, log
+# temp holds the supply at 3.3 V, and line's lowest supply is 3.0 V
+@pytest.mark.parametrize("bench, vdd", [(TEMP, 3.3), (LINE, 3.0)])
+@pytest.mark.parametrize("headroom, expected", [(0.99, False), (1.01, True)])
+def test_m6_headroom(tmp_path, bench, vdd, headroom, expected):
+    run = run_bench(tmp_path, bench, a_g5=vdd - headroom)
+    assert holds(run, bench, "a") == expected
 
 
-@pytest.mark.parametrize("headroom, holds", [(0.99, False), (1.01, True)])
-def test_temp_m6_headroom(tmp_path, headroom, holds):
-    ok, log = _passes(tmp_path, TEMP, vdd=3.3, a_g5=3.3 - headroom)
-    assert ok == holds, log
+@pytest.mark.parametrize("bench", [TEMP, LINE])
+def test_high_state_is_refused(tmp_path, bench):
+    # about 500 nA with g5 near VDD, the second state of the loop
+    run = run_bench(tmp_path, bench, a_i0=500e-9, a_g5=3.25, a_n=3)
+    assert not holds(run, bench, "a")
+    assert holds(run, bench, "b")
 
 
-def test_temp_missing_cell_fails(tmp_path):
-    figures, log = run_bench(tmp_path, TEMP, cells=("standin_bmult_a",))
-    assert "i_a_na" not in figures and "i_b_na" not in figures, log
+@pytest.mark.parametrize("bench", [TEMP, LINE])
+def test_missing_cell_fails(tmp_path, bench):
+    run = run_bench(tmp_path, bench, cells=("standin_bmult_a",))
+    assert run.status != 0 and not run.figures
+    assert "unknown subckt: xb vddb 0 nbb pbb bmult_b" in run.log
 
 
-def test_temp_garbled_cell_fails(tmp_path):
-    figures, log = run_bench(tmp_path, TEMP, cells=("standin_bmult_a", "standin_bmult_b_garbled"))
-    assert "i_b_na" not in figures, log
+@pytest.mark.parametrize("bench", [TEMP, LINE])
+def test_garbled_cell_fails(tmp_path, bench):
+    run = run_bench(tmp_path, bench, cells=("standin_bmult_a", "standin_bmult_b_garbled"))
+    assert run.status != 0 and not run.figures
+    assert "syntax error, in expression" in run.log
 
 
 # ----------------------------------------------------------------------------
 # Bench constants against the design file
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", [TEMP])
+@pytest.mark.parametrize("bench", [TEMP, LINE])
 def test_bench_ratios_follow_design(bench):
     design = tomllib.loads((ROOT / "design" / "nanobias.toml").read_text())
     ratios = bench_ratios(bench)
+    assert set(ratios) == {"a", "b"}
     for letter in ("a", "b"):
         devices = design["cell"][f"bmult_{letter}"]["device"]
         assert ratios[letter] == devices["m2"]["m"] / devices["m1"]["m"]

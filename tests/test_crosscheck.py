@@ -102,6 +102,26 @@ def test_hand_slope_factor_needs_points_in_range():
         crosscheck.hand_slope_factor(vgs, current, 0.5, 10.0, 27, (1e-25, 1e-9))
 
 
+@pytest.mark.parametrize("ratio", [1.999, 1 / 1.999])
+def test_nearest_point_just_inside_a_factor_of_2_is_taken(ratio):
+    density = np.array([1e-10 * ratio, 1e-10 * ratio * 8])
+    assert crosscheck._nearest(density, 1e-10) == 0
+
+
+@pytest.mark.parametrize("ratio", [2.001, 1 / 2.001])
+def test_nearest_point_just_past_a_factor_of_2_is_refused(ratio):
+    density = np.array([1e-10 * ratio, 1e-10 * ratio * 8])
+    with pytest.raises(crosscheck.CheckError, match="no point within a factor of 2 of 1e-10"):
+        crosscheck._nearest(density, 1e-10)
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, 0.0, -1e-10])
+def test_nearest_point_refuses_a_current_that_is_not_a_positive_number(bad):
+    # argmin stops at the first nan, which would otherwise be taken as the nearest point
+    with pytest.raises(crosscheck.CheckError, match="not a positive number"):
+        crosscheck._nearest(np.array([bad, 1e-10]), 1e-10)
+
+
 def test_constant_current_threshold_by_hand():
     vgs, current = sweep()
     # IF = 100 nA x W/L at IC = 2/3, where ln(1 + e^(x/2U_T)) = sqrt(2/3)
@@ -111,9 +131,13 @@ def test_constant_current_threshold_by_hand():
         0.557 + 1.28 * x, abs=2e-4)
 
 
-@pytest.mark.parametrize("current", [np.array([1e-9, 2e-9, 1.5e-9]), np.array([1e-12, 2e-12, 3e-12])])
-def test_constant_current_threshold_refuses_a_bad_sweep(current):
-    with pytest.raises(crosscheck.CheckError):
+@pytest.mark.parametrize("current, message", [
+    (np.array([1e-9, 2e-9, 1.5e-9]), "rising, positive"),
+    (np.array([1e-12, 2e-12, 3e-12]), "does not reach"),
+    (np.array([1e-9, np.nan, 1e-6]), "rising, positive"),
+])
+def test_constant_current_threshold_refuses_a_bad_sweep(current, message):
+    with pytest.raises(crosscheck.CheckError, match=message):
         crosscheck.constant_current_threshold([0.1, 0.2, 0.3], current, 0.5, 10.0)
 
 
@@ -132,5 +156,11 @@ def test_hand_mobility_exponent_from_strong_inversion():
 
 def test_relative_refuses_a_zero_reference():
     assert crosscheck.relative(1.1, 1.0) == pytest.approx(0.1, rel=1e-6, abs=0)
-    with pytest.raises(crosscheck.CheckError):
+    with pytest.raises(crosscheck.CheckError, match="reference figure is zero"):
         crosscheck.relative(1.0, 0.0)
+
+
+@pytest.mark.parametrize("value, reference", [(math.nan, 1.0), (1.0, math.nan), (math.inf, 1.0)])
+def test_relative_refuses_a_figure_that_is_not_finite(value, reference):
+    with pytest.raises(crosscheck.CheckError, match="not finite"):
+        crosscheck.relative(value, reference)

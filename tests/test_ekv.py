@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import tomllib
 
 import numpy as np
 import pytest
@@ -160,12 +161,107 @@ def test_drift_check_fails_on_a_missing_row():
     assert any("only one file" in miss for miss in misses)
 
 
-@pytest.mark.parametrize("case, message", [("model_garbled.toml", "not valid TOML"),
-                                           ("model_no_pmos.toml", r"no table \[sg13_hv_pmos\]"),
-                                           ("model_no_vt0.toml", "no number 'vt0'")])
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("side", ["committed", "fresh"])
+def test_drift_that_is_not_finite_misses(value, side):
+    models = {"committed": small_model(), "fresh": small_model()}
+    models[side]["sg13_hv_nmos"]["fit"][0]["vt0"] = value
+    misses, (drift, label) = ekv.compare(models["committed"], models["fresh"])
+    assert misses == [f"{label} (inf %)"]
+    assert drift == math.inf and "sg13_hv_nmos fit ('tt', 27, 10.0) vt0" in label
+
+
+@pytest.mark.parametrize("side", ["committed", "fresh"])
+def test_drift_check_fails_on_a_repeated_row(side):
+    models = {"committed": small_model(), "fresh": small_model()}
+    rows = models[side]["sg13_hv_pmos"]["temperature"]
+    rows.insert(0, dict(rows[0], dvt0_dt=1.0))
+    misses, _ = ekv.compare(models["committed"], models["fresh"])
+    assert f"sg13_hv_pmos temperature ('tt', 10.0): given twice in the {side} file" in misses
+
+
+def test_drift_check_fails_on_another_width():
+    fresh = small_model()
+    fresh["sg13_hv_nmos"]["w_um"] = 0.6
+    misses, (drift, _) = ekv.compare(small_model(), fresh)
+    assert misses == ["sg13_hv_nmos w_um: fitted at 0.5, refitted at 0.6"]
+    assert drift == 0.0
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_garbled.toml", "not valid TOML"),
+    ("model_no_pmos.toml", r"no table \[sg13_hv_pmos\]"),
+    ("model_no_vt0.toml", "no number 'vt0'"),
+    ("model_string_vt0.toml", r"\[sg13_hv_nmos\] fit row 1 \('tt', 27, 10\) has no number 'vt0'"),
+    ("model_string_l.toml", r"\[sg13_hv_pmos\] fit row 1 has no number 'l_um'"),
+    ("model_no_width.toml", r"\[sg13_hv_pmos\] has no number 'w_um'"),
+    ("model_no_corner.toml", r"\[sg13_hv_pmos\] temperature row 1 has no corner name"),
+    ("model_row_not_table.toml", r"\[sg13_hv_nmos\] flicker row 1 is not a table"),
+])
 def test_bad_model_file_fails(case, message):
     with pytest.raises(ekv.FitError, match=message):
         ekv.load_model(CASES / case)
+
+
+# ----------------------------------------------------------------------------
+# Damaged copies of the committed model file
+# ----------------------------------------------------------------------------
+
+DAMAGED = [
+    ("model_nan_vt0.toml", "[sg13_hv_nmos] fit row 17 ('tt', 27, 10) has vt0 = nan, not a finite number",
+     ["sg13_hv_nmos fit ('tt', 27, 10) vt0: nan -> 0.5569 (inf %)"]),
+    ("model_inf_n.toml", "[sg13_hv_pmos] fit row 17 ('tt', 27, 10) has n = inf, not a finite number",
+     ["sg13_hv_pmos fit ('tt', 27, 10) n: inf -> 1.424 (inf %)"]),
+    ("model_repeated_row.toml", "[sg13_hv_nmos] fit row 18 ('tt', 27, 10) repeats the key of row 17",
+     ["sg13_hv_nmos fit ('tt', 27, 10): given twice in the committed file",
+      "sg13_hv_nmos fit ('tt', 27, 10) vt0: 9 -> 0.5569 (93.81 %)"]),
+]
+
+
+@pytest.mark.parametrize("case, message, expected", DAMAGED)
+def test_damaged_model_file_is_refused(case, message, expected):
+    with pytest.raises(ekv.FitError) as caught:
+        ekv.load_model(CASES / case)
+    assert str(caught.value) == f"{CASES / case}: {message}"
+
+
+@pytest.mark.parametrize("case, message, expected", DAMAGED)
+def test_fit_check_fails_on_a_damaged_model_file(tmp_path, capsys, case, message, expected):
+    # the committed file is read before the refit, so no tables are needed
+    assert cli.main(["fit-check", "--design", str(ROOT / "design" / "nanobias.toml"),
+                     "--build", str(tmp_path), "--committed", str(CASES / case)]) == 1
+    assert capsys.readouterr().err == f"truebias fit-check: {CASES / case}: {message}\n"
+    assert not (tmp_path / "model").exists()
+
+
+@pytest.mark.parametrize("case, message, expected", DAMAGED)
+def test_compare_misses_a_damaged_row_it_is_given(case, message, expected):
+    damaged = tomllib.loads((CASES / case).read_text())
+    misses, _ = ekv.compare(damaged, ekv.load_model(ROOT / "model" / "ekv_fit.toml"))
+    assert misses == expected
+
+
+@pytest.mark.parametrize("group, name", [("temperature", "dvt0_dt"), ("flicker", "k_v2um2"),
+                                         ("flicker", "density_a"), ("fit", "l_um")])
+@pytest.mark.parametrize("value, text", [(math.nan, "nan"), (math.inf, "inf"), (-math.inf, "-inf")])
+def test_model_file_refuses_a_figure_that_is_not_finite(tmp_path, group, name, value, text):
+    model = small_model()
+    model["sg13_hv_pmos"][group][0][name] = value
+    path = tmp_path / "fit.toml"
+    path.write_text(ekv.format_model(model))
+    with pytest.raises(ekv.FitError, match=rf"\[sg13_hv_pmos\] {group} row 1 .*{name} = {text}, not a finite"):
+        ekv.load_model(path)
+
+
+@pytest.mark.parametrize("group", ["fit", "temperature", "flicker"])
+def test_model_file_refuses_a_repeated_key(tmp_path, group):
+    model = small_model()
+    rows = model["sg13_hv_nmos"][group]
+    rows.append(dict(rows[0]))
+    path = tmp_path / "fit.toml"
+    path.write_text(ekv.format_model(model))
+    with pytest.raises(ekv.FitError, match=rf"\[sg13_hv_nmos\] {group} row 2 .* repeats the key of row 1"):
+        ekv.load_model(path)
 
 
 def test_missing_model_file_fails(tmp_path):

@@ -40,10 +40,70 @@ def test_every_array_sits_inside_its_ring(nanobias, cell):
         assert cy - height / 2 + inner <= y1 + 1e-6 and y2 <= cy + height / 2 - inner + 1e-6
 
 
-def test_ring_taps_match_device_type(nanobias):
-    report = layout.report(layout.build(nanobias.cells["bmult_a"], nanobias.units))
-    for array in report["arrays"].values():
-        assert array["ring"]["tap"] == ("p+" if array["type"] == "nmos" else "n+")
+# kit layers of each ring, written here apart from the layout writer
+RING_LAYERS = {"nmos": {"plus_diff_type": "hvpsd", "plus_contact_type": "hvpsc", "sub_type": "psub"},
+               "pmos": {"plus_diff_type": "hvnsd", "plus_contact_type": "hvnsc", "sub_type": "nwell"}}
+
+
+def script_rings(script):
+    """Ring parameters, centre, size and placed origins of each array, read from the Tcl."""
+    rings, name, centre = {}, None, None
+    for line in script.splitlines():
+        words = line.split()
+        if line.startswith("# array "):
+            name = words[2]
+            rings[name] = {"places": [], "nwell": None}
+        elif name is None or not words:
+            continue
+        elif words[0] == "place":
+            rings[name]["places"].append((float(words[2]), float(words[3])))
+        elif words[0] == "rect" and words[1] == "nwell":
+            rings[name]["nwell"] = tuple(float(word) for word in words[2:6])
+        elif words[0] == "box":
+            centre = (float(words[2].removesuffix("um")), float(words[3].removesuffix("um")))
+        elif words[0] == "sg13g2::guard_ring":
+            params = line.split("dict create ")[1].rstrip("]").split()
+            rings[name].update(params=dict(zip(params[::2], params[1::2])), centre=centre,
+                               size=(float(words[1]), float(words[2])))
+        elif line.startswith("# "):
+            name = None
+    return rings
+
+
+def ring_faults(cell, script):
+    """Every way the script's rings differ from the arrays' device types."""
+    rings = script_rings(script)
+    faults = [f"arrays {sorted(cell.arrays)} against rings {sorted(rings)}"] \
+        if set(rings) != set(cell.arrays) else []
+    for name, array in cell.arrays.items():
+        ring = rings.get(name, {})
+        for key, value in RING_LAYERS[array.type].items():
+            if ring.get("params", {}).get(key) != value:
+                faults.append(f"{name}: {key} is not {value}")
+        (cx, cy), (width, height) = ring["centre"], ring["size"]
+        box = (cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
+        faults += [f"{name}: unit at {x}, {y} outside the ring" for x, y in ring["places"]
+                   if not (box[0] < x < box[2] and box[1] < y < box[3])]
+        covered = ring["nwell"] is not None and all(abs(a - b) < 0.01 for a, b in zip(ring["nwell"], box))
+        if covered != (array.type == "pmos"):
+            faults.append(f"{name}: NWell {ring['nwell']} does not suit a {array.type} ring")
+    return faults
+
+
+@pytest.mark.parametrize("cell", ["bmult_a", "bmult_b"])
+def test_script_rings_match_device_type(nanobias, cell):
+    script = tcl.write(layout.build(nanobias.cells[cell], nanobias.units), "x.gds")
+    assert ring_faults(nanobias.cells[cell], script) == []
+
+
+def test_swapped_ring_layers_are_caught(nanobias, monkeypatch):
+    nmos, pmos = tcl.RINGS["nmos"], tcl.RINGS["pmos"]
+    monkeypatch.setitem(tcl.RINGS, "nmos", pmos)
+    monkeypatch.setitem(tcl.RINGS, "pmos", nmos)
+    cell = nanobias.cells["bmult_a"]
+    faults = ring_faults(cell, tcl.write(layout.build(cell, nanobias.units), "x.gds"))
+    assert "pair: plus_diff_type is not hvpsd" in faults
+    assert "mirror: plus_diff_type is not hvnsd" in faults
 
 
 def test_ports_are_labelled_in_order(nanobias):

@@ -9,6 +9,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from truebias import design, render
+from truebias.layout import pattern
 
 PORTS = "VDD VSS NBIAS PBIAS"
 
@@ -96,15 +97,45 @@ def test_changed_size_reaches_netlist(tmp_path):
     ("design_nokit.toml", ["nokit", "not supported"]),
     ("design_missing_l.toml", ["missing key 'l'", "m5"]),
     ("design_garbled.toml", ["design_garbled.toml", "not valid TOML"]),
-    ("design_narrow_unit.toml", ["w = 0.29"]),
-    ("design_short_l.toml", ["m1", "l = 0.44"]),
+    ("design_narrow_unit.toml", ["[unit.nmos]", "w = 0.29 um lies outside"]),
+    ("design_wide_unit.toml", ["[unit.pmos]", "w = 10.01 um lies outside"]),
+    ("design_short_l.toml", ["m1", "l = 0.44 um lies outside 0.45 to 10.0 um"]),
+    ("design_long_l.toml", ["m6", "l = 10.01 um lies outside 0.45 to 10.0 um"]),
+    ("design_short_l_pmos.toml", ["mp1", "l = 0.39 um lies outside 0.4 to 10.0 um"]),
+    ("design_long_l_pmos.toml", ["mp1", "l = 10.01 um lies outside 0.4 to 10.0 um"]),
     ("design_unplaced.toml", ["m6", "in no array"]),
+    ("design_unknown_key.toml", ["device 'm6'", "unknown keys ['stak']"]),
+    ("design_empty_array.toml", ["array 'triode'", "holds no device"]),
+    ("design_no_unit.toml", ["missing key 'unit'"]),
+    ("design_no_cells.toml", ["[cell] holds no cell"]),
+    ("design_cell_not_table.toml", ["[cell.bmult_c]", "must be a table, not 'bmult'"]),
 ])
 def test_refused_design(case, words):
     with pytest.raises(design.DesignError) as caught:
         design.load(CASES / case)
+    assert str(caught.value).startswith(f"{CASES / case}: ")
     for word in words:
         assert word in str(caught.value)
+
+
+@pytest.mark.parametrize("old, new, kind, size", [
+    ("w      = 0.5", "w      = 0.3", "nmos", 0.3),
+    ("w      = 1.0", "w      = 10.0", "pmos", 10.0),
+    ('type = "pmos", l = 10.0', 'type = "pmos", l = 0.4', "pmos", 0.4),
+    ('type = "nmos", l = 5.0', 'type = "nmos", l = 0.45', "nmos", 0.45),
+    ('type = "nmos", l = 5.0', 'type = "nmos", l = 10.0', "nmos", 10.0),
+])
+def test_sizes_on_the_limits_load(tmp_path, old, new, kind, size):
+    text = (ROOT / "design" / "nanobias.toml").read_text()
+    assert old in text
+    path = tmp_path / "nanobias.toml"
+    path.write_text(text.replace(old, new))
+    loaded = design.load(path)
+    if old.startswith("w"):
+        assert loaded.units[kind].w == size
+    else:
+        for cell in loaded.cells.values():
+            assert cell.devices["m1" if kind == "nmos" else "mp1"].l == size
 
 
 def test_missing_design_file(tmp_path):
@@ -119,3 +150,19 @@ def test_cli_reports_refusal(tmp_path, capsys):
     assert status == 1
     assert "nokit" in capsys.readouterr().err
     assert not (tmp_path / "cells").exists()
+
+
+# ----------------------------------------------------------------------------
+# Dummy counts against the layout's placement
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("style, units, rows", [
+    ("centroid", [2, 2, 4, 4, 4, 4], 2), ("centroid", [1, 4, 2, 2], 3), ("centroid", [1, 2, 2, 2], 1),
+    ("centroid", [3, 6, 4], 3), ("chain", [4, 14], 3), ("chain", [2, 10], 2), ("chain", [5, 6], 4),
+])
+def test_dummy_count_agrees_with_the_placement(style, units, rows):
+    names = [f"d{k}" for k in range(len(units))]
+    devices = {name: design.Device(name, "nmos", 10.0, count, 1) for name, count in zip(names, units)}
+    array = design.Array("case", "nmos", style, rows, names)
+    placed = pattern.dummy_count(style, dict(zip(names, units)), rows)
+    assert render.dummy_count(array, devices) == placed

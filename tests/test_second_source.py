@@ -153,6 +153,43 @@ def test_table_matches_a_separate_op_deck(tmp_path, tables, units, kind, vgs):
     assert table["id_per_square_a"][row][0] == pytest.approx(current * 10 / unit.w, rel=1e-3, abs=0)
 
 
+AVALANCHE_DECK = """* avalanche: drain terminal and channel current of the shortest hv nMOS
+.lib cornerMOShv.lib mos_tt
+.temp -20
+vg g 0 0
+vd d 0 3.6
+x1 d g 0 0 sg13_hv_nmos w={w}u l=0.45u
+.control
+set num_threads = 1
+option numdgt = 12
+save @n.x1.nsg13_hv_nmos[ids] @n.x1.nsg13_hv_nmos[ide] @n.x1.nsg13_hv_nmos[gm]
+dc vg -0.001 0.5 0.001
+wrdata avalanche.txt @n.x1.nsg13_hv_nmos[ids] @n.x1.nsg13_hv_nmos[ide] @n.x1.nsg13_hv_nmos[gm]
+.endc
+.end
+"""
+
+
+def test_gm_follows_the_drain_terminal_current(tmp_path, units):
+    """Why the tables store ide: at 3.6 V the model's gm holds the avalanche current."""
+    (tmp_path / "avalanche.sp").write_text(AVALANCHE_DECK.format(w=units["nmos"].w))
+    char.copy_spiceinit(tmp_path)
+    char.run_ngspice("avalanche", tmp_path, "avalanche.sp")
+    rows = np.loadtxt(tmp_path / "avalanche.txt")
+    vgs, channel, terminal, gm = rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 5]
+    # the first point above the floor of the gm check
+    k = int(np.flatnonzero(terminal[1:-1] > crosscheck.GM_FLOOR_A)[0]) + 1
+    share = terminal[k] / channel[k] - 1
+    channel_miss = crosscheck.gm_errors([terminal[k]], [gm[k]], char.central_difference(vgs, channel)[k - 1:k])[0]
+    terminal_miss = crosscheck.gm_errors([terminal[k]], [gm[k]], char.central_difference(vgs, terminal)[k - 1:k])[0]
+    print(f"L = 0.45 um, VDS = 3.6 V, -20 C, ID = {terminal[k]:.3g} A: avalanche {100 * share:.2f} % "
+          f"of the channel current; gm against the channel slope {100 * channel_miss:.2f} %, "
+          f"against the terminal slope {100 * terminal_miss:.3f} %")
+    assert share > crosscheck.GM_LIMIT
+    assert channel_miss > crosscheck.GM_LIMIT
+    assert terminal_miss < crosscheck.GM_LIMIT
+
+
 # ----------------------------------------------------------------------------
 # Fit against hand figures
 # ----------------------------------------------------------------------------

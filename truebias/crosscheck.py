@@ -75,8 +75,8 @@ def gm_on_grid(vgs, current, gm, floor=GM_FLOOR_A):
 # ----------------------------------------------------------------------------
 
 def _nearest(density, target):
-    if np.any(density <= 0):
-        raise CheckError("a current is not positive")
+    if not np.all(np.isfinite(density) & (density > 0)):
+        raise CheckError("a current is not a positive number")
     k = int(np.argmin(np.abs(np.log(density / target))))
     if abs(math.log(density[k] / target)) > math.log(2.0):
         raise CheckError(f"the sweep holds no point within a factor of 2 of {target:g} A per square")
@@ -97,7 +97,7 @@ def hand_slope_factor(vgs, current, w, l, temp_c, densities=SLOPE_DENSITIES_A):
 def constant_current_threshold(vgs, current, w, l, density=THRESHOLD_DENSITY_A):
     """VGS at which ID reaches a fixed current per square."""
     vgs, current = np.asarray(vgs, dtype=float), np.asarray(current, dtype=float)
-    if np.any(current <= 0) or np.any(np.diff(current) <= 0):
+    if not np.all(np.isfinite(current) & (current > 0)) or np.any(np.diff(current) <= 0):
         raise CheckError("the threshold needs a rising, positive current")
     log_density = np.log(current * l / w)
     target = math.log(density)
@@ -123,6 +123,8 @@ def hand_mobility_exponent(temps_c, betas):
 
 
 def relative(value, reference):
+    if not (math.isfinite(value) and math.isfinite(reference)):
+        raise CheckError(f"a figure is not finite ({value:g} against {reference:g})")
     if reference == 0:
         raise CheckError("the reference figure is zero")
     return abs(value - reference) / abs(reference)

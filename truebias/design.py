@@ -82,6 +82,14 @@ class Design:
 # Field access
 # ----------------------------------------------------------------------------
 
+def _only(table, keys, where):
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: must be a table, not {table!r}")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise DesignError(f"{where}: unknown keys {unknown}, expected only {list(keys)}")
+
+
 def _get(table, key, where, kind):
     if key not in table:
         raise DesignError(f"{where}: missing key '{key}'")
@@ -117,15 +125,18 @@ def load(path):
     except tomllib.TOMLDecodeError as err:
         raise DesignError(f"{path}: not valid TOML ({err})") from None
 
+    _only(data, ("kit", "unit", "cell"), str(path))
     kit = _get(data, "kit", str(path), str)
     if kit != KIT:
         raise DesignError(f"{path}: kit '{kit}' is not supported, only '{KIT}'")
 
     units = {}
     unit_table = _get(data, "unit", str(path), dict)
+    _only(unit_table, DEVICES, f"{path}: [unit]")
     for kind, model in DEVICES.items():
         where = f"{path}: [unit.{kind}]"
         entry = _get(unit_table, kind, f"{path}: [unit]", dict)
+        _only(entry, ("device", "w"), where)
         if _get(entry, "device", where, str) != model:
             raise DesignError(f"{where}: device must be '{model}'")
         w = _get(entry, "w", where, float)
@@ -134,13 +145,17 @@ def load(path):
         units[kind] = Unit(kind, model, w)
 
     cells = {}
-    for name, entry in _get(data, "cell", str(path), dict).items():
+    cell_table = _get(data, "cell", str(path), dict)
+    if not cell_table:
+        raise DesignError(f"{path}: [cell] holds no cell")
+    for name, entry in cell_table.items():
         cells[name] = _cell(path, name, entry)
     return Design(path, kit, units, cells)
 
 
 def _cell(path, name, entry):
     where = f"{path}: [cell.{name}]"
+    _only(entry, ("template", "about", "device", "array"), where)
     template = _get(entry, "template", where, str)
     if template not in TEMPLATES:
         raise DesignError(f"{where}: template '{template}' is not one of {sorted(TEMPLATES)}")
@@ -149,8 +164,7 @@ def _cell(path, name, entry):
     devices = {}
     for dev_name, dev in _get(entry, "device", where, dict).items():
         dwhere = f"{where} device '{dev_name}'"
-        if not isinstance(dev, dict):
-            raise DesignError(f"{dwhere}: must be a table")
+        _only(dev, ("type", "l", "m", "stack"), dwhere)
         kind = _get(dev, "type", dwhere, str)
         if kind not in DEVICES:
             raise DesignError(f"{dwhere}: type '{kind}' is not one of {sorted(DEVICES)}")
@@ -165,8 +179,11 @@ def _cell(path, name, entry):
     placed = set()
     for arr_name, arr in _get(entry, "array", where, dict).items():
         awhere = f"{where} array '{arr_name}'"
+        _only(arr, ("type", "style", "rows", "devices"), awhere)
         kind = _get(arr, "type", awhere, str)
         members = _get(arr, "devices", awhere, list)
+        if not members:
+            raise DesignError(f"{awhere}: holds no device")
         for member in members:
             if member not in devices:
                 raise DesignError(f"{awhere}: device '{member}' is not defined")

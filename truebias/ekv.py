@@ -32,6 +32,8 @@ TEMPERATURE_PARAMETERS = ("dvt0_dt", "mobility_m")
 FLICKER_PARAMETERS = ("k_v2um2", "af")
 GROUPS = (("fit", PARAMETERS), ("temperature", TEMPERATURE_PARAMETERS),
           ("flicker", FLICKER_PARAMETERS))
+KEY_FIELDS = {"fit": ("corner", "temp_c", "l_um"), "temperature": ("corner", "l_um"),
+              "flicker": ("l_um", "density_a")}
 
 
 class FitError(Exception):
@@ -224,7 +226,8 @@ def flicker(build, unit):
     except OSError:
         raise FitError(f"{path}: no noise table, run make characterise") from None
     try:
-        result = noise.fit_flicker(noise.parse_noise(text, path.name))
+        records = noise.parse_noise(text, path.name, unit.type, unit.model, unit.w)
+        result = noise.fit_flicker(records)
     except noise.NoiseError as err:
         raise FitError(str(err)) from None
     return [{"l_um": point["length"], "density_a": point["density"], "k_v2um2": point["k"],
@@ -287,38 +290,70 @@ def load_model(path):
         entry = data.get(device)
         if not isinstance(entry, dict):
             raise FitError(f"{path}: no table [{device}]")
+        for name in ("w_um", "vds_v"):
+            _finite(path, f"[{device}]", entry, name)
         for group, names in GROUPS:
             rows = entry.get(group)
             if not isinstance(rows, list) or not rows:
                 raise FitError(f"{path}: [{device}] has no {group} rows")
-            for row in rows:
+            seen = {}
+            for number, row in enumerate(rows, 1):
+                where = f"[{device}] {group} row {number}"
+                if not isinstance(row, dict):
+                    raise FitError(f"{path}: {where} is not a table")
+                for name in KEY_FIELDS[group]:
+                    if name == "corner":
+                        if not isinstance(row.get(name), str):
+                            raise FitError(f"{path}: {where} has no corner name")
+                    else:
+                        _finite(path, where, row, name)
+                key = _key(group, row)
+                where = f"{where} {key}"
+                if key in seen:
+                    raise FitError(f"{path}: {where} repeats the key of row {seen[key]}")
+                seen[key] = number
                 for name in names:
-                    if not isinstance(row.get(name), (int, float)) or isinstance(row.get(name), bool):
-                        raise FitError(f"{path}: a [{device}] {group} row has no number '{name}'")
+                    _finite(path, where, row, name)
     return data
 
 
+def _finite(path, where, table, name):
+    value = table.get(name)
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise FitError(f"{path}: {where} has no number '{name}'")
+    if not math.isfinite(value):
+        raise FitError(f"{path}: {where} has {name} = {value}, not a finite number")
+
+
 def _key(group, row):
-    if group == "fit":
-        return (row["corner"], row["temp_c"], row["l_um"])
-    if group == "flicker":
-        return (row["l_um"], row["density_a"])
-    return (row["corner"], row["l_um"])
+    return tuple(row[name] for name in KEY_FIELDS[group])
 
 
 def compare(committed, fresh, limit=DRIFT_LIMIT):
     """Relative drift of every fitted figure; returns (misses, worst)."""
     misses, worst = [], (0.0, "")
     for device in design_file.DEVICES.values():
+        for name in ("w_um", "vds_v"):
+            a, b = committed[device][name], fresh[device][name]
+            if a != b:
+                misses.append(f"{device} {name}: fitted at {a:g}, refitted at {b:g}")
         for group, names in GROUPS:
-            old = {_key(group, row): row for row in committed[device][group]}
-            new = {_key(group, row): row for row in fresh[device][group]}
+            old, new = {}, {}
+            for source, model, rows in (("committed", committed, old), ("fresh", fresh, new)):
+                for row in model[device][group]:
+                    key = _key(group, row)
+                    if key in rows:
+                        misses.append(f"{device} {group} {key}: given twice in the {source} file")
+                    rows.setdefault(key, row)
             for key in sorted(set(old) ^ set(new)):
                 misses.append(f"{device} {group} {key}: present in only one file")
             for key in sorted(set(old) & set(new)):
                 for name in names:
                     a, b = old[key][name], new[key][name]
                     drift = abs(b - a) / abs(a) if a != 0 else (0.0 if b == 0 else math.inf)
+                    # nan is never greater than the limit, so it counts as infinite
+                    if not math.isfinite(drift):
+                        drift = math.inf
                     label = f"{device} {group} {key} {name}: {a:g} -> {b:g}"
                     if drift > worst[0] or not worst[1]:
                         worst = (drift, label)

@@ -115,7 +115,7 @@ def run_noise(kind, model, w, run_dir):
     _check_log(log, deck)
     if result.returncode != 0:
         raise NoiseError(f"{deck}: ngspice exited with status {result.returncode}")
-    return parse_noise(result.stdout, deck)
+    return parse_noise(result.stdout, deck, kind, model, w)
 
 
 # ----------------------------------------------------------------------------
@@ -132,7 +132,12 @@ def _numbers(words, count, deck, line_number):
     return values
 
 
-def parse_noise(text, deck_name):
+def parse_noise(text, deck_name, kind, model, w):
+    """Bias points and spectra of a noise log of exactly this kind, model and w.
+
+    A log of the other device would parse cleanly and pass its K and af off as
+    this device's, so its header must match.
+    """
     deck = deck_name
     _check_log(text, deck)
 
@@ -148,6 +153,10 @@ def parse_noise(text, deck_name):
                 raise NoiseError(f"{deck}: line {line_number} cannot be parsed")
             width = _numbers(words[3:], 1, deck, line_number)[0]
             header = {"kind": words[1], "model": words[2], "w": width}
+            found = f"{words[1]} {words[2]} w = {width:g} um"
+            wanted = f"{kind} {model} w = {w:g} um"
+            if found != wanted:
+                raise NoiseError(f"{deck}: noise table of {found}, expected {wanted}")
         elif tag == "noise_point" and header is not None:
             number, length, density, vgs, current, gm = _numbers(words[1:], 6, deck, line_number)
             records.append({"deck": deck, "kind": header["kind"], "model": header["model"],
@@ -168,13 +177,15 @@ def parse_noise(text, deck_name):
     if not records:
         raise NoiseError(f"{deck}: the noise table is empty")
 
-    kind, width = header["kind"], header["w"]
+    width = header["w"]
     expected = [(length, density) for length in LENGTHS[kind] for density in DENSITIES]
     count_error = NoiseError(f"{deck}: {len(records)} bias points, expected {len(expected)}")
     if len(records) > len(expected):
         raise count_error
-    for record, (length, density) in zip(records, expected):
+    for position, (record, (length, density)) in enumerate(zip(records, expected), start=1):
         where = f"{deck}: point {record['number']:g}"
+        if record["number"] != position:
+            raise NoiseError(f"{where} stands in place of point {position}")
         if not math.isclose(record["length"], length) or not math.isclose(record["density"], density):
             raise NoiseError(f"{where} is L = {record['length']:g} um at {record['density']:g} A, "
                              f"expected L = {length:g} um at {density:g} A")

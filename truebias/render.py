@@ -2,26 +2,39 @@
 # render.py   renders cell netlists from the design file
 # ============================================================================
 
+import math
 from pathlib import Path
 
 import jinja2
 
 from . import design as design_file
-from .layout import pattern
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates" / "cells"
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 
 
+def dummy_count(array, devices):
+    """Dummy units of an array with one dummy row and column on every side.
+
+    Counted from the array's planned size, apart from the layout's placement
+    code, so that LVS compares two derivations. A common-centroid array with
+    one odd group needs a centre site, so its column count is made odd.
+    """
+    counts = [devices[name].units for name in array.devices]
+    columns = math.ceil(sum(counts) / array.rows)
+    if array.style == "centroid" and any(count % 2 for count in counts) and columns % 2 == 0:
+        columns += 1
+    return (array.rows + 2) * (columns + 2) - sum(counts)
+
+
 def dummies(cell, units):
     rows = []
     for array in cell.arrays.values():
-        counts = {name: cell.devices[name].units for name in array.devices}
         length = cell.devices[array.devices[0]].l
         rows.append({"array": array.name, "rail": RAILS[array.type],
                      "model": units[array.type].model, "w": units[array.type].w,
-                     "l": length, "count": pattern.dummy_count(array.style, counts, array.rows)})
+                     "l": length, "count": dummy_count(array, cell.devices)})
     return rows
 
 

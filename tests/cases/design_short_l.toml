@@ -1,6 +1,8 @@
 # ============================================================================
 # design_short_l.toml   design with an nMOS below the model's length
 # ============================================================================
+# Copied from design/nanobias.toml. Apart from this header, only line 37
+# differs (bmult_a m1 l = 0.44).
 
 kit = "ihp-sg13g2"
 
@@ -57,3 +59,42 @@ style   = "chain"
 rows    = 3
 devices = ["m5", "m6"]
 
+# ----------------------------------------------------------------------------
+# bmult_b
+# ----------------------------------------------------------------------------
+
+[cell.bmult_b]
+template = "bmult"
+about    = "beta-multiplier B, smaller K2/K1"
+
+[cell.bmult_b.device]
+mp1  = { type = "pmos", l = 10.0, m = 2 }
+mp1c = { type = "pmos", l = 10.0, m = 2 }
+mp2  = { type = "pmos", l = 10.0, m = 2 }
+mp2c = { type = "pmos", l = 10.0, m = 2 }
+mp3  = { type = "pmos", l = 10.0, m = 2 }
+mp3c = { type = "pmos", l = 10.0, m = 2 }
+m1   = { type = "nmos", l = 5.0, m = 1 }
+m1c  = { type = "nmos", l = 5.0, m = 2 }
+m2   = { type = "nmos", l = 5.0, m = 2 }
+m2c  = { type = "nmos", l = 5.0, m = 2 }
+m5   = { type = "nmos", l = 10.0, m = 1, stack = 2 }
+m6   = { type = "nmos", l = 10.0, m = 1, stack = 10 }
+
+[cell.bmult_b.array.mirror]
+type    = "pmos"
+style   = "centroid"
+rows    = 2
+devices = ["mp1", "mp2", "mp3", "mp1c", "mp2c", "mp3c"]
+
+[cell.bmult_b.array.pair]
+type    = "nmos"
+style   = "centroid"
+rows    = 1
+devices = ["m1", "m2", "m1c", "m2c"]
+
+[cell.bmult_b.array.triode]
+type    = "nmos"
+style   = "chain"
+rows    = 2
+devices = ["m5", "m6"]

@@ -40,7 +40,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 ## 3 Flow
 
-Each stage reads files and writes files that the next stage reads. The renderer and the layout writer both read design/nanobias.toml and neither reads the other, so LVS compares two independent renderings of the same sizes.
+Each stage reads files and writes files that the next stage reads. The renderer and the layout writer both read design/nanobias.toml and neither reads the other, so LVS compares two renderings of the same sizes. The netlist counts each array's dummies from the array's planned size, apart from the layout's placement code, and the device connections are written once in the netlist template and once in the layout writer.
 
 | Stage | Reads | Writes | Command |
 | --- | --- | --- | --- |
@@ -67,5 +67,5 @@ The folders hold the following.
 | benches | ngspice benches that signoff runs on the extracted cells |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | pytest tests, with their inputs in tests/cases |
-| docs | cell datasheet, device characterisation and the review table |
-| doc | notes of the second review of the plan |
+| docs | cell datasheet and device characterisation |
+| doc | design_review.rst, the table of every review finding with its fix and test |

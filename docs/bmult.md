@@ -18,9 +18,9 @@ The devices and their nets are listed below. Every pMOS body is VDD and every nM
 | M5 | s2 | g5 | VSS | triode resistor, a series stack |
 | M6 | g5 | g5 | VSS | bias diode of M5, a series stack |
 
-M2 is cascoded because its drain would otherwise sit one pMOS diode stack below VDD and follow the supply. The loop multiplies that drain sensitivity by 2 / ln(K2/K1). With M2C removed from a copy of the rendered netlists, the line bench gave 12.8 %/V (A) and 29.9 %/V (B) at tt on the schematic, against 0.049 %/V and 0.085 %/V with the cascode (doc/design_review.rst, case 1).
+M2 is cascoded because its drain would otherwise sit one pMOS diode stack below VDD and follow the supply. The loop multiplies that drain sensitivity by 2 / ln(K2/K1). With M2C removed from a copy of the rendered netlists, the line bench gave 12.8 %/V (A) and 29.9 %/V (B) at tt on the schematic, against 0.049 %/V and 0.085 %/V with the cascode (doc/design_review.rst, case S1, which names the run).
 
-The loop also holds a high state, with g5 near VDD and about 0.5 uA, which the first sizes of this cell fell into for several M5 and M6 stacks. Neither cell has a start-up circuit, so the benches set nodesets near the working point and refuse any state whose V_DS5 lies outside 1 to 2 times U_T ln(K2/K1), or whose g5 is within 1 V of VDD, where MP3 and MP3C would leave saturation.
+The loop also holds a high state, with g5 near VDD and about 0.5 uA, which the first sizes of this cell fell into for several M5 and M6 stacks. Neither cell has a start-up circuit, so both benches set nodesets near the working point and refuse any state whose V_DS5 lies outside 1 to 2 times U_T ln(K2/K1), or whose g5 is within 1 V of VDD, where MP3 and MP3C would leave saturation. The line bench applies both limits at every supply point of its sweep.
 
 ## 2 Sizes
 
@@ -51,7 +51,7 @@ Terminals drop on Metal2 to Metal3 tracks in a channel under each row. The track
 
 ## 4 Figures
 
-The figures below come from `signoff run signoff/nanobias.toml` on the extracted netlists, in the run of .ci/run recorded with this release in docs/review.md. bmult_temp sweeps -20 C to 80 C in 5 C steps and bmult_line sweeps the supply from 3.0 V to 3.6 V, so the corner gives the process and the other condition.
+The figures below come from `signoff run signoff/nanobias.toml` on the extracted netlists, in the .ci/run of a clean clone of commit 0b65d8b. bmult_temp sweeps -20 C to 80 C in 5 C steps and bmult_line sweeps the supply from 3.0 V to 3.6 V, so the corner gives the process and the other condition.
 
 | Figure | tt | ss_cold | ff_hot | Row |
 | --- | --- | --- | --- | --- |

@@ -57,7 +57,7 @@ The sweep runs one step past each end so that every stored point has a central d
 | id_per_square_a | ID/(W/L) |
 | gm_diff_s | central difference of id_a over the neighbouring 1 mV steps |
 
-The drain terminal current is stored, not the channel current (model output ids), because the model's gm includes the avalanche current. For the 0.45 um nMOS at VDS = 3.6 V, -20 C and 1e-13 A the avalanche current is about 5 % of the channel current, and the slope of the channel current missed gm by 4.6 %.
+The drain terminal current is stored, not the channel current (model output ids), because the model's gm includes the avalanche current. For the 0.45 um nMOS at VDS = 3.6 V, -20 C and 1.0e-13 A at tt, the avalanche current is 5.5 % of the channel current, and gm misses the slope of the channel current by 4.6 % and that of the terminal current by 0.02 %. These figures come from test_gm_follows_the_drain_terminal_current in tests/test_second_source.py, which prints them under `pytest -s`.
 
 Note that this ngspice is built with OpenMP and starts two threads whatever OMP_NUM_THREADS says, so every deck of the project sets `num_threads = 1` in its control block.
 
@@ -65,7 +65,7 @@ An ngspice error, a deck that writes no table, a table with a wrong header, a wr
 
 ## 4 Second sources
 
-Every figure of the tables and the fit is compared with a second source in tests/test_second_source.py, on the tables of the run. The limits catch a factor of 2 or a swapped sign. Misses that are understood are listed with their reason in tests/second_source_misses.txt, and an unlisted miss fails.
+The figures of the tables and the fit are compared with a second source in tests/test_second_source.py, on the tables of the run, and the flicker fit in tests/test_noise.py. The limits catch a factor of 2 or a swapped sign. Misses that are understood are listed with their reason in tests/second_source_misses.txt, and an unlisted miss fails. The worst figures below are those that the tests print under `pytest -s` on the tables and model file of this release.
 
 | Figure | Second source | Limit | Worst figure |
 | --- | --- | --- | --- |
@@ -77,7 +77,9 @@ Every figure of the tables and the fit is compared with a second source in tests
 | dVT0/dT | the same threshold at -20 C and 80 C | 25 % | nMOS 16.6 %, pMOS 11.2 % |
 | m | mu Cox from the slope of sqrt(ID) at IC of 30 and 100 | 30 % | nMOS 26.4 %, pMOS 30.5 % (listed) |
 | RMS error | recomputed from the rounded figures of the model file | 5 % | passes |
-| flicker A | the model's own flicker density at 1 Hz | 2 % | passes |
+| flicker A and af, nMOS and pMOS | the model's own flicker density at 1 Hz and its exponent efo, at the lowest and highest bias of each device | 2 %, 1 % | passes |
+
+The relative errors of n, dVT0/dT and m divide by the hand figure. The limits of n (20 %) and m (30 %) were set after the data had been seen. Both are still tight enough to catch a factor of 2 or a swapped sign, but they are no independent bound on the fit, and the worst n error of 19.3 % lies close to its limit.
 
 The two gm misses lie at the minimum of a pMOS drain current at VDS = 3.6 V, where a falling leakage meets the rising channel current and gm crosses zero, so a gap of 1e-16 S is 2 % of the slope. The mobility miss is the shortest pMOS at ss, and the cause was not probed.
 
