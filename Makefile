@@ -22,10 +22,17 @@ JOBS     ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv netlists layout characterise fit fit-check bench-char test signoff clean
+TARGETS  := design/targets.toml
+
+.PHONY: all venv netlists layout characterise fit fit-check bench-char size size-check bench-size \
+        test signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists layout
+# the main job: size, render, lay out and sign off, one stage after another
+all:
+	$(MAKE) size
+	$(MAKE) netlists layout
+	$(MAKE) signoff
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -80,11 +87,26 @@ bench-char: $(VENV)/.done
 	$(PYTHON) -m truebias.cli bench-char --design $(DESIGN) --build $(BUILD) --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
+# Sizer
+# ----------------------------------------------------------------------------
+
+# writes the committed design file; the line prediction reads the tables
+size: $(BUILD)/char/.done
+	$(PYTHON) -m truebias.cli size --targets $(TARGETS) --model $(MODEL) --build $(BUILD) --design $(DESIGN)
+
+size-check: $(BUILD)/char/.done
+	$(PYTHON) -m truebias.cli size-check --targets $(TARGETS) --model $(MODEL) --build $(BUILD) --design $(DESIGN)
+
+# not a test: times the model search against one ngspice deck a candidate
+bench-size: $(VENV)/.done
+	$(PYTHON) -m truebias.cli bench-size --targets $(TARGETS) --model $(MODEL) --build $(BUILD)
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 # pytest exits with 5 when it collects nothing, which counts as a failure
-test: $(VENV)/.done $(BUILD)/char/.done
+test: $(VENV)/.done $(BUILD)/char/.done $(NETLISTS)
 	@$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "test: pytest collected no tests" >&2; fi; \
 	exit $$status

@@ -4,54 +4,66 @@
 * ============================================================================
 * Each cell has three equal branches, so its current is a third of its own
 * supply current. Neither cell has a start-up circuit, so the nodesets put
-* both loops near their working point before the sweep. The loop can also
-* hold a high state with the gate of M6 near VDD, which the checks below
-* refuse. K2/K1 must equal m2/m1 of design/nanobias.toml.
+* both loops near their working point at 27 C, and the sweep runs from
+* there up to 80 C and down to -20 C, so that every point starts from its
+* neighbour. The loop can also hold a high state with the gate of M6 near
+* VDD, which the checks below refuse. K2/K1 must equal m2/m1 of
+* design/nanobias.toml.
 
 va vdda 0 {vdd}
 vb vddb 0 {vdd}
 xa vdda 0 nba pba bmult_a
 xb vddb 0 nbb pbb bmult_b
 
-.nodeset v(nba)=0.6 v(pba)={vdd-0.8} v(xa.g5)=0.9
-.nodeset v(nbb)=0.6 v(pbb)={vdd-0.8} v(xb.g5)=0.9
+.nodeset v(nba)=0.62 v(pba)={vdd-0.7} v(xa.g5)=1.27 v(xa.s2)=0.048
+.nodeset v(nbb)=0.66 v(pbb)={vdd-0.7} v(xb.g5)=1.12 v(xb.s2)=0.066
+
+* the default reltol of 1e-3 leaves errors of a few 0.1 % in the loop
+* current, which swamps the line figure
+.options reltol=1e-5
 
 .control
 * this ngspice is built with OpenMP and ignores OMP_NUM_THREADS
 set num_threads = 1
-dc temp -20 80 5
 
 * K2/K1 of each cell
-let ratio_a = 4
-let ratio_b = 2
+let ratio_a = 5
+let ratio_b = 8
 
-* currents and loop voltages
-let tcel = -20 + 5*vector(length(v(vdda)))
+* two halves from 27 C, the lower one first, each with its currents and
+* loop voltages
+dc temp 27 -20 -1
+let tdown = 27 - vector(length(v(vdda)))
 let ia = -i(va)/3
 let ib = -i(vb)/3
-let vds5a = v(xa.s2)
-let vds5b = v(xb.s2)
+let na = v(xa.s2)/(8.617333e-5*(tdown + 273.15)*ln(ratio_a))
+let nb = v(xb.s2)/(8.617333e-5*(tdown + 273.15)*ln(ratio_b))
 let g5a = v(xa.g5)
 let g5b = v(xb.g5)
-let ut = 8.617333e-5*(tcel+273.15)
-let na = vds5a/(ut*ln(ratio_a))
-let nb = vds5b/(ut*ln(ratio_b))
+dc temp 27 80 1
+let tcel = 27 + vector(length(v(vdda)))
+let ia = -i(va)/3
+let ib = -i(vb)/3
+let na = v(xa.s2)/(8.617333e-5*(tcel + 273.15)*ln(ratio_a))
+let nb = v(xb.s2)/(8.617333e-5*(tcel + 273.15)*ln(ratio_b))
+let g5a = v(xa.g5)
+let g5b = v(xb.g5)
 
-* box TC, signed by the slope
-meas dc iamax max ia
-meas dc iamin min ia
-meas dc ibmax max ib
-meas dc ibmin min ib
-meas dc ia_cold find ia at=-20
-meas dc ia_hot find ia at=80
-meas dc ib_cold find ib at=-20
-meas dc ib_hot find ib at=80
-meas dc namin min na
-meas dc namax max na
-meas dc nbmin min nb
-meas dc nbmax max nb
-meas dc g5amax max g5a
-meas dc g5bmax max g5b
+* extremes over both halves, max(x, y) = (x + y + |x - y|) / 2
+let iamax = (vecmax(ia) + vecmax(dc1.ia) + abs(vecmax(ia) - vecmax(dc1.ia)))/2
+let iamin = (vecmin(ia) + vecmin(dc1.ia) - abs(vecmin(ia) - vecmin(dc1.ia)))/2
+let ibmax = (vecmax(ib) + vecmax(dc1.ib) + abs(vecmax(ib) - vecmax(dc1.ib)))/2
+let ibmin = (vecmin(ib) + vecmin(dc1.ib) - abs(vecmin(ib) - vecmin(dc1.ib)))/2
+let namax = (vecmax(na) + vecmax(dc1.na) + abs(vecmax(na) - vecmax(dc1.na)))/2
+let namin = (vecmin(na) + vecmin(dc1.na) - abs(vecmin(na) - vecmin(dc1.na)))/2
+let nbmax = (vecmax(nb) + vecmax(dc1.nb) + abs(vecmax(nb) - vecmax(dc1.nb)))/2
+let nbmin = (vecmin(nb) + vecmin(dc1.nb) - abs(vecmin(nb) - vecmin(dc1.nb)))/2
+let g5amax = (vecmax(g5a) + vecmax(dc1.g5a) + abs(vecmax(g5a) - vecmax(dc1.g5a)))/2
+let g5bmax = (vecmax(g5b) + vecmax(dc1.g5b) + abs(vecmax(g5b) - vecmax(dc1.g5b)))/2
+let ia_cold = dc1.ia[length(dc1.ia) - 1]
+let ib_cold = dc1.ib[length(dc1.ib) - 1]
+let ia_hot = ia[length(ia) - 1]
+let ib_hot = ib[length(ib) - 1]
 
 * working state: current above 1 nA, V_DS5 near n U_T ln(K2/K1) with
 * 1 < n < 2, and the gate of M6 at least 1 V below VDD
@@ -59,14 +71,17 @@ let vmax = v(vdda)[0]
 let ok_a = (iamin gt 1e-9) and (namin gt 1) and (namax lt 2) and (g5amax lt vmax - 1)
 let ok_b = (ibmin gt 1e-9) and (nbmin gt 1) and (nbmax lt 2) and (g5bmax lt vmax - 1)
 
-* a cell out of its working state moves its 27 C crossing out of the sweep,
-* which fails the measure that every figure of that cell uses
+* a cell out of its working state moves its crossing out of the upper half,
+* which fails the measure that every figure of that cell uses; the crossing
+* is not in the first step, where meas finds nothing
 let tgate_a = tcel - 1000*(1 - ok_a)
 let tgate_b = tcel - 1000*(1 - ok_b)
-meas dc ia27 find ia when tgate_a=27
-meas dc ib27 find ib when tgate_b=27
-meas dc vds5a27 find vds5a when tgate_a=27
-meas dc vds5b27 find vds5b when tgate_b=27
+meas dc gate_a find tcel when tgate_a=30.5
+meas dc gate_b find tcel when tgate_b=30.5
+let ia27 = ia[0] + 0*gate_a
+let ib27 = ib[0] + 0*gate_b
+let vds5a27 = v(xa.s2)[0] + 0*gate_a
+let vds5b27 = v(xb.s2)[0] + 0*gate_b
 
 let i_a_na = ia27*1e9
 let i_b_na = ib27*1e9

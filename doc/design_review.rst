@@ -7,7 +7,8 @@ truebias design review findings
 
 The plan and every later change to it were read for failing cases. The first
 review gave R1 to R11, the second review of the plan gave S1 and S2, and the
-review of the landed work at commit 0b65d8b gave T1 to T6. Each case is kept
+review of the landed work at commit 0b65d8b gave T1 to T6. U1 to U4 were
+found while the sizer was built. Each case is kept
 until the test or run that covers it has been made. "Not built yet" means that
 the part the test needs does not exist, and that part stands in
 signoff/pending. Severity is high for a case that lets a block miss a row of
@@ -51,8 +52,12 @@ the named test prints.
      - medium
      - At least 8 units on each side of alpha and beta, and a re-solve of both
        loops with the width of M5 free. The residual times G is printed.
-     - A sizer case whose ideal ratio falls mid-step gives under 100 ppm/C and
-       I_REF within 2 %. Not built yet (sizer).
+     - tests/test_sizer.py, a stand-in pair whose beta falls at 8.5 / 8:
+       rounding gives 112 ppm/C and 21.20 nA, and the re-solve 2.0 ppm/C and
+       19.90 nA (`pytest -s`). Passes. The committed sizing prints the
+       residual times G of each whole-unit choice, and its choice gives
+       30 ppm/C at tt and a core of 19.79 nA in ngspice (docs/sizer.md,
+       section 3).
    * - R4
      - Line sensitivity of uncascoded nMOS outputs
      - high
@@ -114,9 +119,10 @@ the named test prints.
      - medium
      - The sizer's area counts units, dummies and rings, and arrays of one
        type share a border and ring where matching allows.
-     - Sizer area within 15 % of iref_top.area_um2. Not built yet (sizer,
-       iref_top). `signoff run` gives 12 112 um2 (bmult_a) and 10 077 um2
-       (bmult_b).
+     - Sizer area within 15 % of iref_top.area_um2. Not built yet
+       (iref_top). The sizer's area counts both cells as the layout writer
+       draws them and the core's arrays without routing (99 200 um2), and
+       `signoff run` gives 37 212 um2 for each cell.
    * - S1
      - M2 of each beta-multiplier is not cascoded, so its drain follows the
        supply, and the loop multiplies the drain sensitivity by
@@ -125,10 +131,11 @@ the named test prints.
      - Both cells cascode M2 with M2C, whose gate comes from the diode stack
        of M1C and M1.
      - `signoff sim signoff/nanobias.toml bmult_line --corner tt --schematic`
-       gives 12.8 %/V (A) and 29.9 %/V (B) on copies of the rendered netlists
-       with Xm2c deleted and M2's drain on pcas, and 0.049 %/V and 0.085 %/V
-       as rendered. The rows bmult_line_a and bmult_line_b (at most
-       0.125 %/V at tt, ss_cold and ff_hot, extracted) pass in `signoff run`.
+       gave 12.8 %/V (A) and 29.9 %/V (B) on copies of the rendered netlists
+       of the first cut (commit 0b65d8b) with Xm2c deleted and M2's drain on
+       pcas. The rows bmult_line_a and bmult_line_b (at most 0.125 %/V at
+       every corner, extracted) pass in `signoff run` with 0.026 %/V at
+       worst on the sized cells.
    * - S2
      - The mismatch figure can hide one output's sigma, because an output
        with a fixed offset is the largest in nearly every sample
@@ -187,3 +194,44 @@ the named test prints.
        names its run, and each edited log says what was changed.
      - tests/test_render.py compares the two dummy counts, and
        tests/test_second_source.py makes the avalanche figure. Passes.
+   * - U1
+     - The Appendix C model cannot rank the pairs by TC. It gives every kept
+       subcircuit nearly the same TC, because M5 and M6 share one mobility
+       law and VT0 slope, and its best pair is among the steepest in ngspice
+     - high
+     - The sizer sweeps every subcircuit that the model keeps in ngspice at
+       five corners and ranks the pairs on those currents. The model's
+       predictions are still written, so that the proof shows their error.
+     - `make size` prints the TC range of both at tt (docs/sizer.md,
+       section 2). tests/test_sizer_sim.py lists the predicted I_A and I_B
+       as misses against bmult_temp, 23 % and 20 % low. The proof of every
+       prediction is not built yet.
+   * - U2
+     - ngspice's default reltol of 1e-3 leaves errors of a few 0.1 % in the
+       loop current, which read as line figures of 0.21 %/V and 0.53 %/V
+       and as tens of ppm/C in a weighted TC
+     - high
+     - The benches and the sizer's screening decks run with
+       reltol = 1e-5.
+     - A copy of the tt bmult_line deck of the cells with M5 of 9.22 and
+       9.19 um, run once and not kept, gave 0.209 and 0.534 %/V with the
+       default and 0.0174 and 0.0263 %/V with reltol = 1e-5. `signoff run`
+       gives 0.015 %/V at tt on the sized cells.
+   * - U3
+     - Arrays of the sized cells broke the latch-up rules LU.a and LU.b,
+       because the guard ring is an array's only tap and a square array of
+       48 pMOS units reaches 40 um from it
+     - high
+     - The sizer chooses each array's rows so that every unit lies within
+       19 um of its ring, using the layout writer's geometry.
+     - tests/test_sizer.py checks every array of the committed design and a
+       limit that no row count can meet. `signoff run` DRC passes.
+   * - U4
+     - A bench sweep that starts cold at -20 C or at 3.0 V can settle near
+       110 nA with V_DS5 of about 2 mV, which the window refuses, so the
+       row is not measured
+     - medium
+     - Both benches start at 27 C and 3.3 V from their nodesets and sweep
+       outwards in small steps.
+     - `signoff run` measures every bmult row at every corner. The stand-in
+       tests of tests/test_benches.py pass on the new sweeps.

@@ -14,17 +14,20 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
-# nominal stand-in figures, near the first cut
-NOMINAL = {
-    "a_i0": 30e-9, "a_tc": 2e-3, "a_line": 0.0, "a_n": 1.4, "a_ratio": 4, "a_g5": 1.0,
-    "b_i0": 20e-9, "b_tc": 4e-3, "b_line": 0.0, "b_n": 1.4, "b_ratio": 2, "b_g5": 1.0,
-}
 
 
 def bench_ratios(bench):
     """K2/K1 that a bench deck assumes for each cell."""
     text = (ROOT / "benches" / bench).read_text()
     return {cell: float(value) for cell, value in re.findall(r"^let ratio_(\w) = (\S+)$", text, re.M)}
+
+
+# nominal stand-in figures, near the sized cells, with the benches' K2/K1
+RATIOS = bench_ratios("bmult_temp.sp")
+NOMINAL = {
+    "a_i0": 30e-9, "a_tc": 2e-3, "a_line": 0.0, "a_n": 1.4, "a_ratio": RATIOS["a"], "a_g5": 1.0,
+    "b_i0": 20e-9, "b_tc": 4e-3, "b_line": 0.0, "b_n": 1.4, "b_ratio": RATIOS["b"], "b_g5": 1.0,
+}
 
 
 @dataclass

@@ -2,19 +2,20 @@
 # test_benches.py   bench figures and working-state checks on stand-ins
 # ============================================================================
 
+import math
 import tomllib
 
 import pytest
 
-from conftest import ROOT, bench_ratios, run_bench
+from conftest import NOMINAL, ROOT, bench_ratios, run_bench
 
 TEMP = "bmult_temp.sp"
 LINE = "bmult_line.sp"
 
 # the measure that gates each cell's figures, and the figure it gates
 GATES = {
-    (TEMP, "a"): ("ia27", "i_a_na"), (TEMP, "b"): ("ib27", "i_b_na"),
-    (LINE, "a"): ("ia_ref", "line_a_pct_v"), (LINE, "b"): ("ib_ref", "line_b_pct_v"),
+    (TEMP, "a"): ("gate_a", "i_a_na"), (TEMP, "b"): ("gate_b", "i_b_na"),
+    (LINE, "a"): ("gate_a_v", "line_a_pct_v"), (LINE, "b"): ("gate_b_v", "line_b_pct_v"),
 }
 
 
@@ -42,8 +43,8 @@ def test_temp_figures_match_hand_calculation(tmp_path):
     assert figures["tc_a_ppm"] == pytest.approx(2000.0, rel=1e-3)
     assert figures["tc_b_ppm"] == pytest.approx(4000.0, rel=1e-3)
     assert figures["tc_gap_ppm"] == pytest.approx(2000.0, rel=1e-3)
-    # 1.4 x U_T(27 C) x ln 4
-    assert figures["vds5_a_mv"] == pytest.approx(1.4 * 25.865 * 1.3863, rel=1e-3)
+    # 1.4 x U_T(27 C) x ln(K2/K1)
+    assert figures["vds5_a_mv"] == pytest.approx(1.4 * 25.865 * math.log(NOMINAL["a_ratio"]), rel=1e-3)
 
 
 @pytest.mark.parametrize("tc_a, tc_b", [(2e-3, -1e-3), (-1e-3, 2e-3)])

@@ -125,5 +125,6 @@ def test_units_come_from_the_kit_generators(nanobias):
 def test_main_writes_script_and_report(tmp_path):
     layout.main(ROOT / "design" / "nanobias.toml", tmp_path)
     report = json.loads((tmp_path / "layout" / "bmult_b.json").read_text())
-    assert set(report["arrays"]) == {"mirror", "pair", "triode"}
+    planned = design.load(ROOT / "design" / "nanobias.toml").cells["bmult_b"].arrays
+    assert set(report["arrays"]) == set(planned) == {"mirror", "pair", "triode", "bias"}
     assert (tmp_path / "mag" / "bmult_b.tcl").read_text().rstrip().endswith("quit -noprompt")

@@ -80,13 +80,14 @@ def test_no_ideal_element(nanobias):
 
 def test_changed_size_reaches_netlist(tmp_path):
     text = (ROOT / "design" / "nanobias.toml").read_text()
-    changed = text.replace('m2   = { type = "nmos", l = 5.0, m = 4 }',
-                           'm2   = { type = "nmos", l = 5.0, m = 6 }', 1)
+    line = re.search(r"^m2 .*$", text, re.M).group(0)
+    units = int(re.search(r"m = (\d+)", line).group(1))
+    changed = text.replace(line, line.replace(f"m = {units}", f"m = {units + 2}"), 1)
     assert changed != text
     path = tmp_path / "nanobias.toml"
     path.write_text(changed)
     found = instances(render.render_cell(design.load(path), "bmult_a"))
-    assert found["m2"][2]["m"] == "6"
+    assert found["m2"][2]["m"] == str(units + 2)
 
 
 # ----------------------------------------------------------------------------
@@ -106,6 +107,7 @@ def test_changed_size_reaches_netlist(tmp_path):
     ("design_unplaced.toml", ["m6", "in no array"]),
     ("design_unknown_key.toml", ["device 'm6'", "unknown keys ['stak']"]),
     ("design_empty_array.toml", ["array 'triode'", "holds no device"]),
+    ("design_nested_devices.toml", ["array 'triode'", "devices must be names, not ['m5', 'm6']"]),
     ("design_no_unit.toml", ["missing key 'unit'"]),
     ("design_no_cells.toml", ["[cell] holds no cell"]),
     ("design_cell_not_table.toml", ["[cell.bmult_c]", "must be a table, not 'bmult'"]),

@@ -3,11 +3,12 @@
 # ============================================================================
 
 import argparse
+import difflib
 import os
 import sys
 from pathlib import Path
 
-from . import benchchar, char, design, ekv, layout, render
+from . import benchchar, benchsize, char, design, ekv, layout, loop, render, screen, sizer
 from .layout import pattern
 
 MODEL = "model/ekv_fit.toml"
@@ -39,6 +40,15 @@ def parser():
     sub = commands.add_parser("fit-check", help="refit and compare with the committed model file")
     _design_build(sub)
     sub.add_argument("--committed", default=MODEL)
+
+    for name, text in (("size", "size both beta-multipliers and write the design file"),
+                       ("size-check", "size again and compare with the committed design file"),
+                       ("bench-size", "time the model search against one ngspice deck a candidate")):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("--targets", default="design/targets.toml")
+        sub.add_argument("--model", default=MODEL)
+        sub.add_argument("--build", default="build")
+        sub.add_argument("--design", default="design/nanobias.toml")
 
     sub = commands.add_parser("model", help="print the fitted parameters of one device")
     sub.add_argument("device")
@@ -72,6 +82,24 @@ def fit_check(args):
     return 0
 
 
+def size_check(args):
+    fresh = sizer.main(args.model, args.targets, args.build, Path(args.build) / "size" / "nanobias.toml")
+    try:
+        committed = Path(args.design).read_text().splitlines()
+    except OSError as err:
+        print(f"size-check: cannot read {args.design} ({err.strerror})", file=sys.stderr)
+        return 1
+    diff = list(difflib.unified_diff(committed, fresh.read_text().splitlines(), args.design,
+                                     str(fresh), lineterm=""))
+    for line in diff:
+        print(line, file=sys.stderr)
+    if diff:
+        print(f"size-check: {args.design} differs from a fresh sizing, run make size", file=sys.stderr)
+        return 1
+    print(f"size-check: {args.design} equals a fresh sizing")
+    return 0
+
+
 def model(args):
     if args.device not in design.DEVICES.values():
         raise ekv.FitError(f"device '{args.device}' is not one of {sorted(design.DEVICES.values())}")
@@ -96,9 +124,16 @@ def main(argv=None):
             fit(args, args.out)
         elif args.command == "fit-check":
             return fit_check(args)
+        elif args.command == "size":
+            sizer.main(args.model, args.targets, args.build, args.design)
+        elif args.command == "size-check":
+            return size_check(args)
+        elif args.command == "bench-size":
+            return benchsize.main(args.model, args.targets, args.build)
         elif args.command == "model":
             return model(args)
-    except (design.DesignError, pattern.PatternError, char.CharError, ekv.FitError) as err:
+    except (design.DesignError, pattern.PatternError, char.CharError, ekv.FitError,
+            sizer.SizerError, loop.LoopError, screen.ScreenError) as err:
         print(f"truebias {args.command}: {err}", file=sys.stderr)
         return 1
     return 0

@@ -71,11 +71,22 @@ class Cell:
 
 
 @dataclass
+class Core:
+    mirror_units: int
+    alpha_units: int
+    beta_units: int
+    output_ratio: int
+    devices: dict
+
+
+@dataclass
 class Design:
     path: Path
     kit: str
     units: dict
     cells: dict
+    core: Core = None
+    prediction: dict = field(default_factory=dict)
 
 
 # ----------------------------------------------------------------------------
@@ -125,7 +136,7 @@ def load(path):
     except tomllib.TOMLDecodeError as err:
         raise DesignError(f"{path}: not valid TOML ({err})") from None
 
-    _only(data, ("kit", "unit", "cell"), str(path))
+    _only(data, ("kit", "unit", "cell", "core", "prediction"), str(path))
     kit = _get(data, "kit", str(path), str)
     if kit != KIT:
         raise DesignError(f"{path}: kit '{kit}' is not supported, only '{KIT}'")
@@ -150,7 +161,36 @@ def load(path):
         raise DesignError(f"{path}: [cell] holds no cell")
     for name, entry in cell_table.items():
         cells[name] = _cell(path, name, entry)
-    return Design(path, kit, units, cells)
+    core = _core(path, data["core"]) if "core" in data else None
+    prediction = {}
+    if "prediction" in data:
+        table = _get(data, "prediction", str(path), dict)
+        for name in table:
+            prediction[name] = _get(table, name, f"{path}: [prediction]", float)
+    return Design(path, kit, units, cells, core, prediction)
+
+
+def _device(dwhere, dev):
+    _only(dev, ("type", "l", "m", "stack"), dwhere)
+    kind = _get(dev, "type", dwhere, str)
+    if kind not in DEVICES:
+        raise DesignError(f"{dwhere}: type '{kind}' is not one of {sorted(DEVICES)}")
+    l = _get(dev, "l", dwhere, float)
+    low, high = LENGTH_RANGE[kind]
+    if not low <= l <= high:
+        raise DesignError(f"{dwhere}: l = {l} um lies outside {low} to {high} um")
+    return kind, l, _count(dev, "m", dwhere), _count(dev, "stack", dwhere, default=1)
+
+
+def _core(path, entry):
+    where = f"{path}: [core]"
+    _only(entry, ("mirror_units", "alpha_units", "beta_units", "output_ratio", "device"), where)
+    devices = {}
+    for name, dev in _get(entry, "device", where, dict).items():
+        kind, l, m, stack = _device(f"{where} device '{name}'", dev)
+        devices[name] = Device(name, kind, l, m, stack)
+    return Core(*(_count(entry, name, where) for name in
+                  ("mirror_units", "alpha_units", "beta_units", "output_ratio")), devices)
 
 
 def _cell(path, name, entry):
@@ -163,17 +203,8 @@ def _cell(path, name, entry):
 
     devices = {}
     for dev_name, dev in _get(entry, "device", where, dict).items():
-        dwhere = f"{where} device '{dev_name}'"
-        _only(dev, ("type", "l", "m", "stack"), dwhere)
-        kind = _get(dev, "type", dwhere, str)
-        if kind not in DEVICES:
-            raise DesignError(f"{dwhere}: type '{kind}' is not one of {sorted(DEVICES)}")
-        l = _get(dev, "l", dwhere, float)
-        low, high = LENGTH_RANGE[kind]
-        if not low <= l <= high:
-            raise DesignError(f"{dwhere}: l = {l} um lies outside {low} to {high} um")
-        devices[dev_name] = Device(dev_name, kind, l, _count(dev, "m", dwhere),
-                                   _count(dev, "stack", dwhere, default=1))
+        kind, l, m, stack = _device(f"{where} device '{dev_name}'", dev)
+        devices[dev_name] = Device(dev_name, kind, l, m, stack)
 
     arrays = {}
     placed = set()
@@ -185,6 +216,8 @@ def _cell(path, name, entry):
         if not members:
             raise DesignError(f"{awhere}: holds no device")
         for member in members:
+            if not isinstance(member, str):
+                raise DesignError(f"{awhere}: devices must be names, not {member!r}")
             if member not in devices:
                 raise DesignError(f"{awhere}: device '{member}' is not defined")
             if devices[member].type != kind:

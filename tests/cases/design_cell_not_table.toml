@@ -1,7 +1,7 @@
 # ============================================================================
 # design_cell_not_table.toml   design with a cell that is not a table
 # ============================================================================
-# Copied from design/nanobias.toml. Apart from this header, only line 8
+# From design/nanobias.toml of 8de9458. Apart from this header, only line 8
 # differs (cell.bmult_c = "bmult").
 
 kit = "ihp-sg13g2"

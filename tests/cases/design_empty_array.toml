@@ -1,7 +1,7 @@
 # ============================================================================
 # design_empty_array.toml   design with an array of no device
 # ============================================================================
-# Copied from design/nanobias.toml. Apart from this header, only line 60
+# From design/nanobias.toml of 8de9458. Apart from this header, only line 60
 # differs (bmult_a triode devices = []).
 
 kit = "ihp-sg13g2"

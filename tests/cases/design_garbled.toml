@@ -1,7 +1,7 @@
 # ============================================================================
 # design_garbled.toml   design cut off inside a table
 # ============================================================================
-# Copied from design/nanobias.toml and cut off in line 40, inside the
+# From design/nanobias.toml of 8de9458, cut off in line 40, inside the
 # bmult_a m2c entry.
 
 kit = "ihp-sg13g2"

@@ -1,7 +1,7 @@
 # ============================================================================
 # design_long_l.toml   design with an nMOS past the model's length
 # ============================================================================
-# Copied from design/nanobias.toml. Apart from this header, only line 42
+# From design/nanobias.toml of 8de9458. Apart from this header, only line 42
 # differs (bmult_a m6 l = 10.01).
 
 kit = "ihp-sg13g2"

@@ -1,7 +1,7 @@
 # ============================================================================
 # design_missing_l.toml   design whose M5 has no length
 # ============================================================================
-# Copied from design/nanobias.toml. Apart from this header, only line 41
+# From design/nanobias.toml of 8de9458. Apart from this header, only line 41
 # differs (bmult_a m5 without l).
 
 kit = "ihp-sg13g2"

@@ -1,7 +1,7 @@
 # ============================================================================
 # design_narrow_unit.toml   design with an nMOS unit below the model's width
 # ============================================================================
-# Copied from design/nanobias.toml. Apart from this header, only line 16
+# From design/nanobias.toml of 8de9458. Apart from this header, only line 16
 # differs (nMOS unit w = 0.29).
 
 kit = "ihp-sg13g2"

@@ -1,7 +1,7 @@
 # ============================================================================
 # design_no_cells.toml   design with an empty cell table
 # ============================================================================
-# Copied from design/nanobias.toml. Apart from this header, lines 22 to 100
+# From design/nanobias.toml of 8de9458. Apart from this header, lines 22 to 100
 # (both cells) are replaced by one empty [cell] table.
 
 kit = "ihp-sg13g2"

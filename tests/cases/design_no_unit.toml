@@ -1,7 +1,7 @@
 # ============================================================================
 # design_no_unit.toml   design without its unit tables
 # ============================================================================
-# Copied from design/nanobias.toml. Apart from this header, lines 9 to 21
+# From design/nanobias.toml of 8de9458. Apart from this header, lines 9 to 21
 # (the unit tables) are removed.
 
 kit = "ihp-sg13g2"

@@ -1,7 +1,7 @@
 # ============================================================================
 # design_nokit.toml   design on a kit the tool refuses
 # ============================================================================
-# Copied from design/nanobias.toml. Apart from this header, only line 7
+# From design/nanobias.toml of 8de9458. Apart from this header, only line 7
 # differs (kit = "nokit").
 
 kit = "nokit"

@@ -1,7 +1,7 @@
 # ============================================================================
 # design_short_l.toml   design with an nMOS below the model's length
 # ============================================================================
-# Copied from design/nanobias.toml. Apart from this header, only line 37
+# From design/nanobias.toml of 8de9458. Apart from this header, only line 37
 # differs (bmult_a m1 l = 0.44).
 
 kit = "ihp-sg13g2"

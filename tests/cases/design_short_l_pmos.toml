@@ -1,7 +1,7 @@
 # ============================================================================
 # design_short_l_pmos.toml   design with a pMOS below the model's length
 # ============================================================================
-# Copied from design/nanobias.toml. Apart from this header, only line 31
+# From design/nanobias.toml of 8de9458. Apart from this header, only line 31
 # differs (bmult_a mp1 l = 0.39).
 
 kit = "ihp-sg13g2"

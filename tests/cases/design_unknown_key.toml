@@ -1,7 +1,7 @@
 # ============================================================================
 # design_unknown_key.toml   design with a misspelt stack key
 # ============================================================================
-# Copied from design/nanobias.toml. Apart from this header, only line 42
+# From design/nanobias.toml of 8de9458. Apart from this header, only line 42
 # differs (bmult_a m6 stak = 14).
 
 kit = "ihp-sg13g2"

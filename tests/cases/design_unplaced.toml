@@ -1,7 +1,7 @@
 # ============================================================================
 # design_unplaced.toml   design with a device in no array
 # ============================================================================
-# Copied from design/nanobias.toml. Apart from this header, only line 60
+# From design/nanobias.toml of 8de9458. Apart from this header, only line 60
 # differs (bmult_a triode devices = ["m5"]).
 
 kit = "ihp-sg13g2"

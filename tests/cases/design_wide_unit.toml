@@ -1,7 +1,7 @@
 # ============================================================================
 # design_wide_unit.toml   design with a pMOS unit past the model's width
 # ============================================================================
-# Copied from design/nanobias.toml. Apart from this header, only line 20
+# From design/nanobias.toml of 8de9458. Apart from this header, only line 20
 # differs (pMOS unit w = 10.01).
 
 kit = "ihp-sg13g2"

@@ -1,0 +1,49 @@
+# ============================================================================
+# model_no_fs.toml   model file without the fs corner of the pMOS
+# ============================================================================
+
+[sg13_hv_nmos]
+w_um  = 0.5
+vds_v = 1
+
+fit = [
+  { corner = "tt", temp_c =  27, l_um =   10, is_per_square =  1.500e-07, n =  1.280e+00, vt0 =  5.570e-01, rms_log_error =  3.700e-02 },
+  { corner = "ss", temp_c =  27, l_um =   10, is_per_square =  1.500e-07, n =  1.280e+00, vt0 =  5.570e-01, rms_log_error =  3.700e-02 },
+  { corner = "ff", temp_c =  27, l_um =   10, is_per_square =  1.500e-07, n =  1.280e+00, vt0 =  5.570e-01, rms_log_error =  3.700e-02 },
+  { corner = "sf", temp_c =  27, l_um =   10, is_per_square =  1.500e-07, n =  1.280e+00, vt0 =  5.570e-01, rms_log_error =  3.700e-02 },
+  { corner = "fs", temp_c =  27, l_um =   10, is_per_square =  1.500e-07, n =  1.280e+00, vt0 =  5.570e-01, rms_log_error =  3.700e-02 },
+]
+
+temperature = [
+  { corner = "tt", l_um =   10, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01 },
+  { corner = "ss", l_um =   10, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01 },
+  { corner = "ff", l_um =   10, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01 },
+  { corner = "sf", l_um =   10, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01 },
+  { corner = "fs", l_um =   10, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01 },
+]
+
+flicker = [
+  { l_um =   10, density_a = 1e-07, k_v2um2 =  4.900e-10, af =  1.000e+00 },
+]
+
+[sg13_hv_pmos]
+w_um  = 1
+vds_v = 1
+
+fit = [
+  { corner = "tt", temp_c =  27, l_um =   10, is_per_square =  4.000e-08, n =  1.300e+00, vt0 =  6.500e-01, rms_log_error =  3.700e-02 },
+  { corner = "ss", temp_c =  27, l_um =   10, is_per_square =  4.000e-08, n =  1.300e+00, vt0 =  6.500e-01, rms_log_error =  3.700e-02 },
+  { corner = "ff", temp_c =  27, l_um =   10, is_per_square =  4.000e-08, n =  1.300e+00, vt0 =  6.500e-01, rms_log_error =  3.700e-02 },
+  { corner = "sf", temp_c =  27, l_um =   10, is_per_square =  4.000e-08, n =  1.300e+00, vt0 =  6.500e-01, rms_log_error =  3.700e-02 },
+]
+
+temperature = [
+  { corner = "tt", l_um =   10, dvt0_dt = -1.200e-03, mobility_m =  9.000e-01 },
+  { corner = "ss", l_um =   10, dvt0_dt = -1.200e-03, mobility_m =  9.000e-01 },
+  { corner = "ff", l_um =   10, dvt0_dt = -1.200e-03, mobility_m =  9.000e-01 },
+  { corner = "sf", l_um =   10, dvt0_dt = -1.200e-03, mobility_m =  9.000e-01 },
+]
+
+flicker = [
+  { l_um =   10, density_a = 1e-07, k_v2um2 =  2.000e-10, af =  1.000e+00 },
+]

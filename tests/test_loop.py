@@ -1,0 +1,145 @@
+# ============================================================================
+# test_loop.py   beta-multiplier loop against hand calculation
+# ============================================================================
+
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+from scipy import optimize
+
+from conftest import ROOT
+from truebias import ekv, loop
+
+MODEL = ROOT / "model" / "ekv_fit.toml"
+W = 0.5
+
+
+@pytest.fixture(scope="module")
+def model():
+    return ekv.load_model(MODEL)
+
+
+# ----------------------------------------------------------------------------
+# V_DS5 in weak inversion
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio", [2, 5, 8])
+def test_vds5_is_ut_ln_k_with_bulk_at_vss(ratio):
+    # Appendix C refers every voltage to the bulk, and M2's bulk is VSS, so
+    # equal pinch-off voltages give I_S2 exp(-V_S2 / U_T) = I_S1 and no n
+    ut = ekv.thermal_voltage(27.0)
+    is1 = 1e-7
+    current = 1e-4 * is1
+    vds5, _, _ = loop._voltages(np.array([current]), ut, is1, ratio * is1, 1e-8, 1e-8,
+                                1.3, 1.3, 1.3, 0.6, 0.6, 0.6)
+    assert vds5[0] == pytest.approx(ut * math.log(ratio), rel=0.02)
+
+
+@pytest.mark.parametrize("ratio", [2, 5, 8])
+def test_vds5_is_n_ut_ln_k_with_bulk_on_source(ratio):
+    # with M2's bulk on its own source, C.2 sees V_GS2 - V_T0 and the gate
+    # drop of M2 is V_DS5 smaller than M1's, so n comes in
+    one = type("P", (), {"is_per_square": 1e-7, "n": 1.3, "vt0": 0.6})
+    ut = ekv.thermal_voltage(27.0)
+    vg = 0.3
+    i1 = ekv.forward_current(vg, 0.0, one, W, 5.0, 27.0)
+
+    def balance(vs):
+        return ekv.forward_current(vg - vs, 0.0, one, ratio * W, 5.0, 27.0) - i1
+
+    vs = optimize.brentq(balance, 0.0, 1.0, xtol=1e-12)
+    assert i1 / ekv.specific_current(W, 5.0, 1e-7) < 1e-3
+    assert vs == pytest.approx(1.3 * ut * math.log(ratio), rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# M5 at small V_DS
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("overdrive", [-0.1, 0.2, 0.6])
+def test_m5_resistance_matches_gds_of_c2_c3(overdrive):
+    # gds at V_DS = 0 is I_S F'(v_p / U_T) / U_T with F(v) = ln(1 + e^(v/2))^2
+    one = type("P", (), {"is_per_square": 2e-7, "n": 1.25, "vt0": 0.55})
+    ut = ekv.thermal_voltage(27.0)
+    vg = one.vt0 + overdrive
+    vp = (vg - one.vt0) / one.n / ut
+    specific = ekv.specific_current(W, 9.0, one.is_per_square)
+    slope = math.log1p(math.exp(vp / 2)) * math.exp(vp / 2) / (1 + math.exp(vp / 2))
+    gds = specific * slope / ut
+    vds = 1e-4
+    current = ekv.drain_current(vg, vds, 0.0, one, W, 9.0, 27.0)
+    assert vds / current == pytest.approx(1.0 / gds, rel=0.01)
+
+    # the loop's own form of I5
+    vp5 = (vg - one.vt0) / one.n
+    loop_current = specific * (loop.shape(vp5 / ut) - loop.shape((vp5 - vds) / ut))
+    assert loop_current == pytest.approx(current, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Working state
+# ----------------------------------------------------------------------------
+
+SIZED = loop.Subcircuit(ratio=5, m1=4, l1=5.0, s5=5, l5=9.0, s6=24, l6=10.0)
+
+
+def test_gain_falls_through_zero_at_the_working_state(model):
+    batch = loop.Batch(model, "tt", [SIZED], [27.0], W)
+    found = batch.solve()
+    assert found.ok.all()
+    current = found.current[0, 0]
+    assert batch.gain(np.array([[0.9 * current]]))[0, 0] > 0
+    assert batch.gain(np.array([[1.1 * current]]))[0, 0] < 0
+    assert abs(batch.gain(np.array([[current]]))[0, 0]) < 1e-9
+
+
+def test_reasons_of_a_refused_state(model, monkeypatch):
+    # a loop at its working state, refused once the window is moved past it
+    good = loop.solve(model, "tt", [SIZED], [27.0], W)
+    factor = good.vds5[0, 0] / (ekv.thermal_voltage(27.0) * math.log(SIZED.ratio))
+    monkeypatch.setattr(loop, "VDS5_WINDOW", (factor * 1.01, 2.0))
+    refused = loop.solve(model, "tt", [SIZED], [27.0], W)
+    assert not refused.ok.any()
+    assert refused.reason[0, 0] == "V_DS5 outside 1 to 2 U_T ln(K2/K1)"
+    assert np.isnan(refused.current[0, 0])
+
+    monkeypatch.setattr(loop, "VDS5_WINDOW", (factor * 0.99, 2.0))
+    assert loop.solve(model, "tt", [SIZED], [27.0], W).ok.all()
+
+
+@pytest.mark.parametrize("offset, expected", [(-0.01, False), (0.01, True)])
+def test_gate_of_m6_headroom(model, monkeypatch, offset, expected):
+    good = loop.solve(model, "tt", [SIZED], [27.0], W)
+    vg5 = good.vg5[0, 0]
+    # VDD_MIN - G5_HEADROOM just under or just over the gate of M6
+    monkeypatch.setattr(loop, "VDD_MIN", vg5 + loop.G5_HEADROOM + offset)
+    found = loop.solve(model, "tt", [SIZED], [27.0], W)
+    assert bool(found.ok.all()) == expected
+    if not expected:
+        assert found.reason[0, 0] == "gate of M6 less than 1 V below VDD"
+
+
+def test_working_state_is_the_first_fall_from_the_low_end(model):
+    # the circuit's high state, with the pMOS mirror out of saturation, is
+    # not in the model; bench and screen refuse it by the gate of M6
+    batch = loop.Batch(model, "tt", [SIZED], [27.0], W)
+    found = batch.solve()
+    gains = batch.gain(loop.CURRENT_GRID[None, :])[0]
+    falls = np.flatnonzero((gains[:-1] > 0) & (gains[1:] <= 0))
+    assert len(falls) >= 1
+    assert found.current[0, 0] <= loop.CURRENT_GRID[falls[0] + 1]
+
+
+def test_missing_corner_fails(model):
+    broken = {device: dict(table) for device, table in model.items()}
+    broken[loop.NMOS] = dict(broken[loop.NMOS],
+                             fit=[row for row in model[loop.NMOS]["fit"] if row["corner"] != "fs"])
+    with pytest.raises(loop.LoopError, match="no corner fs for sg13_hv_nmos"):
+        loop.solve(broken, "fs", [SIZED], [27.0], W)
+
+
+def test_length_outside_the_fit_fails(model):
+    with pytest.raises(loop.LoopError, match="outside the fitted lengths"):
+        loop.solve(model, "tt", [replace(SIZED, l5=12.0)], [27.0], W)

@@ -1,0 +1,251 @@
+# ============================================================================
+# loop.py   beta-multiplier loop solved with the fitted model
+# ============================================================================
+# Voltages are referred to the bulk (VSS), as in Appendix C. In the
+# model's form F(v) = ln(1 + exp(v / 2))^2, so the pinch-off voltage of a
+# saturated device follows from its current as U_T Finv(I / I_S).
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import elementwise
+
+from . import ekv
+
+NMOS = "sg13_hv_nmos"
+PMOS = "sg13_hv_pmos"
+
+# working-state window, as in benches/bmult_temp.sp
+VDS5_WINDOW = (1.0, 2.0)
+G5_HEADROOM = 1.0
+VDD_MIN = 3.0
+
+# log grid on which the working state is bracketed
+CURRENT_GRID = np.logspace(-12, -5, 141)
+
+
+class LoopError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Model parameters at any temperature and length
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Arrays:
+    is_per_square: np.ndarray
+    n: np.ndarray
+    vt0: np.ndarray
+
+
+def _rows(model, device, corner):
+    if device not in model:
+        raise LoopError(f"the model file has no device {device}")
+    fits = [row for row in model[device]["fit"] if row["corner"] == corner]
+    laws = [row for row in model[device]["temperature"] if row["corner"] == corner]
+    if not fits or not laws:
+        raise LoopError(f"the model file has no corner {corner} for {device}")
+    return fits, laws
+
+
+def _at_length(model, device, corner, l):
+    """Fit rows (by temperature) and temperature law at length l.
+
+    Between two fitted lengths each figure is interpolated linearly in 1/L,
+    with the per-square current in its logarithm.
+    """
+    fits, laws = _rows(model, device, corner)
+    lengths = sorted({row["l_um"] for row in fits})
+    if not lengths[0] <= l <= lengths[-1]:
+        raise LoopError(f"L = {l:g} um lies outside the fitted lengths {lengths} um of {device}")
+    upper = next(x for x in lengths if x >= l)
+    lower = max(x for x in lengths if x <= l)
+    weight = 0.0 if upper == lower else (1 / l - 1 / lower) / (1 / upper - 1 / lower)
+
+    def blend(a, b, log=False):
+        if log:
+            return math.exp((1 - weight) * math.log(a) + weight * math.log(b))
+        return (1 - weight) * a + weight * b
+
+    temps = sorted({row["temp_c"] for row in fits if row["l_um"] == lower})
+    by_temp = {}
+    for temp_c in temps:
+        pick = {row["l_um"]: row for row in fits if row["temp_c"] == temp_c}
+        if lower not in pick or upper not in pick:
+            raise LoopError(f"the model file misses {device} {corner} at {temp_c} C")
+        a, b = pick[lower], pick[upper]
+        by_temp[temp_c] = (blend(a["is_per_square"], b["is_per_square"], log=True),
+                           blend(a["n"], b["n"]), blend(a["vt0"], b["vt0"]))
+    law = {row["l_um"]: row for row in laws}
+    if lower not in law or upper not in law:
+        raise LoopError(f"the model file has no temperature law of {device} {corner} at L = {l:g} um")
+    slope = blend(law[lower]["dvt0_dt"], law[upper]["dvt0_dt"])
+    mobility = blend(law[lower]["mobility_m"], law[upper]["mobility_m"])
+    return by_temp, slope, mobility
+
+
+def parameters(model, device, corner, l, temps_c):
+    """Model figures at each temperature: VT0 on its slope and the mobility
+    law of equation 5.15 from the 27 C fit, with n interpolated between the
+    fitted temperatures."""
+    by_temp, slope, mobility = _at_length(model, device, corner, l)
+    if 27 not in by_temp:
+        raise LoopError(f"the model file has no 27 C fit of {device} {corner}")
+    temps_c = np.asarray(temps_c, dtype=float)
+    known = sorted(by_temp)
+    n = np.interp(temps_c, known, [by_temp[t][1] for t in known])
+    is27, n27, vt27 = by_temp[27]
+    ratio = (temps_c + ekv.KELVIN) / (27 + ekv.KELVIN)
+    is_sq = is27 * (n / n27) * ratio ** (2.0 - mobility)
+    return Arrays(is_sq, n, vt27 + slope * (temps_c - 27))
+
+
+# ----------------------------------------------------------------------------
+# Model form
+# ----------------------------------------------------------------------------
+
+def shape(v):
+    """F(v) = ln(1 + exp(v / 2))^2, v in units of U_T."""
+    return np.logaddexp(0.0, v / 2.0) ** 2
+
+
+def shape_inverse(i):
+    """v with F(v) = i."""
+    root = np.sqrt(i)
+    # expm1 of a large root overflows; there F(v) is (v / 2)^2
+    return np.where(root > 30, 2.0 * root, 2.0 * np.log(np.expm1(np.minimum(root, 30))))
+
+
+# ----------------------------------------------------------------------------
+# Subcircuit
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Subcircuit:
+    """Sizes of one beta-multiplier in nMOS units of width w.
+
+    M1 is m1 units in parallel and M2 ratio times as many, both of length
+    l1. M5 and M6 are one unit wide, series stacks of s5 and s6 units of
+    lengths l5 and l6.
+    """
+    ratio: int
+    m1: int
+    l1: float
+    s5: int
+    l5: float
+    s6: int
+    l6: float
+
+    @property
+    def label(self):
+        return (f"K={self.ratio} M1={self.m1}x{self.l1:g} M5={self.s5}x{self.l5:g} "
+                f"M6={self.s6}x{self.l6:g}")
+
+
+@dataclass
+class Solution:
+    """Working state of a batch of subcircuits over a temperature grid.
+
+    Arrays have the shape (subcircuits, temperatures); a point without a
+    working state holds nan and ok is False.
+    """
+    temps_c: np.ndarray
+    current: np.ndarray
+    vds5: np.ndarray
+    vg5: np.ndarray
+    vg1: np.ndarray
+    ok: np.ndarray
+    reason: np.ndarray
+
+
+class Batch:
+    """Subcircuits evaluated together at one corner."""
+
+    def __init__(self, model, corner, subcircuits, temps_c, w):
+        self.subcircuits = list(subcircuits)
+        self.temps_c = np.asarray(temps_c, dtype=float)
+        self.ut = ekv.thermal_voltage(self.temps_c)[None, :]
+        cache = {}
+
+        def stacked(l):
+            if l not in cache:
+                cache[l] = parameters(model, NMOS, corner, l, self.temps_c)
+            return cache[l]
+
+        def gather(length, factor):
+            p = [stacked(length(s)) for s in self.subcircuits]
+            is_sq = np.array([x.is_per_square for x in p]) * np.array([factor(s) for s in self.subcircuits])[:, None]
+            return is_sq, np.array([x.n for x in p]), np.array([x.vt0 for x in p])
+
+        # specific currents; a series stack is one device of the summed length
+        self.is1, self.n1, self.vt1 = gather(lambda s: s.l1, lambda s: s.m1 * w / s.l1)
+        self.is2 = self.is1 * np.array([s.ratio for s in self.subcircuits])[:, None]
+        self.is5, self.n5, self.vt5 = gather(lambda s: s.l5, lambda s: w / (s.s5 * s.l5))
+        self.is6, self.n6, self.vt6 = gather(lambda s: s.l6, lambda s: w / (s.s6 * s.l6))
+        self.ratio = np.array([s.ratio for s in self.subcircuits], dtype=float)[:, None]
+
+    def arguments(self):
+        """Per-point figures, broadcast to one shape, in the order of _voltages."""
+        names = ("ut", "is1", "is2", "is5", "is6", "n1", "n5", "n6", "vt1", "vt5", "vt6")
+        shape_ = self.is1.shape
+        return tuple(np.broadcast_to(getattr(self, name), shape_).copy() for name in names)
+
+    def voltages(self, current):
+        return _voltages(current, *self.arguments())
+
+    def gain(self, current):
+        return _gain(current, *self.arguments())
+
+    def solve(self):
+        shape_ = self.is1.shape
+        grid = CURRENT_GRID[None, None, :] * np.ones(shape_ + (1,))
+        args = self.arguments()
+        gains = np.stack([_gain(grid[..., k], *args) for k in range(len(CURRENT_GRID))], axis=-1)
+
+        # first fall through zero from the low end of the grid
+        falls = (gains[..., :-1] > 0) & (gains[..., 1:] <= 0)
+        found = falls.any(axis=-1)
+        index = np.argmax(falls, axis=-1)
+        low = np.where(found, CURRENT_GRID[index], CURRENT_GRID[0])
+        high = np.where(found, CURRENT_GRID[np.minimum(index + 1, len(CURRENT_GRID) - 1)], CURRENT_GRID[1])
+
+        # roots in log current, so one tolerance suits every decade
+        def residual(log_i, *point):
+            return _gain(np.exp(log_i), *point)
+
+        result = elementwise.find_root(residual, (np.log(low), np.log(high)), args=args,
+                                       tolerances={"xatol": 1e-12, "xrtol": 1e-12})
+        current = np.where(found & result.success, np.exp(result.x), np.nan)
+
+        vds5, vg5, vg1 = self.voltages(np.where(np.isfinite(current), current, 1e-9))
+        ideal = self.ut * np.log(self.ratio)
+        factor = vds5 / ideal
+        reason = np.full(shape_, "", dtype=object)
+        reason[(factor < VDS5_WINDOW[0]) | (factor > VDS5_WINDOW[1])] = "V_DS5 outside 1 to 2 U_T ln(K2/K1)"
+        reason[vg5 > VDD_MIN - G5_HEADROOM] = "gate of M6 less than 1 V below VDD"
+        reason[~np.isfinite(current)] = "no working state"
+        ok = reason == ""
+        nan = np.nan
+        return Solution(self.temps_c, np.where(ok, current, nan), np.where(ok, vds5, nan),
+                        np.where(ok, vg5, nan), np.where(ok, vg1, nan), ok, reason)
+
+
+def _voltages(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6):
+    vp1 = ut * shape_inverse(current / is1)
+    vds5 = vp1 - ut * shape_inverse(current / is2)
+    vg5 = vt6 + n6 * ut * shape_inverse(current / is6)
+    vg1 = vt1 + n1 * vp1
+    return vds5, vg5, vg1
+
+
+def _gain(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6):
+    """I5 / I - 1, positive between the zero state and the working state."""
+    vds5, vg5, _ = _voltages(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6)
+    vp5 = (vg5 - vt5) / n5
+    return is5 * (shape(vp5 / ut) - shape((vp5 - vds5) / ut)) / current - 1.0
+
+
+def solve(model, corner, subcircuits, temps_c, w):
+    return Batch(model, corner, subcircuits, temps_c, w).solve()

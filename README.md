@@ -2,7 +2,7 @@
 
 truebias sizes, draws and signs off nanoampere current references and their bias distribution on IHP SG13G2, using the 3.3 V devices sg13_hv_nmos, sg13_hv_pmos and cap_cmim. The reference is the one of Chapter 5 of "Research on area-efficient, low power reference circuit" (Kumara, 2011). Two beta-multipliers, whose resistor is an nMOS (M5) held in deep triode by a diode-connected nMOS (M6), give two currents that both rise with temperature at different rates, and the weighted difference of the two cancels the temperature coefficient.
 
-This release holds the two beta-multipliers, bmult_a and bmult_b, from their design file to a signed-off layout, and the characterisation of the kit's hv devices with the fit of the all-region model of Appendix C of the same work. The cell sizes are a hand-chosen first cut. The reference core, the distribution tree and the sizer follow in later releases, and every part not built yet stands in signoff/pending.
+This release holds the characterisation of the kit's hv devices with the fit of the all-region model of Appendix C of the same work, the sizer, and the two beta-multipliers, bmult_a and bmult_b, from the sizer's design file to a signed-off layout. The sizer also writes the weights and the output stage of the reference core. The proof of the sizer against simulation, the reference core and the distribution tree follow in later releases, and every part not built yet stands in signoff/pending.
 
 ## 1 Cells
 
@@ -23,8 +23,10 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
 
 | Command | What it does |
 | --- | --- |
-| `bash .ci/run` | installs what is missing, builds every netlist and layout, characterises the devices, checks the fit against model/ekv_fit.toml, runs the tests and `signoff run signoff/nanobias.toml` |
-| `make test` | builds the Python environment in build/venv, characterises the devices and runs the tests |
+| `make` | the main job: sizes both cells into design/nanobias.toml, renders and lays them out, and runs `signoff run signoff/nanobias.toml` |
+| `make test` | builds the Python environment in build/venv, characterises the devices, renders the cells and runs the tests |
+
+`bash .ci/run` does what CI does on a fresh machine: it installs what is missing, builds every netlist and layout, characterises the devices, checks the fit against model/ekv_fit.toml and a fresh sizing against design/nanobias.toml, runs `make test` and then `signoff run` whole.
 
 The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
 
@@ -46,12 +48,13 @@ Each stage reads files and writes files that the next stage reads. The renderer 
 | --- | --- | --- | --- |
 | Characterisation | kit models, design/nanobias.toml (unit widths), templates/char | build/char/DEVICE_CORNER.csv, build/char/DEVICE_noise.txt | `make characterise` |
 | Fit | build/char | model/ekv_fit.toml (committed, generated) | `make fit` |
+| Sizer | design/targets.toml, model/ekv_fit.toml, build/char (gds tables), templates/cells | design/nanobias.toml (committed, generated), build/size | `make size` |
 | Rendering | design/nanobias.toml, templates/cells | build/cells/CELL.spice | `make netlists` |
 | Layout | design/nanobias.toml | build/mag/CELL.tcl, build/layout/CELL.json, build/gds/CELL.gds | `make layout` |
 | Tests | truebias, tests | | `make test` |
 | Sign-off | build, benches, signoff | build/signoff/nanobias/report.json | `make signoff` |
 
-`make fit-check` refits the tables into build/model and fails when a figure moves by more than 0.5 % from the committed model file, which CI runs. `truebias model DEVICE --corner C --temp T --l L` prints the fitted parameters of one device, and `make bench-char` times the batched sweeps against one deck a bias point. Section 1 of docs/characterisation.md gives the fitted figures. `make clean` removes build/. GDS, Magic views, waveforms and extraction output are never committed.
+`make fit-check` refits the tables into build/model and fails when a figure moves by more than 0.5 % from the committed model file, and `make size-check` sizes again into build/size and fails when the result differs from design/nanobias.toml. CI runs both. `truebias model DEVICE --corner C --temp T --l L` prints the fitted parameters of one device, `make bench-char` times the batched sweeps against one deck a bias point, and `make bench-size` times the sizer's model search against one ngspice deck a candidate. Section 1 of docs/characterisation.md gives the fitted figures, and docs/sizer.md the sizer's steps, choices and predictions. `make clean` removes build/. GDS, Magic views, waveforms and extraction output are never committed.
 
 ## 4 Repository
 
@@ -59,13 +62,13 @@ The folders hold the following.
 
 | Folder | Contents |
 | --- | --- |
-| design | nanobias.toml, the device sizes and array plans of every cell |
+| design | targets.toml, the sizer's inputs, and nanobias.toml, the device sizes, array plans and predictions that the sizer writes |
 | templates/cells | Jinja2 templates of the cell netlists |
 | templates/char | Jinja2 templates of the device sweep and noise decks |
 | model | ekv_fit.toml, the fitted device model |
-| truebias | design file reader, characterisation, model fit, renderer and the layout writer (truebias/layout) |
+| truebias | design file reader, characterisation, model fit, loop solver and sizer, renderer and the layout writer (truebias/layout) |
 | benches | ngspice benches that signoff runs on the extracted cells |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | pytest tests, with their inputs in tests/cases |
-| docs | cell datasheet and device characterisation |
+| docs | cell datasheet, device characterisation and the sizer |
 | doc | design_review.rst, the table of every review finding with its fix and test |

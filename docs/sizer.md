@@ -1,0 +1,88 @@
+# Sizer of the beta-multiplier pair
+
+## 1 Design
+
+The sizer chooses the sizes of bmult_a and bmult_b, the weights alpha and beta of the core's subtraction I_REF = alpha I_A - beta I_B, and the output mirror. It reads design/targets.toml, which a user edits, and model/ekv_fit.toml, the fitted Appendix C model of "Research on area-efficient, low power reference circuit". It writes design/nanobias.toml, which is generated and committed. `make size` runs it, and .ci/run runs `make size-check`, which sizes again into build/size and fails when the result differs from the committed file.
+
+The steps are listed below. The model solves every candidate, and ngspice then sweeps every candidate that the model keeps, because the model cannot rank the TCs (section 2).
+
+| Step | Work | Engine |
+| --- | --- | --- |
+| Loop | Solves each subcircuit at the five corners from -20 C to 80 C in 5 C steps and at 27 C. The unknown is the loop current; M1 and M2 share their pinch-off voltage, M2's source sits at V_DS5 above its bulk, M5 is evaluated with both IF and IR, and M6 sets the gate of M5. The working state is the first fall of I5 / I - 1 through zero on a log grid from 1 pA, refined in log I by SciPy's elementwise root finder. | Appendix C model |
+| Window | Keeps a subcircuit when V_DS5 lies within 1 to 2 times U_T ln(K2/K1) and the gate of M6 at least 1 V under 3.0 V at every corner and temperature, with 5 nA to 50 nA at tt and 27 C. | model |
+| Screen | Renders each kept subcircuit with the cell template and sweeps it from 27 C to 80 C and from 27 C to -20 C in 1 C steps at every corner, seeded with the model's node voltages, and applies the same window. | ngspice, one run a folder and a worker |
+| Pairs | For every ordered pair whose A is flatter at every corner, the gain G that minimises the box TC of G I_A / I_A(27) - (G - 1) I_B / I_B(27) at tt is found by golden section, since that TC is convex in G. The same r = beta / alpha then gives the box TC at the other four corners. Pairs are ranked by the worst corner and then by the lower G, within G <= 9, the supply budget of 1.15 uA and weights that whole units can build. | model, then ngspice currents |
+| Whole units | Every even mirror count d from 8 to 16 with copy counts rounded to whole units of at least 8 is tried. For each, both unit lengths of M5 are solved again by Newton steps on the end-to-end slope and the core current, put on a 0.01 um grid, and the neighbouring grid pair with the least box TC and a core within 2 % of 20 nA is kept. The choice with the least box TC wins. | ngspice at tt |
+| Output | The output ratio is 100 nA / 20 nA = 5 units. Output mirror devices are 10 um units in series until gm/ID is at most 8 /V. | model |
+| Predictions | Written under [prediction] from the model at the chosen sizes and weights. | model |
+
+Every array keeps each unit within 19 um of its guard ring, 1 um inside the kit's 20 um latch-up rules LU.a and LU.b, because the ring is the array's only tap. The sizer picks the row count nearest to square that allows it, from the layout writer's own geometry.
+
+## 2 Model against simulation
+
+The Appendix C model cannot rank the candidates by TC. Of the 602 subcircuits that it keeps, 430 pass the ngspice screen. The model puts their box TC at tt between 4 093 and 5 138 ppm/C, while ngspice gives -1 515 to 5 620 ppm/C for the same cells, in an order that follows the overdrive of M6 as much as K2/K1. The model holds one mobility exponent and one VT0 slope for M5 and M6, which are of the same device and length, so each loop scales with temperature nearly as a whole. The table gives the chosen pair before the re-solve (M5 of 9 um units), from the `make size` run that wrote the committed design file.
+
+| Figure at tt | Model | ngspice |
+| --- | --- | --- |
+| I_A at 27 C (nA) | 34.79 | 45.73 |
+| TC_A, box (ppm/C) | 4 875 | 1 596 |
+| I_B at 27 C (nA) | 35.72 | 45.50 |
+| TC_B, box (ppm/C) | 4 925 | 2 096 |
+
+The model's best pair reaches 304 ppm/C at its worst corner in the model, and its cell A (K2/K1 = 6, M1 1 x 10 um, M5 3 x 9 um, M6 4 x 10 um) is among the steepest in ngspice. The pairs are therefore ranked on the ngspice currents, and the model's predictions are kept so that the proof of the next release shows their error. tests/test_sizer_sim.py compares the predicted I_A and I_B with bmult_temp on the rendered cells at tt and lists both as misses in tests/sizer_misses.txt (33.31 nA against 43.42 nA, and 34.12 nA against 42.59 nA).
+
+The current of each cell also falls steeply with the length of M5, about 5 % for 1 % of length, and its TC rises with it. After rounding, the balance and the core current can therefore only be restored together by moving both lengths, and the two conditions are nearly parallel, so a small rounding error needs a move of a few percent in both.
+
+## 3 Results
+
+The five best pairs in the model and in ngspice are listed below, with the box TC in ppm/C at each corner with the weighting of tt and the supply estimate I_DD in uA. The figures are printed by the `make size` run that wrote the committed design file, and every .ci/run prints them again in `make size-check`.
+
+| Rank | A | B | I_A (nA) | I_B (nA) | G | tt | ss | ff | sf | fs | Worst | I_DD |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| model 1 | K=6 M1=1x10 M5=3x9 M6=4x10 | K=4 M1=4x5 M5=6x9 M6=24x10 | 17.00 | 15.14 | 6.67 | 234 | 298 | 296 | 304 | 280 | 304 | 0.910 |
+| model 2 | K=6 M1=1x10 M5=3x9 M6=4x10 | K=5 M1=4x5 M5=6x9 M6=20x10 | 17.00 | 16.49 | 6.71 | 233 | 297 | 296 | 304 | 280 | 304 | 0.915 |
+| model 3 | K=6 M1=1x10 M5=3x9 M6=4x10 | K=6 M1=4x5 M5=6x9 M6=18x10 | 17.00 | 18.08 | 6.72 | 233 | 297 | 296 | 304 | 280 | 304 | 0.920 |
+| model 4 | K=6 M1=1x10 M5=3x9 M6=4x10 | K=5 M1=4x5 M5=5x9 M6=14x10 | 17.00 | 15.80 | 6.79 | 233 | 297 | 295 | 304 | 280 | 304 | 0.914 |
+| model 5 | K=6 M1=1x10 M5=3x9 M6=4x10 | K=8 M1=4x5 M5=6x9 M6=16x10 | 17.00 | 21.29 | 6.73 | 233 | 297 | 296 | 304 | 280 | 304 | 0.929 |
+| ngspice 1 | K=5 M1=4x5 M5=5x9 M6=24x10 | K=8 M1=2x5 M5=5x9 M6=14x10 | 45.73 | 45.50 | 4.20 | 14 | 27 | 27 | 20 | 12 | 27 | 1.038 |
+| ngspice 2 | K=3 M1=4x5 M5=3x9 M6=18x10 | K=8 M1=1x5 M5=6x9 M6=14x10 | 48.89 | 34.57 | 3.72 | 9 | 24 | 27 | 13 | 17 | 27 | 1.005 |
+| ngspice 3 | K=5 M1=2x5 M5=6x9 M6=24x10 | K=8 M1=1x5 M5=4x9 M6=8x10 | 34.83 | 47.07 | 2.94 | 11 | 22 | 32 | 10 | 19 | 32 | 0.984 |
+| ngspice 4 | K=6 M1=4x10 M5=5x9 M6=16x10 | K=4 M1=1x10 M5=4x9 M6=8x10 | 46.53 | 24.49 | 2.25 | 9 | 13 | 32 | 10 | 12 | 32 | 0.938 |
+| ngspice 5 | K=5 M1=4x5 M5=5x9 M6=24x10 | K=6 M1=2x5 M5=5x9 M6=16x10 | 45.73 | 39.11 | 4.08 | 17 | 32 | 19 | 24 | 14 | 32 | 1.016 |
+
+The first ngspice pair is built. Its ideal weights are 1.8355 and 1.4054, and the whole-unit choices gave the figures below. The residual is the rounding error of each weight times G, and the box TCs are at tt.
+
+| Weights | Residual x G, A | Residual x G, B | Box TC rounded (ppm/C) | After the re-solve (ppm/C) | M5 units of A and B (um) |
+| --- | --- | --- | --- | --- | --- |
+| 22/12, 17/12 | -0.49 % | +3.37 % | 64 | 45 | 9.23, 9.24 |
+| 26/14, 20/14 | +4.96 % | +6.93 % | 37 | 30 | 9.13, 9.12 |
+| 18/10, 14/10 | -8.11 % | -1.60 % | 111 | 59 | 9.32, 9.35 |
+| 15/8, 11/8 | +9.04 % | -9.07 % | 250 | no grid pair keeps the core within 2 % | |
+| 29/16, 22/16 | -5.25 % | -9.07 % | 61 | 70 | 8.83, 8.84 |
+
+With 26/14 and 20/14, ngspice puts the core at 19.79 nA (-1.07 %) with box TCs of 30, 49, 21, 38 and 24 ppm/C at tt, ss, ff, sf and fs. These are figures of the two rendered cells weighted in arithmetic. The core itself is not drawn yet.
+
+The predictions are listed below. They are the model's figures at the chosen sizes, and the line, noise and area figures come from the gds tables, the flicker fit and the layout writer.
+
+| Name | Value | Meaning |
+| --- | --- | --- |
+| i_a_na, i_b_na | 33.31, 34.12 | I_A and I_B at tt, 27 C, 3.3 V |
+| weight_a, weight_b | 1.857, 1.429 | 26/14 and 20/14 |
+| gain_g | 4.714 | alpha I_A / I_REF |
+| i_core_na | 13.12 | alpha I_A - beta I_B |
+| output_ratio | 5 | |
+| tc_a_ppm, tc_b_ppm | 4 905, 4 955 | box TC, -20 C to 80 C |
+| tc_ppm_tt .. tc_ppm_fs | 4 707 to 4 743 | box TC of the weighted output |
+| gm_m1_us, gm_m2_us | 0.7335, 0.8778 | of bmult_a |
+| line_pct_v | 0.0696 | with the loop factor 2 / ln(K2/K1) and G |
+| inoise_na | 0.498 | mirror noise, 10 Hz to 100 kHz |
+| isupply_ua | 0.977 | |
+| area_um2 | 99 200 | both cells as drawn and the core's arrays without routing |
+
+The TC predictions are the model's and miss by two orders of magnitude, for the reason of section 2.
+
+## 4 Speed
+
+`make bench-size` times the model search over all 1 920 candidates at tt against one ngspice deck a candidate for 12 candidates spread over those that hold the working state. It is a benchmark and not a test. One run on 8 cores gave 0.473 ms a candidate for the model and 0.23 s to 0.45 s a candidate for ngspice, a ratio of 485 to 941. The same run showed how far apart the two are in current: 29.06 nA against 56.07 nA for K2/K1 = 3, M1 2 x 10 um, M5 3 x 9 um, M6 10 x 10 um.
+
+A whole `make size` took about 3 minutes on 8 cores, most of it the 3 010 screening runs.
