@@ -11,7 +11,7 @@ PYTHON   := $(VENV)/bin/python
 DESIGN   := design/nanobias.toml
 CELLS    := bmult_a bmult_b
 
-NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
+NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/benches/bmult_pair.sp
 SCRIPTS  := $(CELLS:%=$(BUILD)/mag/%.tcl)
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 SOURCES  := $(wildcard truebias/*.py truebias/layout/*.py) pyproject.toml
@@ -25,7 +25,7 @@ export OMP_NUM_THREADS := 1
 TARGETS  := design/targets.toml
 
 .PHONY: all venv netlists layout characterise fit fit-check bench-char size size-check bench-size \
-        test signoff clean
+        proof test signoff clean
 .DELETE_ON_ERROR:
 
 # the main job: size, render, lay out and sign off, one stage after another
@@ -51,7 +51,7 @@ $(VENV)/.done: pyproject.toml
 
 netlists: $(NETLISTS)
 
-$(NETLISTS) &: $(DESIGN) $(wildcard templates/cells/*.j2) $(SOURCES) | $(VENV)/.done
+$(NETLISTS) &: $(DESIGN) $(wildcard templates/cells/*.j2 templates/benches/*.j2) $(SOURCES) | $(VENV)/.done
 	$(PYTHON) -m truebias.cli netlists --design $(DESIGN) --build $(BUILD)
 
 layout: $(GDS)
@@ -96,6 +96,11 @@ size: $(BUILD)/char/.done
 
 size-check: $(BUILD)/char/.done
 	$(PYTHON) -m truebias.cli size-check --targets $(TARGETS) --model $(MODEL) --build $(BUILD) --design $(DESIGN)
+
+# predictions against ngspice on the rendered cells; misses are listed with their reason
+proof: $(NETLISTS) | $(VENV)/.done
+	$(PYTHON) -m truebias.cli proof --design $(DESIGN) --targets $(TARGETS) --model $(MODEL) \
+	    --build $(BUILD) --misses tests/proof_misses.txt --jobs $(JOBS)
 
 # not a test: times the model search against one ngspice deck a candidate
 bench-size: $(VENV)/.done

@@ -8,7 +8,7 @@ truebias design review findings
 The plan and every later change to it were read for failing cases. The first
 review gave R1 to R11, the second review of the plan gave S1 and S2, and the
 review of the landed work at commit 0b65d8b gave T1 to T6. U1 to U4 were
-found while the sizer was built. Each case is kept
+found while the sizer, its trim and its proof were built. Each case is kept
 until the test or run that covers it has been made. "Not built yet" means that
 the part the test needs does not exist, and that part stands in
 signoff/pending. Severity is high for a case that lets a block miss a row of
@@ -43,10 +43,13 @@ the named test prints.
      - Every matched or ratioed device is built from units of one width for
        its type, characterised at that width. A simulation trim of the
        rendered cells sets the weights.
-     - Schematic dc bench of iref_top within 3 % of 100 nA, temp bench at most
-       200 ppm/C at tt, and a 5 % model error in TC_A removed by the trim. Not
-       built yet (trim, iref_top). The unit widths are 0.5 um (nMOS) and
-       1.0 um (pMOS), and both cells use them.
+     - tests/test_proof_sim.py: a copy of the model with the nMOS mobility
+       exponent at tt lowered moves the predicted TC_A by +4.8 % and the
+       weighted TC at tt by 225 ppm/C; `make proof` flags tc_ppm_tt, and the
+       trim on sweeps seeded by that model keeps 22/14, 17/14 and 6 with
+       46.7 ppm/C at tt (`pytest -s`). Passes. The bench bmult_pair gives
+       at most 47.9 ppm/C at the five corners on the extracted cells. The dc
+       and temp benches of iref_top are not built yet.
    * - R3
      - Whole-unit rounding amplified by the subtraction gain
      - medium
@@ -235,3 +238,12 @@ the named test prints.
        outwards in small steps.
      - `signoff run` measures every bmult row at every corner. The stand-in
        tests of tests/test_benches.py pass on the new sweeps.
+   * - U5
+     - The trim judged each weighting's output current by the core current
+       of another weighting, because of a broadcast of two arrays of
+       candidates; the committed sizing then found no weighting at 100 nA
+     - high
+     - Each candidate's output is its own ratio times its own core current.
+     - tests/test_trim.py: 11/6 and 10/5 of 10 mirror units, in both
+       orders, give 105 nA and 100 nA out, and the second is chosen. The
+       test fails on the old expression and passes on the new one.

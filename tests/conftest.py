@@ -46,12 +46,13 @@ class BenchRun:
         return self.status == 0 and re.search(rf"^\s*meas dc {measure} .* failed!$", self.log, re.M)
 
 
-def run_bench(tmp_path, bench, vdd=3.3, cells=("standin_bmult_a", "standin_bmult_b"), **overrides):
-    """Run a bench deck on the stand-in cells."""
+def run_bench(tmp_path, bench, vdd=3.3, cells=("standin_bmult_a", "standin_bmult_b"), deck_text=None,
+              **overrides):
+    """Run a bench deck of benches/, or the text given, on the stand-in cells."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     params = dict(NOMINAL, **overrides)
-    text = (ROOT / "benches" / bench).read_text().splitlines()
+    text = (deck_text or (ROOT / "benches" / bench).read_text()).splitlines()
     lines = [text[0], f".param vdd={vdd}"]
     lines += [f".param {name}={value!r}" for name, value in params.items()]
     lines += [f".include {CASES / cell}.spice" for cell in cells]

@@ -3,11 +3,13 @@
 # ============================================================================
 
 import math
+import re
 import tomllib
 
 import pytest
 
 from conftest import NOMINAL, ROOT, bench_ratios, run_bench
+from truebias import design, render
 
 TEMP = "bmult_temp.sp"
 LINE = "bmult_line.sp"
@@ -134,3 +136,50 @@ def test_bench_ratios_follow_design(bench):
     for letter in ("a", "b"):
         devices = design["cell"][f"bmult_{letter}"]["device"]
         assert ratios[letter] == devices["m2"]["m"] / devices["m1"]["m"]
+
+
+# ----------------------------------------------------------------------------
+# Weighted pair bench, rendered with given units
+# ----------------------------------------------------------------------------
+
+def pair_deck(alpha, beta, mirror=14):
+    nanobias = design.load(ROOT / "design" / "nanobias.toml")
+    nanobias.trim = {"mirror_units": mirror, "alpha_units": alpha, "beta_units": beta}
+    return render.render_pair_bench(nanobias)
+
+
+@pytest.mark.parametrize("alpha, beta", [(26, 20), (20, 12)])
+def test_pair_figures_match_hand_calculation(tmp_path, alpha, beta):
+    # stand-ins of 30 nA at 2000 ppm/C and 20 nA at 4000 ppm/C, both lines:
+    # the output is a line too, so its box TC is its slope over its 27 C value
+    run = run_bench(tmp_path, "bmult_pair.sp", deck_text=pair_deck(alpha, beta))
+    assert run.clean, run.log
+    wa, wb = alpha / 14, beta / 14
+    out = wa * 30.0 - wb * 20.0
+    slope = wa * 30.0 * 2000e-6 - wb * 20.0 * 4000e-6
+    assert run.figures["i_pair_na"] == pytest.approx(out, rel=1e-4)
+    assert run.figures["tc_pair_ppm"] == pytest.approx(abs(slope) / out * 1e6, rel=1e-3)
+
+
+def test_pair_refuses_a_cell_out_of_its_working_state(tmp_path):
+    run = run_bench(tmp_path, "bmult_pair.sp", deck_text=pair_deck(26, 20), a_i0=500e-9, a_g5=3.25, a_n=3)
+    assert "tc_pair_ppm" not in run.figures
+    assert run.refused("gate_a")
+
+
+def test_pair_refuses_a_negative_output(tmp_path):
+    # 14 / 14 x 30 nA - 28 / 14 x 20 nA = -10 nA
+    run = run_bench(tmp_path, "bmult_pair.sp", deck_text=pair_deck(14, 28))
+    assert "tc_pair_ppm" not in run.figures
+    assert run.refused("gate_out")
+
+
+def test_pair_bench_follows_the_trim():
+    nanobias = design.load(ROOT / "design" / "nanobias.toml")
+    text = render.render_pair_bench(nanobias)
+    trim = nanobias.trim
+    assert f"let weight_a = {int(trim['alpha_units'])}/{int(trim['mirror_units'])}" in text
+    assert f"let weight_b = {int(trim['beta_units'])}/{int(trim['mirror_units'])}" in text
+    ratios = dict(re.findall(r"^let ratio_(\w) = (\S+)$", text, re.M))
+    assert float(ratios["a"]) == nanobias.cells["bmult_a"].ratio
+    assert float(ratios["b"]) == nanobias.cells["bmult_b"].ratio

@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import benchchar, benchsize, char, design, ekv, layout, loop, render, screen, sizer
+from . import benchchar, benchsize, char, design, ekv, layout, loop, proof, render, screen, sizer
 from .layout import pattern
 
 MODEL = "model/ekv_fit.toml"
@@ -49,6 +49,14 @@ def parser():
         sub.add_argument("--model", default=MODEL)
         sub.add_argument("--build", default="build")
         sub.add_argument("--design", default="design/nanobias.toml")
+
+    sub = commands.add_parser("proof", help="compare the predictions with ngspice on the rendered cells")
+    sub.add_argument("--design", default="design/nanobias.toml")
+    sub.add_argument("--targets", default="design/targets.toml")
+    sub.add_argument("--model", default=MODEL)
+    sub.add_argument("--build", default="build")
+    sub.add_argument("--misses", default="tests/proof_misses.txt")
+    sub.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
 
     sub = commands.add_parser("model", help="print the fitted parameters of one device")
     sub.add_argument("device")
@@ -128,12 +136,14 @@ def main(argv=None):
             sizer.main(args.model, args.targets, args.build, args.design)
         elif args.command == "size-check":
             return size_check(args)
+        elif args.command == "proof":
+            return proof.main(args.design, args.model, args.targets, args.build, args.misses, args.jobs)
         elif args.command == "bench-size":
             return benchsize.main(args.model, args.targets, args.build)
         elif args.command == "model":
             return model(args)
     except (design.DesignError, pattern.PatternError, char.CharError, ekv.FitError,
-            sizer.SizerError, loop.LoopError, screen.ScreenError) as err:
+            sizer.SizerError, loop.LoopError, screen.ScreenError, proof.ProofError) as err:
         print(f"truebias {args.command}: {err}", file=sys.stderr)
         return 1
     return 0

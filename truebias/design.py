@@ -87,6 +87,7 @@ class Design:
     cells: dict
     core: Core = None
     prediction: dict = field(default_factory=dict)
+    trim: dict = field(default_factory=dict)
 
 
 # ----------------------------------------------------------------------------
@@ -136,7 +137,7 @@ def load(path):
     except tomllib.TOMLDecodeError as err:
         raise DesignError(f"{path}: not valid TOML ({err})") from None
 
-    _only(data, ("kit", "unit", "cell", "core", "prediction"), str(path))
+    _only(data, ("kit", "unit", "cell", "core", "prediction", "trim"), str(path))
     kit = _get(data, "kit", str(path), str)
     if kit != KIT:
         raise DesignError(f"{path}: kit '{kit}' is not supported, only '{KIT}'")
@@ -162,12 +163,14 @@ def load(path):
     for name, entry in cell_table.items():
         cells[name] = _cell(path, name, entry)
     core = _core(path, data["core"]) if "core" in data else None
-    prediction = {}
-    if "prediction" in data:
-        table = _get(data, "prediction", str(path), dict)
-        for name in table:
-            prediction[name] = _get(table, name, f"{path}: [prediction]", float)
-    return Design(path, kit, units, cells, core, prediction)
+    figures = {}
+    for section in ("prediction", "trim"):
+        figures[section] = {}
+        if section in data:
+            table = _get(data, section, str(path), dict)
+            for name in table:
+                figures[section][name] = _get(table, name, f"{path}: [{section}]", float)
+    return Design(path, kit, units, cells, core, figures["prediction"], figures["trim"])
 
 
 def _device(dwhere, dev):

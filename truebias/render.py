@@ -11,6 +11,7 @@ from . import design as design_file
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates" / "cells"
+BENCHES = ROOT / "templates" / "benches"
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 
 
@@ -52,6 +53,25 @@ def render_cell(design, name):
                            source=source.as_posix(), template=f"templates/cells/{template_name}")
 
 
+def render_pair_bench(design):
+    """The weighted pair bench of bmult_a and bmult_b with the trim's units."""
+    trim = design.trim
+    missing = [key for key in ("mirror_units", "alpha_units", "beta_units") if key not in trim]
+    if missing:
+        raise design_file.DesignError(f"{design.path}: [trim] has no {', '.join(missing)}")
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    try:
+        source = design.path.resolve().relative_to(ROOT)
+    except ValueError:
+        source = design.path
+    cells = design.cells
+    return env.get_template("bmult_pair.sp.j2").render(
+        source=source.as_posix(), template="templates/benches/bmult_pair.sp.j2",
+        ratio_a=f"{cells['bmult_a'].ratio:g}", ratio_b=f"{cells['bmult_b'].ratio:g}",
+        mirror=int(trim["mirror_units"]), alpha=int(trim["alpha_units"]), beta=int(trim["beta_units"]))
+
+
 def main(design_path, build_dir):
     design = design_file.load(design_path)
     out = Path(build_dir) / "cells"
@@ -59,3 +79,10 @@ def main(design_path, build_dir):
     for name in design.cells:
         (out / f"{name}.spice").write_text(render_cell(design, name))
         print(f"netlists: wrote {out}/{name}.spice")
+    if not design.trim:
+        print(f"netlists: {design.path} has no [trim], so build/benches/bmult_pair.sp is not written")
+        return
+    benches = Path(build_dir) / "benches"
+    benches.mkdir(parents=True, exist_ok=True)
+    (benches / "bmult_pair.sp").write_text(render_pair_bench(design))
+    print(f"netlists: wrote {benches}/bmult_pair.sp")

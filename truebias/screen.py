@@ -37,7 +37,6 @@ class Job:
     vdd: float
     nodes: dict
     folder: Path
-    ratio: float
 
 
 def deck(job):
@@ -86,7 +85,7 @@ def run(job):
     return job.index, job.corner, data[:, 0], -data[:, 1] / 3.0, data[:, 2], data[:, 3]
 
 
-def nodes(solution, k, vdd, model, corner, mirror_units, units):
+def nodes_of(solution, k, vdd, model, corner, mirror_units, units):
     """Model node voltages at 27 C as nodesets."""
     current = solution.current[k, :]
     temps = solution.temps_c
@@ -108,17 +107,29 @@ def screen(cells, solutions, model, units, vdd, temps_c, folder, jobs, say=print
     """
     from .sizer import design_cells
     built = design_cells(cells, units)
-    work = []
+    entries = []
     for k, cell in enumerate(cells):
         design = design_file.Design(Path("design/targets.toml"), design_file.KIT, units,
                                     {cell.name: built[cell.name]})
         netlist = render.render_cell(design, cell.name)
-        for corner in corners:
-            work.append(Job(k, corner, netlist, cell.name, vdd,
-                            nodes(solutions[corner], k, vdd, model, corner, cell.mirror_units, units),
-                            Path(folder) / f"{cell.name}_{corner}", cell.sub.ratio))
+        nodes = {corner: nodes_of(solutions[corner], k, vdd, model, corner, cell.mirror_units, units)
+                 for corner in corners}
+        entries.append((cell.name, netlist, nodes))
+    found = sweep(entries, vdd, temps_c, folder, jobs, corners)
+    if len(cells) > 1:
+        say(f"size: screened {len(cells)} subcircuits in {len(cells) * len(corners)} ngspice runs")
+    return found
 
-    shape = (len(corners), len(cells), len(temps_c))
+
+def sweep(entries, vdd, temps_c, folder, jobs, corners=tuple(SECTIONS)):
+    """Temperature sweeps of rendered cells, one run a cell and corner.
+
+    entries are (name, netlist, nodesets by corner). Returns the current,
+    V_DS5 and gate of M6 on temps_c, each of shape (corners, cells, temps).
+    """
+    work = [Job(k, corner, netlist, name, vdd, nodes[corner], Path(folder) / f"{name}_{corner}")
+            for k, (name, netlist, nodes) in enumerate(entries) for corner in corners]
+    shape = (len(corners), len(entries), len(temps_c))
     current, vds5, vg5 = (np.full(shape, np.nan) for _ in range(3))
     order = list(corners)
     wanted = np.asarray(temps_c, dtype=float)
@@ -127,6 +138,4 @@ def screen(cells, solutions, model, units, vdd, temps_c, folder, jobs, say=print
             pick = [int(np.flatnonzero(np.isclose(temps, t))[0]) for t in wanted]
             c = order.index(corner)
             current[c, index], vds5[c, index], vg5[c, index] = i[pick], s2[pick], g5[pick]
-    if len(cells) > 1:
-        say(f"size: screened {len(cells)} subcircuits in {len(work)} ngspice runs")
     return current, vds5, vg5

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import char, design as design_file, ekv, layout, loop, screen
+from . import char, design as design_file, ekv, layout, loop, screen, trim
 from .layout import geometry
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -704,6 +704,7 @@ class Result:
     cells: list
     core: dict
     prediction: dict
+    trim: trim.Trim
     best: list
 
 
@@ -827,24 +828,24 @@ def size(model_path, targets_path, build, say=print):
         + ", ".join(f"{abs(box_tc(sim_out[c], temps)):.0f}" for c in range(len(CORNERS)))
         + f" ppm/C at {', '.join(CORNERS)}")
 
-    # the model's figures of the chosen cells and weights
-    final = {}
-    for corner in CORNERS:
-        solution = loop.Batch(model, corner, [sub_a, sub_b], temps, w).solve()
-        if not solution.ok.all():
-            raise SizerError(f"the model leaves the working state of the chosen pair at {corner}")
-        final[corner] = solution
-    tt = final["tt"]
-    i_a, i_b = tt.current[0], tt.current[1]
-    out = {c: weight_a * final[c].current[0] - weight_b * final[c].current[1] for c in CORNERS}
-    i_core = out["tt"][k]
-    if i_core <= 0:
-        raise SizerError(f"the model puts the core current of the chosen weights at {i_core * 1e9:.2f} nA")
-    gain = weight_a * i_a[k] / i_core
-    output_core = sim_out[0, k]
+    # simulation trim of the weights and the output ratio
+    try:
+        trimmed = trim.choose(final_sim[:, 0], final_sim[:, 1], temps, mirror, targets.output_na * 1e-9,
+                              trim.candidates(mirror, targets.units_min, targets.copy_max))
+    except trim.TrimError as error:
+        raise SizerError(f"trim: {error}") from None
+    say(f"size: trim in ngspice gives {trimmed.alpha_units}/{mirror} and {trimmed.beta_units}/{mirror} "
+        f"with an output ratio of {trimmed.output_ratio}, {trimmed.i_out_na:.2f} nA out at tt, and box TCs of "
+        + ", ".join(f"{trimmed.tc_ppm[c]:.0f}" for c in CORNERS) + f" ppm/C at {', '.join(CORNERS)}")
 
-    # output stage
-    output = output_stage(model, units, targets, output_core, ratio)
+    # the model's figures of the chosen cells and weights
+    figures, tt = model_figures(model, sub_a, sub_b, weight_a, weight_b, temps, w)
+    i_a, i_b = tt.current[0], tt.current[1]
+    gain = figures["gain_g"]
+    output_core = trimmed.i_core_na * 1e-9
+
+    # output stage at the trimmed core current
+    output = output_stage(model, units, targets, output_core, trimmed.output_ratio)
 
     # predictions
     cells = [CellSizes("bmult_a", "beta-multiplier A, larger K2/K1", sub_a, mirror),
@@ -859,30 +860,57 @@ def size(model_path, targets_path, build, say=print):
     for index, cell in enumerate(cells):
         line.append(line_fraction(tables, cell.sub, mirror, units, tt.current[index][k],
                                   tt.vg1[index][k], tt.vds5[index][k], targets.vdd))
-    noise = (ratio ** 2 * (mirror_noise(model, "pmos", 10.0, units["pmos"].w, 1, mirror, n_a, i_a[k])
-                           + mirror_noise(model, "pmos", 10.0, units["pmos"].w, 1, mirror, n_b, i_b[k]))
-             + mirror_noise(model, "pmos", 10.0, units["pmos"].w, output["pmos_stack"], 1, ratio, output_core))
+    alpha, beta = trimmed.alpha_units, trimmed.beta_units
+    noise = (trimmed.output_ratio ** 2
+             * (mirror_noise(model, "pmos", 10.0, units["pmos"].w, 1, mirror, alpha, i_a[k])
+                + mirror_noise(model, "pmos", 10.0, units["pmos"].w, 1, mirror, beta, i_b[k]))
+             + mirror_noise(model, "pmos", 10.0, units["pmos"].w, output["pmos_stack"], 1,
+                            trimmed.output_ratio, output_core))
     prediction = {
-        "i_a_na": i_a[k] * 1e9,
-        "i_b_na": i_b[k] * 1e9,
+        **figures,
         "weight_a": weight_a,
         "weight_b": weight_b,
-        "gain_g": gain,
-        "i_core_na": i_core * 1e9,
         "output_ratio": float(ratio),
-        "tc_a_ppm": float(box_tc(i_a, temps)),
-        "tc_b_ppm": float(box_tc(i_b, temps)),
-        **{f"tc_ppm_{c}": float(abs(box_tc(out[c], temps))) for c in CORNERS},
         "gm_m1_us": float(gm(i_a[k], specific1, n1, 27.0)) * 1e6,
         "gm_m2_us": float(gm(i_a[k], specific1 * sub_a.ratio, n1, 27.0)) * 1e6,
         "line_pct_v": 100 * (gain * line[0] + (gain - 1) * line[1]),
         "inoise_na": math.sqrt(noise) * 1e9,
         "isupply_ua": float(supply_ua(targets, i_a[k], i_b[k], gain)),
-        "area_um2": area(cells, units, output, n_a, n_b),
+        "area_um2": area(cells, units, output, alpha, beta),
     }
-    core_table = {"mirror_units": mirror, "alpha_units": n_a, "beta_units": n_b, **output}
-    return Result(targets, units, cells, core_table, prediction,
+    core_table = {"mirror_units": mirror, "alpha_units": trimmed.alpha_units,
+                  "beta_units": trimmed.beta_units, **output}
+    return Result(targets, units, cells, core_table, prediction, trimmed,
                   [(subs[p.a], subs[p.b], p, i27[p.a], i27[p.b]) for p in pairs[:5]])
+
+
+def model_figures(model, sub_a, sub_b, weight_a, weight_b, temps_c, w):
+    """The model's currents, gain and TCs of a weighted pair: a dict of the
+    predictions' names, and the loop solution at tt."""
+    temps = np.asarray(temps_c, dtype=float)
+    k = _index27(temps)
+    found = {}
+    for corner in CORNERS:
+        solution = loop.Batch(model, corner, [sub_a, sub_b], temps, w).solve()
+        if not solution.ok.all():
+            raise SizerError(f"the model leaves the working state of the chosen pair at {corner}")
+        found[corner] = solution
+    tt = found["tt"]
+    i_a, i_b = tt.current[0], tt.current[1]
+    out = {c: weight_a * found[c].current[0] - weight_b * found[c].current[1] for c in CORNERS}
+    i_core = out["tt"][k]
+    if i_core <= 0:
+        raise SizerError(f"the model puts the core current of the chosen weights at {i_core * 1e9:.2f} nA")
+    figures = {
+        "i_a_na": float(i_a[k]) * 1e9,
+        "i_b_na": float(i_b[k]) * 1e9,
+        "gain_g": float(weight_a * i_a[k] / i_core),
+        "i_core_na": float(i_core) * 1e9,
+        "tc_a_ppm": float(box_tc(i_a, temps)),
+        "tc_b_ppm": float(box_tc(i_b, temps)),
+        **{f"tc_ppm_{c}": float(abs(box_tc(out[c], temps))) for c in CORNERS},
+    }
+    return figures, tt
 
 
 def screen_all(subs, usable, model, targets, units, build, say=print):
@@ -1004,7 +1032,8 @@ def format_design(result):
     ratio = core["output_ratio"]
     lines += _rule("Core")
     lines += ["# Subtraction and output stage, drawn in a later release. The weights",
-              "# are copies of each cell's pMOS mirror of mirror_units units.", "",
+              "# are copies of each cell's pMOS mirror of mirror_units units, as the",
+              "# trim below chose them.", "",
               "[core]",
               f"mirror_units = {core['mirror_units']}",
               f"alpha_units  = {core['alpha_units']}",
@@ -1026,6 +1055,20 @@ def format_design(result):
               "# TCs from -20 C to 80 C, the weighted ones with the weights above.", "",
               "[prediction]"]
     lines += [f"{name:<12} = {_figure(result.prediction[name])}" for name in PREDICTIONS]
+    tr = result.trim
+    lines += ["", *_rule("Trim"),
+              "# ngspice sweeps of the rendered cells at every corner, with the whole",
+              "# units of least worst-corner box TC and the output at output_na at tt.", "",
+              "[trim]",
+              f"{'mirror_units':<12} = {tr.mirror_units}",
+              f"{'alpha_units':<12} = {tr.alpha_units}",
+              f"{'beta_units':<12} = {tr.beta_units}",
+              f"{'output_ratio':<12} = {tr.output_ratio}",
+              f"{'weight_a':<12} = {_figure(tr.weight_a)}",
+              f"{'weight_b':<12} = {_figure(tr.weight_b)}",
+              f"{'i_core_na':<12} = {_figure(tr.i_core_na)}",
+              f"{'i_out_na':<12} = {_figure(tr.i_out_na)}"]
+    lines += [f"{'tc_ppm_' + c:<12} = {_figure(tr.tc_ppm[c])}" for c in CORNERS]
     return "\n".join(lines) + "\n"
 
 

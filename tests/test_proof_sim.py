@@ -1,0 +1,71 @@
+# ============================================================================
+# test_proof_sim.py   R2: a planted model error against the proof and trim
+# ============================================================================
+# Reads build/cells (make netlists) and runs ngspice on the rendered cells.
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT
+from truebias import design as design_file, ekv, proof, sizer, trim
+
+BUILD = Path(os.environ.get("TRUEBIAS_BUILD", ROOT / "build"))
+
+
+def patched_model(tmp_path):
+    """model/ekv_fit.toml with the planted error of model_tc_a_slope.patch."""
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    (tmp_path / "model").mkdir()
+    shutil.copyfile(ROOT / "model" / "ekv_fit.toml", tmp_path / "model" / "ekv_fit.toml")
+    result = subprocess.run(["patch", "-p1", "-i", str(CASES / "model_tc_a_slope.patch")],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ekv.load_model(tmp_path / "model" / "ekv_fit.toml")
+
+
+def test_planted_tc_a_error_is_flagged_and_trimmed(tmp_path):
+    design = design_file.load(ROOT / "design" / "nanobias.toml")
+    targets = sizer.load_targets(ROOT / "design" / "targets.toml")
+    model = sizer.load_model(ROOT / "model" / "ekv_fit.toml")
+    planted = patched_model(tmp_path)
+    temps = np.asarray(targets.temps_c)
+    subs = [proof.subcircuit_of(design.cells[name]) for name in ("bmult_a", "bmult_b")]
+    weights = design.prediction["weight_a"], design.prediction["weight_b"]
+    w = design.units["nmos"].w
+
+    # the planted model moves TC_A by 5 % and the weighted TC with it
+    clean, _ = sizer.model_figures(model, *subs, *weights, temps, w)
+    moved, _ = sizer.model_figures(planted, *subs, *weights, temps, w)
+    shift = moved["tc_a_ppm"] / clean["tc_a_ppm"] - 1
+    print(f"TC_A {clean['tc_a_ppm']:.0f} -> {moved['tc_a_ppm']:.0f} ppm/C ({100 * shift:+.1f} %), "
+          f"weighted TC at tt {clean['tc_ppm_tt']:.0f} -> {moved['tc_ppm_tt']:.0f} ppm/C")
+    assert shift == pytest.approx(0.05, abs=0.01)
+
+    # simulated with the planted model's nodesets, which must not matter
+    netlists = {name: (BUILD / "cells" / f"{name}.spice").read_text() for name in ("bmult_a", "bmult_b")}
+    current, points = proof.sweep_cells(design, netlists, planted, targets, tmp_path / "build", 2)
+    simulated = proof.figures_from(design, targets, current, points)
+    listed = proof.read_misses(ROOT / "tests" / "proof_misses.txt")
+
+    clean_rows = proof.judge({**design.prediction, **clean}, simulated)
+    assert proof.compare(clean_rows, listed) == ([], [])
+    moved_rows = proof.judge({**design.prediction, **moved}, simulated)
+    unlisted, _ = proof.compare(moved_rows, listed)
+    print(f"flagged: {unlisted}")
+    assert "tc_ppm_tt tt" in unlisted
+
+    # the trim reads only the simulated currents
+    mirror = int(design.trim["mirror_units"])
+    found = trim.choose(current[:, 0], current[:, 1], temps, mirror, targets.output_na * 1e-9,
+                        trim.candidates(mirror, targets.units_min, targets.copy_max))
+    print(f"trim: {found.alpha_units}/{mirror}, {found.beta_units}/{mirror}, ratio {found.output_ratio}, "
+          f"box TC at tt {found.tc_ppm['tt']:.1f} ppm/C")
+    assert found.tc_ppm["tt"] <= 100.0
+    assert (found.alpha_units, found.beta_units, found.output_ratio) == (
+        int(design.trim["alpha_units"]), int(design.trim["beta_units"]), int(design.trim["output_ratio"]))

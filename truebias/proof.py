@@ -1,0 +1,342 @@
+# ============================================================================
+# proof.py   sizer predictions against ngspice on the rendered cells
+# ============================================================================
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import design as design_file, ekv, loop, screen, sizer, spice
+
+CORNERS = sizer.CORNERS
+
+# relative error allowed for each kind of figure; the weighted TC in ppm/C
+TOLERANCE = {"current": 0.15, "gm": 0.15, "tc": 0.25, "line": 0.30}
+WEIGHTED_PPM = 150.0
+
+ROWS = ([("i_a_na", "tt", "current"), ("i_b_na", "tt", "current"), ("i_core_na", "tt", "current"),
+         ("gm_m1_us", "tt", "gm"), ("gm_m2_us", "tt", "gm"),
+         ("tc_a_ppm", "tt", "tc"), ("tc_b_ppm", "tt", "tc")]
+        + [(f"tc_ppm_{corner}", corner, "weighted") for corner in CORNERS]
+        + [("line_pct_v", "tt", "line")])
+
+RUN_TIMEOUT_S = 120
+SUPPLY_DOWN = np.round(np.arange(3.3, 2.995, -0.01), 2)
+SUPPLY_UP = np.round(np.arange(3.3, 3.605, 0.01), 2)
+
+
+class ProofError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    figure: str
+    corner: str
+    predicted: float
+    simulated: float
+    error: float
+    limit: float
+    miss: bool
+    kind: str
+
+    @property
+    def tolerance(self):
+        return f"{self.limit:g} ppm/C" if self.kind == "weighted" else f"{100 * self.limit:g} %"
+
+    @property
+    def key(self):
+        return f"{self.figure} {self.corner}"
+
+
+# ----------------------------------------------------------------------------
+# Verdicts
+# ----------------------------------------------------------------------------
+
+def verdict(figure, corner, kind, predicted, simulated):
+    """One row: relative error for currents, gm, TCs and line, and the
+    difference in ppm/C for a weighted TC."""
+    for name, value in (("predicted", predicted), ("simulated", simulated)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ProofError(f"{figure} at {corner}: the {name} figure is {value!r}")
+    if kind == "weighted":
+        error = predicted - simulated
+        return Row(figure, corner, predicted, simulated, error, WEIGHTED_PPM,
+                   abs(error) > WEIGHTED_PPM, kind)
+    if kind not in TOLERANCE:
+        raise ProofError(f"{figure}: no tolerance for a figure of kind {kind!r}")
+    if simulated == 0:
+        raise ProofError(f"{figure} at {corner}: the simulated figure is zero")
+    error = (predicted - simulated) / abs(simulated)
+    limit = TOLERANCE[kind]
+    return Row(figure, corner, predicted, simulated, error, limit, abs(error) > limit, kind)
+
+
+def judge(prediction, simulated):
+    """Every row of ROWS, or ProofError for a missing prediction or figure."""
+    rows = []
+    for figure, corner, kind in ROWS:
+        if figure not in prediction:
+            raise ProofError(f"the design file has no prediction {figure}")
+        if (figure, corner) not in simulated:
+            raise ProofError(f"the simulation gave no {figure} at {corner}")
+        rows.append(verdict(figure, corner, kind, prediction[figure], simulated[(figure, corner)]))
+    return rows
+
+
+def _error_text(row_or_kind, error):
+    return f"{error:+.0f} ppm/C" if row_or_kind == "weighted" else f"{100 * error:+.1f} %"
+
+
+def read_misses(path):
+    """Listed misses, 'figure corner | error | reason' a line.
+
+    The error is the understood one, in % or in ppm/C as the proof prints
+    it. Returns {key: (error, reason)} with the error as the proof holds it.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise ProofError(f"{path}: cannot read ({err.strerror})") from None
+    kinds = {f"{figure} {corner}": kind for figure, corner, kind in ROWS}
+    listed = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = [field.strip() for field in line.split("|")]
+        if len(fields) != 3 or not all(fields):
+            raise ProofError(f"{path}:{number}: expected 'figure corner | error | reason'")
+        key = " ".join(fields[0].split())
+        if key not in kinds:
+            raise ProofError(f"{path}:{number}: '{key}' is no figure and corner of the proof")
+        if key in listed:
+            raise ProofError(f"{path}:{number}: '{key}' is listed twice")
+        unit = "ppm/C" if kinds[key] == "weighted" else "%"
+        value, _, written = fields[1].partition(" ")
+        try:
+            error = float(value)
+        except ValueError:
+            raise ProofError(f"{path}:{number}: error '{fields[1]}' is not a number") from None
+        if written != unit or not math.isfinite(error):
+            raise ProofError(f"{path}:{number}: error '{fields[1]}' must be a number in {unit}")
+        listed[key] = (error if unit == "ppm/C" else error / 100, fields[2])
+    return listed
+
+
+def compare(rows, listed):
+    """Misses that are not listed or that moved from their listed error by
+    more than the tolerance, and listed misses that no longer miss."""
+    unlisted, stale = [], []
+    for row in rows:
+        if row.key in listed:
+            if not row.miss:
+                stale.append(row.key)
+            elif abs(row.error - listed[row.key][0]) > row.limit:
+                unlisted.append(row.key)
+        elif row.miss:
+            unlisted.append(row.key)
+    stale += [key for key in listed if key not in {row.key for row in rows}]
+    return sorted(unlisted), sorted(stale)
+
+
+def table(rows):
+    lines = [f"{'figure':<12} {'corner':<6} {'predicted':>11} {'simulated':>11} {'error':>10} "
+             f"{'tolerance':>10}  verdict"]
+    for row in rows:
+        error = _error_text(row.kind, row.error)
+        lines.append(f"{row.figure:<12} {row.corner:<6} {row.predicted:11.4g} {row.simulated:11.4g} "
+                     f"{error:>10} {row.tolerance:>10}  {'miss' if row.miss else 'pass'}")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def subcircuit_of(cell):
+    devices = cell.devices
+    ratio = devices["m2"].m / devices["m1"].m
+    if ratio != int(ratio):
+        raise ProofError(f"{cell.name}: K2/K1 = {ratio:g} is not a whole number")
+    return loop.Subcircuit(int(ratio), devices["m1"].m, devices["m1"].l, devices["m5"].stack,
+                           devices["m5"].l, devices["m6"].stack, devices["m6"].l)
+
+
+def point_deck(name, netlist, nodes):
+    nodesets = " ".join(f"v(x.{node})={value:.4f}" for node, value in nodes.items()
+                        if node not in ("NBIAS", "PBIAS"))
+    return f"""* {name} at tt: operating point and supply sweep of the proof
+.lib cornerMOShv.lib mos_tt
+.options reltol={screen.RELTOL:g}
+{netlist}
+vdd vdd 0 3.3
+x vdd 0 nbias pbias {name}
+.nodeset v(nbias)={nodes['NBIAS']:.4f} v(pbias)={nodes['PBIAS']:.4f} {nodesets}
+
+.control
+set num_threads = 1
+set wr_singlescale
+option numdgt = 8
+op
+let gm1 = @n.x.xm1.nsg13_hv_nmos[gm]
+let gm2 = @n.x.xm2.nsg13_hv_nmos[gm]
+echo "gm_m1 = $&gm1"
+echo "gm_m2 = $&gm2"
+dc vdd 3.3 3.0 -0.01
+wrdata down.txt i(vdd)
+destroy all
+dc vdd 3.3 3.6 0.01
+wrdata up.txt i(vdd)
+.endc
+.end
+"""
+
+
+def run_point(job):
+    name, netlist, nodes, folder = job
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.copy_spiceinit(folder, ProofError)
+    (folder / "point.sp").write_text(point_deck(name, netlist, nodes))
+    for stale in ("up.txt", "down.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    result, log = spice.run(f"{name} point", folder, "point.sp", RUN_TIMEOUT_S, ProofError)
+    if result.returncode != 0:
+        raise ProofError(f"{folder}/point.sp: ngspice ended with status {result.returncode}")
+    gm = {}
+    for line in log.splitlines():
+        key, _, value = line.partition(" = ")
+        if key in ("gm_m1", "gm_m2"):
+            try:
+                gm[key] = float(value)
+            except ValueError:
+                raise ProofError(f"{folder}/point.log: unreadable line '{line}'") from None
+    if set(gm) != {"gm_m1", "gm_m2"}:
+        raise ProofError(f"{folder}/point.log: no gm of M1 and M2")
+    down = read_sweep(folder / "down.txt", SUPPLY_DOWN)
+    up = read_sweep(folder / "up.txt", SUPPLY_UP)
+    data = np.vstack([down[::-1], up[1:]])
+    return gm, data[:, 0], -data[:, 1] / 3.0
+
+
+def read_sweep(path, grid):
+    """A wrdata table of the sweep variable and one current on grid."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError):
+        raise ProofError(f"{path}: no sweep table") from None
+    if data.shape != (len(grid), 2) or not np.allclose(data[:, 0], grid) or not np.isfinite(data).all():
+        raise ProofError(f"{path}: expected {len(grid)} rows of 2 numbers on the sweep")
+    return data
+
+
+def sweep_cells(design, netlists, model, targets, build, jobs):
+    """Temperature sweeps of both cells at every corner, of shape (corners,
+    cells, temps), and the operating point and supply sweep of each at tt.
+    The model's node voltages are the nodesets."""
+    temps = np.asarray(targets.temps_c)
+    units = design.units
+    names = ("bmult_a", "bmult_b")
+    for name in names:
+        if name not in design.cells:
+            raise ProofError(f"{design.path}: no cell {name}")
+    subs = [subcircuit_of(design.cells[name]) for name in names]
+    mirror = design.cells["bmult_a"].devices["mp2"].m
+    entries = []
+    for index, name in enumerate(names):
+        nodes = {}
+        for corner in CORNERS:
+            solution = loop.solve(model, corner, [subs[index]], temps, units["nmos"].w)
+            if not solution.ok.all():
+                raise ProofError(f"the model finds no working state of {name} at {corner} for the nodesets")
+            nodes[corner] = screen.nodes_of(solution, 0, targets.vdd, model, corner, mirror, units)
+        entries.append((name, netlists[name], nodes))
+    current, vds5, vg5 = screen.sweep(entries, targets.vdd, temps, Path(build) / "proof" / "temp", jobs)
+    for index, name in enumerate(names):
+        state = sizer.screened(current[:, index], vds5[:, index], vg5[:, index], subs[index].ratio,
+                               temps, targets, window=False)
+        if not state["ok"]:
+            factor = vds5[:, index] / (ekv.thermal_voltage(temps)[None, :] * math.log(subs[index].ratio))
+            raise ProofError(f"{name} leaves the working state in the proof's sweeps: V_DS5 is "
+                             f"{np.nanmin(factor):.2f} to {np.nanmax(factor):.2f} U_T ln(K2/K1) of the design, "
+                             f"the gate of M6 reaches {np.nanmax(vg5[:, index]):.2f} V and the current "
+                             f"{1e9 * np.nanmin(current[:, index]):.2f} to {1e9 * np.nanmax(current[:, index]):.2f} nA")
+
+    points = [run_point((name, netlists[name], entries[index][2]["tt"], Path(build) / "proof" / f"{name}_point"))
+              for index, name in enumerate(names)]
+    return current, points
+
+
+def simulate(design, netlists, model, targets, build, jobs):
+    """Figures of the rendered cells, keyed (figure, corner)."""
+    return figures_from(design, targets, *sweep_cells(design, netlists, model, targets, build, jobs))
+
+
+def figures_from(design, targets, current, points):
+    """The proof's figures from the sweeps, with the predicted weights."""
+    temps = np.asarray(targets.temps_c)
+    k = sizer._index27(temps)
+    weight_a, weight_b = design.prediction.get("weight_a"), design.prediction.get("weight_b")
+    if weight_a is None or weight_b is None:
+        raise ProofError(f"{design.path}: the predictions hold no weight_a and weight_b")
+    figures = {}
+    i_a, i_b = current[:, 0], current[:, 1]
+    figures[("i_a_na", "tt")] = i_a[0, k] * 1e9
+    figures[("i_b_na", "tt")] = i_b[0, k] * 1e9
+    figures[("i_core_na", "tt")] = (weight_a * i_a[0, k] - weight_b * i_b[0, k]) * 1e9
+    figures[("gm_m1_us", "tt")] = points[0][0]["gm_m1"] * 1e6
+    figures[("gm_m2_us", "tt")] = points[0][0]["gm_m2"] * 1e6
+    figures[("tc_a_ppm", "tt")] = float(sizer.box_tc(i_a[0], temps))
+    figures[("tc_b_ppm", "tt")] = float(sizer.box_tc(i_b[0], temps))
+    for c, corner in enumerate(CORNERS):
+        out = weight_a * i_a[c] - weight_b * i_b[c]
+        if out.min() <= 0:
+            raise ProofError(f"the weighted output of the rendered cells is not positive at {corner}")
+        figures[(f"tc_ppm_{corner}", corner)] = float(abs(sizer.box_tc(out, temps)))
+    supply = points[0][1]
+    out = weight_a * points[0][2] - weight_b * points[1][2]
+    at = int(np.flatnonzero(np.isclose(supply, 3.3))[0])
+    figures[("line_pct_v", "tt")] = float((out.max() - out.min()) / (out[at] * 0.6) * 100)
+    return figures
+
+
+def main(design_path, model_path, targets_path, build, misses_path, jobs, say=print):
+    """Print the proof table and return 0 when every miss is listed and
+    every listed miss still misses. Any failure to simulate or read fails."""
+    try:
+        design = design_file.load(design_path)
+        model = sizer.load_model(model_path)
+        targets = sizer.load_targets(targets_path)
+        listed = read_misses(misses_path)
+        netlists = {}
+        for name in ("bmult_a", "bmult_b"):
+            path = Path(build) / "cells" / f"{name}.spice"
+            try:
+                netlists[name] = path.read_text()
+            except OSError as err:
+                raise ProofError(f"{path}: cannot read ({err.strerror}); run make netlists") from None
+        simulated = simulate(design, netlists, model, targets, build, jobs)
+        rows = judge(design.prediction, simulated)
+    except (ProofError, design_file.DesignError, sizer.SizerError, loop.LoopError, ekv.FitError,
+            screen.ScreenError) as err:
+        say(f"proof: FAIL, {err}")
+        return 1
+    for line in table(rows):
+        say(line)
+    unlisted, stale = compare(rows, listed)
+    by_key = {row.key: row for row in rows}
+    for key in unlisted:
+        row = by_key[key]
+        where = f" where {_error_text(row.kind, listed[key][0])} is listed" if key in listed else ""
+        say(f"proof: unlisted miss {key}, {_error_text(row.kind, row.error)}{where}")
+    for key in stale:
+        say(f"proof: listed miss {key} no longer misses")
+    misses = sum(row.miss for row in rows)
+    if unlisted or stale:
+        say(f"proof: FAIL, {misses} misses, {len(unlisted)} not listed or moved, "
+            f"{len(stale)} listed that no longer miss")
+        return 1
+    say(f"proof: PASS, {misses} misses, each listed in {misses_path} with its error")
+    return 0

@@ -2,7 +2,7 @@
 
 truebias sizes, draws and signs off nanoampere current references and their bias distribution on IHP SG13G2, using the 3.3 V devices sg13_hv_nmos, sg13_hv_pmos and cap_cmim. The reference is the one of Chapter 5 of "Research on area-efficient, low power reference circuit" (Kumara, 2011). Two beta-multipliers, whose resistor is an nMOS (M5) held in deep triode by a diode-connected nMOS (M6), give two currents that both rise with temperature at different rates, and the weighted difference of the two cancels the temperature coefficient.
 
-This release holds the characterisation of the kit's hv devices with the fit of the all-region model of Appendix C of the same work, the sizer, and the two beta-multipliers, bmult_a and bmult_b, from the sizer's design file to a signed-off layout. The sizer also writes the weights and the output stage of the reference core. The proof of the sizer against simulation, the reference core and the distribution tree follow in later releases, and every part not built yet stands in signoff/pending.
+This release holds the characterisation of the kit's hv devices with the fit of the all-region model of Appendix C of the same work, the sizer with its simulation trim and its proof against ngspice, and the two beta-multipliers, bmult_a and bmult_b, from the sizer's design file to a signed-off layout. The sizer also writes the weights and the output stage of the reference core, and the trimmed weighting of the two cells is held in sign-off. The reference core and the distribution tree follow in later releases, and every part not built yet stands in signoff/pending.
 
 ## 1 Cells
 
@@ -26,7 +26,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
 | `make` | the main job: sizes both cells into design/nanobias.toml, renders and lays them out, and runs `signoff run signoff/nanobias.toml` |
 | `make test` | builds the Python environment in build/venv, characterises the devices, renders the cells and runs the tests |
 
-`bash .ci/run` does what CI does on a fresh machine: it installs what is missing, builds every netlist and layout, characterises the devices, checks the fit against model/ekv_fit.toml and a fresh sizing against design/nanobias.toml, runs `make test` and then `signoff run` whole.
+`bash .ci/run` does what CI does on a fresh machine: it installs what is missing, builds every netlist and layout, characterises the devices, checks the fit against model/ekv_fit.toml and a fresh sizing against design/nanobias.toml, runs `make test` and `make proof`, and then `signoff run` whole.
 
 The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
 
@@ -49,8 +49,9 @@ Each stage reads files and writes files that the next stage reads. The renderer 
 | Characterisation | kit models, design/nanobias.toml (unit widths), templates/char | build/char/DEVICE_CORNER.csv, build/char/DEVICE_noise.txt | `make characterise` |
 | Fit | build/char | model/ekv_fit.toml (committed, generated) | `make fit` |
 | Sizer | design/targets.toml, model/ekv_fit.toml, build/char (gds tables), templates/cells | design/nanobias.toml (committed, generated), build/size | `make size` |
-| Rendering | design/nanobias.toml, templates/cells | build/cells/CELL.spice | `make netlists` |
+| Rendering | design/nanobias.toml, templates/cells, templates/benches | build/cells/CELL.spice, build/benches/bmult_pair.sp | `make netlists` |
 | Layout | design/nanobias.toml | build/mag/CELL.tcl, build/layout/CELL.json, build/gds/CELL.gds | `make layout` |
+| Proof | design/nanobias.toml (predictions), build/cells, tests/proof_misses.txt | build/proof | `make proof` |
 | Tests | truebias, tests | | `make test` |
 | Sign-off | build, benches, signoff | build/signoff/nanobias/report.json | `make signoff` |
 

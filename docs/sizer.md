@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The sizer chooses the sizes of bmult_a and bmult_b, the weights alpha and beta of the core's subtraction I_REF = alpha I_A - beta I_B, and the output mirror. It reads design/targets.toml, which a user edits, and model/ekv_fit.toml, the fitted Appendix C model of "Research on area-efficient, low power reference circuit". It writes design/nanobias.toml, which is generated and committed. `make size` runs it, and .ci/run runs `make size-check`, which sizes again into build/size and fails when the result differs from the committed file.
+The sizer chooses the sizes of bmult_a and bmult_b, the weights alpha and beta of the core's subtraction I_REF = alpha I_A - beta I_B, and the output mirror. `make proof` then compares its predictions with ngspice on the rendered cells. It reads design/targets.toml, which a user edits, and model/ekv_fit.toml, the fitted Appendix C model of "Research on area-efficient, low power reference circuit". It writes design/nanobias.toml, which is generated and committed. `make size` runs it, and .ci/run runs `make size-check`, which sizes again into build/size and fails when the result differs from the committed file.
 
 The steps are listed below. The model solves every candidate, and ngspice then sweeps every candidate that the model keeps, because the model cannot rank the TCs (section 2).
 
@@ -13,8 +13,9 @@ The steps are listed below. The model solves every candidate, and ngspice then s
 | Screen | Renders each kept subcircuit with the cell template and sweeps it from 27 C to 80 C and from 27 C to -20 C in 1 C steps at every corner, seeded with the model's node voltages, and applies the same window. | ngspice, one run a folder and a worker |
 | Pairs | For every ordered pair whose A is flatter at every corner, the gain G that minimises the box TC of G I_A / I_A(27) - (G - 1) I_B / I_B(27) at tt is found by golden section, since that TC is convex in G. The same r = beta / alpha then gives the box TC at the other four corners. Pairs are ranked by the worst corner and then by the lower G, within G <= 9, the supply budget of 1.15 uA and weights that whole units can build. | model, then ngspice currents |
 | Whole units | Every even mirror count d from 8 to 16 with copy counts rounded to whole units of at least 8 is tried. For each, both unit lengths of M5 are solved again by Newton steps on the end-to-end slope and the core current, put on a 0.01 um grid, and the neighbouring grid pair with the least box TC and a core within 2 % of 20 nA is kept. The choice with the least box TC wins. | ngspice at tt |
-| Output | The output ratio is 100 nA / 20 nA = 5 units. Output mirror devices are 10 um units in series until gm/ID is at most 8 /V. | model |
-| Predictions | Written under [prediction] from the model at the chosen sizes and weights. | model |
+| Trim | Sweeps the two chosen cells at every corner and picks alpha and beta units (8 to 64 copies of the 14 mirror units) and an output ratio of 1 to 10 that give the least worst-corner box TC with the output within 2 % of 100 nA at tt. Written under [trim], and used for [core]. | ngspice, the sweep of the final check |
+| Output | Output mirror devices are 10 um units in series until gm/ID is at most 8 /V, at the trimmed core current. | model |
+| Predictions | Written under [prediction] from the model at the chosen sizes and the weights of the whole-unit step, so that the proof shows the model's own error. | model |
 
 Every array keeps each unit within 19 um of its guard ring, 1 um inside the kit's 20 um latch-up rules LU.a and LU.b, because the ring is the array's only tap. The sizer picks the row count nearest to square that allows it, from the layout writer's own geometry.
 
@@ -62,12 +63,14 @@ The first ngspice pair is built. Its ideal weights are 1.8355 and 1.4054, and th
 
 With 26/14 and 20/14, ngspice puts the core at 19.79 nA (-1.07 %) with box TCs of 30, 49, 21, 38 and 24 ppm/C at tt, ss, ff, sf and fs. These are figures of the two rendered cells weighted in arithmetic. The core itself is not drawn yet.
 
+The trim then chose 22/14 and 17/14 with an output ratio of 6, which gives a core of 16.51 nA, 99.04 nA out at tt and box TCs of 46.7, 46.7, 25.7, 47.8 and 37.9 ppm/C at tt, ss, ff, sf and fs, a worst corner of 47.8 ppm/C against 49 ppm/C for the weights of the whole-unit step. The bench bmult_pair of `signoff run` sweeps the extracted cells with these weights in 1 C steps and gives 46.8, 46.5 (ss_cold), 25.2 (ff_hot), 47.9 and 37.9 ppm/C, against the specification's 400 ppm/C and the stretch limit of 100 ppm/C.
+
 The predictions are listed below. They are the model's figures at the chosen sizes, and the line, noise and area figures come from the gds tables, the flicker fit and the layout writer.
 
 | Name | Value | Meaning |
 | --- | --- | --- |
 | i_a_na, i_b_na | 33.31, 34.12 | I_A and I_B at tt, 27 C, 3.3 V |
-| weight_a, weight_b | 1.857, 1.429 | 26/14 and 20/14 |
+| weight_a, weight_b | 1.857, 1.429 | 26/14 and 20/14, before the trim |
 | gain_g | 4.714 | alpha I_A / I_REF |
 | i_core_na | 13.12 | alpha I_A - beta I_B |
 | output_ratio | 5 | |
@@ -75,13 +78,39 @@ The predictions are listed below. They are the model's figures at the chosen siz
 | tc_ppm_tt .. tc_ppm_fs | 4 707 to 4 743 | box TC of the weighted output |
 | gm_m1_us, gm_m2_us | 0.7335, 0.8778 | of bmult_a |
 | line_pct_v | 0.0696 | with the loop factor 2 / ln(K2/K1) and G |
-| inoise_na | 0.498 | mirror noise, 10 Hz to 100 kHz |
+| inoise_na | 0.523 | mirror noise, 10 Hz to 100 kHz, with the trimmed units |
 | isupply_ua | 0.977 | |
-| area_um2 | 99 200 | both cells as drawn and the core's arrays without routing |
+| area_um2 | 100 100 | both cells as drawn and the trimmed core's arrays without routing |
 
 The TC predictions are the model's and miss by two orders of magnitude, for the reason of section 2.
 
-## 4 Speed
+## 4 Proof
+
+`make proof` reads the [prediction] table and the rendered netlists of build/cells, sweeps both cells from -20 C to 80 C at every corner, takes the operating point and a supply sweep of each at tt, and prints one row for each figure. Currents and gm must agree within 15 %, the TCs of the subcircuits within 25 %, the weighted TC within 150 ppm/C and the line figure within 30 %. The weighted figures use the predicted weights. A miss that is understood is listed in tests/proof_misses.txt with its error and reason, and it must keep that error within the same tolerance, so that a new fault on top of a known model error is still caught. An unlisted or moved miss, a listed row that no longer misses, a failed simulation, a cell out of its working state, a missing figure or a missing prediction fails the proof. .ci/run runs it. The table below is its output on this release.
+
+| Figure | Corner | Predicted | Simulated | Error | Tolerance | Verdict |
+| --- | --- | --- | --- | --- | --- | --- |
+| i_a_na | tt | 33.31 | 43.42 | -23.3 % | 15 % | listed miss |
+| i_b_na | tt | 34.12 | 42.59 | -19.9 % | 15 % | listed miss |
+| i_core_na | tt | 13.12 | 19.76 | -33.6 % | 15 % | listed miss |
+| gm_m1_us | tt | 0.7335 | 0.9248 | -20.7 % | 15 % | listed miss |
+| gm_m2_us | tt | 0.8778 | 1.166 | -24.7 % | 15 % | listed miss |
+| tc_a_ppm | tt | 4905 | 1734 | +182.9 % | 25 % | listed miss |
+| tc_b_ppm | tt | 4955 | 2296 | +115.8 % | 25 % | listed miss |
+| tc_ppm_tt | tt | 4719 | 28.5 | +4691 ppm/C | 150 ppm/C | listed miss |
+| tc_ppm_ss | ss | 4715 | 47.66 | +4667 ppm/C | 150 ppm/C | listed miss |
+| tc_ppm_ff | ff | 4733 | 19.52 | +4713 ppm/C | 150 ppm/C | listed miss |
+| tc_ppm_sf | sf | 4707 | 37.11 | +4670 ppm/C | 150 ppm/C | listed miss |
+| tc_ppm_fs | fs | 4743 | 23.3 | +4720 ppm/C | 150 ppm/C | listed miss |
+| line_pct_v | tt | 0.06961 | 0.01489 | +367.3 % | 30 % | listed miss |
+
+Every row misses, and each reason is given in the listing. The currents and gm are 20 % to 34 % low, and the TCs are those of section 2. The line prediction adds G times the line figure of A and G - 1 times that of B, while in the cells both currents rise together with the supply and the subtraction cancels most of it. The proof therefore shows that the model sets the search space but not the figures, and the weights are finished in simulation.
+
+The fault template_ratios_swapped of signoff/nanobias.toml patches a copy of the renderer so that each cell takes the other cell's K2/K1 (M2 of 32 units in bmult_a and 10 in bmult_b), re-renders and runs `make proof`. In `signoff run` the proof fails with bmult_a out of its working state (V_DS5 from 0.06 to 1.81 times U_T ln(K2/K1) of the design), and the clean copy passes.
+
+A copy of model/ekv_fit.toml with the mobility exponent of the nMOS at tt lowered at L = 5 um and 10 um (tests/cases/model_tc_a_slope.patch) moves the predicted TC_A from 4 905 to 5 141 ppm/C (+4.8 %) and the weighted TC at tt from 4 719 to 4 944 ppm/C. tests/test_proof_sim.py shows that the proof flags tc_ppm_tt as moved past its listed error, and that the trim, run on sweeps seeded by the damaged model, still picks 22/14, 17/14 and 6 with 46.7 ppm/C at tt.
+
+## 5 Speed
 
 `make bench-size` times the model search over all 1 920 candidates at tt against one ngspice deck a candidate for 12 candidates spread over those that hold the working state. It is a benchmark and not a test. One run on 8 cores gave 0.473 ms a candidate for the model and 0.23 s to 0.45 s a candidate for ngspice, a ratio of 485 to 941. The same run showed how far apart the two are in current: 29.06 nA against 56.07 nA for K2/K1 = 3, M1 2 x 10 um, M5 3 x 9 um, M6 10 x 10 um.
 
