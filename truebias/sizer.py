@@ -1052,7 +1052,7 @@ def format_design(result):
               _device_line("outnc", "nmos", 10.0, ratio), ""]
     lines += _rule("Predictions")
     lines += ["# Appendix C model at tt, 27 C and 3.3 V unless named. TCs are box",
-              "# TCs from -20 C to 80 C, the weighted ones with the weights above.", "",
+              "# TCs from -20 C to 80 C, the weighted ones with weight_a and weight_b.", "",
               "[prediction]"]
     lines += [f"{name:<12} = {_figure(result.prediction[name])}" for name in PREDICTIONS]
     tr = result.trim
