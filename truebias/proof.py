@@ -223,12 +223,9 @@ def run_point(job):
 
 def read_sweep(path, grid):
     """A wrdata table of the sweep variable and one current on grid."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError):
-        raise ProofError(f"{path}: no sweep table") from None
-    if data.shape != (len(grid), 2) or not np.allclose(data[:, 0], grid) or not np.isfinite(data).all():
-        raise ProofError(f"{path}: expected {len(grid)} rows of 2 numbers on the sweep")
+    data = spice.read_table(path, grid, 2, ProofError)
+    if not np.isfinite(data).all():
+        raise ProofError(f"{path}: a figure of the sweep is not a number")
     return data
 
 

@@ -39,18 +39,26 @@ def dummies(cell, units):
     return rows
 
 
+def _template(folder, name):
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(folder),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return env.get_template(name)
+
+
+def _source(design):
+    """The design file as the generated header names it."""
+    try:
+        return design.path.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return design.path.as_posix()
+
+
 def render_cell(design, name):
     cell = design.cells[name]
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     template_name = f"{cell.template}.spice.j2"
-    template = env.get_template(template_name)
-    try:
-        source = design.path.resolve().relative_to(ROOT)
-    except ValueError:
-        source = design.path
-    return template.render(cell=cell, units=design.units, dummies=dummies(cell, design.units),
-                           source=source.as_posix(), template=f"templates/cells/{template_name}")
+    return _template(TEMPLATES, template_name).render(
+        cell=cell, units=design.units, dummies=dummies(cell, design.units), source=_source(design),
+        template=f"templates/cells/{template_name}")
 
 
 def render_pair_bench(design):
@@ -59,15 +67,9 @@ def render_pair_bench(design):
     missing = [key for key in ("mirror_units", "alpha_units", "beta_units") if key not in trim]
     if missing:
         raise design_file.DesignError(f"{design.path}: [trim] has no {', '.join(missing)}")
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES),
-                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    try:
-        source = design.path.resolve().relative_to(ROOT)
-    except ValueError:
-        source = design.path
     cells = design.cells
-    return env.get_template("bmult_pair.sp.j2").render(
-        source=source.as_posix(), template="templates/benches/bmult_pair.sp.j2",
+    return _template(BENCHES, "bmult_pair.sp.j2").render(
+        source=_source(design), template="templates/benches/bmult_pair.sp.j2",
         ratio_a=f"{cells['bmult_a'].ratio:g}", ratio_b=f"{cells['bmult_b'].ratio:g}",
         mirror=int(trim["mirror_units"]), alpha=int(trim["alpha_units"]), beta=int(trim["beta_units"]))
 

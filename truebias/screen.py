@@ -72,16 +72,9 @@ def run(job):
     result, log = spice.run(f"{job.cell} {job.corner}", job.folder, "screen.sp", RUN_TIMEOUT_S, ScreenError)
     if result.returncode != 0:
         raise ScreenError(f"{job.folder}/screen.sp: ngspice ended with status {result.returncode}")
-    columns = []
-    for name, temps in (("up.txt", UP), ("down.txt", DOWN)):
-        try:
-            data = np.loadtxt(job.folder / name, ndmin=2)
-        except (OSError, ValueError):
-            raise ScreenError(f"{job.folder}/{name}: no sweep table") from None
-        if data.shape != (len(temps), 4) or not np.allclose(data[:, 0], temps):
-            raise ScreenError(f"{job.folder}/{name}: expected {len(temps)} rows of 4 numbers")
-        columns.append(data)
-    data = np.vstack([columns[1][::-1], columns[0][1:]])
+    up = spice.read_table(job.folder / "up.txt", UP, 4, ScreenError)
+    down = spice.read_table(job.folder / "down.txt", DOWN, 4, ScreenError)
+    data = np.vstack([down[::-1], up[1:]])
     return job.index, job.corner, data[:, 0], -data[:, 1] / 3.0, data[:, 2], data[:, 3]
 
 

@@ -10,6 +10,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from . import design as design_file
 
 
@@ -43,3 +45,14 @@ def run(deck_name, folder, deck_file, timeout_s, error):
     log = result.stdout + result.stderr
     (Path(folder) / f"{Path(deck_file).stem}.log").write_text(log)
     return result, log
+
+
+def read_table(path, grid, columns, error):
+    """A wrdata table whose first column runs exactly over grid, or error."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError):
+        raise error(f"{path}: no sweep table") from None
+    if data.shape != (len(grid), columns) or not np.allclose(data[:, 0], grid):
+        raise error(f"{path}: expected {len(grid)} rows of {columns} numbers on the sweep")
+    return data
