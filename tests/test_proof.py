@@ -2,6 +2,9 @@
 # test_proof.py   verdicts, listed misses and inputs of make proof
 # ============================================================================
 
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -164,3 +167,15 @@ def test_damaged_supply_sweep_fails(case):
 def test_supply_sweep_on_another_grid_fails():
     with pytest.raises(proof.ProofError, match="rows of 2 numbers"):
         proof.read_sweep(FIXTURES / "proof_supply_up.txt", proof.SUPPLY_DOWN)
+
+
+def test_fault_patch_applies_to_the_renderer(tmp_path):
+    # signoff applies it to a copy of the project; a stale patch is no fault
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    (tmp_path / "truebias").mkdir()
+    shutil.copyfile(ROOT / "truebias" / "render.py", tmp_path / "truebias" / "render.py")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i",
+                             str(ROOT / "tests" / "faults" / "template_ratios_swapped.patch")],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
