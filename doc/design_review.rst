@@ -7,8 +7,9 @@ truebias design review findings
 
 The plan and every later change to it were read for failing cases. The first
 review gave R1 to R11, the second review of the plan gave S1 and S2, and the
-review of the landed work at commit 0b65d8b gave T1 to T6. U1 to U4 were
-found while the sizer, its trim and its proof were built. Each case is kept
+review of the landed work at commit 0b65d8b gave T1 to T6. U1 to U5 were
+found while the sizer, its trim and its proof were built, and X1 to X11 by
+mutations of the sizer, the trim and the proof of commit 03b1c3f on a copy. Each case is kept
 until the test or run that covers it has been made. "Not built yet" means that
 the part the test needs does not exist, and that part stands in
 signoff/pending. Severity is high for a case that lets a block miss a row of
@@ -124,7 +125,8 @@ the named test prints.
        type share a border and ring where matching allows.
      - Sizer area within 15 % of iref_top.area_um2. Not built yet
        (iref_top). The sizer's area counts both cells as the layout writer
-       draws them and the core's arrays without routing (99 200 um2), and
+       draws them and the core's arrays without routing (100 100 um2,
+       area_um2 of design/nanobias.toml from `make size`), and
        `signoff run` gives 37 212 um2 for each cell.
    * - S1
      - M2 of each beta-multiplier is not cascoded, so its drain follows the
@@ -207,8 +209,9 @@ the named test prints.
        predictions are still written, so that the proof shows their error.
      - `make size` prints the TC range of both at tt (docs/sizer.md,
        section 2). tests/test_sizer_sim.py lists the predicted I_A and I_B
-       as misses against bmult_temp, 23 % and 20 % low. The proof of every
-       prediction is not built yet.
+       as misses against bmult_temp, 23 % and 20 % low. `make proof`
+       compares every prediction with ngspice and passes with its 13 misses
+       listed (docs/sizer.md, section 4).
    * - U2
      - ngspice's default reltol of 1e-3 leaves errors of a few 0.1 % in the
        loop current, which read as line figures of 0.21 %/V and 0.53 %/V
@@ -247,3 +250,106 @@ the named test prints.
      - tests/test_trim.py: 11/6 and 10/5 of 10 mirror units, in both
        orders, give 105 nA and 100 nA out, and the second is chosen. The
        test fails on the old expression and passes on the new one.
+   * - X1
+     - The working-state window of the screen and of the loop solver was
+       tested only on figures equal at every corner and temperature, so a
+       check at tt and 27 C alone, or a loop limit moved up by 1, passed
+     - high
+     - The loop refuses a figure on a limit, as the benches do.
+     - tests/test_sizer.py, test_screen_limits_at_one_corner_and_temperature
+       (one point out at ss, -20 C or at fs, 80 C), and tests/test_loop.py,
+       the window's upper and lower limits and the gate of M6 at one
+       temperature only, on each side. Pass, and fail on each mutation.
+   * - X2
+     - The proof's refusal of a cell out of its working state could be
+       removed, because template_ratios_swapped was caught by a later check
+       of the proof
+     - high
+     - The fault's message is that of the window check, "leaves the working
+       state in the proof's sweeps".
+     - tests/test_proof.py, stand-in sweeps with one point out of the window
+       at one corner for each limit and cell, and a case just inside. Pass,
+       and seven cases fail with the check removed.
+   * - X3
+     - A listed proof miss could move by 1.45 times its tolerance, or change
+       sign, unseen
+     - high
+     - None needed in the product.
+     - tests/test_proof.py, a % row and a ppm/C row moved by the tolerance
+       less and more 0.1 point either way, and a sign flip of each. Pass,
+       and fail on each mutation.
+   * - X4
+     - The proof's figures were held only by the listed errors, so a wrong
+       temperature, a scaled current or gm of the wrong device passed
+     - high
+     - None needed in the product.
+     - tests/test_proof.py, stand-in sweeps whose currents, gm, TCs at each
+       corner and line figure are worked by hand, and an output below zero
+       at ss and 80 C with each set of weights. Pass, and fail on each
+       mutation.
+   * - X5
+     - The pair ranking and the trim could pick their worst over fewer
+       corners, or drop the test that A is flatter and rising, unseen
+     - high
+     - None needed in the product.
+     - tests/test_sizer.py and tests/test_trim.py, the worst value placed at
+       sf and at fs with two candidates in both orders. Pass, and fail on
+       each mutation.
+   * - X6
+     - Each limit of bmult_pair's working-state window could be moved or
+       dropped, for either cell or for either half of the sweep, unseen
+     - high
+     - None needed in the bench.
+     - tests/test_benches.py, each limit just inside and just past, for each
+       cell, over both halves and over the cold or hot half alone. Pass,
+       and fail on each of the five mutations.
+   * - X7
+     - A failed ngspice run of the screen or the proof passed, and a nan in
+       a screening table dropped the candidate as out of its window
+     - high
+     - Tables with nan or inf are refused, and every failure of a run names
+       its deck. A gm of nan in the proof's log is refused.
+     - tests/test_runs.py with ngspice stubbed: a non-zero exit, a missing
+       table, nan or inf rows and a missing gm raise, naming the deck. Pass.
+       The 3 010 screening tables of `make size-check` hold no nan.
+   * - X8
+     - trim.choose could judge positivity at tt and 27 C only, and drop its
+       tie-break on size
+     - medium
+     - A trim that finds no positive core says so.
+     - tests/test_trim.py, a core on target at tt but below zero at ss and
+       80 C, and two choices of equal TC and different size in both orders.
+       Pass, and fail on each mutation.
+   * - X9
+     - whole_units could return its choices unsorted or ranked by A alone,
+       and rank_pairs could drop weights_buildable
+     - medium
+     - None needed in the product.
+     - tests/test_sizer.py, choices whose rounding order is the reverse of
+       the mirror order, and each condition of weights_buildable on each
+       side. Pass, and fail on each mutation.
+   * - X10
+     - Words and figures that did not match their source: R11's area, U1's
+       proof, speed figures without their run, a predicted output ratio of
+       5 where 6 is built, and the dissertation cited by author and year
+     - low
+     - The figures name their run, the prediction gives the trimmed ratio,
+       and the dissertation is cited by title.
+     - `make size-check` equals the committed design file. None else, as the
+       case is documentation.
+   * - X11
+     - The trim's result had no row, so [trim] beta of 16/14 for 17/14
+       moved the pair from 46.8 to 333.6 ppm/C and its current by 18 %
+       unseen
+     - high
+     - bmult_pair prints its deviation from the trim's core current, held
+       within 5 % at tt (bmult_pair_current), and its box TC is held to
+       150 ppm/C at every corner (bmult_pair_tc_target). The proof compares
+       the trim's core current and box TCs within 2 % and 10 ppm/C.
+     - `signoff sim signoff/nanobias.toml bmult_pair --schematic` on a copy
+       patched with tests/faults/trim_beta_short.patch gives 333.6 ppm/C and
+       +18.4 % at tt, and 329 to 364 ppm/C at the other corners, so both
+       rows fail. The fault trim_beta_short in `signoff run`, and
+       tests/test_proof_sim.py, which flags every trim row with one beta
+       unit less. The other survivor of the draw, a third MP2C unit in
+       bmult_a, is described in docs/bmult.md.

@@ -25,8 +25,10 @@ def bench_ratios(bench):
 # nominal stand-in figures, near the sized cells, with the benches' K2/K1
 RATIOS = bench_ratios("bmult_temp.sp")
 NOMINAL = {
-    "a_i0": 30e-9, "a_tc": 2e-3, "a_line": 0.0, "a_n": 1.4, "a_ratio": RATIOS["a"], "a_g5": 1.0,
-    "b_i0": 20e-9, "b_tc": 4e-3, "b_line": 0.0, "b_n": 1.4, "b_ratio": RATIOS["b"], "b_g5": 1.0,
+    "a_i0": 30e-9, "a_tc": 2e-3, "a_line": 0.0, "a_n": 1.4, "a_n_tc": 0.0, "a_ratio": RATIOS["a"],
+    "a_g5": 1.0, "a_g5_tc": 0.0,
+    "b_i0": 20e-9, "b_tc": 4e-3, "b_line": 0.0, "b_n": 1.4, "b_n_tc": 0.0, "b_ratio": RATIOS["b"],
+    "b_g5": 1.0, "b_g5_tc": 0.0,
 }
 
 
@@ -40,6 +42,10 @@ class BenchRun:
     def clean(self):
         """ngspice exited with 0 and reported no error and no failed measure."""
         return self.status == 0 and not re.search(r"error|failed", self.log, re.I)
+
+    def passed(self, measure):
+        """The run ended normally, and the named measure printed its value."""
+        return self.status == 0 and re.search(rf"^{measure}\s+=\s+\S+\s*$", self.log, re.M)
 
     def refused(self, measure):
         """The run ended normally, and the named measure failed."""

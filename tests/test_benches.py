@@ -13,18 +13,24 @@ from truebias import design, render
 
 TEMP = "bmult_temp.sp"
 LINE = "bmult_line.sp"
+PAIR = "bmult_pair.sp"
 
 # the measure that gates each cell's figures, and the figure it gates
 GATES = {
     (TEMP, "a"): ("gate_a", "i_a_na"), (TEMP, "b"): ("gate_b", "i_b_na"),
     (LINE, "a"): ("gate_a_v", "line_a_pct_v"), (LINE, "b"): ("gate_b_v", "line_b_pct_v"),
+    (PAIR, "a"): ("gate_a", None), (PAIR, "b"): ("gate_b", None),
 }
 
 
 def holds(run, bench, cell):
-    """True when the cell's figure is printed, False when its gate refused it."""
+    """True when the cell's gate passed, False when it refused the cell.
+
+    The pair bench prints no figure of either cell, so there the gate's own
+    printed value is read instead."""
     measure, figure = GATES[(bench, cell)]
-    if figure in run.figures:
+    passed = run.passed(measure) if figure is None else figure in run.figures
+    if passed:
         assert not run.refused(measure), run.log
         return True
     assert run.refused(measure), run.log
@@ -142,9 +148,9 @@ def test_bench_ratios_follow_design(bench):
 # Weighted pair bench, rendered with given units
 # ----------------------------------------------------------------------------
 
-def pair_deck(alpha, beta, mirror=14):
+def pair_deck(alpha, beta, mirror=14, i_trim=20.0):
     nanobias = design.load(ROOT / "design" / "nanobias.toml")
-    nanobias.trim = {"mirror_units": mirror, "alpha_units": alpha, "beta_units": beta}
+    nanobias.trim = {"mirror_units": mirror, "alpha_units": alpha, "beta_units": beta, "i_core_na": i_trim}
     return render.render_pair_bench(nanobias)
 
 
@@ -159,6 +165,7 @@ def test_pair_figures_match_hand_calculation(tmp_path, alpha, beta):
     slope = wa * 30.0 * 2000e-6 - wb * 20.0 * 4000e-6
     assert run.figures["i_pair_na"] == pytest.approx(out, rel=1e-4)
     assert run.figures["tc_pair_ppm"] == pytest.approx(abs(slope) / out * 1e6, rel=1e-3)
+    assert run.figures["dev_pair_pct"] == pytest.approx((out / 20.0 - 1) * 100, rel=1e-3)
 
 
 def test_pair_refuses_a_cell_out_of_its_working_state(tmp_path):
@@ -183,3 +190,71 @@ def test_pair_bench_follows_the_trim():
     ratios = dict(re.findall(r"^let ratio_(\w) = (\S+)$", text, re.M))
     assert float(ratios["a"]) == nanobias.cells["bmult_a"].ratio
     assert float(ratios["b"]) == nanobias.cells["bmult_b"].ratio
+
+
+# ----------------------------------------------------------------------------
+# Weighted pair bench, working state of each cell
+# ----------------------------------------------------------------------------
+
+OTHER = {"a": "b", "b": "a"}
+SWEEP_END = {"cold": -20.0, "hot": 80.0}
+
+
+def pair_run(tmp_path, cell, **figures):
+    """Run the pair bench with the given figures of one cell."""
+    overrides = {f"{cell}_{name}": value for name, value in figures.items()}
+    return run_bench(tmp_path, PAIR, deck_text=pair_deck(26, 20), **overrides)
+
+
+def reach(value, half, rising):
+    """Figure at 27 C and slope per C that meet value at the end of one half.
+
+    The slope is 0.005 per C towards that end, so the other end lies 0.5 back
+    from value. In half "both" the figure is flat."""
+    if half == "both":
+        return value, 0.0
+    slope = 0.005 if rising == (half == "hot") else -0.005
+    return value - slope * (SWEEP_END[half] - 27), slope
+
+
+@pytest.mark.parametrize("cell", ["a", "b"])
+@pytest.mark.parametrize("half", ["both", "cold", "hot"])
+@pytest.mark.parametrize("n, expected", [(0.99, False), (1.01, True), (1.99, True), (2.01, False)])
+def test_pair_vds5_window(tmp_path, cell, half, n, expected):
+    n27, slope = reach(n, half, rising=n > 1.5)
+    run = pair_run(tmp_path, cell, n=n27, n_tc=slope)
+    assert holds(run, PAIR, cell) == expected
+    assert holds(run, PAIR, OTHER[cell])
+
+
+@pytest.mark.parametrize("cell", ["a", "b"])
+@pytest.mark.parametrize("half", ["both", "cold", "hot"])
+@pytest.mark.parametrize("headroom, expected", [(0.99, False), (1.01, True)])
+def test_pair_m6_headroom(tmp_path, cell, half, headroom, expected):
+    g5, slope = reach(3.3 - headroom, half, rising=True)
+    run = pair_run(tmp_path, cell, g5=g5, g5_tc=slope)
+    assert holds(run, PAIR, cell) == expected
+    assert holds(run, PAIR, OTHER[cell])
+
+
+# the current falls by 2000 ppm/C towards the named end, where it is lowest
+@pytest.mark.parametrize("cell", ["a", "b"])
+@pytest.mark.parametrize("half", ["cold", "hot"])
+@pytest.mark.parametrize("floor, expected", [(0.99e-9, False), (1.01e-9, True)])
+def test_pair_current_floor(tmp_path, cell, half, floor, expected):
+    tc = 2e-3 if half == "cold" else -2e-3
+    i0 = floor / (1 + tc * (SWEEP_END[half] - 27))
+    run = pair_run(tmp_path, cell, i0=i0, tc=tc)
+    assert holds(run, PAIR, cell) == expected
+    assert holds(run, PAIR, OTHER[cell])
+
+
+@pytest.mark.parametrize("cells, message", [
+    (("standin_bmult_a",), "unknown subckt: xb vddb 0 nbb pbb bmult_b"),
+    (("standin_bmult_a", "standin_bmult_b_garbled"), "syntax error, in expression"),
+])
+def test_pair_bad_cell_fails(tmp_path, cells, message):
+    run = run_bench(tmp_path, PAIR, deck_text=pair_deck(26, 20), cells=cells)
+    assert run.status != 0 and not run.figures
+    assert message in run.log
+    assert not run.passed("gate_a") and not run.passed("gate_b")

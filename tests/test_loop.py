@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 from dataclasses import replace
 
 import numpy as np
@@ -143,3 +144,68 @@ def test_missing_corner_fails(model):
 def test_length_outside_the_fit_fails(model):
     with pytest.raises(loop.LoopError, match="outside the fitted lengths"):
         loop.solve(model, "tt", [replace(SIZED, l5=12.0)], [27.0], W)
+
+
+# ----------------------------------------------------------------------------
+# Working-state window at one temperature
+# ----------------------------------------------------------------------------
+
+SWEEP = [-20.0, 27.0, 80.0]
+
+
+def sweep_figures(model):
+    """V_DS5 / (U_T ln(K2/K1)) and the gate of M6 of SIZED at tt over SWEEP,
+    worked as Batch.solve works them."""
+    batch = loop.Batch(model, "tt", [SIZED], SWEEP, W)
+    found = batch.solve()
+    assert found.ok.all()
+    return (found.vds5 / (batch.ut * np.log(batch.ratio)))[0], found.vg5[0]
+
+
+@pytest.mark.parametrize("scale, hot_ok", [(1.001, True), (1.0, False), (0.999, False)])
+def test_vds5_upper_limit_at_80_c_only(model, monkeypatch, scale, hot_ok):
+    # the factor rises from 1.2658 at -20 C to 1.2710 at 27 C and 1.2760 at
+    # 80 C; 0.1 % under the 80 C figure is 1.2748, still above 1.2710, so
+    # only 80 C leaves the window, and a figure on the limit is refused
+    factor, _ = sweep_figures(model)
+    assert factor[0] < factor[1] < factor[2] * 0.999
+    monkeypatch.setattr(loop, "VDS5_WINDOW", (1.0, factor[2] * scale))
+    found = loop.solve(model, "tt", [SIZED], SWEEP, W)
+    assert found.ok[0].tolist() == [True, True, hot_ok]
+    if not hot_ok:
+        assert found.reason[0, 2] == "V_DS5 outside 1 to 2 U_T ln(K2/K1)"
+        assert np.isnan(found.current[0, 2])
+
+
+@pytest.mark.parametrize("scale, cold_ok", [(0.999, True), (1.0, False), (1.001, False)])
+def test_vds5_lower_limit_at_minus_20_c_only(model, monkeypatch, scale, cold_ok):
+    # 0.1 % over the -20 C figure of 1.2658 is 1.2671, still under 1.2710
+    factor, _ = sweep_figures(model)
+    assert factor[0] * 1.001 < factor[1] < factor[2]
+    monkeypatch.setattr(loop, "VDS5_WINDOW", (factor[0] * scale, 2.0))
+    found = loop.solve(model, "tt", [SIZED], SWEEP, W)
+    assert found.ok[0].tolist() == [cold_ok, True, True]
+    if not cold_ok:
+        assert found.reason[0, 0] == "V_DS5 outside 1 to 2 U_T ln(K2/K1)"
+
+
+@pytest.mark.parametrize("offset, hot_ok", [(0.001, True), (0.0, False), (-0.001, False)])
+def test_gate_of_m6_at_80_c_only(model, monkeypatch, offset, hot_ok):
+    # the gate rises from 1.180 V at -20 C to 1.249 V at 27 C and 1.333 V
+    # at 80 C; a limit 1 mV either side of the 80 C figure clears 27 C
+    _, gate = sweep_figures(model)
+    assert gate[0] < gate[1] < gate[2] - 0.002
+    monkeypatch.setattr(loop, "VDD_MIN", gate[2] + loop.G5_HEADROOM + offset)
+    found = loop.solve(model, "tt", [SIZED], SWEEP, W)
+    assert found.ok[0].tolist() == [True, True, hot_ok]
+    if not hot_ok:
+        assert found.reason[0, 2] == "gate of M6 less than 1 V below VDD"
+
+
+def test_window_matches_the_bench():
+    # bmult_temp.sp keeps 1 < n < 2 and the gate of M6 1 V under VDD
+    text = (ROOT / "benches" / "bmult_temp.sp").read_text()
+    low, high = re.search(r"\(namin gt (\S+)\) and \(namax lt (\S+)\)", text).groups()
+    headroom = re.search(r"\(g5amax lt vmax - (\S+)\)", text).group(1)
+    assert loop.VDS5_WINDOW == (float(low), float(high)) == (1.0, 2.0)
+    assert loop.G5_HEADROOM == float(headroom) == 1.0

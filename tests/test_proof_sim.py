@@ -53,12 +53,25 @@ def test_planted_tc_a_error_is_flagged_and_trimmed(tmp_path):
     simulated = proof.figures_from(design, targets, current, points)
     listed = proof.read_misses(ROOT / "tests" / "proof_misses.txt")
 
-    clean_rows = proof.judge({**design.prediction, **clean}, simulated)
+    predicted = proof.predictions(design)
+    clean_rows = proof.judge({**predicted, **clean}, simulated)
     assert proof.compare(clean_rows, listed) == ([], [])
-    moved_rows = proof.judge({**design.prediction, **moved}, simulated)
+    moved_rows = proof.judge({**predicted, **moved}, simulated)
     unlisted, _ = proof.compare(moved_rows, listed)
     print(f"flagged: {unlisted}")
     assert "tc_ppm_tt tt" in unlisted
+
+    # the trim's own figures hold on the same sweeps, and a trim with one
+    # beta unit less (16/14 for 17/14) moves the core by about 18 %
+    trim_rows = [row for row in clean_rows if row.kind.startswith("trim_")]
+    print("trim: " + ", ".join(f"{row.key} {row.predicted:.4g} against {row.simulated:.4g}" for row in trim_rows))
+    assert len(trim_rows) == 6 and not any(row.miss for row in trim_rows)
+    short_design = design_file.load(ROOT / "design" / "nanobias.toml")
+    short_design.trim["beta_units"] -= 1
+    short = proof.judge({**predicted, **clean}, proof.figures_from(short_design, targets, current, points))
+    unlisted, _ = proof.compare(short, listed)
+    print(f"flagged with one beta unit less: {unlisted}")
+    assert "trim_i_core_na tt" in unlisted
 
     # the trim reads only the simulated currents
     mirror = int(design.trim["mirror_units"])

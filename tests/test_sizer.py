@@ -113,10 +113,53 @@ def test_ranking_takes_the_lower_worst_corner(targets, swap):
     assert best.worst == pytest.approx(max(best.tc.values()))
 
 
-def ranked_one(targets, **limits):
+@pytest.mark.parametrize("corner", ["sf", "fs"])
+@pytest.mark.parametrize("swap", [False, True])
+def test_ranking_sees_the_worst_at_sf_and_fs(targets, corner, swap):
+    # A at 1000 ppm/C and either B at 3000 give G = 1.5 and r = 0.5, so the
+    # output is 30 - 10 = 20 nA and d ppm/C more on B at one corner leaves
+    # 10 x d / 20 = d / 2 ppm/C there. B1 drifts 300 ppm/C at corner only,
+    # 150 ppm/C out; B2 drifts 100 ppm/C at ss only, 50 ppm/C out. Over tt
+    # and ss alone the B1 pair would be the flat one
     temps = np.asarray(targets.temps_c)
-    currents = corner_currents(temps, [(30e-9, 1000.0, {}), (20e-9, 3000.0, {})])
-    wide = replace(targets, units_max=64, copy_max=1000, **limits)
+    rows = [(30e-9, 1000.0, {}), (20e-9, 3000.0, {corner: 300.0}), (20e-9, 3000.0, {"ss": 100.0})]
+    b1, b2 = (2, 1) if swap else (1, 2)
+    if swap:
+        rows = [rows[0], rows[2], rows[1]]
+    loose = replace(targets, gain_max=50.0, isupply_ua=10.0, units_max=64, copy_max=1000)
+    ranked = sizer.rank_pairs(corner_currents(temps, rows), np.ones(3, dtype=bool), loose,
+                              say=lambda line: None)
+    assert [(p.a, p.b) for p in ranked] == [(0, b2), (0, b1)]
+    assert ranked[0].worst == pytest.approx(50.0, rel=1e-3)
+    assert ranked[1].worst == pytest.approx(150.0, rel=1e-3)
+    assert ranked[1].tc[corner] == ranked[1].worst
+
+
+@pytest.mark.parametrize("corner", ["sf", "fs"])
+@pytest.mark.parametrize("tc_a, kept", [(-10.0, False), (10.0, True), (2990.0, True), (3010.0, False)])
+@pytest.mark.parametrize("swap", [False, True])
+def test_ranking_needs_a_flatter_and_rising_at_every_corner(targets, corner, tc_a, kept, swap):
+    # A1 and A2 are equal at tt, so neither pairs with the other. A2 runs at
+    # tc_a at one corner against 1000 ppm/C for A1 and 3000 for B: just past
+    # or just inside zero, and just inside or just past B. A kept A2 leaves
+    # 30 x tc_a - 10 x 3000 over 20 nA there, 1485 or 2985 ppm/C, behind A1
+    temps = np.asarray(targets.temps_c)
+    rows = [(30e-9, 1000.0, {}), (30e-9, 1000.0, {corner: tc_a - 1000.0}), (20e-9, 3000.0, {})]
+    a1, a2 = (1, 0) if swap else (0, 1)
+    if swap:
+        rows = [rows[1], rows[0], rows[2]]
+    loose = replace(targets, gain_max=50.0, isupply_ua=10.0, units_max=64, copy_max=1000)
+    ranked = sizer.rank_pairs(corner_currents(temps, rows), np.ones(3, dtype=bool), loose,
+                              say=lambda line: None)
+    assert [(p.a, p.b) for p in ranked] == ([(a1, 2), (a2, 2)] if kept else [(a1, 2)])
+    if kept:
+        assert ranked[1].tc[corner] == pytest.approx(abs(30 * tc_a - 30000) / 20, rel=1e-3)
+
+
+def ranked_one(targets, i_a=30e-9, **limits):
+    temps = np.asarray(targets.temps_c)
+    currents = corner_currents(temps, [(i_a, 1000.0, {}), (20e-9, 3000.0, {})])
+    wide = replace(targets, **{"units_max": 64, "copy_max": 1000, **limits})
     return sizer.rank_pairs(currents, np.ones(2, dtype=bool), wide, say=lambda line: None)
 
 
@@ -136,9 +179,33 @@ def test_current_budget(targets, factor, kept):
     assert bool(ranked) == kept
 
 
+@pytest.mark.parametrize("limit, value, kept", [("units_max", 14, False), ("units_max", 16, True),
+                                                 ("copy_max", 15, False), ("copy_max", 16, True)])
+def test_ranking_keeps_buildable_weights_only(targets, limit, value, kept):
+    # A of 15 nA: G = 1.5, so W_A = 1.5 x 20 / 15 = 2 and W_B = 0.5 x 20 / 20
+    # = 0.5. With units_min 8, 14 mirror units give 7 copies of B, and 8
+    # mirror units need 16 copies of A
+    ranked = ranked_one(targets, i_a=15e-9, gain_max=9.0, isupply_ua=10.0, **{limit: value})
+    assert bool(ranked) == kept
+
+
 # ----------------------------------------------------------------------------
 # Whole units
 # ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("weight_a, weight_b, ok", [
+    (0.4680, 1.0, False), (0.4695, 1.0, True), (8.05, 1.0, True), (8.075, 1.0, False),
+    (1.0, 0.4680, False), (1.0, 0.4695, True), (1.0, 8.05, True), (1.0, 8.075, False),
+])
+def test_weights_buildable_edges(targets, weight_a, weight_b, ok):
+    # committed limits: 16 x W must round to 8 copies or more, so W of at
+    # least 7.5 / 16 = 0.46875, and 8 x W to 64 or fewer, so W of at most
+    # 64.5 / 8 = 8.0625. G = 2 with 20 nA of core sets I = 40 nA / W_A for
+    # A and 20 nA / W_B for B
+    assert (targets.units_min, targets.units_max, targets.copy_max, targets.core_na) == (8, 16, 64, 20.0)
+    i_a, i_b = 40e-9 / weight_a, 20e-9 / weight_b
+    assert bool(sizer.weights_buildable(targets, 2.0, i_a, i_b)) == ok
+
 
 @pytest.mark.parametrize("weight_b, fits", [(7 / 8, False), (8 / 8, True)])
 def test_copy_units_floor(weight_b, fits):
@@ -163,6 +230,18 @@ def test_whole_units_nearest_first():
     # 1.3 and 0.9 are exact with 10 units; 8 units give 7 copies of B, too few
     choices = sizer.whole_units(1.3, 0.9, 8, 12, 64)
     assert choices == [(10, 13, 9), (12, 16, 11)]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_whole_units_rank_by_the_larger_error(swap):
+    # 8 x 1.23 = 9.84 rounds to 10 (+1.63 %) and 8 x 1.07 = 8.56 to 9
+    # (+5.14 %); 10 x 1.23 = 12.3 rounds to 12 (-2.44 %) and 10 x 1.07 =
+    # 10.7 to 11 (+2.80 %). 8 units hold the smaller error of the first
+    # weight, 10 units the smaller of the larger errors
+    if swap:
+        assert sizer.whole_units(1.07, 1.23, 8, 10, 64) == [(10, 11, 12), (8, 9, 10)]
+    else:
+        assert sizer.whole_units(1.23, 1.07, 8, 10, 64) == [(10, 12, 11), (8, 10, 9)]
 
 
 # ----------------------------------------------------------------------------
@@ -284,6 +363,33 @@ def test_screen_gate_of_m6(targets, g5, ok):
 @pytest.mark.parametrize("current, ok", [(4.9e-9, False), (5.1e-9, True), (49.9e-9, True), (50.1e-9, False)])
 def test_screen_current_window(targets, current, ok):
     assert screened(targets, current=current)["ok"] == ok
+
+
+def screened_at(targets, corner, temp_c, figure, value):
+    """screened() of a cell at 30 nA, n = 1.4 and 1.2 V on the gate of M6
+    everywhere but at one corner and temperature."""
+    temps = np.asarray(targets.temps_c)
+    shape = (len(sizer.CORNERS), len(temps))
+    ut = 8.617333e-5 * (temps + 273.15)
+    figures = {"current": np.full(shape, 30e-9), "n": np.full(shape, 1.4), "g5": np.full(shape, 1.2)}
+    figures[figure][sizer.CORNERS.index(corner), list(temps).index(temp_c)] = value
+    return sizer.screened(figures["current"], figures["n"] * ut * math.log(5), figures["g5"], 5, temps,
+                          targets)
+
+
+@pytest.mark.parametrize("corner, temp_c", [("ss", -20.0), ("fs", 80.0)])
+@pytest.mark.parametrize("figure, value, ok", [
+    ("n", 0.99, False), ("n", 1.01, True), ("n", 1.99, True), ("n", 2.01, False),
+    ("g5", 1.99, True), ("g5", 2.01, False),
+    ("current", 0.9e-9, False), ("current", 1.1e-9, True), ("current", np.nan, False),
+])
+def test_screen_limits_at_one_corner_and_temperature(targets, corner, temp_c, figure, value, ok):
+    # V_DS5 within 1 to 2 U_T ln 5, the gate under 3.0 - 1.0 = 2.0 V and the
+    # current above 1 nA hold at every point; the 5 to 50 nA window is at
+    # tt and 27 C only, where the cell keeps its 30 nA
+    found = screened_at(targets, corner, temp_c, figure, value)
+    assert found["ok"] == ok
+    assert found["i27"] == 30e-9
 
 
 # ----------------------------------------------------------------------------

@@ -62,8 +62,70 @@ def test_output_tolerance_edges(ratio_out, fits):
 def test_negative_output_is_refused():
     a = lines(10e-9, [1000.0] * 5)
     b = lines(20e-9, [3000.0] * 5)
-    with pytest.raises(trim.TrimError):
+    with pytest.raises(trim.TrimError, match="above zero at every corner"):
         trim.choose(a, b, TEMPS, 10, 100e-9, [(10, 10, 5)])
+
+
+@pytest.mark.parametrize("core_hot, usable", [(-0.1e-9, False), (0.1e-9, True)])
+def test_core_below_zero_at_ss_and_80_c_only(core_hot, usable):
+    # 10 / 5 of 30 and 20 nA is 20 nA of core and 100 nA out at tt. At ss
+    # and 80 C, 53 C above 27 C, half of B is 10 x (1 + 53 x 3000e-6) =
+    # 11.59 nA, and A's slope s sets 30 x (1 + 53 s) - 11.59 to core_hot:
+    # s = -18.51 / 1590 = -11642 ppm/C for -0.1 nA. At 50 C the core is
+    # still 30 x (1 - 23 x 0.011642) - 10.69 = 11.3 nA
+    slope = (core_hot + 10e-9 * (1 + 53 * 3000e-6) - 30e-9) / (30e-9 * 53) * 1e6
+    a = lines(30e-9, [1000.0, slope, 1000.0, 1000.0, 1000.0])
+    b = lines(20e-9, [3000.0] * 5)
+    core = a - 0.5 * b
+    others = np.ones(core.shape, dtype=bool)
+    others[1, -1] = False
+    assert core[1, -1] == pytest.approx(core_hot, rel=1e-6)
+    assert core[others].min() > 10e-9
+    if usable:
+        found = trim.choose(a, b, TEMPS, 10, 100e-9, [(10, 5, 5)])
+        assert found.i_out_na == pytest.approx(100.0)
+    else:
+        with pytest.raises(trim.TrimError, match="above zero at every corner"):
+            trim.choose(a, b, TEMPS, 10, 100e-9, [(10, 5, 5)])
+
+
+@pytest.mark.parametrize("corner", ["sf", "fs"])
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_at_sf_or_fs_in_both_orders(corner, order):
+    # A drifts to 1100 ppm/C at ss and B to 3200 ppm/C at corner. With 100
+    # mirror units, 100 / 50 leaves 0 at tt, 150 ppm/C at ss and 100 at
+    # corner. 104 / 55 gives 20.2 nA and a slope of (104 x 30 x 1000 - 55 x
+    # 20 x 3000) / 100 = -1800 nA ppm/C, so 89 ppm/C at tt, ff and the other
+    # of sf and fs, 1320 / 20.2 = 65 at ss and 4000 / 20.2 = 198 at corner:
+    # the better at tt, ss and ff and the worse overall
+    k = trim.CORNERS.index(corner)
+    a = lines(30e-9, [1000.0, 1100.0, 1000.0, 1000.0, 1000.0])
+    b = lines(20e-9, [3200.0 if c == k else 3000.0 for c in range(5)])
+    even, heavy = (100, 50, 5), (104, 55, 5)
+    alone = {c: trim.choose(a, b, TEMPS, 100, 100e-9, [c]) for c in (even, heavy)}
+    assert max(alone[even].tc_ppm, key=alone[even].tc_ppm.get) == "ss"
+    assert max(alone[heavy].tc_ppm, key=alone[heavy].tc_ppm.get) == corner
+    assert alone[even].worst == pytest.approx(150.0, rel=1e-6)
+    assert alone[heavy].worst == pytest.approx(4000 / 20.2, rel=1e-6)
+    assert alone[heavy].tc_ppm["tt"] == pytest.approx(1800 / 20.2, rel=1e-6)
+    choices = [even, heavy] if order == 0 else [heavy, even]
+    found = trim.choose(a, b, TEMPS, 100, 100e-9, choices)
+    assert (found.alpha_units, found.beta_units, found.output_ratio) == even
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_equal_tc_goes_to_fewer_units_in_both_orders(order):
+    # with 10 mirror units, 10 / 5 makes 20 nA of core and 50 / 25 makes
+    # 100 nA, both 100 nA out with ratios 5 and 1 and both of box TC
+    # (30 x 1000 - 10 x 2900) / 20 = 50 ppm/C; they hold 20 and 76 units
+    a = lines(30e-9, [1000.0] * 5)
+    b = lines(20e-9, [2900.0] * 5)
+    small, large = (10, 5, 5), (50, 25, 1)
+    choices = [small, large] if order == 0 else [large, small]
+    found = trim.choose(a, b, TEMPS, 10, 100e-9, choices)
+    assert (found.alpha_units, found.beta_units, found.output_ratio) == small
+    assert found.worst == pytest.approx(50.0, rel=1e-6)
+    assert trim.choose(a, b, TEMPS, 10, 100e-9, [large]).worst == pytest.approx(found.worst, rel=1e-9)
 
 
 @pytest.mark.parametrize("damage", ["nan", "shape", "no27", "empty"])

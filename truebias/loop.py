@@ -222,9 +222,10 @@ class Batch:
         vds5, vg5, vg1 = self.voltages(np.where(np.isfinite(current), current, 1e-9))
         ideal = self.ut * np.log(self.ratio)
         factor = vds5 / ideal
+        # a figure on a limit is refused, as gt and lt refuse it in the bench
         reason = np.full(shape_, "", dtype=object)
-        reason[(factor < VDS5_WINDOW[0]) | (factor > VDS5_WINDOW[1])] = "V_DS5 outside 1 to 2 U_T ln(K2/K1)"
-        reason[vg5 > VDD_MIN - G5_HEADROOM] = "gate of M6 less than 1 V below VDD"
+        reason[(factor <= VDS5_WINDOW[0]) | (factor >= VDS5_WINDOW[1])] = "V_DS5 outside 1 to 2 U_T ln(K2/K1)"
+        reason[vg5 >= VDD_MIN - G5_HEADROOM] = "gate of M6 less than 1 V below VDD"
         reason[~np.isfinite(current)] = "no working state"
         ok = reason == ""
         nan = np.nan

@@ -12,15 +12,19 @@ from . import design as design_file, ekv, loop, screen, sizer, spice
 
 CORNERS = sizer.CORNERS
 
-# relative error allowed for each kind of figure; the weighted TC in ppm/C
-TOLERANCE = {"current": 0.15, "gm": 0.15, "tc": 0.25, "line": 0.30}
-WEIGHTED_PPM = 150.0
+# relative error allowed for each kind of figure, and the difference in
+# ppm/C allowed for a weighted TC
+TOLERANCE = {"current": 0.15, "gm": 0.15, "tc": 0.25, "line": 0.30, "trim_current": 0.02}
+PPM_TOLERANCE = {"weighted": 150.0, "trim_tc": 10.0}
 
+# The trim's figures come from ngspice on the same netlists and the same
+# temperature grid, so they are held far tighter than the model's.
 ROWS = ([("i_a_na", "tt", "current"), ("i_b_na", "tt", "current"), ("i_core_na", "tt", "current"),
          ("gm_m1_us", "tt", "gm"), ("gm_m2_us", "tt", "gm"),
          ("tc_a_ppm", "tt", "tc"), ("tc_b_ppm", "tt", "tc")]
         + [(f"tc_ppm_{corner}", corner, "weighted") for corner in CORNERS]
-        + [("line_pct_v", "tt", "line")])
+        + [("line_pct_v", "tt", "line"), ("trim_i_core_na", "tt", "trim_current")]
+        + [(f"trim_tc_ppm_{corner}", corner, "trim_tc") for corner in CORNERS])
 
 RUN_TIMEOUT_S = 120
 SUPPLY_DOWN = np.round(np.arange(3.3, 2.995, -0.01), 2)
@@ -44,7 +48,7 @@ class Row:
 
     @property
     def tolerance(self):
-        return f"{self.limit:g} ppm/C" if self.kind == "weighted" else f"{100 * self.limit:g} %"
+        return f"{self.limit:g} ppm/C" if self.kind in PPM_TOLERANCE else f"{100 * self.limit:g} %"
 
     @property
     def key(self):
@@ -61,10 +65,10 @@ def verdict(figure, corner, kind, predicted, simulated):
     for name, value in (("predicted", predicted), ("simulated", simulated)):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ProofError(f"{figure} at {corner}: the {name} figure is {value!r}")
-    if kind == "weighted":
+    if kind in PPM_TOLERANCE:
         error = predicted - simulated
-        return Row(figure, corner, predicted, simulated, error, WEIGHTED_PPM,
-                   abs(error) > WEIGHTED_PPM, kind)
+        limit = PPM_TOLERANCE[kind]
+        return Row(figure, corner, predicted, simulated, error, limit, abs(error) > limit, kind)
     if kind not in TOLERANCE:
         raise ProofError(f"{figure}: no tolerance for a figure of kind {kind!r}")
     if simulated == 0:
@@ -86,8 +90,21 @@ def judge(prediction, simulated):
     return rows
 
 
-def _error_text(row_or_kind, error):
-    return f"{error:+.0f} ppm/C" if row_or_kind == "weighted" else f"{100 * error:+.1f} %"
+def predictions(design):
+    """The model's predictions and the trim's own figures under the proof's
+    names, or ProofError for a design file without a trim."""
+    trim = design.trim
+    wanted = ["i_core_na"] + [f"tc_ppm_{corner}" for corner in CORNERS]
+    missing = [name for name in wanted if name not in trim]
+    if missing:
+        raise ProofError(f"{design.path}: [trim] has no {', '.join(missing)}")
+    return {**design.prediction, **{f"trim_{name}": trim[name] for name in wanted}}
+
+
+def _error_text(kind, error):
+    if kind == "trim_tc":
+        return f"{error:+.1f} ppm/C"
+    return f"{error:+.0f} ppm/C" if kind in PPM_TOLERANCE else f"{100 * error:+.1f} %"
 
 
 def read_misses(path):
@@ -114,7 +131,7 @@ def read_misses(path):
             raise ProofError(f"{path}:{number}: '{key}' is no figure and corner of the proof")
         if key in listed:
             raise ProofError(f"{path}:{number}: '{key}' is listed twice")
-        unit = "ppm/C" if kinds[key] == "weighted" else "%"
+        unit = "ppm/C" if kinds[key] in PPM_TOLERANCE else "%"
         value, _, written = fields[1].partition(" ")
         try:
             error = float(value)
@@ -143,12 +160,12 @@ def compare(rows, listed):
 
 
 def table(rows):
-    lines = [f"{'figure':<12} {'corner':<6} {'predicted':>11} {'simulated':>11} {'error':>10} "
+    lines = [f"{'figure':<15} {'corner':<6} {'predicted':>11} {'simulated':>11} {'error':>11} "
              f"{'tolerance':>10}  verdict"]
     for row in rows:
         error = _error_text(row.kind, row.error)
-        lines.append(f"{row.figure:<12} {row.corner:<6} {row.predicted:11.4g} {row.simulated:11.4g} "
-                     f"{error:>10} {row.tolerance:>10}  {'miss' if row.miss else 'pass'}")
+        lines.append(f"{row.figure:<15} {row.corner:<6} {row.predicted:11.4g} {row.simulated:11.4g} "
+                     f"{error:>11} {row.tolerance:>10}  {'miss' if row.miss else 'pass'}")
     return lines
 
 
@@ -203,8 +220,9 @@ def run_point(job):
     for stale in ("up.txt", "down.txt"):
         (folder / stale).unlink(missing_ok=True)
     result, log = spice.run(f"{name} point", folder, "point.sp", RUN_TIMEOUT_S, ProofError)
+    deck = folder / "point.sp"
     if result.returncode != 0:
-        raise ProofError(f"{folder}/point.sp: ngspice ended with status {result.returncode}")
+        raise ProofError(f"{deck}: ngspice ended with status {result.returncode}")
     gm = {}
     for line in log.splitlines():
         key, _, value = line.partition(" = ")
@@ -212,11 +230,16 @@ def run_point(job):
             try:
                 gm[key] = float(value)
             except ValueError:
-                raise ProofError(f"{folder}/point.log: unreadable line '{line}'") from None
+                raise ProofError(f"{deck}: unreadable line '{line}' in point.log") from None
+            if not math.isfinite(gm[key]):
+                raise ProofError(f"{deck}: {key} is {value} in point.log")
     if set(gm) != {"gm_m1", "gm_m2"}:
-        raise ProofError(f"{folder}/point.log: no gm of M1 and M2")
-    down = read_sweep(folder / "down.txt", SUPPLY_DOWN)
-    up = read_sweep(folder / "up.txt", SUPPLY_UP)
+        raise ProofError(f"{deck}: no gm of M1 and M2 in point.log")
+    try:
+        down = read_sweep(folder / "down.txt", SUPPLY_DOWN)
+        up = read_sweep(folder / "up.txt", SUPPLY_UP)
+    except ProofError as error:
+        raise ProofError(f"{deck}: {error}") from None
     data = np.vstack([down[::-1], up[1:]])
     return gm, data[:, 0], -data[:, 1] / 3.0
 
@@ -271,8 +294,18 @@ def simulate(design, netlists, model, targets, build, jobs):
     return figures_from(design, targets, *sweep_cells(design, netlists, model, targets, build, jobs))
 
 
+def trim_weights(design):
+    """Weights of the trim's whole units, as [core] builds them."""
+    trim = design.trim
+    missing = [key for key in ("mirror_units", "alpha_units", "beta_units") if key not in trim]
+    if missing:
+        raise ProofError(f"{design.path}: [trim] has no {', '.join(missing)}")
+    return trim["alpha_units"] / trim["mirror_units"], trim["beta_units"] / trim["mirror_units"]
+
+
 def figures_from(design, targets, current, points):
-    """The proof's figures from the sweeps, with the predicted weights."""
+    """The proof's figures from the sweeps: those of the model's rows with
+    the predicted weights, and the trim's rows with the trim's units."""
     temps = np.asarray(targets.temps_c)
     k = sizer._index27(temps)
     weight_a, weight_b = design.prediction.get("weight_a"), design.prediction.get("weight_b")
@@ -287,11 +320,19 @@ def figures_from(design, targets, current, points):
     figures[("gm_m2_us", "tt")] = points[0][0]["gm_m2"] * 1e6
     figures[("tc_a_ppm", "tt")] = float(sizer.box_tc(i_a[0], temps))
     figures[("tc_b_ppm", "tt")] = float(sizer.box_tc(i_b[0], temps))
-    for c, corner in enumerate(CORNERS):
-        out = weight_a * i_a[c] - weight_b * i_b[c]
-        if out.min() <= 0:
-            raise ProofError(f"the weighted output of the rendered cells is not positive at {corner}")
-        figures[(f"tc_ppm_{corner}", corner)] = float(abs(sizer.box_tc(out, temps)))
+
+    trim_a, trim_b = trim_weights(design)
+    figures[("trim_i_core_na", "tt")] = (trim_a * i_a[0, k] - trim_b * i_b[0, k]) * 1e9
+
+    # weighted output at every corner, with both sets of weights
+    for prefix, wa, wb in (("", weight_a, weight_b), ("trim_", trim_a, trim_b)):
+        for c, corner in enumerate(CORNERS):
+            out = wa * i_a[c] - wb * i_b[c]
+            if out.min() <= 0:
+                raise ProofError(f"the weighted output of the rendered cells with weights {wa:.4g} and "
+                                 f"{wb:.4g} is not positive at {corner}")
+            figures[(f"{prefix}tc_ppm_{corner}", corner)] = float(abs(sizer.box_tc(out, temps)))
+
     supply = points[0][1]
     out = weight_a * points[0][2] - weight_b * points[1][2]
     at = int(np.flatnonzero(np.isclose(supply, 3.3))[0])
@@ -315,7 +356,7 @@ def main(design_path, model_path, targets_path, build, misses_path, jobs, say=pr
             except OSError as err:
                 raise ProofError(f"{path}: cannot read ({err.strerror}); run make netlists") from None
         simulated = simulate(design, netlists, model, targets, build, jobs)
-        rows = judge(design.prediction, simulated)
+        rows = judge(predictions(design), simulated)
     except (ProofError, design_file.DesignError, sizer.SizerError, loop.LoopError, ekv.FitError,
             screen.ScreenError) as err:
         say(f"proof: FAIL, {err}")

@@ -64,14 +64,15 @@ def render_cell(design, name):
 def render_pair_bench(design):
     """The weighted pair bench of bmult_a and bmult_b with the trim's units."""
     trim = design.trim
-    missing = [key for key in ("mirror_units", "alpha_units", "beta_units") if key not in trim]
+    missing = [key for key in ("mirror_units", "alpha_units", "beta_units", "i_core_na") if key not in trim]
     if missing:
         raise design_file.DesignError(f"{design.path}: [trim] has no {', '.join(missing)}")
     cells = design.cells
     return _template(BENCHES, "bmult_pair.sp.j2").render(
         source=_source(design), template="templates/benches/bmult_pair.sp.j2",
         ratio_a=f"{cells['bmult_a'].ratio:g}", ratio_b=f"{cells['bmult_b'].ratio:g}",
-        mirror=int(trim["mirror_units"]), alpha=int(trim["alpha_units"]), beta=int(trim["beta_units"]))
+        mirror=int(trim["mirror_units"]), alpha=int(trim["alpha_units"]), beta=int(trim["beta_units"]),
+        i_trim=f"{trim['i_core_na']:g}")
 
 
 def main(design_path, build_dir):

@@ -72,8 +72,13 @@ def run(job):
     result, log = spice.run(f"{job.cell} {job.corner}", job.folder, "screen.sp", RUN_TIMEOUT_S, ScreenError)
     if result.returncode != 0:
         raise ScreenError(f"{job.folder}/screen.sp: ngspice ended with status {result.returncode}")
-    up = spice.read_table(job.folder / "up.txt", UP, 4, ScreenError)
-    down = spice.read_table(job.folder / "down.txt", DOWN, 4, ScreenError)
+
+    # both sweeps
+    try:
+        up = spice.read_table(job.folder / "up.txt", UP, 4, ScreenError)
+        down = spice.read_table(job.folder / "down.txt", DOWN, 4, ScreenError)
+    except ScreenError as error:
+        raise ScreenError(f"{job.folder}/screen.sp: {error}") from None
     data = np.vstack([down[::-1], up[1:]])
     return job.index, job.corner, data[:, 0], -data[:, 1] / 3.0, data[:, 2], data[:, 3]
 

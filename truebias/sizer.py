@@ -870,7 +870,7 @@ def size(model_path, targets_path, build, say=print):
         **figures,
         "weight_a": weight_a,
         "weight_b": weight_b,
-        "output_ratio": float(ratio),
+        "output_ratio": float(trimmed.output_ratio),
         "gm_m1_us": float(gm(i_a[k], specific1, n1, 27.0)) * 1e6,
         "gm_m2_us": float(gm(i_a[k], specific1 * sub_a.ratio, n1, 27.0)) * 1e6,
         "line_pct_v": 100 * (gain * line[0] + (gain - 1) * line[1]),
@@ -1052,7 +1052,9 @@ def format_design(result):
               _device_line("outnc", "nmos", 10.0, ratio), ""]
     lines += _rule("Predictions")
     lines += ["# Appendix C model at tt, 27 C and 3.3 V unless named. TCs are box",
-              "# TCs from -20 C to 80 C, the weighted ones with weight_a and weight_b.", "",
+              "# TCs from -20 C to 80 C, the weighted ones with weight_a and weight_b,",
+              "# the weights of the whole-unit step before the trim. output_ratio is",
+              "# the trimmed one that [core] builds.", "",
               "[prediction]"]
     lines += [f"{name:<12} = {_figure(result.prediction[name])}" for name in PREDICTIONS]
     tr = result.trim

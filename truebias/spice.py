@@ -48,11 +48,18 @@ def run(deck_name, folder, deck_file, timeout_s, error):
 
 
 def read_table(path, grid, columns, error):
-    """A wrdata table whose first column runs exactly over grid, or error."""
+    """A wrdata table of finite numbers whose first column runs exactly over
+    grid, or error naming the table."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError):
         raise error(f"{path}: no sweep table") from None
     if data.shape != (len(grid), columns) or not np.allclose(data[:, 0], grid):
         raise error(f"{path}: expected {len(grid)} rows of {columns} numbers on the sweep")
+
+    # Refuse nan and inf here. The sizer would otherwise drop such a
+    # candidate as out of its working state, and the failed run would go unseen.
+    broken = np.flatnonzero(~np.isfinite(data).all(axis=1))
+    if broken.size:
+        raise error(f"{path}: row {broken[0] + 1} of the sweep holds nan or inf")
     return data

@@ -81,9 +81,11 @@ def choose(current_a, current_b, temps_c, mirror, output_na, choices):
     tcs = np.where(positive[:, None], box_tc(np.where(core > 0, core, 1.0), temps_c, at27), np.inf)
     worst = tcs.max(axis=1)
     usable = np.flatnonzero(positive & on_target)
+    if not positive.any():
+        raise TrimError("no weighting keeps the core current above zero at every corner and temperature")
     if len(usable) == 0:
         raise TrimError(f"no weighting puts the output within {100 * OUTPUT_TOLERANCE:g} % of "
-                        f"{output_na * 1e9:g} nA")
+                        f"{output_na * 1e9:g} nA with the core current above zero")
     size = table[:, 0] + table[:, 1] + table[:, 2]
     best = min(usable, key=lambda j: (round(float(worst[j]), 6), size[j], j))
     a, b, r = (int(v) for v in table[best])

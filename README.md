@@ -1,6 +1,6 @@
 # truebias
 
-truebias sizes, draws and signs off nanoampere current references and their bias distribution on IHP SG13G2, using the 3.3 V devices sg13_hv_nmos, sg13_hv_pmos and cap_cmim. The reference is the one of Chapter 5 of "Research on area-efficient, low power reference circuit" (Kumara, 2011). Two beta-multipliers, whose resistor is an nMOS (M5) held in deep triode by a diode-connected nMOS (M6), give two currents that both rise with temperature at different rates, and the weighted difference of the two cancels the temperature coefficient.
+truebias sizes, draws and signs off nanoampere current references and their bias distribution on IHP SG13G2, using the 3.3 V devices sg13_hv_nmos, sg13_hv_pmos and cap_cmim. The reference is the one of Chapter 5 of the doctoral dissertation "Research on area-efficient, low power reference circuit" (Osaka University, 2012). Two beta-multipliers, whose resistor is an nMOS (M5) held in deep triode by a diode-connected nMOS (M6), give two currents that both rise with temperature at different rates, and the weighted difference of the two cancels the temperature coefficient.
 
 This release holds the characterisation of the kit's hv devices with the fit of the all-region model of Appendix C of the same work, the sizer with its simulation trim and its proof against ngspice, and the two beta-multipliers, bmult_a and bmult_b, from the sizer's design file to a signed-off layout. The sizer also writes the weights and the output stage of the reference core, and the trimmed weighting of the two cells is held in sign-off. The reference core and the distribution tree follow in later releases, and every part not built yet stands in signoff/pending.
 

@@ -38,6 +38,8 @@ The sizes are the sizer's (docs/sizer.md), written by `make size` into design/na
 
 MP1 to MP3 hold the 14 mirror units that the core's weights are copied from (26 and 20 copy units, section 3 of docs/sizer.md). The length of M5 is the sizer's re-solve after that rounding.
 
+MP2C, the diode-connected cascode of the mirror, only sets the cascode bias pcas, so its size moves the line figure and little else. A copy of the design with MP2C of bmult_a at 3 units in place of 2, run with `signoff sim signoff/nanobias.toml BENCH --corner C --schematic` against the clean copy at all five corners, moved I_A by at most 0.04 % and TC_A by at most 1.2 ppm/C (0.07 %). The line figure of I_A moved from 0.0217 to 0.0251 %/V at ff_hot (+15.5 %) and by 3 % or less at the other corners. The weighted pair with the trim's units moved from 46.8 to 52.5 ppm/C at tt and from 25.2 to 30.4 ppm/C at ff_hot, because the subtraction multiplies the change of TC_A by G.
+
 ## 3 Layout
 
 truebias.layout writes a Magic script for each cell from design/nanobias.toml alone. The units are the kit's generators (sg13g2::sg13_hv_nmos, sg13g2::sg13_hv_pmos). Each cell holds four arrays, each with one dummy row and column on every side and its own guard ring, a p+ tap for nMOS and an n+ tap in NWell for pMOS. The ring is each array's only tap, so the sizer gives every array the row count that keeps each unit within 19 um of its ring, inside the 20 um of the kit's latch-up rules LU.a and LU.b.

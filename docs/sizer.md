@@ -15,7 +15,7 @@ The steps are listed below. The model solves every candidate, and ngspice then s
 | Whole units | Every even mirror count d from 8 to 16 with copy counts rounded to whole units of at least 8 is tried. For each, both unit lengths of M5 are solved again by Newton steps on the end-to-end slope and the core current, put on a 0.01 um grid, and the neighbouring grid pair with the least box TC and a core within 2 % of 20 nA is kept. The choice with the least box TC wins. | ngspice at tt |
 | Trim | Sweeps the two chosen cells at every corner and picks alpha and beta units (8 to 64 copies of the 14 mirror units) and an output ratio of 1 to 10 that give the least worst-corner box TC with the output within 2 % of 100 nA at tt. Written under [trim], and used for [core]. | ngspice, the sweep of the final check |
 | Output | Output mirror devices are 10 um units in series until gm/ID is at most 8 /V, at the trimmed core current. | model |
-| Predictions | Written under [prediction] from the model at the chosen sizes and the weights of the whole-unit step, so that the proof shows the model's own error. | model |
+| Predictions | Written under [prediction] from the model at the chosen sizes and the weights of the whole-unit step, so that the proof shows the model's own error. The output ratio is the trimmed one. | model |
 
 Every array keeps each unit within 19 um of its guard ring, 1 um inside the kit's 20 um latch-up rules LU.a and LU.b, because the ring is the array's only tap. The sizer picks the row count nearest to square that allows it, from the layout writer's own geometry.
 
@@ -63,7 +63,7 @@ The first ngspice pair is built. Its ideal weights are 1.8355 and 1.4054, and th
 
 With 26/14 and 20/14, ngspice puts the core at 19.79 nA (-1.07 %) with box TCs of 30, 49, 21, 38 and 24 ppm/C at tt, ss, ff, sf and fs. These are figures of the two rendered cells weighted in arithmetic. The core itself is not drawn yet.
 
-The trim then chose 22/14 and 17/14 with an output ratio of 6, which gives a core of 16.51 nA, 99.04 nA out at tt and box TCs of 46.7, 46.7, 25.7, 47.8 and 37.9 ppm/C at tt, ss, ff, sf and fs, a worst corner of 47.8 ppm/C against 49 ppm/C for the weights of the whole-unit step. The bench bmult_pair of `signoff run` sweeps the extracted cells with these weights in 1 C steps and gives 46.8, 46.5 (ss_cold), 25.2 (ff_hot), 47.9 and 37.9 ppm/C, against the specification's 400 ppm/C and the stretch limit of 100 ppm/C.
+The trim then chose 22/14 and 17/14 with an output ratio of 6, which gives a core of 16.51 nA, 99.04 nA out at tt and box TCs of 46.7, 46.7, 25.7, 47.8 and 37.9 ppm/C at tt, ss, ff, sf and fs, a worst corner of 47.8 ppm/C against 49 ppm/C for the weights of the whole-unit step. The bench bmult_pair of `signoff run` sweeps the extracted cells with these weights in 1 C steps and gives 46.8, 46.5 (ss_cold), 25.2 (ff_hot), 47.9 and 37.9 ppm/C, against the specification's 400 ppm/C and the stretch limit of 100 ppm/C. Two rows of the design's own hold the trim's result in `signoff run`: the pair's output at 27 C within 5 % of the trim's core current at tt (bmult_pair_current), and its box TC at most 150 ppm/C at every corner (bmult_pair_tc_target). They are tighter than the specification and never take the place of its rows. The fault trim_beta_short sets the trim's beta to 16/14 in a copy of the design file, and bmult_pair_current must fail on it.
 
 The predictions are listed below. They are the model's figures at the chosen sizes, and the line, noise and area figures come from the gds tables, the flicker fit and the layout writer.
 
@@ -73,7 +73,7 @@ The predictions are listed below. They are the model's figures at the chosen siz
 | weight_a, weight_b | 1.857, 1.429 | 26/14 and 20/14, before the trim |
 | gain_g | 4.714 | alpha I_A / I_REF |
 | i_core_na | 13.12 | alpha I_A - beta I_B |
-| output_ratio | 5 | |
+| output_ratio | 6 | the trimmed ratio that [core] builds |
 | tc_a_ppm, tc_b_ppm | 4 905, 4 955 | box TC, -20 C to 80 C |
 | tc_ppm_tt .. tc_ppm_fs | 4 707 to 4 743 | box TC of the weighted output |
 | gm_m1_us, gm_m2_us | 0.7335, 0.8778 | of bmult_a |
@@ -86,7 +86,9 @@ The TC predictions are the model's and miss by two orders of magnitude, for the 
 
 ## 4 Proof
 
-`make proof` reads the [prediction] table and the rendered netlists of build/cells, sweeps both cells from -20 C to 80 C at every corner, takes the operating point and a supply sweep of each at tt, and prints one row for each figure. Currents and gm must agree within 15 %, the TCs of the subcircuits within 25 %, the weighted TC within 150 ppm/C and the line figure within 30 %. The weighted figures use the predicted weights. A miss that is understood is listed in tests/proof_misses.txt with its error and reason, and it must keep that error within the same tolerance, so that a new fault on top of a known model error is still caught. An unlisted or moved miss, a listed row that no longer misses, a failed simulation, a cell out of its working state, a missing figure or a missing prediction fails the proof. .ci/run runs it. The table below is its output on this release.
+`make proof` reads the [prediction] and [trim] tables and the rendered netlists of build/cells, sweeps both cells from -20 C to 80 C at every corner, takes the operating point and a supply sweep of each at tt, and prints one row for each figure. The model's currents and gm must agree within 15 %, the TCs of the subcircuits within 25 %, the weighted TC within 150 ppm/C and the line figure within 30 %. These weighted figures use the predicted weights. The trim's own core current and box TCs are compared on the same sweeps with the trim's units, within 2 % and 10 ppm/C, because both come from ngspice on the same netlists and temperature grid. A miss that is understood is listed in tests/proof_misses.txt with its error and reason, and it must keep that error within the same tolerance, so that a new fault on top of a known model error is still caught. An unlisted or moved miss, a listed row that no longer misses, a failed or garbled simulation, a cell out of its working state at any point of the sweeps, a weighted output at or below zero, a missing figure or a missing prediction fails the proof. .ci/run runs it.
+
+The table below is the output of `make JOBS=4 proof` on this release.
 
 | Figure | Corner | Predicted | Simulated | Error | Tolerance | Verdict |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -103,15 +105,17 @@ The TC predictions are the model's and miss by two orders of magnitude, for the 
 | tc_ppm_sf | sf | 4707 | 37.11 | +4670 ppm/C | 150 ppm/C | listed miss |
 | tc_ppm_fs | fs | 4743 | 23.3 | +4720 ppm/C | 150 ppm/C | listed miss |
 | line_pct_v | tt | 0.06961 | 0.01489 | +367.3 % | 30 % | listed miss |
+| trim_i_core_na | tt | 16.51 | 16.51 | +0.0 % | 2 % | pass |
+| trim_tc_ppm_tt .. trim_tc_ppm_fs | each | 46.72, 46.69, 25.65, 47.82, 37.91 | the same to 0.05 ppm/C | | 10 ppm/C | pass |
 
-Every row misses, and each reason is given in the listing. The currents and gm are 20 % to 34 % low, and the TCs are those of section 2. The line prediction adds G times the line figure of A and G - 1 times that of B, while in the cells both currents rise together with the supply and the subtraction cancels most of it. The proof therefore shows that the model sets the search space but not the figures, and the weights are finished in simulation.
+Every row of the model misses, and each reason is given in the listing. The currents and gm are 20 % to 34 % low, and the TCs are those of section 2. The line prediction adds G times the line figure of A and G - 1 times that of B, while in the cells both currents rise together with the supply and the subtraction cancels most of it. The proof therefore shows that the model sets the search space but not the figures, and the weights are finished in simulation. The trim's rows show that the written [trim] table belongs to the cells as rendered. With one beta unit less (16/14 for 17/14), tests/test_proof_sim.py finds every trim row moved, the core current by about 18 %.
 
-The fault template_ratios_swapped of signoff/nanobias.toml patches a copy of the renderer so that each cell takes the other cell's K2/K1 (M2 of 32 units in bmult_a and 10 in bmult_b), re-renders and runs `make proof`. In `signoff run` the proof fails with bmult_a out of its working state (V_DS5 from 0.06 to 1.81 times U_T ln(K2/K1) of the design), and the clean copy passes.
+The fault template_ratios_swapped of signoff/nanobias.toml patches a copy of the renderer so that each cell takes the other cell's K2/K1 (M2 of 32 units in bmult_a and 10 in bmult_b), re-renders and runs `make proof`. In `signoff run` the proof fails with bmult_a out of its working state (V_DS5 from 0.06 to 1.81 times U_T ln(K2/K1) of the design), and the clean copy passes. The fault is judged by that message, so a later check of the proof cannot catch it in place of the window.
 
 A copy of model/ekv_fit.toml with the mobility exponent of the nMOS at tt lowered at L = 5 um and 10 um (tests/cases/model_tc_a_slope.patch) moves the predicted TC_A from 4 905 to 5 141 ppm/C (+4.8 %) and the weighted TC at tt from 4 719 to 4 944 ppm/C. tests/test_proof_sim.py shows that the proof flags tc_ppm_tt as moved past its listed error, and that the trim, run on sweeps seeded by the damaged model, still picks 22/14, 17/14 and 6 with 46.7 ppm/C at tt.
 
 ## 5 Speed
 
-`make bench-size` times the model search over all 1 920 candidates at tt against one ngspice deck a candidate for 12 candidates spread over those that hold the working state. It is a benchmark and not a test. One run on 8 cores gave 0.473 ms a candidate for the model and 0.23 s to 0.45 s a candidate for ngspice, a ratio of 485 to 941. The same run showed how far apart the two are in current: 29.06 nA against 56.07 nA for K2/K1 = 3, M1 2 x 10 um, M5 3 x 9 um, M6 10 x 10 um.
+`make bench-size` times the model search over all 1 920 candidates at tt against one ngspice deck a candidate for 12 candidates spread over those that hold the working state. It is a benchmark and not a test. One run on 8 cores, made for this release while other jobs shared the machine, gave 0.420 ms a candidate for the model and 0.15 s to 0.37 s a candidate for ngspice, a ratio of 367 to 874. The same run shows how far apart the two are in current, for example 29.06 nA against 56.07 nA for K2/K1 = 3, M1 2 x 10 um, M5 3 x 9 um, M6 10 x 10 um.
 
-A whole `make size` took about 3 minutes on 8 cores, most of it the 3 010 screening runs.
+A whole sizing took 1 min 49 s on 8 cores in `time make size-check` for this release, most of it the 3 010 screening runs.
