@@ -269,7 +269,8 @@ the named test prints.
        state in the proof's sweeps".
      - tests/test_proof.py, stand-in sweeps with one point out of the window
        at one corner for each limit and cell, and a case just inside. Pass,
-       and seven cases fail with the check removed.
+       and seven cases fail with the check removed. In `signoff run` the
+       fault is caught with that message.
    * - X3
      - A listed proof miss could move by 1.45 times its tolerance, or change
        sign, unseen
@@ -349,7 +350,8 @@ the named test prints.
      - `signoff sim signoff/nanobias.toml bmult_pair --schematic` on a copy
        patched with tests/faults/trim_beta_short.patch gives 333.6 ppm/C and
        +18.4 % at tt, and 329 to 364 ppm/C at the other corners, so both
-       rows fail. The fault trim_beta_short in `signoff run`, and
-       tests/test_proof_sim.py, which flags every trim row with one beta
-       unit less. The other survivor of the draw, a third MP2C unit in
+       rows fail. In `signoff run` the fault trim_beta_short is caught by
+       bmult_pair_current at +18.4 % on the extracted cells, which give
+       -0.017 % clean. tests/test_proof_sim.py flags every trim row of the
+       proof with one beta unit less. Pass. The other survivor of the draw, a third MP2C unit in
        bmult_a, is described in docs/bmult.md.

@@ -113,6 +113,14 @@ def test_ranking_takes_the_lower_worst_corner(targets, swap):
     assert best.worst == pytest.approx(max(best.tc.values()))
 
 
+def rank_loose(targets, temps, rows):
+    """rank_pairs of three stand-in subcircuits, with the gain, supply and
+    unit limits out of the way."""
+    loose = replace(targets, gain_max=50.0, isupply_ua=10.0, units_max=64, copy_max=1000)
+    return sizer.rank_pairs(corner_currents(temps, rows), np.ones(3, dtype=bool), loose,
+                            say=lambda line: None)
+
+
 @pytest.mark.parametrize("corner", ["sf", "fs"])
 @pytest.mark.parametrize("swap", [False, True])
 def test_ranking_sees_the_worst_at_sf_and_fs(targets, corner, swap):
@@ -126,9 +134,7 @@ def test_ranking_sees_the_worst_at_sf_and_fs(targets, corner, swap):
     b1, b2 = (2, 1) if swap else (1, 2)
     if swap:
         rows = [rows[0], rows[2], rows[1]]
-    loose = replace(targets, gain_max=50.0, isupply_ua=10.0, units_max=64, copy_max=1000)
-    ranked = sizer.rank_pairs(corner_currents(temps, rows), np.ones(3, dtype=bool), loose,
-                              say=lambda line: None)
+    ranked = rank_loose(targets, temps, rows)
     assert [(p.a, p.b) for p in ranked] == [(0, b2), (0, b1)]
     assert ranked[0].worst == pytest.approx(50.0, rel=1e-3)
     assert ranked[1].worst == pytest.approx(150.0, rel=1e-3)
@@ -148,9 +154,7 @@ def test_ranking_needs_a_flatter_and_rising_at_every_corner(targets, corner, tc_
     a1, a2 = (1, 0) if swap else (0, 1)
     if swap:
         rows = [rows[1], rows[0], rows[2]]
-    loose = replace(targets, gain_max=50.0, isupply_ua=10.0, units_max=64, copy_max=1000)
-    ranked = sizer.rank_pairs(corner_currents(temps, rows), np.ones(3, dtype=bool), loose,
-                              say=lambda line: None)
+    ranked = rank_loose(targets, temps, rows)
     assert [(p.a, p.b) for p in ranked] == ([(a1, 2), (a2, 2)] if kept else [(a1, 2)])
     if kept:
         assert ranked[1].tc[corner] == pytest.approx(abs(30 * tc_a - 30000) / 20, rel=1e-3)

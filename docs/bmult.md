@@ -69,6 +69,7 @@ The figures below come from `signoff run signoff/nanobias.toml` on the extracted
 | Line of I_A (%/V) | 0.0153 | 0.0260 | 0.0215 | 0.0146 | 0.0163 | at most 0.125 |
 | Line of I_B (%/V) | 0.0154 | 0.0260 | 0.0198 | 0.0147 | 0.0164 | at most 0.125 |
 | 22/14 I_A - 17/14 I_B at 27 C (nA) | 16.51 | 15.65 | 17.52 | 16.08 | 17.01 | |
-| TC of that output, box (ppm/C) | 46.8 | 46.5 | 25.2 | 47.9 | 37.9 | at most 400, stretch 100 |
+| TC of that output, box (ppm/C) | 46.8 | 46.5 | 25.2 | 47.9 | 37.9 | at most 400, own target 150, stretch 100 |
+| That output against the trim's 16.51 nA (%) | -0.017 | | | | | -5 to 5 at tt |
 
-The last two lines come from bmult_pair, a bench that make netlists renders from templates/benches with the trimmed weights of design/nanobias.toml. It weights the two extracted cells' currents in arithmetic, because the core is not drawn yet. The line rows give each subcircuit its share of the core's 1.0 %/V. The subtraction can add the two sensitivities with a gain of up to 2G - 1, which is 8 at the plan's G of 4.5. The drawn areas are 37 212 um2 for each cell, against 12 112 um2 and 10 077 um2 for the first cut of commit 0b65d8b in its own .ci/run. Most of the growth is the 14-unit mirror devices that the weights need and the long arrays that the latch-up rules allow.
+The last three lines come from bmult_pair, a bench that make netlists renders from templates/benches with the trimmed weights of design/nanobias.toml. It weights the two extracted cells' currents in arithmetic, because the core is not drawn yet. The line rows give each subcircuit its share of the core's 1.0 %/V. The subtraction can add the two sensitivities with a gain of up to 2G - 1, which is 8 at the plan's G of 4.5. The drawn areas are 37 212 um2 for each cell, against 12 112 um2 and 10 077 um2 for the first cut of commit 0b65d8b in its own .ci/run. Most of the growth is the 14-unit mirror devices that the weights need and the long arrays that the latch-up rules allow.
