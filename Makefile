@@ -77,10 +77,10 @@ $(BUILD)/char/.done: $(DESIGN) $(wildcard templates/char/*.j2) $(SOURCES) | $(VE
 
 # writes the committed model file
 fit: $(BUILD)/char/.done
-	$(PYTHON) -m truebias.cli fit --design $(DESIGN) --build $(BUILD) --out $(MODEL)
+	$(PYTHON) -m truebias.cli fit --design $(DESIGN) --build $(BUILD) --out $(MODEL) --jobs $(JOBS)
 
 fit-check: $(BUILD)/char/.done
-	$(PYTHON) -m truebias.cli fit-check --design $(DESIGN) --build $(BUILD) --committed $(MODEL)
+	$(PYTHON) -m truebias.cli fit-check --design $(DESIGN) --build $(BUILD) --committed $(MODEL) --jobs $(JOBS)
 
 # not a test: times the whole grid against one deck a bias point
 bench-char: $(VENV)/.done
@@ -102,7 +102,7 @@ proof: $(NETLISTS) | $(VENV)/.done
 	$(PYTHON) -m truebias.cli proof --design $(DESIGN) --targets $(TARGETS) --model $(MODEL) \
 	    --build $(BUILD) --misses tests/proof_misses.txt --jobs $(JOBS)
 
-# not a test: times the model search against one ngspice deck a candidate
+# not a test: times the model search and the short and full screens
 bench-size: $(VENV)/.done
 	$(PYTHON) -m truebias.cli bench-size --targets $(TARGETS) --model $(MODEL) --build $(BUILD)
 

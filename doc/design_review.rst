@@ -9,7 +9,9 @@ The plan and every later change to it were read for failing cases. The first
 review gave R1 to R11, the second review of the plan gave S1 and S2, and the
 review of the landed work at commit 0b65d8b gave T1 to T6. U1 to U5 were
 found while the sizer, its trim and its proof were built, and X1 to X11 by
-mutations of the sizer, the trim and the proof of commit 03b1c3f on a copy. Each case is kept
+mutations of the sizer, the trim and the proof of commit 03b1c3f on a copy.
+The review of the budgets and the start-up gave V1 to V5, and the review of
+the mismatch section W1 to W5. Each case is kept
 until the test or run that covers it has been made. "Not built yet" means that
 the part the test needs does not exist, and that part stands in
 signoff/pending. Severity is high for a case that lets a block miss a row of
@@ -44,11 +46,14 @@ the named test prints.
      - Every matched or ratioed device is built from units of one width for
        its type, characterised at that width. A simulation trim of the
        rendered cells sets the weights.
-     - tests/test_proof_sim.py: a copy of the model with the nMOS mobility
-       exponent at tt lowered moves the predicted TC_A by +4.8 % and the
-       weighted TC at tt by 225 ppm/C; `make proof` flags tc_ppm_tt, and the
-       trim on sweeps seeded by that model keeps 22/14, 17/14 and 6 with
-       46.7 ppm/C at tt (`pytest -s`). Passes. The bench bmult_pair gives
+     - tests/test_proof_sim.py: a copy of the model with the nMOS law's m
+       at tt set to 0.76 moves the predicted TC_A from 2 323 to
+       4 228 ppm/C, and the proof fails on tc_a_ppm. A copy with 2 - m
+       raised by 5 % moves TC_A by +8.1 % and the weighted TC at tt by
+       95 ppm/C, inside both tolerances, and the proof does not flag it;
+       that case is an expected failure, a listed miss. The trim on sweeps
+       seeded by that model keeps 22/14, 17/14 and 6 with 45.7 ppm/C at tt
+       (`pytest -s`). Passes. The bench bmult_pair gives
        at most 47.9 ppm/C at the five corners on the extracted cells. The dc
        and temp benches of iref_top are not built yet.
    * - R3
@@ -200,18 +205,22 @@ the named test prints.
      - tests/test_render.py compares the two dummy counts, and
        tests/test_second_source.py makes the avalanche figure. Passes.
    * - U1
-     - The Appendix C model cannot rank the pairs by TC. It gives every kept
-       subcircuit nearly the same TC, because M5 and M6 share one mobility
-       law and VT0 slope, and its best pair is among the steepest in ngspice
+     - The Appendix C model cannot rank the pairs by TC. It gave every kept
+       subcircuit nearly the same TC, because M5 and M6 took the
+       weak-inversion temperature law, and its best pair is among the
+       steepest in ngspice
      - high
-     - The sizer sweeps every subcircuit that the model keeps in ngspice at
-       five corners and ranks the pairs on those currents. The model's
-       predictions are still written, so that the proof shows their error.
-     - `make size` prints the TC range of both at tt (docs/sizer.md,
-       section 2). tests/test_sizer_sim.py lists the predicted I_A and I_B
-       as misses against bmult_temp, 23 % and 20 % low. `make proof`
-       compares every prediction with ngspice and passes with its 13 misses
-       listed (docs/sizer.md, section 4).
+     - M5 and M6 take a strong-inversion law fitted over the three
+       temperatures, with the slope factor on the pinch-off voltage, and
+       the moderate-inversion join is the charge-sheet one. ngspice still
+       screens every subcircuit that the model keeps (V4), and the model's
+       predictions are written so that the proof shows their error.
+     - `make proof` passes with 7 misses listed where 13 were: the
+       currents, gm, TC_B and line now pass, and TC_A (+33.2 %),
+       TC_B - TC_A (-147.4 %) and the weighted TCs stay listed
+       (docs/sizer.md, sections 2 and 4). tests/test_sizer_sim.py puts the
+       predicted I_A and I_B within 15 % of bmult_temp. The second sources
+       of the law pass (docs/characterisation.md, section 4).
    * - U2
      - ngspice's default reltol of 1e-3 leaves errors of a few 0.1 % in the
        loop current, which read as line figures of 0.21 %/V and 0.53 %/V
@@ -348,10 +357,86 @@ the named test prints.
        150 ppm/C at every corner (bmult_pair_tc_target). The proof compares
        the trim's core current and box TCs within 2 % and 10 ppm/C.
      - `signoff sim signoff/nanobias.toml bmult_pair --schematic` on a copy
-       patched with tests/faults/trim_beta_short.patch gives 333.6 ppm/C and
-       +18.4 % at tt, and 329 to 364 ppm/C at the other corners, so both
-       rows fail. In `signoff run` the fault trim_beta_short is caught by
-       bmult_pair_current at +18.4 % on the extracted cells, which give
-       -0.017 % clean. tests/test_proof_sim.py flags every trim row of the
-       proof with one beta unit less. Pass. The other survivor of the draw, a third MP2C unit in
-       bmult_a, is described in docs/bmult.md.
+       of commit bfcfafc patched with tests/faults/trim_beta_short.patch
+       gave 333.6 ppm/C and +18.4 % at tt, and 329 to 364 ppm/C at the
+       other corners, so both rows fail. In `signoff run` of this release
+       the fault trim_beta_short is caught by bmult_pair_current at +18.3 %
+       on the extracted cells, which give -0.015 % clean.
+       tests/test_proof_sim.py flags every trim row of the proof with one
+       beta unit less. Pass. The other survivor of the draw, a third MP2C
+       unit in bmult_a, is described in docs/bmult.md.
+   * - V1
+     - A long nMOS in the start-up inverter keeps the pull-down on, so loop
+       A settles near 49 nA
+     - high
+     - The inverter's nMOS has at least the W/L of M1, and only the pull-up
+       is weak.
+     - Not built yet: the start-up circuits belong to iref_core.
+   * - V2
+     - A long pMOS pull-up needs hundreds of units and a delay of
+       milliseconds
+     - high
+     - The pull-up is a stack of diode-connected pMOS devices sized at ff,
+       -20 C and 3.6 V, and its delay counts in the start-up budget.
+     - Not built yet: the start-up circuits belong to iref_core.
+   * - V3
+     - One dead loop passes the start-up bench and the fault, with each
+       output near 410 nA
+     - high
+     - The start-up bench fails unless both loops end in their working
+       window and each output is within 1 % of an operating point checked
+       in the same deck, and a second fault opens loop B.
+     - Not built yet: core_startup and the faults belong to iref_core.
+   * - V4
+     - A proof tolerance of 150 ppm/C cannot rank pairs at 80 ppm/C
+     - high
+     - ngspice screens every subcircuit that the model keeps. The sizer
+       prints the Spearman rank correlation of the model's and ngspice's
+       worst-corner weighted TC over every screened pair. A short screen of
+       the model's best pairs stands only where that correlation is at
+       least 0.8 and no pair of a fixed-seed control sample of a tenth of
+       the others beats the chosen one, and the full screen follows
+       otherwise.
+     - `make size` printed a rank correlation of 0.3745 over the 354 pairs
+       of the short screen and 0.4068 over all 16 763 pairs, and a control
+       pair at 32 ppm/C beat the model's at 80 ppm/C, so the full screen
+       ran. tests/test_ranking.py: correlations of 0.8 - 1e-6, 0.8 and
+       0.8 + 1e-6, and stand-in screens where a control pair wins or the
+       ranks disagree, fall back to the full screen. Pass.
+   * - V5
+     - The area changes cannot reach the stretch limit of 20 000 um2
+     - medium
+     - The stretch row stays printed with its best figure, and the area
+       objective works only among pairs that meet every binding row.
+     - Not built yet: the packed floorplan and the area objective come with
+       the compact-cells and mismatch changes.
+   * - W1
+     - A root sum of squares cannot predict the weighted output's TC
+     - high
+     - The sizer samples dies of a linear model of every offset and takes
+       each die's box TC.
+     - Not built yet: the mismatch model comes with the mismatch change.
+   * - W2
+     - Nominal TC plus three sigmas ranks against the yield goal
+     - medium
+     - The sizer ranks by the 90th-percentile box TC of its sampled model.
+     - Not built yet: the mismatch model comes with the mismatch change.
+   * - W3
+     - Sensitivities without the mirrors fall 45 % short
+     - medium
+     - Every device of both cells and of the alpha, beta and output mirrors
+       carries offsets.
+     - Not built yet: the mismatch model comes with the mismatch change.
+   * - W4
+     - A 40 000 um2 budget cannot reach 90 % yield
+     - medium
+     - The budget is 60 000 um2 for the two beta-multipliers, and the
+       sizer prints the front of yield against area and G.
+     - Not built yet: the mismatch model comes with the mismatch change.
+   * - W5
+     - Neither check could measure the goal, since mc500 ran only the dc
+       bench and bmult_pair voided the samples whose output went negative
+     - high
+     - bmult_pair prints a 0/1 yield figure per sample, and mc500 runs the
+       temp bench too.
+     - Not built yet: the yield figure comes with the mismatch change.

@@ -124,9 +124,10 @@ def test_nearest_point_refuses_a_current_that_is_not_a_positive_number(bad):
 
 def test_constant_current_threshold_by_hand():
     vgs, current = sweep()
-    # IF = 100 nA x W/L at IC = 2/3, where ln(1 + e^(x/2U_T)) = sqrt(2/3)
+    # IF = 100 nA x W/L at IC = 2/3, where q^2 + q = 2/3 and x / U_T = 2 q + ln q
     ut = ekv.thermal_voltage(27)
-    x = 2 * ut * math.log(math.exp(math.sqrt(1e-7 / 1.5e-7)) - 1)
+    q = (math.sqrt(1 + 4 * 1e-7 / 1.5e-7) - 1) / 2
+    x = ut * (2 * q + math.log(q))
     assert crosscheck.constant_current_threshold(vgs, current, 0.5, 10.0) == pytest.approx(
         0.557 + 1.28 * x, abs=2e-4)
 
@@ -148,9 +149,12 @@ def test_hand_mobility_exponent_from_strong_inversion():
         params = ekv.at_temperature(TYPICAL, 27, temp_c, -1e-3, 1.5)
         vgs, current = sweep(params=params, temp_c=temp_c)
         betas.append(crosscheck.hand_beta(vgs, current, 0.5, 10.0, params))
-    # beta = mu Cox = IS / (2 n U_T^2)
+    # beta = mu Cox = IS / (2 n U_T^2), read low by the square of
+    # d sqrt(i) / d(v / 2) = 2 / (2 + 1 / q) of the charge-sheet join, with
+    # q = 6.9 halfway up the band of IC 30 to 100
     ut = ekv.thermal_voltage(27)
-    assert betas[1] == pytest.approx(1.5e-7 / (2 * 1.28 * ut ** 2), rel=0.03, abs=0)
+    q = (math.sqrt(1 + 4 * 55.0) - 1) / 2
+    assert betas[1] == pytest.approx(1.5e-7 / (2 * 1.28 * ut ** 2) * (2 / (2 + 1 / q)) ** 2, rel=0.03, abs=0)
     assert crosscheck.hand_mobility_exponent(temps, betas) == pytest.approx(1.5, rel=0.02, abs=0)
 
 
@@ -164,3 +168,73 @@ def test_relative_refuses_a_zero_reference():
 def test_relative_refuses_a_figure_that_is_not_finite(value, reference):
     with pytest.raises(crosscheck.CheckError, match="not finite"):
         crosscheck.relative(value, reference)
+
+
+# ----------------------------------------------------------------------------
+# Agreement of two figures
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, ok", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
+def test_agree_relative_limit(value, ok):
+    if ok:
+        assert crosscheck.agree("g5", value, 1.0, 0.10) == pytest.approx(abs(value - 1.0), rel=1e-9)
+    else:
+        with pytest.raises(crosscheck.CheckError, match=r"g5: .* past 10 %"):
+            crosscheck.agree("g5", value, 1.0, 0.10)
+
+
+@pytest.mark.parametrize("value, ok", [(-1.2001, True), (-1.1999, False), (-1.3999, True), (-1.4001, False)])
+def test_agree_absolute_limit(value, ok):
+    # the triode exponent: -1.30 by hand, 0.1 either way
+    if ok:
+        crosscheck.agree("triode", value, -1.30, 0.10, absolute=True)
+    else:
+        with pytest.raises(crosscheck.CheckError, match="past 0.1"):
+            crosscheck.agree("triode", value, -1.30, 0.10, absolute=True)
+
+
+@pytest.mark.parametrize("absolute", [False, True])
+def test_agree_refuses_a_swapped_sign(absolute):
+    # inside the absolute limit, but of the other sign
+    with pytest.raises(crosscheck.CheckError, match="other sign"):
+        crosscheck.agree("triode", 0.04, -0.04, 0.10, absolute=absolute)
+
+
+@pytest.mark.parametrize("value, reference", [(np.nan, 1.0), (1.0, np.inf), (1.0, np.nan)])
+def test_agree_refuses_a_figure_that_is_not_finite(value, reference):
+    with pytest.raises(crosscheck.CheckError, match="not finite"):
+        crosscheck.agree("g5", value, reference, 0.10)
+
+
+# ----------------------------------------------------------------------------
+# Temperature exponent
+# ----------------------------------------------------------------------------
+
+def test_temperature_exponent_by_hand():
+    temps = (-20, 27, 80)
+    kelvin = np.array(temps) + 273.15
+    assert crosscheck.temperature_exponent(temps, 3e-8 * (kelvin / 300) ** -1.31) == pytest.approx(-1.31, abs=1e-9)
+    # a rising figure has a positive exponent, so a swapped sign shows
+    assert crosscheck.temperature_exponent(temps, kelvin ** 0.5) == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("values", [[1e-8], [1e-8, np.nan, 2e-8], [1e-8, 0.0, 2e-8], [1e-8, -1e-9, 2e-8]])
+def test_temperature_exponent_refuses_bad_figures(values):
+    with pytest.raises(crosscheck.CheckError, match="two or more positive"):
+        crosscheck.temperature_exponent([-20, 27, 80][:len(values)], values)
+
+
+def test_current_at_interpolates_in_the_logarithm():
+    # halfway between 1 nA and 100 nA in log is 10 nA, not 50.5 nA
+    assert crosscheck.current_at([0.4, 0.6], [1e-9, 1e-7], 0.5) == pytest.approx(1e-8, rel=1e-9)
+
+
+@pytest.mark.parametrize("vgs, current, vg, message", [
+    ([0.4, 0.6], [1e-9, 1e-7], 0.61, "outside the sweep"),
+    ([0.4, 0.6], [1e-9, 1e-7], 0.39, "outside the sweep"),
+    ([0.4, 0.6], [1e-9, np.nan], 0.5, "positive current"),
+    ([0.6, 0.4], [1e-9, 1e-7], 0.5, "rising gate sweep"),
+])
+def test_current_at_refuses_a_bad_sweep(vgs, current, vg, message):
+    with pytest.raises(crosscheck.CheckError, match=message):
+        crosscheck.current_at(vgs, current, vg)

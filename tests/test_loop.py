@@ -34,7 +34,7 @@ def test_vds5_is_ut_ln_k_with_bulk_at_vss(ratio):
     is1 = 1e-7
     current = 1e-4 * is1
     vds5, _, _ = loop._voltages(np.array([current]), ut, is1, ratio * is1, 1e-8, 1e-8,
-                                1.3, 1.3, 1.3, 0.6, 0.6, 0.6)
+                                1.3, 1.3, 1.3, 0.6, 0.6, 0.6, 1.0, 1.0)
     assert vds5[0] == pytest.approx(ut * math.log(ratio), rel=0.02)
 
 
@@ -61,13 +61,14 @@ def test_vds5_is_n_ut_ln_k_with_bulk_on_source(ratio):
 
 @pytest.mark.parametrize("overdrive", [-0.1, 0.2, 0.6])
 def test_m5_resistance_matches_gds_of_c2_c3(overdrive):
-    # gds at V_DS = 0 is I_S F'(v_p / U_T) / U_T with F(v) = ln(1 + e^(v/2))^2
+    # gds at V_DS = 0 is I_S F'(v_p / U_T) / U_T; with F = q^2 + q and
+    # v = 2 q + ln q, F'(v) = q
     one = type("P", (), {"is_per_square": 2e-7, "n": 1.25, "vt0": 0.55})
     ut = ekv.thermal_voltage(27.0)
     vg = one.vt0 + overdrive
     vp = (vg - one.vt0) / one.n / ut
     specific = ekv.specific_current(W, 9.0, one.is_per_square)
-    slope = math.log1p(math.exp(vp / 2)) * math.exp(vp / 2) / (1 + math.exp(vp / 2))
+    slope = optimize.brentq(lambda q: 2 * q + math.log(q) - vp, 1e-12, 1e3, xtol=1e-14)
     gds = specific * slope / ut
     vds = 1e-4
     current = ekv.drain_current(vg, vds, 0.0, one, W, 9.0, 27.0)
@@ -162,36 +163,48 @@ def sweep_figures(model):
     return (found.vds5 / (batch.ut * np.log(batch.ratio)))[0], found.vg5[0]
 
 
-@pytest.mark.parametrize("scale, hot_ok", [(1.001, True), (1.0, False), (0.999, False)])
-def test_vds5_upper_limit_at_80_c_only(model, monkeypatch, scale, hot_ok):
-    # the factor rises from 1.2658 at -20 C to 1.2710 at 27 C and 1.2760 at
-    # 80 C; 0.1 % under the 80 C figure is 1.2748, still above 1.2710, so
-    # only 80 C leaves the window, and a figure on the limit is refused
-    factor, _ = sweep_figures(model)
-    assert factor[0] < factor[1] < factor[2] * 0.999
-    monkeypatch.setattr(loop, "VDS5_WINDOW", (1.0, factor[2] * scale))
+def check_one_point_refused(model, edge, edge_ok):
+    """Solve SIZED over SWEEP; only the point edge may leave the window."""
     found = loop.solve(model, "tt", [SIZED], SWEEP, W)
-    assert found.ok[0].tolist() == [True, True, hot_ok]
-    if not hot_ok:
-        assert found.reason[0, 2] == "V_DS5 outside 1 to 2 U_T ln(K2/K1)"
-        assert np.isnan(found.current[0, 2])
+    expected = [True] * len(SWEEP)
+    expected[edge] = edge_ok
+    assert found.ok[0].tolist() == expected
+    if not edge_ok:
+        assert found.reason[0, edge] == "V_DS5 outside 1 to 2 U_T ln(K2/K1)"
+        assert np.isnan(found.current[0, edge])
 
 
-@pytest.mark.parametrize("scale, cold_ok", [(0.999, True), (1.0, False), (1.001, False)])
-def test_vds5_lower_limit_at_minus_20_c_only(model, monkeypatch, scale, cold_ok):
-    # 0.1 % over the -20 C figure of 1.2658 is 1.2671, still under 1.2710
+@pytest.mark.parametrize("scale, edge_ok", [(1.001, True), (1.0, False), (0.999, False)])
+def test_vds5_upper_limit_at_one_temperature_only(model, monkeypatch, scale, edge_ok):
+    # the factor falls from 1.191 at -20 C to 1.178 at 27 C and 1.166 at
+    # 80 C; 0.1 % under the -20 C figure is 1.190, still above 1.178, so
+    # only -20 C leaves the window, and a figure on the limit is refused
     factor, _ = sweep_figures(model)
-    assert factor[0] * 1.001 < factor[1] < factor[2]
-    monkeypatch.setattr(loop, "VDS5_WINDOW", (factor[0] * scale, 2.0))
-    found = loop.solve(model, "tt", [SIZED], SWEEP, W)
-    assert found.ok[0].tolist() == [cold_ok, True, True]
-    if not cold_ok:
-        assert found.reason[0, 0] == "V_DS5 outside 1 to 2 U_T ln(K2/K1)"
+    edge = int(np.argmax(factor))
+    assert np.delete(factor, edge).max() < factor[edge] * 0.999
+    monkeypatch.setattr(loop, "VDS5_WINDOW", (1.0, factor[edge] * scale))
+    check_one_point_refused(model, edge, edge_ok)
+
+
+@pytest.mark.parametrize("scale, edge_ok", [(0.999, True), (1.0, False), (1.001, False)])
+def test_vds5_lower_limit_at_one_temperature_only(model, monkeypatch, scale, edge_ok):
+    # 0.1 % over the 80 C figure of 1.166 is 1.167, still under 1.178
+    factor, _ = sweep_figures(model)
+    edge = int(np.argmin(factor))
+    assert factor[edge] * 1.001 < np.delete(factor, edge).min()
+    monkeypatch.setattr(loop, "VDS5_WINDOW", (factor[edge] * scale, 2.0))
+    check_one_point_refused(model, edge, edge_ok)
+
+
+def test_vds5_limits_fall_at_different_temperatures(model):
+    # the two limit tests above must not test the same point twice
+    factor, _ = sweep_figures(model)
+    assert int(np.argmax(factor)) != int(np.argmin(factor))
 
 
 @pytest.mark.parametrize("offset, hot_ok", [(0.001, True), (0.0, False), (-0.001, False)])
 def test_gate_of_m6_at_80_c_only(model, monkeypatch, offset, hot_ok):
-    # the gate rises from 1.180 V at -20 C to 1.249 V at 27 C and 1.333 V
+    # the gate rises from 1.222 V at -20 C to 1.275 V at 27 C and 1.332 V
     # at 80 C; a limit 1 mV either side of the 80 C figure clears 27 C
     _, gate = sweep_figures(model)
     assert gate[0] < gate[1] < gate[2] - 0.002
@@ -209,3 +222,24 @@ def test_window_matches_the_bench():
     headroom = re.search(r"\(g5amax lt vmax - (\S+)\)", text).group(1)
     assert loop.VDS5_WINDOW == (float(low), float(high)) == (1.0, 2.0)
     assert loop.G5_HEADROOM == float(headroom) == 1.0
+
+
+# ----------------------------------------------------------------------------
+# Drop across M5 at a given current
+# ----------------------------------------------------------------------------
+
+def test_m5_drop_at_the_working_state_is_vds5(model):
+    # at the working state M5 passes the loop current at the pair's V_DS5
+    batch = loop.Batch(model, "tt", [SIZED], SWEEP, W)
+    found = batch.solve()
+    assert batch.m5_drop(found.current) == pytest.approx(found.vds5, rel=1e-6)
+    # more current needs more drop
+    assert (batch.m5_drop(1.2 * found.current) > found.vds5).all()
+
+
+def test_m5_drop_is_nan_past_saturation(model):
+    # M5 of 40 units under M6 of 2 saturates below the current of M6
+    weak = replace(SIZED, s5=40, s6=2)
+    batch = loop.Batch(model, "tt", [weak, SIZED], [27.0], W)
+    drop = batch.m5_drop(np.array([[40e-9], [40e-9]]))
+    assert np.isnan(drop[0, 0]) and np.isfinite(drop[1, 0])

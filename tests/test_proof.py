@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from truebias import design as design_file, ekv, proof, sizer
+from truebias import design as design_file, ekv, proof, targets as targets_file
 
 FIXTURES = ROOT / "tests" / "fixtures"
 TARGETS = ROOT / "design" / "targets.toml"
@@ -255,9 +255,9 @@ def standin_sweeps(targets, design):
 
 def swept(monkeypatch, tmp_path, damage=None):
     """proof.sweep_cells on stand-in sweeps, damaged at one point if asked."""
-    targets = sizer.load_targets(TARGETS)
+    targets = targets_file.load_targets(TARGETS)
     design = design_file.load(DESIGN)
-    model = sizer.load_model(ROOT / "model" / "ekv_fit.toml")
+    model = targets_file.load_model(ROOT / "model" / "ekv_fit.toml")
     current, vds5, vg5 = standin_sweeps(targets, design)
     if damage:
         damage(current, vds5, vg5)
@@ -351,7 +351,7 @@ def hand_sweeps(temps):
 
 
 def test_figures_against_hand_figures():
-    targets = sizer.load_targets(TARGETS)
+    targets = targets_file.load_targets(TARGETS)
     temps = np.asarray(targets.temps_c)
     current, points = hand_sweeps(temps)
     found = proof.figures_from(hand_design(), targets, current, points)
@@ -367,6 +367,8 @@ def test_figures_against_hand_figures():
     # a line's box TC is its slope
     assert found[("tc_a_ppm", "tt")] == pytest.approx(1500.0, rel=1e-9)
     assert found[("tc_b_ppm", "tt")] == pytest.approx(2000.0, rel=1e-9)
+    # TC_B - TC_A, B the steeper: a swapped difference would be -500
+    assert found[("tc_diff_ppm", "tt")] == pytest.approx(500.0, rel=1e-9)
     # tt: (26 x 40 x 1500 - 20 x 45 x 2000) / 14 / 10 nA = -1714.3 ppm/C, and with
     # the trim (22 x 40 x 1500 - 17 x 45 x 2000) / 115 = -1826.1 ppm/C
     assert found[("tc_ppm_tt", "tt")] == pytest.approx(240000 / 140, rel=1e-9)
@@ -384,7 +386,7 @@ def test_weighted_output_below_zero_at_one_point_fails(weights):
     # B raised at ss and 80 C alone, so that one set of weights takes the
     # output through zero there: 26/14 x 40 and 22/14 x 40 nA against 20/14
     # and 17/14 of B
-    targets = sizer.load_targets(TARGETS)
+    targets = targets_file.load_targets(TARGETS)
     temps = np.asarray(targets.temps_c)
     current, points = hand_sweeps(temps)
     design = hand_design()

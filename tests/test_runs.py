@@ -13,7 +13,7 @@ import pytest
 
 from truebias import proof, screen, spice
 
-GM = {"gm_m1": 1.52e-07, "gm_m2": 3.07e-07}
+GM = {"gm_m1": 1.52e-07, "gm_m2": 3.07e-07, "i_m5": 4.34e-08, "vds5": 5.02e-02}
 GM_LOG = "".join(f"{key} = {value:.8e}\n" for key, value in GM.items())
 NODES = {"NBIAS": 0.52, "PBIAS": 2.61, "g5": 1.05, "s2": 0.10}
 NETLIST = ".subckt cell vdd vss nbias pbias\n.ends cell"
@@ -207,6 +207,8 @@ def damaged_run(damage):
         tables["down.txt"][4, 1] = float("inf")
     elif damage == "log without gm_m2":
         log = GM_LOG.splitlines()[0] + "\n"
+    elif damage == "log without vds5":
+        log = "".join(line + "\n" for line in GM_LOG.splitlines() if not line.startswith("vds5"))
     elif damage == "log without gm":
         log = "Note: no gm\n"
     elif damage == "gm_m1 unreadable":
@@ -217,7 +219,7 @@ def damaged_run(damage):
 
 
 DAMAGES = ["no up.txt", "no down.txt", "nan in up.txt", "inf in down.txt",
-           "log without gm_m2", "log without gm", "gm_m1 unreadable"]
+           "log without gm_m2", "log without vds5", "log without gm", "gm_m1 unreadable"]
 
 
 @pytest.mark.parametrize("damage", DAMAGES + ["gm_m1 nan"])

@@ -8,14 +8,13 @@
 import math
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from conftest import ROOT
-from truebias import char, crosscheck, design, ekv
+from truebias import char, crosscheck, design, ekv, loop, proof, screen
 
 BUILD = Path(os.environ.get("TRUEBIAS_BUILD", ROOT / "build"))
 MISSES = Path(__file__).resolve().parent / "second_source_misses.txt"
@@ -204,9 +203,14 @@ def hand_figures(table, model, device, kind, w, corner, l):
         figures[("n", temp_c)] = (row["n"], crosscheck.hand_slope_factor(vgs, current, w, l, temp_c))
         figures[("vt0", temp_c)] = (row["vt0"], crosscheck.constant_current_threshold(vgs, current, w, l))
         betas.append(crosscheck.hand_beta(vgs, current, w, l, params))
+    # the strong-inversion law is fitted from 2 um up only
+    law_row = [r for r in model[device]["temperature"] if r["corner"] == corner and r["l_um"] == l]
+    if l < ekv.LAW_LENGTH_MIN:
+        assert not law_row
+        return figures
+    slope_row, = law_row
     cold = figures[("vt0", -20)][1]
     hot = figures[("vt0", 80)][1]
-    slope_row = next(r for r in model[device]["temperature"] if r["corner"] == corner and r["l_um"] == l)
     figures[("slope",)] = (slope_row["dvt0_dt"], (hot - cold) / 100.0)
     figures[("mobility",)] = (slope_row["mobility_m"], crosscheck.hand_mobility_exponent(char.TEMPS, betas))
     return figures
@@ -242,6 +246,45 @@ def test_fit_agrees_with_hand_figures(tables, model, units):
         check_listed(name, by_kind.get(name, {}))
 
 
+def triode_exponents(table, model, device, corner, w, l, overdrive=crosscheck.TRIODE_OVERDRIVE):
+    """Temperature exponent of the triode current at VDS = 50 mV and a fixed
+    overdrive over the law's VT0(T), from the table by hand and from the law."""
+    law = loop.law(model, device, corner, l)
+    hand, fitted = [], []
+    for temp_c in char.TEMPS:
+        vgs, current = ekv.select(table, temp_c, crosscheck.TRIODE_VDS, w, l)
+        vg = float(law.at(temp_c)[2]) + overdrive
+        hand.append(crosscheck.current_at(vgs, current, vg))
+        fitted.append(float(ekv.law_current(vg, crosscheck.TRIODE_VDS, 0.0, law, w, l, temp_c)))
+    return (crosscheck.temperature_exponent(char.TEMPS, hand),
+            crosscheck.temperature_exponent(char.TEMPS, fitted))
+
+
+def test_triode_exponent_agrees_with_the_tables(tables, model, units):
+    found = {}
+    for kind, unit in units.items():
+        for corner in char.CORNERS:
+            for l in [x for x in char.LENGTHS[kind] if x >= ekv.LAW_LENGTH_MIN]:
+                hand, fitted = triode_exponents(tables[(unit.model, corner)], model, unit.model,
+                                                corner, unit.w, l)
+                label = f"triode {unit.model} {corner} l={l:g}"
+                print(f"{label}: T^{hand:.3f} from the table, T^{fitted:.3f} from the law")
+                try:
+                    crosscheck.agree(label, fitted, hand, crosscheck.TRIODE_EXPONENT_LIMIT, absolute=True)
+                except crosscheck.CheckError as error:
+                    found[label] = str(error)
+    check_listed("triode", found)
+
+
+def test_triode_exponent_of_the_sized_length_by_hand(tables, model, units):
+    # nMOS, W = 0.5 um, L = 5 um at tt: -1.30 from the table, the figure the
+    # strong-inversion law must follow
+    hand, fitted = triode_exponents(tables[("sg13_hv_nmos", "tt")], model, "sg13_hv_nmos", "tt",
+                                    units["nmos"].w, 5.0)
+    assert hand == pytest.approx(-1.30, abs=0.02)
+    assert abs(fitted - hand) <= crosscheck.TRIODE_EXPONENT_LIMIT
+
+
 def test_rms_error_in_the_model_file_is_recomputed(tables, model, units):
     for unit in units.values():
         for row in model[unit.model]["fit"]:
@@ -254,3 +297,53 @@ def test_rms_error_in_the_model_file_is_recomputed(tables, model, units):
                                               row["l_um"], row["temp_c"])
             rms = math.sqrt(np.mean(np.log(model_current / current[window]) ** 2))
             assert rms == pytest.approx(row["rms_log_error"], rel=0.05, abs=0), row
+
+
+# ----------------------------------------------------------------------------
+# M5 and the M1-M2 pair against an operating point of the rendered cells
+# ----------------------------------------------------------------------------
+
+def cell_point(name, model, tmp_path):
+    """ngspice figures of one rendered cell at tt, 27 C and 3.3 V, and its batch."""
+    sized = design.load(ROOT / "design" / "nanobias.toml")
+    sub = proof.subcircuit_of(sized.cells[name])
+    w = sized.units["nmos"].w
+    mirror = sized.cells[name].devices["mp2"].m
+    solution = loop.solve(model, "tt", [sub], [27.0], w)
+    assert solution.ok.all()
+    nodes = screen.nodes_of(solution, 0, 3.3, model, "tt", mirror, sized.units)
+    netlist = (BUILD / "cells" / f"{name}.spice").read_text()
+    figures, _, _ = proof.run_point((name, netlist, nodes, tmp_path / name))
+    return figures, loop.Batch(model, "tt", [sub], [27.0], w)
+
+
+def point_errors(figures, batch):
+    """M5's conductance I_D / V_DS and V_DS5, model at ngspice's current against ngspice."""
+    current = np.array([[figures["i_m5"]]])
+    vds5 = float(batch.voltages(current)[0][0, 0])
+    drop = float(batch.m5_drop(current)[0, 0])
+    return {"g5": (figures["i_m5"] / drop, figures["i_m5"] / figures["vds5"]),
+            "vds5": (vds5, figures["vds5"])}
+
+
+def test_m5_and_the_pair_agree_with_the_operating_point(model, tmp_path):
+    found = {}
+    for name in ("bmult_a", "bmult_b"):
+        figures, batch = cell_point(name, model, tmp_path)
+        for figure, (fitted, simulated) in point_errors(figures, batch).items():
+            label = f"point {name} {figure}"
+            print(f"{label}: model {fitted:.5g}, ngspice {simulated:.5g} at {1e9 * figures['i_m5']:.2f} nA")
+            try:
+                crosscheck.agree(label, fitted, simulated, crosscheck.OPERATING_POINT_LIMIT)
+            except crosscheck.CheckError as error:
+                found[label] = str(error)
+    check_listed("point", found)
+
+
+def test_m5_current_is_the_loop_current(model, units, tmp_path):
+    # the three branches carry one current, so M5's own current and the
+    # supply share must agree; a wrong probe name would not
+    figures, batch = cell_point("bmult_a", model, tmp_path)
+    solved = loop.solve(model, "tt", batch.subcircuits, [27.0], units["nmos"].w)
+    assert figures["i_m5"] == pytest.approx(float(solved.current[0, 0]), rel=0.3)
+    assert 0.01 < figures["vds5"] < 0.2

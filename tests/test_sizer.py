@@ -10,7 +10,7 @@ import pytest
 from scipy import optimize
 
 from conftest import CASES, ROOT
-from truebias import design as design_file, layout, loop, sizer
+from truebias import design as design_file, floorplan, layout, loop, pairing, rounding, search, stage, targets as targets_file, weighting
 from truebias.layout import geometry
 
 TARGETS = ROOT / "design" / "targets.toml"
@@ -18,7 +18,7 @@ TARGETS = ROOT / "design" / "targets.toml"
 
 @pytest.fixture(scope="module")
 def targets():
-    return sizer.load_targets(TARGETS)
+    return targets_file.load_targets(TARGETS)
 
 
 def linear(temps, i27, tc_ppm, curve=0.0):
@@ -32,8 +32,8 @@ def linear(temps, i27, tc_ppm, curve=0.0):
 
 def test_box_tc_of_a_line_is_its_slope(targets):
     temps = np.asarray(targets.temps_c)
-    assert sizer.box_tc(linear(temps, 30e-9, 2000.0), temps) == pytest.approx(2000.0, rel=1e-9)
-    assert sizer.box_tc(linear(temps, 30e-9, -500.0), temps) == pytest.approx(-500.0, rel=1e-9)
+    assert weighting.box_tc(linear(temps, 30e-9, 2000.0), temps) == pytest.approx(2000.0, rel=1e-9)
+    assert weighting.box_tc(linear(temps, 30e-9, -500.0), temps) == pytest.approx(-500.0, rel=1e-9)
 
 
 def test_box_tc_of_a_bow_is_its_span(targets):
@@ -41,14 +41,14 @@ def test_box_tc_of_a_bow_is_its_span(targets):
     temps = np.asarray(targets.temps_c)
     current = 1.0 - 1e-6 * (temps - 30.0) ** 2
     span = current.max() - current.min()
-    assert abs(sizer.box_tc(current, temps)) == pytest.approx(span / (current[temps == 27][0] * 100) * 1e6)
+    assert abs(weighting.box_tc(current, temps)) == pytest.approx(span / (current[temps == 27][0] * 100) * 1e6)
 
 
 def test_weighting_of_two_lines_by_hand(targets):
     # G TC_A = (G - 1) TC_B, so G = 3000 / (3000 - 1000) = 1.5 and the output is flat
     temps = np.asarray(targets.temps_c)
     a, b = linear(temps, 30e-9, 1000.0), linear(temps, 20e-9, 3000.0)
-    gain, r, tc = sizer.weigh(a, b, temps)
+    gain, r, tc = weighting.weigh(a, b, temps)
     assert gain == pytest.approx(1.5, rel=1e-6)
     assert r == pytest.approx(0.5 / 1.5 * 30 / 20, rel=1e-6)
     assert tc < 1e-3
@@ -57,9 +57,9 @@ def test_weighting_of_two_lines_by_hand(targets):
 def test_steeper_a_is_refused_in_either_order(targets):
     temps = np.asarray(targets.temps_c)
     flat, steep = linear(temps, 30e-9, 1000.0), linear(temps, 20e-9, 3000.0)
-    sizer.weigh(flat, steep, temps)
-    with pytest.raises(sizer.SizerError, match="not flatter than B"):
-        sizer.weigh(steep, flat, temps)
+    weighting.weigh(flat, steep, temps)
+    with pytest.raises(weighting.SizerError, match="not flatter than B"):
+        weighting.weigh(steep, flat, temps)
 
 
 # ----------------------------------------------------------------------------
@@ -67,9 +67,9 @@ def test_steeper_a_is_refused_in_either_order(targets):
 # ----------------------------------------------------------------------------
 
 def pair(a, b, worst_corner, worst, gain=2.0):
-    tcs = {c: 10.0 for c in sizer.CORNERS}
+    tcs = {c: 10.0 for c in weighting.CORNERS}
     tcs[worst_corner] = worst
-    return sizer.Pair(a, b, gain, 0.5, tcs, worst, 1.0)
+    return pairing.Pair(a, b, gain, 0.5, tcs, worst, 1.0)
 
 
 def test_pairs_order_by_worst_corner_in_both_orders():
@@ -77,22 +77,22 @@ def test_pairs_order_by_worst_corner_in_both_orders():
     one = pair(0, 1, "ss", 40.0)
     two = pair(0, 2, "ff", 30.0)
     one.tc["tt"] = 5.0
-    assert sizer.order_pairs([one, two])[0] is two
-    assert sizer.order_pairs([two, one])[0] is two
+    assert pairing.order_pairs([one, two])[0] is two
+    assert pairing.order_pairs([two, one])[0] is two
 
 
 def test_pairs_of_equal_worst_order_by_gain_in_both_orders():
     low, high = pair(0, 1, "ss", 30.0, gain=2.0), pair(0, 2, "ff", 30.0, gain=3.0)
-    assert sizer.order_pairs([low, high])[0] is low
-    assert sizer.order_pairs([high, low])[0] is low
+    assert pairing.order_pairs([low, high])[0] is low
+    assert pairing.order_pairs([high, low])[0] is low
 
 
 def corner_currents(temps, rows):
     """Currents of shape (corners, subcircuits, temps) from (i27, tc) a
     subcircuit, with an extra slope at one corner where given."""
-    out = np.zeros((len(sizer.CORNERS), len(rows), len(temps)))
+    out = np.zeros((len(weighting.CORNERS), len(rows), len(temps)))
     for s, (i27, tc, extra) in enumerate(rows):
-        for c, corner in enumerate(sizer.CORNERS):
+        for c, corner in enumerate(weighting.CORNERS):
             out[c, s] = linear(temps, i27, tc + extra.get(corner, 0.0))
     return out
 
@@ -106,7 +106,7 @@ def test_ranking_takes_the_lower_worst_corner(targets, swap):
         rows = [rows[0], rows[2], rows[1]]
     currents = corner_currents(temps, rows)
     loose = replace(targets, gain_max=50.0, isupply_ua=10.0, units_max=64, copy_max=1000)
-    ranked = sizer.rank_pairs(currents, np.ones(3, dtype=bool), loose, say=lambda line: None)
+    ranked = pairing.rank_pairs(currents, np.ones(3, dtype=bool), loose, say=lambda line: None)
     best = ranked[0]
     b2 = 1 if swap else 2
     assert (best.a, best.b) == (0, b2)
@@ -117,7 +117,7 @@ def rank_loose(targets, temps, rows):
     """rank_pairs of three stand-in subcircuits, with the gain, supply and
     unit limits out of the way."""
     loose = replace(targets, gain_max=50.0, isupply_ua=10.0, units_max=64, copy_max=1000)
-    return sizer.rank_pairs(corner_currents(temps, rows), np.ones(3, dtype=bool), loose,
+    return pairing.rank_pairs(corner_currents(temps, rows), np.ones(3, dtype=bool), loose,
                             say=lambda line: None)
 
 
@@ -164,7 +164,7 @@ def ranked_one(targets, i_a=30e-9, **limits):
     temps = np.asarray(targets.temps_c)
     currents = corner_currents(temps, [(i_a, 1000.0, {}), (20e-9, 3000.0, {})])
     wide = replace(targets, **{"units_max": 64, "copy_max": 1000, **limits})
-    return sizer.rank_pairs(currents, np.ones(2, dtype=bool), wide, say=lambda line: None)
+    return pairing.rank_pairs(currents, np.ones(2, dtype=bool), wide, say=lambda line: None)
 
 
 @pytest.mark.parametrize("factor, kept", [(0.999, False), (1.001, True)])
@@ -176,7 +176,7 @@ def test_gain_limit(targets, factor, kept):
 
 @pytest.mark.parametrize("factor, kept", [(0.999, False), (1.001, True)])
 def test_current_budget(targets, factor, kept):
-    need = sizer.supply_ua(targets, 30e-9, 20e-9, 1.5)
+    need = pairing.supply_ua(targets, 30e-9, 20e-9, 1.5)
     # by hand: 3 x 30 + 3 x 20 + 1.5 x 20 + 20 + 2 x 100 + 50 + 400 + 10 nA
     assert need == pytest.approx(0.860, rel=1e-3)
     ranked = ranked_one(targets, gain_max=9.0, isupply_ua=need * factor)
@@ -208,31 +208,31 @@ def test_weights_buildable_edges(targets, weight_a, weight_b, ok):
     # A and 20 nA / W_B for B
     assert (targets.units_min, targets.units_max, targets.copy_max, targets.core_na) == (8, 16, 64, 20.0)
     i_a, i_b = 40e-9 / weight_a, 20e-9 / weight_b
-    assert bool(sizer.weights_buildable(targets, 2.0, i_a, i_b)) == ok
+    assert bool(pairing.weights_buildable(targets, 2.0, i_a, i_b)) == ok
 
 
 @pytest.mark.parametrize("weight_b, fits", [(7 / 8, False), (8 / 8, True)])
 def test_copy_units_floor(weight_b, fits):
     # one mirror count of 8: B rounds to 7 or 8 copy units
     if fits:
-        assert sizer.whole_units(2.0, weight_b, 8, 8, 64) == [(8, 16, 8)]
+        assert rounding.whole_units(2.0, weight_b, 8, 8, 64) == [(8, 16, 8)]
     else:
-        with pytest.raises(sizer.SizerError, match="fewer than 8"):
-            sizer.whole_units(2.0, weight_b, 8, 8, 64)
+        with pytest.raises(weighting.SizerError, match="fewer than 8"):
+            rounding.whole_units(2.0, weight_b, 8, 8, 64)
 
 
 @pytest.mark.parametrize("copy_max, fits", [(15, False), (16, True)])
 def test_copy_units_ceiling(copy_max, fits):
     if fits:
-        assert sizer.whole_units(2.0, 1.0, 8, 8, copy_max) == [(8, 16, 8)]
+        assert rounding.whole_units(2.0, 1.0, 8, 8, copy_max) == [(8, 16, 8)]
     else:
-        with pytest.raises(sizer.SizerError, match=f"more than {copy_max}"):
-            sizer.whole_units(2.0, 1.0, 8, 8, copy_max)
+        with pytest.raises(weighting.SizerError, match=f"more than {copy_max}"):
+            rounding.whole_units(2.0, 1.0, 8, 8, copy_max)
 
 
 def test_whole_units_nearest_first():
     # 1.3 and 0.9 are exact with 10 units; 8 units give 7 copies of B, too few
-    choices = sizer.whole_units(1.3, 0.9, 8, 12, 64)
+    choices = rounding.whole_units(1.3, 0.9, 8, 12, 64)
     assert choices == [(10, 13, 9), (12, 16, 11)]
 
 
@@ -243,9 +243,9 @@ def test_whole_units_rank_by_the_larger_error(swap):
     # 10.7 to 11 (+2.80 %). 8 units hold the smaller error of the first
     # weight, 10 units the smaller of the larger errors
     if swap:
-        assert sizer.whole_units(1.07, 1.23, 8, 10, 64) == [(10, 11, 12), (8, 9, 10)]
+        assert rounding.whole_units(1.07, 1.23, 8, 10, 64) == [(10, 11, 12), (8, 9, 10)]
     else:
-        assert sizer.whole_units(1.23, 1.07, 8, 10, 64) == [(10, 12, 11), (8, 10, 9)]
+        assert rounding.whole_units(1.23, 1.07, 8, 10, 64) == [(10, 12, 11), (8, 10, 9)]
 
 
 # ----------------------------------------------------------------------------
@@ -279,24 +279,24 @@ def test_resolve_restores_balance_from_the_middle_of_a_unit_step(targets):
     core = targets.core_na * 1e-9
     currents_of = standin_currents(temps, B27)
     a, b = currents_of(SUB_A), currents_of(SUB_B)
-    gain, _, _ = sizer.weigh(a, b, temps)
+    gain, _, _ = weighting.weigh(a, b, temps)
     assert gain == pytest.approx(5 / 3, rel=1e-6)
     ideal_a, ideal_b = gain * core / a[k], (gain - 1.0) * core / b[k]
     assert 8 * ideal_b == pytest.approx(8.5, rel=1e-6)
 
-    mirror, n_a, n_b = sizer.whole_units(ideal_a, ideal_b, 8, 8, 64)[0]
+    mirror, n_a, n_b = rounding.whole_units(ideal_a, ideal_b, 8, 8, 64)[0]
     assert (mirror, n_a, n_b) == (8, 9, 8)
     weight_a, weight_b = n_a / mirror, n_b / mirror
     rounded = weight_a * a - weight_b * b
-    before = abs(sizer.box_tc(rounded, temps))
+    before = abs(weighting.box_tc(rounded, temps))
 
-    new_a, new_b, tc = sizer.resolve(currents_of, targets, SUB_A, SUB_B, weight_a, weight_b)
+    new_a, new_b, tc = rounding.resolve(currents_of, targets, SUB_A, SUB_B, weight_a, weight_b)
     out = weight_a * currents_of(new_a) - weight_b * currents_of(new_b)
     print(f"rounding: box TC {before:.0f} ppm/C and core {rounded[k] * 1e9:.2f} nA; re-solve: "
           f"{tc:.1f} ppm/C and {out[k] * 1e9:.3f} nA with M5 of {new_a.l5} and {new_b.l5} um")
     assert before > 100.0 and abs(rounded[k] / core - 1) > 0.02
     assert tc < 100.0
-    assert abs(sizer.box_tc(out, temps)) == pytest.approx(tc)
+    assert abs(weighting.box_tc(out, temps)) == pytest.approx(tc)
     assert out[k] == pytest.approx(core, rel=0.02)
 
 
@@ -305,8 +305,8 @@ def test_resolve_out_of_the_working_state_fails(targets):
 
     def narrow(sub):
         return None if sub.ratio == 8 and sub.l5 > 9.0 else currents_of(sub)
-    with pytest.raises(sizer.SizerError, match="working state of B"):
-        sizer.resolve(narrow, targets, SUB_A, SUB_B, 9 / 8, 8 / 8)
+    with pytest.raises(weighting.SizerError, match="working state of B"):
+        rounding.resolve(narrow, targets, SUB_A, SUB_B, 9 / 8, 8 / 8)
 
 
 # ----------------------------------------------------------------------------
@@ -317,22 +317,22 @@ def test_gm_against_hand_figures():
     ut = 0.025865
     n = 1.3
     # weak inversion: gm / ID = 1 / (n U_T)
-    assert sizer.gm_per_id(1e-12, 1e-7, n, 27.0) == pytest.approx(1 / (n * ut), rel=0.01)
+    assert stage.gm_per_id(1e-12, 1e-7, n, 27.0) == pytest.approx(1 / (n * ut), rel=0.01)
     # strong inversion: I = I_S (v / 2)^2, so gm = sqrt(I_S I) / (n U_T)
-    assert sizer.gm(1e-3, 1e-7, n, 27.0) == pytest.approx(math.sqrt(1e-7 * 1e-3) / (n * ut), rel=0.02)
+    assert stage.gm(1e-3, 1e-7, n, 27.0) == pytest.approx(math.sqrt(1e-7 * 1e-3) / (n * ut), rel=0.02)
 
 
 @pytest.mark.parametrize("limit, stack", [(8.0, 2), (8.1, 1)])
 def test_mirror_stack_at_the_gm_id_limit(limit, stack):
     # a current at which one unit runs at 8.05 /V
     specific, n = 1e-8, 1.3
-    current = optimize.brentq(lambda i: sizer.gm_per_id(i, specific, n, 27.0) - 8.05, 1e-12, 1e-5)
-    assert sizer.mirror_stack(current, specific, n, limit) == stack
+    current = optimize.brentq(lambda i: stage.gm_per_id(i, specific, n, 27.0) - 8.05, 1e-12, 1e-5)
+    assert stage.mirror_stack(current, specific, n, limit) == stack
 
 
 def test_mirror_stack_beyond_reach_fails():
-    with pytest.raises(sizer.SizerError, match="gm/ID stays above"):
-        sizer.mirror_stack(1e-12, 1e-8, 1.3, 8.0, most=4)
+    with pytest.raises(weighting.SizerError, match="gm/ID stays above"):
+        stage.mirror_stack(1e-12, 1e-8, 1.3, 8.0, most=4)
 
 
 # ----------------------------------------------------------------------------
@@ -341,9 +341,9 @@ def test_mirror_stack_beyond_reach_fails():
 
 def screened(targets, current=30e-9, n=1.4, g5=1.2, ratio=5):
     temps = np.asarray(targets.temps_c)
-    shape = (len(sizer.CORNERS), len(temps))
+    shape = (len(weighting.CORNERS), len(temps))
     ut = 8.617333e-5 * (temps + 273.15)
-    return sizer.screened(np.full(shape, current), np.broadcast_to(n * ut * math.log(ratio), shape),
+    return search.screened(np.full(shape, current), np.broadcast_to(n * ut * math.log(ratio), shape),
                           np.full(shape, g5), ratio, temps, targets)
 
 
@@ -373,11 +373,11 @@ def screened_at(targets, corner, temp_c, figure, value):
     """screened() of a cell at 30 nA, n = 1.4 and 1.2 V on the gate of M6
     everywhere but at one corner and temperature."""
     temps = np.asarray(targets.temps_c)
-    shape = (len(sizer.CORNERS), len(temps))
+    shape = (len(weighting.CORNERS), len(temps))
     ut = 8.617333e-5 * (temps + 273.15)
     figures = {"current": np.full(shape, 30e-9), "n": np.full(shape, 1.4), "g5": np.full(shape, 1.2)}
-    figures[figure][sizer.CORNERS.index(corner), list(temps).index(temp_c)] = value
-    return sizer.screened(figures["current"], figures["n"] * ut * math.log(5), figures["g5"], 5, temps,
+    figures[figure][weighting.CORNERS.index(corner), list(temps).index(temp_c)] = value
+    return search.screened(figures["current"], figures["n"] * ut * math.log(5), figures["g5"], 5, temps,
                           targets)
 
 
@@ -404,23 +404,23 @@ MIRROR = (("mp1", 14, 1), ("mp2", 14, 1), ("mp3", 14, 1), ("mp1c", 2, 1), ("mp2c
 
 
 def test_rows_keep_every_unit_near_the_ring():
-    rows = sizer.rows_for("pmos", 1.0, 10.0, MIRROR, False, "centroid", "bmult")
+    rows = floorplan.rows_for("pmos", 1.0, 10.0, MIRROR, False, "centroid", "bmult")
     devices = [design_file.Device(name, "pmos", 10.0, m, stack) for name, m, stack in MIRROR]
     keep = set(layout.PORTS["bmult"]) | set(layout.PROBES["bmult"]) | set(layout.RAILS.values())
     built = geometry.build_array("check", "pmos", "centroid", geometry.UnitShape("pmos", 1.0, 10.0),
                                  devices, layout.TOPOLOGY["bmult"], rows, "VDD", keep, 0.0)
     _, _, ring_w, ring_h = built.ring
-    assert min(ring_w, ring_h) / 2 - geometry.RING_DIFF / 2 <= sizer.LATCHUP_REACH
+    assert min(ring_w, ring_h) / 2 - geometry.RING_DIFF / 2 <= floorplan.LATCHUP_REACH
 
 
 def test_rows_beyond_reach_fail(monkeypatch):
-    monkeypatch.setattr(sizer, "LATCHUP_REACH", 5.0)
-    sizer.rows_for.cache_clear()
+    monkeypatch.setattr(floorplan, "LATCHUP_REACH", 5.0)
+    floorplan.rows_for.cache_clear()
     try:
-        with pytest.raises(sizer.SizerError, match="within 5 um of its guard ring"):
-            sizer.rows_for("pmos", 1.0, 10.0, MIRROR, False, "centroid", "bmult")
+        with pytest.raises(weighting.SizerError, match="within 5 um of its guard ring"):
+            floorplan.rows_for("pmos", 1.0, 10.0, MIRROR, False, "centroid", "bmult")
     finally:
-        sizer.rows_for.cache_clear()
+        floorplan.rows_for.cache_clear()
 
 
 # ----------------------------------------------------------------------------
@@ -435,14 +435,14 @@ def test_rows_beyond_reach_fail(monkeypatch):
     ("targets_absent.toml", "cannot read"),
 ])
 def test_bad_targets_fail_naming_the_file(case, message):
-    with pytest.raises(sizer.SizerError, match=message) as caught:
-        sizer.load_targets(CASES / case)
+    with pytest.raises(weighting.SizerError, match=message) as caught:
+        targets_file.load_targets(CASES / case)
     assert str(caught.value).startswith(str(CASES / case))
 
 
 def test_model_without_one_corner_fails_naming_the_file():
-    with pytest.raises(sizer.SizerError, match=r"sg13_hv_pmos has no fit at corners \['fs'\]") as caught:
-        sizer.load_model(CASES / "model_no_fs.toml")
+    with pytest.raises(weighting.SizerError, match=r"sg13_hv_pmos has no fit at corners \['fs'\]") as caught:
+        targets_file.load_model(CASES / "model_no_fs.toml")
     assert str(caught.value).startswith(str(CASES / "model_no_fs.toml"))
 
 
@@ -458,4 +458,4 @@ def test_committed_arrays_keep_every_unit_near_the_ring():
         for array in built.arrays:
             _, _, ring_w, ring_h = array.ring
             reach = min(ring_w, ring_h) / 2 - geometry.RING_DIFF / 2
-            assert reach <= sizer.LATCHUP_REACH, f"{name} {array.name}: {reach:.2f} um"
+            assert reach <= floorplan.LATCHUP_REACH, f"{name} {array.name}: {reach:.2f} um"

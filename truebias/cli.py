@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import benchchar, benchsize, char, design, ekv, layout, loop, proof, render, screen, sizer
 from .layout import pattern
+from .weighting import SizerError
 
 MODEL = "model/ekv_fit.toml"
 
@@ -36,14 +37,16 @@ def parser():
     sub = commands.add_parser("fit", help="fit the Appendix C model to the tables")
     _design_build(sub)
     sub.add_argument("--out", default=MODEL)
+    sub.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
 
     sub = commands.add_parser("fit-check", help="refit and compare with the committed model file")
     _design_build(sub)
     sub.add_argument("--committed", default=MODEL)
+    sub.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
 
     for name, text in (("size", "size both beta-multipliers and write the design file"),
                        ("size-check", "size again and compare with the committed design file"),
-                       ("bench-size", "time the model search against one ngspice deck a candidate")):
+                       ("bench-size", "time the model search and both ngspice screens")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--targets", default="design/targets.toml")
         sub.add_argument("--model", default=MODEL)
@@ -68,7 +71,7 @@ def parser():
 
 
 def fit(args, out):
-    text = ekv.format_model(ekv.fit_tables(args.design, args.build))
+    text = ekv.format_model(ekv.fit_tables(args.design, args.build, args.jobs))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -143,7 +146,7 @@ def main(argv=None):
         elif args.command == "model":
             return model(args)
     except (design.DesignError, pattern.PatternError, char.CharError, ekv.FitError,
-            sizer.SizerError, loop.LoopError, screen.ScreenError, proof.ProofError) as err:
+            SizerError, loop.LoopError, screen.ScreenError, proof.ProofError) as err:
         print(f"truebias {args.command}: {err}", file=sys.stderr)
         return 1
     return 0

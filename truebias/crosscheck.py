@@ -23,6 +23,12 @@ N_LIMIT = 0.20
 VT0_LIMIT_V = 0.10
 SLOPE_LIMIT = 0.25
 MOBILITY_LIMIT = 0.30
+TRIODE_EXPONENT_LIMIT = 0.10
+OPERATING_POINT_LIMIT = 0.10
+
+# triode point of the hand temperature exponent
+TRIODE_VDS = 0.05
+TRIODE_OVERDRIVE = 0.5
 
 
 class CheckError(Exception):
@@ -128,3 +134,41 @@ def relative(value, reference):
     if reference == 0:
         raise CheckError("the reference figure is zero")
     return abs(value - reference) / abs(reference)
+
+
+def agree(label, value, reference, limit, absolute=False):
+    """Error of value against reference, refused past limit or with the sign swapped."""
+    if not (math.isfinite(value) and math.isfinite(reference)):
+        raise CheckError(f"{label}: a figure is not finite ({value:g} against {reference:g})")
+    if math.copysign(1.0, value) != math.copysign(1.0, reference):
+        raise CheckError(f"{label}: {value:.4g} against {reference:.4g} has the other sign")
+    error = abs(value - reference) if absolute else relative(value, reference)
+    if error > limit:
+        shown = f"{error:.4g}" if absolute else f"{100 * error:.2f} %"
+        bound = f"{limit:g}" if absolute else f"{100 * limit:g} %"
+        raise CheckError(f"{label}: {value:.4g} against {reference:.4g}, {shown} past {bound}")
+    return error
+
+
+# ----------------------------------------------------------------------------
+# Triode current against temperature
+# ----------------------------------------------------------------------------
+
+def current_at(vgs, current, vg):
+    """Drain current at vg, interpolated in its logarithm."""
+    vgs, current = np.asarray(vgs, dtype=float), np.asarray(current, dtype=float)
+    if not np.all(np.isfinite(current) & (current > 0)) or np.any(np.diff(vgs) <= 0):
+        raise CheckError("the interpolation needs a positive current on a rising gate sweep")
+    if not vgs[0] <= vg <= vgs[-1]:
+        raise CheckError(f"VGS = {vg:.4g} V lies outside the sweep from {vgs[0]:.4g} to {vgs[-1]:.4g} V")
+    return float(np.exp(np.interp(vg, vgs, np.log(current))))
+
+
+def temperature_exponent(temps_c, values):
+    """Exponent a of value ~ T^a through the given temperatures."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 or not np.all(np.isfinite(values) & (values > 0)):
+        raise CheckError("the exponent needs two or more positive figures")
+    kelvin = np.asarray(temps_c, dtype=float) + ekv.KELVIN
+    return float(np.polyfit(np.log(kelvin), np.log(values), 1)[0])
+

@@ -1,9 +1,11 @@
 # ============================================================================
 # loop.py   beta-multiplier loop solved with the fitted model
 # ============================================================================
-# Voltages are referred to the bulk (VSS), as in Appendix C. In the
-# model's form F(v) = ln(1 + exp(v / 2))^2, so the pinch-off voltage of a
-# saturated device follows from its current as U_T Finv(I / I_S).
+# Voltages are referred to the bulk (VSS), as in Appendix C. The pinch-off
+# voltage of a saturated device follows from its current as U_T Finv(I / I_S),
+# with F the charge-sheet join of ekv.shape. M1 and M2 take the fit rows of
+# each temperature, and M5 and M6 the strong-inversion law with its slope
+# factor on the pinch-off voltage.
 
 import math
 from dataclasses import dataclass
@@ -50,25 +52,30 @@ def _rows(model, device, corner):
     return fits, laws
 
 
-def _at_length(model, device, corner, l):
-    """Fit rows (by temperature) and temperature law at length l.
-
-    Between two fitted lengths each figure is interpolated linearly in 1/L,
-    with the per-square current in its logarithm.
-    """
-    fits, laws = _rows(model, device, corner)
-    lengths = sorted({row["l_um"] for row in fits})
-    if not lengths[0] <= l <= lengths[-1]:
+def _bracket(lengths, l, device):
+    lengths = sorted(lengths)
+    if not lengths or not lengths[0] <= l <= lengths[-1]:
         raise LoopError(f"L = {l:g} um lies outside the fitted lengths {lengths} um of {device}")
     upper = next(x for x in lengths if x >= l)
     lower = max(x for x in lengths if x <= l)
     weight = 0.0 if upper == lower else (1 / l - 1 / lower) / (1 / upper - 1 / lower)
+    return lower, upper, weight
 
-    def blend(a, b, log=False):
-        if log:
-            return math.exp((1 - weight) * math.log(a) + weight * math.log(b))
-        return (1 - weight) * a + weight * b
 
+def _blend(a, b, weight, log=False):
+    if log:
+        return math.exp((1 - weight) * math.log(a) + weight * math.log(b))
+    return (1 - weight) * a + weight * b
+
+
+def _at_length(model, device, corner, l):
+    """Fit rows of the weak-inversion window by temperature at length l.
+
+    Between two fitted lengths each figure is interpolated linearly in 1/L,
+    with the per-square current in its logarithm.
+    """
+    fits, _ = _rows(model, device, corner)
+    lower, upper, weight = _bracket({row["l_um"] for row in fits}, l, device)
     temps = sorted({row["temp_c"] for row in fits if row["l_um"] == lower})
     by_temp = {}
     for temp_c in temps:
@@ -76,46 +83,43 @@ def _at_length(model, device, corner, l):
         if lower not in pick or upper not in pick:
             raise LoopError(f"the model file misses {device} {corner} at {temp_c} C")
         a, b = pick[lower], pick[upper]
-        by_temp[temp_c] = (blend(a["is_per_square"], b["is_per_square"], log=True),
-                           blend(a["n"], b["n"]), blend(a["vt0"], b["vt0"]))
-    law = {row["l_um"]: row for row in laws}
-    if lower not in law or upper not in law:
-        raise LoopError(f"the model file has no temperature law of {device} {corner} at L = {l:g} um")
-    slope = blend(law[lower]["dvt0_dt"], law[upper]["dvt0_dt"])
-    mobility = blend(law[lower]["mobility_m"], law[upper]["mobility_m"])
-    return by_temp, slope, mobility
+        by_temp[temp_c] = (_blend(a["is_per_square"], b["is_per_square"], weight, log=True),
+                           _blend(a["n"], b["n"], weight), _blend(a["vt0"], b["vt0"], weight))
+    return by_temp
 
 
 def parameters(model, device, corner, l, temps_c):
-    """Model figures at each temperature: VT0 on its slope and the mobility
-    law of equation 5.15 from the 27 C fit, with n interpolated between the
-    fitted temperatures."""
-    by_temp, slope, mobility = _at_length(model, device, corner, l)
-    if 27 not in by_temp:
-        raise LoopError(f"the model file has no 27 C fit of {device} {corner}")
-    temps_c = np.asarray(temps_c, dtype=float)
+    """Weak-inversion figures at each temperature, interpolated between the
+    fitted temperatures, I_S per square in its logarithm."""
+    by_temp = _at_length(model, device, corner, l)
     known = sorted(by_temp)
-    n = np.interp(temps_c, known, [by_temp[t][1] for t in known])
-    is27, n27, vt27 = by_temp[27]
-    ratio = (temps_c + ekv.KELVIN) / (27 + ekv.KELVIN)
-    is_sq = is27 * (n / n27) * ratio ** (2.0 - mobility)
-    return Arrays(is_sq, n, vt27 + slope * (temps_c - 27))
+    temps_c = np.asarray(temps_c, dtype=float)
+    if len(known) < 2 or temps_c.min() < known[0] or temps_c.max() > known[-1]:
+        raise LoopError(f"the model file fits {device} {corner} at {known} C, which does not "
+                        f"span {temps_c.min():g} to {temps_c.max():g} C")
+    column = {name: [by_temp[t][k] for t in known] for k, name in enumerate(("is", "n", "vt0"))}
+    # I_S per square on a power of T through the fitted temperatures
+    power = np.polyfit(np.log(np.asarray(known) + ekv.KELVIN), np.log(column["is"]), 1)
+    return Arrays(np.exp(np.polyval(power, np.log(temps_c + ekv.KELVIN))),
+                  np.interp(temps_c, known, column["n"]), np.interp(temps_c, known, column["vt0"]))
+
+
+def law(model, device, corner, l):
+    """Strong-inversion law at length l, interpolated as the fit rows are."""
+    _, laws = _rows(model, device, corner)
+    lower, upper, weight = _bracket({row["l_um"] for row in laws}, l, device)
+    pick = {row["l_um"]: row for row in laws}
+    a, b = ekv.law_of_row(pick[lower]), ekv.law_of_row(pick[upper])
+    return ekv.Law(*(_blend(getattr(a, name), getattr(b, name), weight, log=name == "is_per_square")
+                     for name in ekv.LAW_FIELDS))
 
 
 # ----------------------------------------------------------------------------
 # Model form
 # ----------------------------------------------------------------------------
 
-def shape(v):
-    """F(v) = ln(1 + exp(v / 2))^2, v in units of U_T."""
-    return np.logaddexp(0.0, v / 2.0) ** 2
-
-
-def shape_inverse(i):
-    """v with F(v) = i."""
-    root = np.sqrt(i)
-    # expm1 of a large root overflows; there F(v) is (v / 2)^2
-    return np.where(root > 30, 2.0 * root, 2.0 * np.log(np.expm1(np.minimum(root, 30))))
+shape = ekv.shape
+shape_inverse = ekv.shape_inverse
 
 
 # ----------------------------------------------------------------------------
@@ -179,16 +183,28 @@ class Batch:
             is_sq = np.array([x.is_per_square for x in p]) * np.array([factor(s) for s in self.subcircuits])[:, None]
             return is_sq, np.array([x.n for x in p]), np.array([x.vt0 for x in p])
 
-        # specific currents; a series stack is one device of the summed length
+        laws = {}
+
+        def strong(length, factor):
+            for s in self.subcircuits:
+                if length(s) not in laws:
+                    laws[length(s)] = law(model, NMOS, corner, length(s))
+            at = [(laws[length(s)],) + laws[length(s)].at(self.temps_c) for s in self.subcircuits]
+            is_sq = np.array([x[1] for x in at]) * np.array([factor(s) for s in self.subcircuits])[:, None]
+            phi = np.array([x[0].phi_v for x in at])[:, None] * np.ones_like(is_sq)
+            return is_sq, np.array([x[2] for x in at]), np.array([x[3] for x in at]), phi
+
+        # M1 and M2 work in moderate inversion, M5 and M6 in strong inversion;
+        # a series stack is one device of the summed length
         self.is1, self.n1, self.vt1 = gather(lambda s: s.l1, lambda s: s.m1 * w / s.l1)
         self.is2 = self.is1 * np.array([s.ratio for s in self.subcircuits])[:, None]
-        self.is5, self.n5, self.vt5 = gather(lambda s: s.l5, lambda s: w / (s.s5 * s.l5))
-        self.is6, self.n6, self.vt6 = gather(lambda s: s.l6, lambda s: w / (s.s6 * s.l6))
+        self.is5, self.n5, self.vt5, self.phi5 = strong(lambda s: s.l5, lambda s: w / (s.s5 * s.l5))
+        self.is6, self.n6, self.vt6, self.phi6 = strong(lambda s: s.l6, lambda s: w / (s.s6 * s.l6))
         self.ratio = np.array([s.ratio for s in self.subcircuits], dtype=float)[:, None]
 
     def arguments(self):
         """Per-point figures, broadcast to one shape, in the order of _voltages."""
-        names = ("ut", "is1", "is2", "is5", "is6", "n1", "n5", "n6", "vt1", "vt5", "vt6")
+        names = ("ut", "is1", "is2", "is5", "is6", "n1", "n5", "n6", "vt1", "vt5", "vt6", "phi5", "phi6")
         shape_ = self.is1.shape
         return tuple(np.broadcast_to(getattr(self, name), shape_).copy() for name in names)
 
@@ -197,6 +213,17 @@ class Batch:
 
     def gain(self, current):
         return _gain(current, *self.arguments())
+
+    def m5_drop(self, current):
+        """V_DS that M5 needs to pass current with its gate on M6; nan where
+        M5 saturates below it."""
+        args = self.arguments()
+        ut, is5, vt5, phi5 = args[0], args[3], args[9], args[11]
+        n5 = args[6]
+        _, vg5, _ = _voltages(current, *args)
+        vp5 = ekv.pinch_off(vg5 - vt5, n5, phi5)
+        rest = shape(vp5 / ut) - current / is5
+        return np.where(rest > 0, vp5 - ut * shape_inverse(np.maximum(rest, 1e-300)), np.nan)
 
     def solve(self):
         shape_ = self.is1.shape
@@ -233,18 +260,18 @@ class Batch:
                         np.where(ok, vg5, nan), np.where(ok, vg1, nan), ok, reason)
 
 
-def _voltages(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6):
+def _voltages(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6, phi5, phi6):
     vp1 = ut * shape_inverse(current / is1)
     vds5 = vp1 - ut * shape_inverse(current / is2)
-    vg5 = vt6 + n6 * ut * shape_inverse(current / is6)
+    vg5 = vt6 + ekv.gate_overdrive(ut * shape_inverse(current / is6), n6, phi6)
     vg1 = vt1 + n1 * vp1
     return vds5, vg5, vg1
 
 
-def _gain(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6):
+def _gain(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6, phi5, phi6):
     """I5 / I - 1, positive between the zero state and the working state."""
-    vds5, vg5, _ = _voltages(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6)
-    vp5 = (vg5 - vt5) / n5
+    vds5, vg5, _ = _voltages(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6, phi5, phi6)
+    vp5 = ekv.pinch_off(vg5 - vt5, n5, phi5)
     return is5 * (shape(vp5 / ut) - shape((vp5 - vds5) / ut)) / current - 1.0
 
 

@@ -8,9 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design as design_file, ekv, loop, screen, sizer, spice
+from . import design as design_file, ekv, loop, screen, spice
+from .search import screened
+from .targets import load_model, load_targets
+from .weighting import CORNERS, SizerError, box_tc, index27
 
-CORNERS = sizer.CORNERS
 
 # relative error allowed for each kind of figure, and the difference in
 # ppm/C allowed for a weighted TC
@@ -21,12 +23,15 @@ PPM_TOLERANCE = {"weighted": 150.0, "trim_tc": 10.0}
 # temperature grid, so they are held far tighter than the model's.
 ROWS = ([("i_a_na", "tt", "current"), ("i_b_na", "tt", "current"), ("i_core_na", "tt", "current"),
          ("gm_m1_us", "tt", "gm"), ("gm_m2_us", "tt", "gm"),
-         ("tc_a_ppm", "tt", "tc"), ("tc_b_ppm", "tt", "tc")]
+         ("tc_a_ppm", "tt", "tc"), ("tc_b_ppm", "tt", "tc"), ("tc_diff_ppm", "tt", "tc")]
         + [(f"tc_ppm_{corner}", corner, "weighted") for corner in CORNERS]
         + [("line_pct_v", "tt", "line"), ("trim_i_core_na", "tt", "trim_current")]
         + [(f"trim_tc_ppm_{corner}", corner, "trim_tc") for corner in CORNERS])
 
 RUN_TIMEOUT_S = 120
+
+# operating-point figures of each cell at tt, 27 C and 3.3 V
+POINT_FIGURES = ("gm_m1", "gm_m2", "i_m5", "vds5")
 SUPPLY_DOWN = np.round(np.arange(3.3, 2.995, -0.01), 2)
 SUPPLY_UP = np.round(np.arange(3.3, 3.605, 0.01), 2)
 
@@ -200,8 +205,12 @@ option numdgt = 8
 op
 let gm1 = @n.x.xm1.nsg13_hv_nmos[gm]
 let gm2 = @n.x.xm2.nsg13_hv_nmos[gm]
+let im5 = @n.x.xm5_1.nsg13_hv_nmos[ids]
+let vds5 = v(x.s2)
 echo "gm_m1 = $&gm1"
 echo "gm_m2 = $&gm2"
+echo "i_m5 = $&im5"
+echo "vds5 = $&vds5"
 dc vdd 3.3 3.0 -0.01
 wrdata down.txt i(vdd)
 destroy all
@@ -223,25 +232,26 @@ def run_point(job):
     deck = folder / "point.sp"
     if result.returncode != 0:
         raise ProofError(f"{deck}: ngspice ended with status {result.returncode}")
-    gm = {}
+    figures = {}
     for line in log.splitlines():
         key, _, value = line.partition(" = ")
-        if key in ("gm_m1", "gm_m2"):
+        if key in POINT_FIGURES:
             try:
-                gm[key] = float(value)
+                figures[key] = float(value)
             except ValueError:
                 raise ProofError(f"{deck}: unreadable line '{line}' in point.log") from None
-            if not math.isfinite(gm[key]):
+            if not math.isfinite(figures[key]):
                 raise ProofError(f"{deck}: {key} is {value} in point.log")
-    if set(gm) != {"gm_m1", "gm_m2"}:
-        raise ProofError(f"{deck}: no gm of M1 and M2 in point.log")
+    missing = [key for key in POINT_FIGURES if key not in figures]
+    if missing:
+        raise ProofError(f"{deck}: no {', '.join(missing)} in point.log")
     try:
         down = read_sweep(folder / "down.txt", SUPPLY_DOWN)
         up = read_sweep(folder / "up.txt", SUPPLY_UP)
     except ProofError as error:
         raise ProofError(f"{deck}: {error}") from None
     data = np.vstack([down[::-1], up[1:]])
-    return gm, data[:, 0], -data[:, 1] / 3.0
+    return figures, data[:, 0], -data[:, 1] / 3.0
 
 
 def read_sweep(path, grid):
@@ -275,7 +285,7 @@ def sweep_cells(design, netlists, model, targets, build, jobs):
         entries.append((name, netlists[name], nodes))
     current, vds5, vg5 = screen.sweep(entries, targets.vdd, temps, Path(build) / "proof" / "temp", jobs)
     for index, name in enumerate(names):
-        state = sizer.screened(current[:, index], vds5[:, index], vg5[:, index], subs[index].ratio,
+        state = screened(current[:, index], vds5[:, index], vg5[:, index], subs[index].ratio,
                                temps, targets, window=False)
         if not state["ok"]:
             factor = vds5[:, index] / (ekv.thermal_voltage(temps)[None, :] * math.log(subs[index].ratio))
@@ -307,7 +317,7 @@ def figures_from(design, targets, current, points):
     """The proof's figures from the sweeps: those of the model's rows with
     the predicted weights, and the trim's rows with the trim's units."""
     temps = np.asarray(targets.temps_c)
-    k = sizer._index27(temps)
+    k = index27(temps)
     weight_a, weight_b = design.prediction.get("weight_a"), design.prediction.get("weight_b")
     if weight_a is None or weight_b is None:
         raise ProofError(f"{design.path}: the predictions hold no weight_a and weight_b")
@@ -318,8 +328,9 @@ def figures_from(design, targets, current, points):
     figures[("i_core_na", "tt")] = (weight_a * i_a[0, k] - weight_b * i_b[0, k]) * 1e9
     figures[("gm_m1_us", "tt")] = points[0][0]["gm_m1"] * 1e6
     figures[("gm_m2_us", "tt")] = points[0][0]["gm_m2"] * 1e6
-    figures[("tc_a_ppm", "tt")] = float(sizer.box_tc(i_a[0], temps))
-    figures[("tc_b_ppm", "tt")] = float(sizer.box_tc(i_b[0], temps))
+    figures[("tc_a_ppm", "tt")] = float(box_tc(i_a[0], temps))
+    figures[("tc_b_ppm", "tt")] = float(box_tc(i_b[0], temps))
+    figures[("tc_diff_ppm", "tt")] = figures[("tc_b_ppm", "tt")] - figures[("tc_a_ppm", "tt")]
 
     trim_a, trim_b = trim_weights(design)
     figures[("trim_i_core_na", "tt")] = (trim_a * i_a[0, k] - trim_b * i_b[0, k]) * 1e9
@@ -331,7 +342,7 @@ def figures_from(design, targets, current, points):
             if out.min() <= 0:
                 raise ProofError(f"the weighted output of the rendered cells with weights {wa:.4g} and "
                                  f"{wb:.4g} is not positive at {corner}")
-            figures[(f"{prefix}tc_ppm_{corner}", corner)] = float(abs(sizer.box_tc(out, temps)))
+            figures[(f"{prefix}tc_ppm_{corner}", corner)] = float(abs(box_tc(out, temps)))
 
     supply = points[0][1]
     out = weight_a * points[0][2] - weight_b * points[1][2]
@@ -345,8 +356,8 @@ def main(design_path, model_path, targets_path, build, misses_path, jobs, say=pr
     every listed miss still misses. Any failure to simulate or read fails."""
     try:
         design = design_file.load(design_path)
-        model = sizer.load_model(model_path)
-        targets = sizer.load_targets(targets_path)
+        model = load_model(model_path)
+        targets = load_targets(targets_path)
         listed = read_misses(misses_path)
         netlists = {}
         for name in ("bmult_a", "bmult_b"):
@@ -357,7 +368,7 @@ def main(design_path, model_path, targets_path, build, misses_path, jobs, say=pr
                 raise ProofError(f"{path}: cannot read ({err.strerror}); run make netlists") from None
         simulated = simulate(design, netlists, model, targets, build, jobs)
         rows = judge(predictions(design), simulated)
-    except (ProofError, design_file.DesignError, sizer.SizerError, loop.LoopError, ekv.FitError,
+    except (ProofError, design_file.DesignError, SizerError, loop.LoopError, ekv.FitError,
             screen.ScreenError) as err:
         say(f"proof: FAIL, {err}")
         return 1

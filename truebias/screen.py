@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import design as design_file, ekv, loop, render, spice
+from .floorplan import design_cells
 
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 RUN_TIMEOUT_S = 120
@@ -99,11 +100,10 @@ def nodes_of(solution, k, vdd, model, corner, mirror_units, units):
 def screen(cells, solutions, model, units, vdd, temps_c, folder, jobs, say=print, corners=tuple(SECTIONS)):
     """Currents, V_DS5 and gate of M6 of each cell at every corner on temps_c.
 
-    cells are sizer.CellSizes with distinct names, and solutions maps each
+    cells are floorplan.CellSizes with distinct names, and solutions maps each
     corner to the model's loop.Solution of the same cells in the same order.
     Returns three arrays of shape (corners, cells, temps).
     """
-    from .sizer import design_cells
     built = design_cells(cells, units)
     entries = []
     for k, cell in enumerate(cells):

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+from .weighting import CORNERS, box_tc
 
 # output at 27 C and tt within this fraction of output_na
 OUTPUT_TOLERANCE = 0.02
@@ -36,11 +36,6 @@ class Trim:
     @property
     def weight_b(self):
         return self.beta_units / self.mirror_units
-
-
-def box_tc(current, temps_c, at27):
-    span = temps_c[-1] - temps_c[0]
-    return (current.max(axis=-1) - current.min(axis=-1)) / (current[..., at27] * span) * 1e6
 
 
 def candidates(mirror, units_min, copy_max, ratios=RATIOS):
@@ -78,7 +73,7 @@ def choose(current_a, current_b, temps_c, mirror, output_na, choices):
     out = table[:, 2] * core[:, 0, at27]
     positive = core.min(axis=(1, 2)) > 0
     on_target = np.abs(out / output_na - 1.0) <= OUTPUT_TOLERANCE
-    tcs = np.where(positive[:, None], box_tc(np.where(core > 0, core, 1.0), temps_c, at27), np.inf)
+    tcs = np.where(positive[:, None], np.abs(box_tc(np.where(core > 0, core, 1.0), temps_c)), np.inf)
     worst = tcs.max(axis=1)
     usable = np.flatnonzero(positive & on_target)
     if not positive.any():

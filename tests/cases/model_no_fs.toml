@@ -15,11 +15,11 @@ fit = [
 ]
 
 temperature = [
-  { corner = "tt", l_um =   10, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01 },
-  { corner = "ss", l_um =   10, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01 },
-  { corner = "ff", l_um =   10, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01 },
-  { corner = "sf", l_um =   10, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01 },
-  { corner = "fs", l_um =   10, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01 },
+  { corner = "tt", l_um =   10, is_per_square =  1.500e-07, n =  1.280e+00, vt0 =  5.570e-01, phi_v =  1.500e+00, dn_dt =  3.000e-05, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01, rms_weak =  8.100e-02, rms_moderate =  5.700e-02, rms_strong =  2.900e-02, rms_triode =  5.400e-02 },
+  { corner = "ss", l_um =   10, is_per_square =  1.500e-07, n =  1.280e+00, vt0 =  5.570e-01, phi_v =  1.500e+00, dn_dt =  3.000e-05, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01, rms_weak =  8.100e-02, rms_moderate =  5.700e-02, rms_strong =  2.900e-02, rms_triode =  5.400e-02 },
+  { corner = "ff", l_um =   10, is_per_square =  1.500e-07, n =  1.280e+00, vt0 =  5.570e-01, phi_v =  1.500e+00, dn_dt =  3.000e-05, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01, rms_weak =  8.100e-02, rms_moderate =  5.700e-02, rms_strong =  2.900e-02, rms_triode =  5.400e-02 },
+  { corner = "sf", l_um =   10, is_per_square =  1.500e-07, n =  1.280e+00, vt0 =  5.570e-01, phi_v =  1.500e+00, dn_dt =  3.000e-05, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01, rms_weak =  8.100e-02, rms_moderate =  5.700e-02, rms_strong =  2.900e-02, rms_triode =  5.400e-02 },
+  { corner = "fs", l_um =   10, is_per_square =  1.500e-07, n =  1.280e+00, vt0 =  5.570e-01, phi_v =  1.500e+00, dn_dt =  3.000e-05, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01, rms_weak =  8.100e-02, rms_moderate =  5.700e-02, rms_strong =  2.900e-02, rms_triode =  5.400e-02 },
 ]
 
 flicker = [
@@ -38,10 +38,10 @@ fit = [
 ]
 
 temperature = [
-  { corner = "tt", l_um =   10, dvt0_dt = -1.200e-03, mobility_m =  9.000e-01 },
-  { corner = "ss", l_um =   10, dvt0_dt = -1.200e-03, mobility_m =  9.000e-01 },
-  { corner = "ff", l_um =   10, dvt0_dt = -1.200e-03, mobility_m =  9.000e-01 },
-  { corner = "sf", l_um =   10, dvt0_dt = -1.200e-03, mobility_m =  9.000e-01 },
+  { corner = "tt", l_um =   10, is_per_square =  4.000e-08, n =  1.300e+00, vt0 =  6.500e-01, phi_v =  1.500e+00, dn_dt =  3.000e-05, dvt0_dt = -1.200e-03, mobility_m =  9.000e-01, rms_weak =  8.100e-02, rms_moderate =  5.700e-02, rms_strong =  2.900e-02, rms_triode =  5.400e-02 },
+  { corner = "ss", l_um =   10, is_per_square =  4.000e-08, n =  1.300e+00, vt0 =  6.500e-01, phi_v =  1.500e+00, dn_dt =  3.000e-05, dvt0_dt = -1.200e-03, mobility_m =  9.000e-01, rms_weak =  8.100e-02, rms_moderate =  5.700e-02, rms_strong =  2.900e-02, rms_triode =  5.400e-02 },
+  { corner = "ff", l_um =   10, is_per_square =  4.000e-08, n =  1.300e+00, vt0 =  6.500e-01, phi_v =  1.500e+00, dn_dt =  3.000e-05, dvt0_dt = -1.200e-03, mobility_m =  9.000e-01, rms_weak =  8.100e-02, rms_moderate =  5.700e-02, rms_strong =  2.900e-02, rms_triode =  5.400e-02 },
+  { corner = "sf", l_um =   10, is_per_square =  4.000e-08, n =  1.300e+00, vt0 =  6.500e-01, phi_v =  1.500e+00, dn_dt =  3.000e-05, dvt0_dt = -1.200e-03, mobility_m =  9.000e-01, rms_weak =  8.100e-02, rms_moderate =  5.700e-02, rms_strong =  2.900e-02, rms_triode =  5.400e-02 },
 ]
 
 flicker = [

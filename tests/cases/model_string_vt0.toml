@@ -11,7 +11,7 @@ fit = [
 ]
 
 temperature = [
-  { corner = "tt", l_um =   10, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01 },
+  { corner = "tt", l_um =   10, is_per_square =  1.500e-07, n =  1.280e+00, vt0 =  5.570e-01, phi_v =  1.500e+00, dn_dt =  3.000e-05, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01, rms_weak =  8.100e-02, rms_moderate =  5.700e-02, rms_strong =  2.900e-02, rms_triode =  5.400e-02 },
 ]
 
 flicker = [
@@ -27,7 +27,7 @@ fit = [
 ]
 
 temperature = [
-  { corner = "tt", l_um =   10, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01 },
+  { corner = "tt", l_um =   10, is_per_square =  1.500e-07, n =  1.280e+00, vt0 =  5.570e-01, phi_v =  1.500e+00, dn_dt =  3.000e-05, dvt0_dt = -9.600e-04, mobility_m =  6.200e-01, rms_weak =  8.100e-02, rms_moderate =  5.700e-02, rms_strong =  2.900e-02, rms_triode =  5.400e-02 },
 ]
 
 flicker = [

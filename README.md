@@ -2,7 +2,7 @@
 
 truebias sizes, draws and signs off nanoampere current references and their bias distribution on IHP SG13G2, using the 3.3 V devices sg13_hv_nmos, sg13_hv_pmos and cap_cmim. The reference is the one of Chapter 5 of the doctoral dissertation "Research on area-efficient, low power reference circuit" (Osaka University, 2012). Two beta-multipliers, whose resistor is an nMOS (M5) held in deep triode by a diode-connected nMOS (M6), give two currents that both rise with temperature at different rates, and the weighted difference of the two cancels the temperature coefficient.
 
-This release holds the characterisation of the kit's hv devices with the fit of the all-region model of Appendix C of the same work, the sizer with its simulation trim and its proof against ngspice, and the two beta-multipliers, bmult_a and bmult_b, from the sizer's design file to a signed-off layout. The sizer also writes the weights and the output stage of the reference core, and the trimmed weighting of the two cells is held in sign-off. The reference core and the distribution tree follow in later releases, and every part not built yet stands in signoff/pending.
+This release holds the characterisation of the kit's hv devices with the fit of the all-region model of Appendix C of the same work with a strong-inversion temperature law, the sizer with its simulation trim and its proof against ngspice, and the two beta-multipliers, bmult_a and bmult_b, from the sizer's design file to a signed-off layout. The sizer also writes the weights and the output stage of the reference core, and the trimmed weighting of the two cells is held in sign-off. The reference core and the distribution tree follow in later releases, and every part not built yet stands in signoff/pending.
 
 ## 1 Cells
 
@@ -55,7 +55,7 @@ Each stage reads files and writes files that the next stage reads. The renderer 
 | Tests | truebias, tests | | `make test` |
 | Sign-off | build, benches, signoff | build/signoff/nanobias/report.json | `make signoff` |
 
-`make fit-check` refits the tables into build/model and fails when a figure moves by more than 0.5 % from the committed model file, and `make size-check` sizes again into build/size and fails when the result differs from design/nanobias.toml. CI runs both. `truebias model DEVICE --corner C --temp T --l L` prints the fitted parameters of one device, `make bench-char` times the batched sweeps against one deck a bias point, and `make bench-size` times the sizer's model search against one ngspice deck a candidate. Section 1 of docs/characterisation.md gives the fitted figures, and docs/sizer.md the sizer's steps, choices and predictions. `make clean` removes build/. GDS, Magic views, waveforms and extraction output are never committed.
+`make fit-check` refits the tables into build/model and fails when a figure moves by more than 0.5 % from the committed model file, and `make size-check` sizes again into build/size and fails when the result differs from design/nanobias.toml. CI runs both. `truebias model DEVICE --corner C --temp T --l L` prints the fitted parameters of one device, `make bench-char` times the batched sweeps against one deck a bias point, and `make bench-size` times the sizer's model search against one ngspice deck a candidate, and then the short and the full ngspice screen side by side. Section 1 of docs/characterisation.md gives the fitted figures, and docs/sizer.md the sizer's steps, choices and predictions. `make clean` removes build/. GDS, Magic views, waveforms and extraction output are never committed.
 
 ## 4 Repository
 

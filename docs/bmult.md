@@ -33,12 +33,12 @@ The sizes are the sizer's (docs/sizer.md), written by `make size` into design/na
 | M1 | 4 x 0.5/5 | 2 x 0.5/5 |
 | M2 | 20 x 0.5/5 (K2/K1 = 5) | 16 x 0.5/5 (K2/K1 = 8) |
 | M1C, M2C, each | 2 x 0.5/5 | 2 x 0.5/5 |
-| M5 | 0.5/9.13, stack of 5 | 0.5/9.12, stack of 5 |
+| M5 | 0.5/9.14, stack of 5 | 0.5/9.13, stack of 5 |
 | M6 | 0.5/10, stack of 24 | 0.5/10, stack of 14 |
 
 MP1 to MP3 hold the 14 mirror units that the core's weights are copied from (26 and 20 copy units, section 3 of docs/sizer.md). The length of M5 is the sizer's re-solve after that rounding.
 
-MP2C, the diode-connected cascode of the mirror, only sets the cascode bias pcas, so its size moves the line figure and little else. A copy of the design with MP2C of bmult_a at 3 units in place of 2, run with `signoff sim signoff/nanobias.toml BENCH --corner C --schematic` against the clean copy at all five corners, moved I_A by at most 0.04 % and TC_A by at most 1.2 ppm/C (0.07 %). The line figure of I_A moved from 0.0217 to 0.0251 %/V at ff_hot (+15.5 %) and by 3 % or less at the other corners. The weighted pair with the trim's units moved from 46.8 to 52.5 ppm/C at tt and from 25.2 to 30.4 ppm/C at ff_hot, because the subtraction multiplies the change of TC_A by G.
+MP2C, the diode-connected cascode of the mirror, only sets the cascode bias pcas, so its size moves the line figure and little else. A copy of the design of commit bfcfafc (M5 of 9.13 um and 9.12 um) with MP2C of bmult_a at 3 units in place of 2, run with `signoff sim signoff/nanobias.toml BENCH --corner C --schematic` against the clean copy at all five corners, moved I_A by at most 0.04 % and TC_A by at most 1.2 ppm/C (0.07 %). The line figure of I_A moved from 0.0217 to 0.0251 %/V at ff_hot (+15.5 %) and by 3 % or less at the other corners. The weighted pair with the trim's units moved from 46.8 to 52.5 ppm/C at tt and from 25.2 to 30.4 ppm/C at ff_hot, because the subtraction multiplies the change of TC_A by G.
 
 ## 3 Layout
 
@@ -59,17 +59,17 @@ The figures below come from `signoff run signoff/nanobias.toml` on the extracted
 
 | Figure | tt | ss_cold | ff_hot | sf | fs | Row |
 | --- | --- | --- | --- | --- | --- | --- |
-| I_A at 27 C (nA) | 43.42 | 40.91 | 46.34 | 42.14 | 44.86 | 5 to 50 at tt |
-| I_B at 27 C (nA) | 42.59 | 40.05 | 45.54 | 41.30 | 44.04 | 5 to 50 at tt |
-| TC_A, box (ppm/C) | 1734 | 1824 | 1651 | 1778 | 1692 | at least 0 |
-| TC_B, box (ppm/C) | 2296 | 2414 | 2178 | 2355 | 2238 | at least 0 |
-| TC_B - TC_A (ppm/C) | 562 | 590 | 527 | 577 | 546 | at least 0 |
-| V_DS5 of A at 27 C (mV) | 50.2 | 49.9 | 50.4 | 50.1 | 50.3 | 1 to 2 x U_T ln 5 |
-| V_DS5 of B at 27 C (mV) | 70.4 | 70.0 | 70.8 | 70.2 | 70.6 | 1 to 2 x U_T ln 8 |
-| Line of I_A (%/V) | 0.0153 | 0.0260 | 0.0215 | 0.0146 | 0.0163 | at most 0.125 |
-| Line of I_B (%/V) | 0.0154 | 0.0260 | 0.0198 | 0.0147 | 0.0164 | at most 0.125 |
-| 22/14 I_A - 17/14 I_B at 27 C (nA) | 16.51 | 15.65 | 17.52 | 16.08 | 17.01 | |
-| TC of that output, box (ppm/C) | 46.8 | 46.5 | 25.2 | 47.9 | 37.9 | at most 400, own target 150, stretch 100 |
-| That output against the trim's 16.51 nA (%) | -0.017 | | | | | -5 to 5 at tt |
+| I_A at 27 C (nA) | 43.25 | 40.75 | 46.16 | 41.98 | 44.68 | 5 to 50 at tt |
+| I_B at 27 C (nA) | 42.36 | 39.84 | 45.30 | 41.08 | 43.80 | 5 to 50 at tt |
+| TC_A, box (ppm/C) | 1744 | 1834 | 1661 | 1789 | 1703 | at least 0 |
+| TC_B, box (ppm/C) | 2312 | 2430 | 2195 | 2371 | 2254 | at least 0 |
+| TC_B - TC_A (ppm/C) | 568 | 596 | 534 | 583 | 552 | at least 0 |
+| V_DS5 of A at 27 C (mV) | 50.1 | 49.9 | 50.4 | 50.0 | 50.2 | 1 to 2 x U_T ln 5 |
+| V_DS5 of B at 27 C (mV) | 70.3 | 69.9 | 70.7 | 70.1 | 70.5 | 1 to 2 x U_T ln 8 |
+| Line of I_A (%/V) | 0.0153 | 0.0260 | 0.0216 | 0.0145 | 0.0162 | at most 0.125 |
+| Line of I_B (%/V) | 0.0155 | 0.0258 | 0.0199 | 0.0145 | 0.0164 | at most 0.125 |
+| 22/14 I_A - 17/14 I_B at 27 C (nA) | 16.52 | 15.66 | 17.53 | 16.09 | 17.02 | |
+| TC of that output, box (ppm/C) | 45.9 | 45.2 | 25.0 | 46.7 | 37.4 | at most 400, own target 150, stretch 100 |
+| That output against the trim's 16.52 nA (%) | -0.015 | | | | | -5 to 5 at tt |
 
 The last three lines come from bmult_pair, a bench that make netlists renders from templates/benches with the trimmed weights of design/nanobias.toml. It weights the two extracted cells' currents in arithmetic, because the core is not drawn yet. The line rows give each subcircuit its share of the core's 1.0 %/V. The subtraction can add the two sensitivities with a gain of up to 2G - 1, which is 8 at the plan's G of 4.5. The drawn areas are 37 212 um2 for each cell, against 12 112 um2 and 10 077 um2 for the first cut of commit 0b65d8b in its own .ci/run. Most of the growth is the 14-unit mirror devices that the weights need and the long arrays that the latch-up rules allow.

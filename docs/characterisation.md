@@ -2,26 +2,30 @@
 
 ## 1 Fitted model
 
-The sizer describes sg13_hv_nmos and sg13_hv_pmos by the all-region model of Appendix C of "Research on area-efficient, low power reference circuit" (equations C.1 to C.7). Each device has a specific current per square I_S L/W = 2 mu n Cox U_T^2, a slope factor n and a threshold VT0, all referred to the bulk, with IC = max(IF/IS, IR/IS). The parameters are fitted by least squares on ln(ID) over 1e-3 < IC < 100 at VDS = 1.0 V (pMOS |VDS|), at the unit width of each type in design/nanobias.toml (0.5 um nMOS, 1.0 um pMOS). A fit is made for every corner, temperature and length, and the slope of VT0 and the mobility exponent m of equation 5.15 follow from the three temperatures.
+The sizer describes sg13_hv_nmos and sg13_hv_pmos by the all-region model of Appendix C of "Research on area-efficient, low power reference circuit". Each device has a specific current per square I_S L/W = 2 mu n Cox U_T^2, a slope factor n and a threshold VT0, all referred to the bulk, with IC = max(IF/IS, IR/IS) (equations C.1 and C.3 to C.7). Equation C.2 joins the weak- and strong-inversion limits by ln(1 + exp(v/2))^2. The model keeps those limits but joins them by the charge-sheet form i = q^2 + q, v = 2q + ln q, because the M1-M2 pair of the kit does not follow C.2 in moderate inversion. Forced in ngspice at K2/K1 = 5 and 8 (L = 5 um, tt), the pair implies through C.2 an I_S that changes threefold from IC 0.08 to 2.7, and through the charge-sheet form one I_S, constant within 2 % and the same for both ratios.
 
-The table gives the fit at 27 C and L = 10 um, the length of the reference's matched devices. The last column is the largest RMS error of that device and corner over every length and temperature. The figures are those of model/ekv_fit.toml, written by `make fit` from the tables of `make characterise` in this release. .ci/run refits them on a clean clone (`make fit-check`) and fails when any figure moves by more than 0.5 %.
+Two kinds of rows are fitted. The fit rows hold I_S, n and VT0 for every corner, temperature and length, by least squares on ln(ID) over 1e-3 < IC < 100 at VDS = 1.0 V (pMOS |VDS|), at the unit width of each type in design/nanobias.toml (0.5 um nMOS, 1.0 um pMOS). M1 and M2, which work in weak and moderate inversion, take these rows, interpolated in temperature. The law rows hold the strong-inversion law of each corner at L = 2, 5 and 10 um, fitted once over all three temperatures on the linear rows (VDS = 0.05 V and 0.1 V) and in saturation (VDS = 1.0 V) up to IC = 1e3. M5 and M6 take these rows. Each law row holds the terms below, referred to 27 C.
 
-| Device | Corner | I_S per square (nA) | n | VT0 (V) | dVT0/dT (mV/K) | m | RMS error on ln(ID) | Largest RMS error |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13_hv_nmos | tt | 151.8 | 1.275 | 0.5569 | -0.965 | 0.623 | 0.0369 | 0.0570 (L = 0.45 um, -20 C) |
-| sg13_hv_nmos | ss | 145.0 | 1.282 | 0.5990 | -0.980 | 0.625 | 0.0364 | 0.0619 (L = 0.45 um, -20 C) |
-| sg13_hv_nmos | ff | 160.1 | 1.269 | 0.5128 | -0.950 | 0.626 | 0.0376 | 0.0566 (L = 0.45 um, -20 C) |
-| sg13_hv_nmos | sf | 148.0 | 1.278 | 0.5778 | -0.973 | 0.628 | 0.0364 | 0.0613 (L = 0.45 um, -20 C) |
-| sg13_hv_nmos | fs | 156.5 | 1.273 | 0.5350 | -0.957 | 0.622 | 0.0376 | 0.0570 (L = 0.45 um, -20 C) |
-| sg13_hv_pmos | tt | 71.8 | 1.424 | 0.6352 | -1.172 | 1.069 | 0.0238 | 0.0275 (L = 2 um, 80 C) |
-| sg13_hv_pmos | ss | 70.0 | 1.440 | 0.6842 | -1.188 | 1.054 | 0.0249 | 0.0275 (L = 10 um, 80 C) |
-| sg13_hv_pmos | ff | 74.0 | 1.412 | 0.5870 | -1.156 | 1.082 | 0.0246 | 0.0274 (L = 5 um, 80 C) |
-| sg13_hv_pmos | sf | 73.2 | 1.420 | 0.6113 | -1.162 | 1.067 | 0.0250 | 0.0270 (L = 2 um, 80 C) |
-| sg13_hv_pmos | fs | 70.9 | 1.432 | 0.6596 | -1.177 | 1.052 | 0.0243 | 0.0271 (L = 10 um, 80 C) |
+| Term | Meaning |
+| --- | --- |
+| I_S per square, n, VT0 | as in Appendix C, at 27 C |
+| m | mobility exponent of equation 5.15, mu(T) = mu(T0) (T / T0)^-m |
+| dVT0/dT, dn/dT | slopes of VT0 and n in temperature |
+| phi | slope factor on the pinch-off voltage, n(VP) = 1 + gamma / (2 sqrt(VP + phi)) with gamma set so that n(0) = n, as EKV's gamma and phi |
+| RMS error by region | on ln(ID), over the law's points: weak (IC < 0.1), moderate (0.1 to 10) and strong (above 10) saturation at VDS = 1 V, and triode at 0.05 V and 0.1 V |
 
-pMOS figures are magnitudes. An RMS error of 0.037 on ln(ID) is a typical current error of 3.7 %. `truebias model DEVICE --corner C --temp T --l L` prints any fitted row, for the corners, temperatures and lengths of the grid only.
+The table gives the law rows of the nMOS, whose L = 5 um and 10 um rows M5 and M6 interpolate, and of the pMOS at tt. The figures are those of model/ekv_fit.toml, written by `make fit` from the tables of `make characterise` in this release. .ci/run refits them on a clean clone (`make fit-check`) and fails when any figure moves by more than 0.5 %, and the fit itself fails when a region's RMS error passes 0.12 (weak, moderate) or 0.08 (strong, triode).
 
-Note that a single n cannot follow the device over five decades of IC. The slope factor read from the sweep in deep weak inversion (0.01 nA to 0.1 nA per square) lies 6 % to 24 % above the fitted n of the nMOS and 7 % to 16 % above that of the pMOS. The loop of a beta-multiplier sets V_DS5 near n U_T ln(K2/K1) with M1 and M2 in weak inversion, so a sizer that takes n from this fit will predict V_DS5 and its temperature slope low by about that fraction. The fitted m of the nMOS also falls from about 1.6 at L = 2 um and shorter to 0.62 at L = 10 um.
+| Device | Corner | L (um) | I_S per square (nA) | n | VT0 (V) | phi (V) | dn/dT (1/K) | dVT0/dT (mV/K) | m | RMS weak | RMS moderate | RMS strong | RMS triode |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13_hv_nmos | tt | 5 | 245.6 | 1.361 | 0.5882 | 1.92 | 3.1e-5 | -0.958 | 1.283 | 0.059 | 0.051 | 0.017 | 0.039 |
+| sg13_hv_nmos | tt | 10 | 237.8 | 1.391 | 0.5892 | 1.54 | 3.6e-5 | -0.967 | 1.149 | 0.081 | 0.057 | 0.029 | 0.054 |
+| sg13_hv_pmos | tt | 5 | 95.5 | 1.494 | 0.6546 | 50 | 3.1e-4 | -1.096 | 1.111 | 0.054 | 0.037 | 0.026 | 0.043 |
+| sg13_hv_pmos | tt | 10 | 94.7 | 1.496 | 0.6566 | 50 | 3.2e-4 | -1.098 | 1.110 | 0.054 | 0.035 | 0.024 | 0.041 |
+
+pMOS figures are magnitudes. An RMS error of 0.05 on ln(ID) is a typical current error of 5 %. Over every corner and length the worst errors are 0.088 (weak, nMOS ff, 10 um), 0.084 (moderate, nMOS sf, 2 um), 0.058 (strong, nMOS ss, 2 um) and 0.056 (triode, nMOS ff, 10 um). phi reaches the fit's upper bound of 50 V for every pMOS row and for the nMOS at 2 um, which means a constant n fits those devices best, and phi is then not fixed by the data. `truebias model DEVICE --corner C --temp T --l L` prints any fit row, for the corners, temperatures and lengths of the grid only.
+
+Note that the law's triode current at a fixed overdrive over its own VT0 falls with temperature at nearly one exponent, while the tables' exponent depends on the overdrive. For the nMOS at L = 5 um and tt it is T^-1.00 at 0.2 V, T^-1.30 at 0.5 V and T^-1.39 at 0.7 V in the tables, against T^-1.22, T^-1.34 and T^-1.35 in the law (at L = 10 um, T^-0.80, T^-1.15 and T^-1.27 against T^-1.09, T^-1.21 and T^-1.21). These figures come from the law and the tables of this release by the method of the triode second source (section 4). An error of 1 % in the temperature ratio of M5's or M6's current moves a cell's box TC by about 10 %, so this is the error that remains in the sizer's TCs (docs/sizer.md, section 2).
 
 ## 2 Flicker noise
 
@@ -72,16 +76,19 @@ The figures of the tables and the fit are compared with a second source in tests
 | gm | central difference of the 1 mV sweep, ID above 1e-13 A | 2 % | nMOS 0.28 %, pMOS 2.59 % (listed) |
 | gm on a 10 mV grid (design review R9) | the same check on the stored rows, nMOS, -20 C | must fail | 2.08 % |
 | ID, gm, gds | separate op deck with its own drain source, tt, 27 C, L = 10 um | 0.1 %, 2 %, 5 % | passes |
-| n | slope between 0.01 nA and 0.1 nA per square, as a fraction of the hand figure | 20 % | nMOS 19.3 %, pMOS 13.6 % |
-| VT0 | VGS at 100 nA per square | 0.1 V | nMOS 24 mV, pMOS 60 mV |
-| dVT0/dT | the same threshold at -20 C and 80 C | 25 % | nMOS 16.6 %, pMOS 11.2 % |
-| m | mu Cox from the slope of sqrt(ID) at IC of 30 and 100 | 30 % | nMOS 26.4 %, pMOS 30.5 % (listed) |
+| n of the fit rows | slope between 0.01 nA and 0.1 nA per square, as a fraction of the hand figure | 20 % | nMOS 14.5 %, pMOS 7.9 % |
+| VT0 of the fit rows | VGS at 100 nA per square | 0.1 V | nMOS 49 mV, pMOS 35 mV |
+| dVT0/dT of the law | the same threshold at -20 C and 80 C | 25 % | nMOS 15.9 %, pMOS 7.5 % |
+| m of the law | mu Cox from the slope of sqrt(ID) at IC of 30 and 100 | 30 % | nMOS 22.3 %, pMOS 5.3 % |
+| Triode exponent of the law | ID at VDS = 50 mV and 0.5 V over the law's VT0(T), from the tables at -20 C, 27 C and 80 C, as a power of T | 0.1 | 0.066 (nMOS ff, 10 um); nMOS tt, 5 um: T^-1.295 from the tables, T^-1.344 from the law |
+| M5's conductance I_D / V_DS | operating point of the rendered cells at tt, 27 C, 3.3 V, against the law at ngspice's current with M5's gate from M6 | 10 % | bmult_a 0.851 against 0.866 uS (-1.7 %), bmult_b 0.605 against 0.605 uS (-0.05 %) |
+| V_DS5 | the same operating point, against the M1-M2 pair at ngspice's current | 10 % | bmult_a 49.35 against 50.15 mV (-1.6 %), bmult_b 68.77 against 70.36 mV (-2.3 %) |
 | RMS error | recomputed from the rounded figures of the model file | 5 % | passes |
 | flicker A and af, nMOS and pMOS | the model's own flicker density at 1 Hz and its exponent efo, at the lowest and highest bias of each device | 2 %, 1 % | passes |
 
-The relative errors of n, dVT0/dT and m divide by the hand figure. The limits of n (20 %) and m (30 %) were set after the data had been seen. Both are still tight enough to catch a factor of 2 or a swapped sign, but they are no independent bound on the fit, and the worst n error of 19.3 % lies close to its limit.
+The relative errors of n, dVT0/dT and m divide by the hand figure. The limits of n (20 %) and m (30 %) were set after the data had been seen. Both are still tight enough to catch a factor of 2 or a swapped sign, but they are no independent bound on the fit. The slope and m checks run on the law rows (L = 2, 5 and 10 um), the others on every fit row. The triode exponent and the operating point also refuse a figure of the other sign. The operating point is that of the proof's deck (the M5 current of its first unit, and the node between M2 and M5), and the model is solved at ngspice's current, so it tests M5, M6 and the pair apart from the loop.
 
-The two gm misses lie at the minimum of a pMOS drain current at VDS = 3.6 V, where a falling leakage meets the rising channel current and gm crosses zero, so a gap of 1e-16 S is 2 % of the slope. The mobility miss is the shortest pMOS at ss, and the cause was not probed.
+The two gm misses lie at the minimum of a pMOS drain current at VDS = 3.6 V, where a falling leakage meets the rising channel current and gm crosses zero, so a gap of 1e-16 S is 2 % of the slope.
 
 The 10 mV case fails as it must, but only by 0.08 %, because the error of a 10 mV central difference is about (10 mV / n U_T)^2 / 6, which is 2.1 % at -20 C for n = 1.3, and not 7 % as the plan estimated.
 
