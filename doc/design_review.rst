@@ -130,9 +130,11 @@ the named test prints.
        type share a border and ring where matching allows.
      - Sizer area within 15 % of iref_top.area_um2. Not built yet
        (iref_top). The sizer's area counts both cells as the layout writer
-       draws them and the core's arrays without routing (100 100 um2,
-       area_um2 of design/nanobias.toml from `make size`), and
-       `signoff run` gives 37 212 um2 for each cell.
+       draws them and the core's arrays without routing (72 210 um2,
+       area_um2 of design/nanobias.toml from `make size`). tests/test_sizer.py
+       holds a stand-in cell's area against its layout within 15 %, and
+       `signoff run` gives 24 747 um2 and 23 510 um2 against the layout
+       writer's 24 825 um2 and 23 586 um2.
    * - S1
      - M2 of each beta-multiplier is not cascoded, so its drain follows the
        supply, and the loop multiplies the drain sensitivity by
@@ -406,10 +408,16 @@ the named test prints.
    * - V5
      - The area changes cannot reach the stretch limit of 20 000 um2
      - medium
-     - The stretch row stays printed with its best figure, and the area
-       objective works only among pairs that meet every binding row.
-     - Not built yet: the packed floorplan and the area objective come with
-       the compact-cells and mismatch changes.
+     - Tap rows inside the arrays and a packed floorplan of two rows with
+       one channel. The stretch row stays printed with its best figure, and
+       the area objective works only among pairs that meet every binding
+       row.
+     - `make layout`: 24 825 um2 and 23 586 um2, 1.52 and 1.59 times the
+       rings' area, where it was 37 325 um2 each (2.62 and 2.88 times);
+       tests/test_sizer.py holds both cells at 1.6 times at most. The two
+       cells alone still pass 20 000 um2, and the stretch row is not
+       measured until iref_top exists. The area objective comes with the
+       mismatch change.
    * - W1
      - A root sum of squares cannot predict the weighted output's TC
      - high

@@ -128,3 +128,16 @@ def test_main_writes_script_and_report(tmp_path):
     planned = design.load(ROOT / "design" / "nanobias.toml").cells["bmult_b"].arrays
     assert set(report["arrays"]) == set(planned) == {"mirror", "pair", "triode", "bias"}
     assert (tmp_path / "mag" / "bmult_b.tcl").read_text().rstrip().endswith("quit -noprompt")
+
+
+def test_report_gives_area_rings_and_gates(nanobias):
+    built = layout.build(nanobias.cells["bmult_a"], nanobias.units)
+    placed = layout.report(built)
+    x1, y1, x2, y2 = placed["bbox_um"]
+    assert placed["area_um2"] == pytest.approx((x2 - x1) * (y2 - y1), abs=0.1)
+    rings = sum(a["ring"]["size_um"][0] * a["ring"]["size_um"][1] for a in placed["arrays"].values())
+    assert placed["ring_area_um2"] == pytest.approx(rings, abs=0.1)
+    # by hand from the design file: every unit's W L, units = m x stack
+    cell = nanobias.cells["bmult_a"]
+    gates = sum(d.m * d.stack * nanobias.units[d.type].w * d.l for d in cell.devices.values())
+    assert placed["gate_area_um2"] == pytest.approx(gates, abs=0.1)

@@ -403,24 +403,137 @@ def test_screen_limits_at_one_corner_and_temperature(targets, corner, temp_c, fi
 MIRROR = (("mp1", 14, 1), ("mp2", 14, 1), ("mp3", 14, 1), ("mp1c", 2, 1), ("mp2c", 2, 1), ("mp3c", 2, 1))
 
 
-def test_rows_keep_every_unit_near_the_ring():
-    rows = floorplan.rows_for("pmos", 1.0, 10.0, MIRROR, False, "centroid", "bmult")
+def mirror_array(rows):
     devices = [design_file.Device(name, "pmos", 10.0, m, stack) for name, m, stack in MIRROR]
     keep = set(layout.PORTS["bmult"]) | set(layout.PROBES["bmult"]) | set(layout.RAILS.values())
-    built = geometry.build_array("check", "pmos", "centroid", geometry.UnitShape("pmos", 1.0, 10.0),
-                                 devices, layout.TOPOLOGY["bmult"], rows, "VDD", keep, 0.0)
+    return geometry.build_array("check", "pmos", "centroid", geometry.UnitShape("pmos", 1.0, 10.0),
+                                devices, layout.TOPOLOGY["bmult"], rows, "VDD", keep, 0.0)
+
+
+def test_rows_keep_every_unit_near_a_tie_and_square():
+    rows = floorplan.rows_for("pmos", 1.0, 10.0, MIRROR, False, "centroid", "bmult")
+    built = mirror_array(rows)
     _, _, ring_w, ring_h = built.ring
-    assert min(ring_w, ring_h) / 2 - geometry.RING_DIFF / 2 <= floorplan.LATCHUP_REACH
+    assert geometry.tie_distance(built) <= geometry.TIE_REACH
+    # the tap rows free the outline from the reach, so the 48 units come out near square
+    assert built.taps and 0.8 < ring_w / ring_h < 1.25
 
 
 def test_rows_beyond_reach_fail(monkeypatch):
-    monkeypatch.setattr(floorplan, "LATCHUP_REACH", 5.0)
+    # no tap row can bring a unit of this row pitch within 1 um of a tie
+    monkeypatch.setattr(geometry, "TIE_REACH", 1.0)
     floorplan.rows_for.cache_clear()
     try:
-        with pytest.raises(weighting.SizerError, match="within 5 um of its guard ring"):
+        with pytest.raises(weighting.SizerError, match="within 1 um of a tie"):
             floorplan.rows_for("pmos", 1.0, 10.0, MIRROR, False, "centroid", "bmult")
     finally:
         floorplan.rows_for.cache_clear()
+
+
+# ----------------------------------------------------------------------------
+# Tap rows and packing
+# ----------------------------------------------------------------------------
+
+def gap_of(rows, row_pitch, reach):
+    """Largest tie-to-tie gap that tap_rows leaves."""
+    after = geometry.tap_rows(rows, row_pitch, reach)
+    ties, bottom = [-geometry.RING_MARGIN], 0.0
+    for row in range(rows):
+        top = bottom + row_pitch
+        if row in after:
+            ties += [top + geometry.RING_MARGIN, top + geometry.RING_MARGIN + geometry.RING_DIFF]
+            top += geometry.TAP_SLOT
+        bottom = top
+    ties.append(bottom + geometry.RING_MARGIN)
+    lows, highs = ties[0::2], ties[1::2]
+    return max(high - low for low, high in zip(lows, highs)), after
+
+
+@pytest.mark.parametrize("rows", [4, 10, 25])
+def test_tap_rows_keep_every_gap_within_twice_the_reach(rows):
+    gap, after = gap_of(rows, 5.0, geometry.TIE_REACH)
+    assert gap <= 2 * geometry.TIE_REACH
+    # no more tap rows than one every 2 x 19 - 5 - 3.5 = 29.5 um of rows, plus the mirror's one
+    assert len(after) <= math.ceil((rows * 5.0 + 3.0) / 29.5)
+
+
+def test_tap_row_just_inside_and_just_past_the_reach():
+    # seven rows of 5 um fill 35 um; with the ring's 1.5 um margins the gap is 38 um
+    assert geometry.tap_rows(7, 5.0, reach=19.0) == []
+    # one tap row cannot sit on the centre of seven rows, so two go in, mirrored
+    assert geometry.tap_rows(7, 5.0 + 0.002, reach=19.0) == [1, 4]
+
+
+@pytest.mark.parametrize("rows", [6, 9, 14, 25])
+def test_tap_rows_are_symmetric(rows):
+    after = geometry.tap_rows(rows, 5.0, reach=12.0)
+    assert after and sorted(rows - 2 - r for r in after) == after
+
+
+def test_tie_distance_with_and_without_tap_rows():
+    built = mirror_array(8)
+    assert len(built.taps) == 2
+    assert 0 < geometry.tie_distance(built) <= geometry.TIE_REACH
+    # the same array without its tap row is far past the reach
+    built.taps = []
+    assert geometry.tie_distance(built) > geometry.TIE_REACH + 10
+
+
+def test_tie_distance_by_hand():
+    # one unit row between ties 40 um apart: its middle is 20 um from both
+    built = mirror_array(1)
+    cx, cy, w, h = built.ring
+    built.ring = (cx, cy, 500.0, 40.0 + geometry.RING_DIFF)
+    for site in built.sites:
+        site.y = cy
+    assert geometry.tie_distance(built) == pytest.approx(20.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_shelves_put_the_largest_array_first(reverse):
+    sizes = [(100.0, 90.0), (60.0, 60.0), (80.0, 35.0), (35.0, 37.0)]
+    order = list(range(4))[::-1] if reverse else list(range(4))
+    given = [sizes[k] for k in order]
+    lower, upper = geometry.shelves(given)
+    # the 100 x 90 array leads the lower row whatever the order given
+    assert given[lower[0]] == (100.0, 90.0)
+    rows = [sorted(given[k] for k in row) for row in (lower, upper)]
+    assert rows == [sorted([(100.0, 90.0), (60.0, 60.0)]), sorted([(80.0, 35.0), (35.0, 37.0)])]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_shelves_of_two_unequal_arrays(reverse):
+    # side by side 142 x 50 = 7 100, one above the other 100 x 105 = 10 500
+    given = [(100.0, 50.0), (40.0, 45.0)][::-1 if reverse else 1]
+    lower, upper = geometry.shelves(given, gap=2.0, channel=10.0)
+    assert len(lower) == 2 and upper == []
+    assert given[lower[0]] == (100.0, 50.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_shelves_stack_arrays_that_do_not_fit_side_by_side(reverse):
+    # stacked 100 x 130 = 13 000 beats side by side 202 x 100 = 20 200
+    given = [(100.0, 100.0), (100.0, 20.0)][::-1 if reverse else 1]
+    lower, upper = geometry.shelves(given, gap=2.0, channel=10.0)
+    assert given[lower[0]] == (100.0, 100.0) and len(lower) == 1 and len(upper) == 1
+
+
+def test_area_follows_the_layout_of_a_stand_in_cell():
+    design = design_file.load(ROOT / "design" / "nanobias.toml")
+    cell = design.cells["bmult_b"]
+    built = layout.build(cell, design.units)
+    x1, y1, x2, y2 = built.bbox
+    sizes = floorplan.CellSizes("bmult_b", "", proof_sub(cell), cell.devices["mp2"].m)
+    estimate = floorplan.area([sizes], design.units, {"output_ratio": 1, "pmos_stack": 1, "nmos_stack": 1},
+                              8, 8)
+    core = floorplan.area([], design.units, {"output_ratio": 1, "pmos_stack": 1, "nmos_stack": 1}, 8, 8)
+    assert estimate - core == pytest.approx((x2 - x1) * (y2 - y1), rel=0.15)
+
+
+def proof_sub(cell):
+    devices = cell.devices
+    return loop.Subcircuit(devices["m2"].m // devices["m1"].m, devices["m1"].m, devices["m1"].l,
+                           devices["m5"].stack, devices["m5"].l, devices["m6"].stack, devices["m6"].l)
 
 
 # ----------------------------------------------------------------------------
@@ -451,11 +564,21 @@ def test_committed_targets_load(targets):
     assert targets.units_min == 8
 
 
-def test_committed_arrays_keep_every_unit_near_the_ring():
+def test_committed_arrays_keep_every_unit_near_a_tie():
     design = design_file.load(ROOT / "design" / "nanobias.toml")
     for name, cell in design.cells.items():
         built = layout.build(cell, design.units)
         for array in built.arrays:
-            _, _, ring_w, ring_h = array.ring
-            reach = min(ring_w, ring_h) / 2 - geometry.RING_DIFF / 2
-            assert reach <= floorplan.LATCHUP_REACH, f"{name} {array.name}: {reach:.2f} um"
+            reach = geometry.tie_distance(array)
+            assert reach <= geometry.TIE_REACH, f"{name} {array.name}: {reach:.2f} um"
+
+
+def test_committed_cells_within_1_6_times_their_rings():
+    design = design_file.load(ROOT / "design" / "nanobias.toml")
+    for name, cell in design.cells.items():
+        built = layout.build(cell, design.units)
+        x1, y1, x2, y2 = built.bbox
+        rings = sum(a.ring[2] * a.ring[3] for a in built.arrays)
+        print(f"{name}: {x2 - x1:.1f} x {y2 - y1:.1f} um, {(x2 - x1) * (y2 - y1):.0f} um2, "
+              f"{(x2 - x1) * (y2 - y1) / rings:.3f} times the rings' {rings:.0f} um2")
+        assert (x2 - x1) * (y2 - y1) <= 1.6 * rings

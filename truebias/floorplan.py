@@ -10,25 +10,20 @@ from . import design as design_file, layout, loop
 from .layout import geometry
 from .weighting import SizerError
 
-# latch-up: largest distance from an active unit to its guard ring, um,
-# 1 um inside the kit's 20 um of LU.a and LU.b
-LATCHUP_REACH = 19.0
-
-
 # ----------------------------------------------------------------------------
 # Arrays of the cells
 # ----------------------------------------------------------------------------
 
 @functools.lru_cache(maxsize=None)
 def rows_for(kind, w, l, counts, odd, style="centroid", template=None):
-    """Rows of an array, as near square as the latch-up rule allows.
+    """Rows of an array whose ring is nearest to square.
 
-    counts is a tuple of (device, m, stack). Every active unit must lie within
-    LATCHUP_REACH of the array's guard ring, because the ring is the only
-    tap, so the ring's shorter side bounds the array. The routing of the
-    layout writer's template sets the row pitch; without a template each
-    device has a drain net of its own and shares gate and source. Odd groups
-    need an odd row count.
+    counts is a tuple of (device, m, stack). The layout writer puts tap rows
+    into the array so that every active unit lies within TIE_REACH of a tie,
+    and an array that still does not is refused. The routing of the layout
+    writer's template sets the row pitch; without a template each device
+    has a drain net of its own and shares gate and source. Odd groups need
+    an odd row count.
     """
     devices = [design_file.Device(name, kind, l, m, stack) for name, m, stack in counts]
     if template is None:
@@ -47,14 +42,14 @@ def rows_for(kind, w, l, counts, odd, style="centroid", template=None):
         built = geometry.build_array("estimate", kind, style, shape, devices, topology, rows,
                                      rail, keep, 0.0)
         _, _, ring_w, ring_h = built.ring
-        if min(ring_w, ring_h) / 2 - geometry.RING_DIFF / 2 > LATCHUP_REACH:
+        if geometry.tie_distance(built) > geometry.TIE_REACH:
             continue
         skew = abs(math.log(ring_w / ring_h))
         if best is None or skew < best[0] - 1e-9:
             best = (skew, rows)
     if best is None:
         raise SizerError(f"no row count keeps a {kind} array of {total} units within "
-                         f"{LATCHUP_REACH:g} um of its guard ring")
+                         f"{geometry.TIE_REACH:g} um of a tie")
     return best[1]
 
 

@@ -55,7 +55,17 @@ def report(layout):
             "ring": {"tap": "p+" if array.type == "nmos" else "n+",
                      "centre_um": list(array.ring[:2]), "size_um": list(array.ring[2:])},
         }
-    return {"cell": layout.name, "bbox_um": [round(v, 3) for v in layout.bbox], "arrays": arrays}
+    x1, y1, x2, y2 = layout.bbox
+    return {"cell": layout.name, "bbox_um": [round(v, 3) for v in layout.bbox],
+            "area_um2": round((x2 - x1) * (y2 - y1), 1),
+            "ring_area_um2": round(sum(a.ring[2] * a.ring[3] for a in layout.arrays), 1),
+            "gate_area_um2": round(gate_area(layout), 1), "arrays": arrays}
+
+
+def gate_area(layout):
+    """W L of every active unit, dummies left out."""
+    return sum(a.shape.w * a.shape.l for a in layout.arrays for site in a.sites
+               if site.group != pattern.DUMMY)
 
 
 def main(design_path, build_dir):
@@ -67,5 +77,10 @@ def main(design_path, build_dir):
         layout = build(cell, design.units)
         gds = Path("..") / "gds" / f"{name}.gds"
         (build_dir / "mag" / f"{name}.tcl").write_text(tcl.write(layout, gds.as_posix()))
-        (build_dir / "layout" / f"{name}.json").write_text(json.dumps(report(layout), indent=1) + "\n")
-        print(f"layout: wrote {build_dir}/mag/{name}.tcl and {build_dir}/layout/{name}.json")
+        placed = report(layout)
+        (build_dir / "layout" / f"{name}.json").write_text(json.dumps(placed, indent=1) + "\n")
+        x1, y1, x2, y2 = placed["bbox_um"]
+        print(f"layout: wrote {build_dir}/mag/{name}.tcl and {build_dir}/layout/{name}.json; "
+              f"{x2 - x1:.1f} x {y2 - y1:.1f} um, {placed['area_um2']:.0f} um2, rings "
+              f"{placed['ring_area_um2']:.0f} um2 ({placed['area_um2'] / placed['ring_area_um2']:.2f} times), "
+              f"gates {placed['gate_area_um2']:.0f} um2")

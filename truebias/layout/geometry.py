@@ -20,8 +20,18 @@ COLUMN_GAP = 0.60    # Activ to Activ between neighbouring units
 CHANNEL_MARGIN = 0.60
 RING_MARGIN = 1.50   # unit edge to the inside of the guard ring
 RING_DIFF = 0.50     # tap diffusion width of the ring
-ARRAY_GAP = 4.00     # between the rings of stacked arrays
+ARRAY_GAP = 2.00     # between an array's trunks and the next array of its row
 TRUNK_OFFSET = 2.00  # ring to the first trunk
+BUS_W = 0.40         # Metal5 bus in the channel between the rows
+BUS_PITCH = 1.00
+CHANNEL_GAP = 1.00   # ring to the first bus
+
+# latch-up: largest distance from an active unit to a tie, um, 1 um inside
+# the kit's 20 um of LU.a and LU.b
+TIE_REACH = 19.0
+
+# a tap row inside an array: its diffusion with the ring's margin on both sides
+TAP_SLOT = 2 * RING_MARGIN + RING_DIFF
 
 
 def snap(value):
@@ -100,6 +110,7 @@ class ArrayLayout:
     channels: dict                      # row -> {net: track y}
     bbox: tuple                         # units and channels
     ring: tuple = None                  # centre x, centre y, width, height
+    taps: list = field(default_factory=list)   # centre y of each tap row
     rects: list = field(default_factory=list)
     vias: list = field(default_factory=list)   # (kind, x, y)
 
@@ -157,12 +168,18 @@ def build_array(name, kind, style, unit_shape, devices, topology, rows, rail, ke
 
     rows_y = []
     channels = {}
+    after = tap_rows(len(grid), row_pitch)
+    taps = []
+    lift = 0.0
     for row in range(len(grid)):
-        y = snap(origin_y + row * row_pitch + channel + unit_shape.half_height)
+        y = snap(origin_y + row * row_pitch + lift + channel + unit_shape.half_height)
         rows_y.append(y)
         top = y - unit_shape.half_height - CHANNEL_MARGIN
         channels[row] = {net: snap(top - k * TRACK_PITCH)
                          for k, net in enumerate(sorted(row_nets[row]))}
+        if row in after:
+            taps.append(snap(y + unit_shape.half_height + RING_MARGIN + RING_DIFF / 2))
+            lift += TAP_SLOT
     for site in sites:
         site.y = rows_y[site.row]
 
@@ -171,7 +188,7 @@ def build_array(name, kind, style, unit_shape, devices, topology, rows, rail, ke
     x2 = (len(grid[0]) - 1) * pitch + half_width
     y1 = origin_y
     y2 = rows_y[-1] + unit_shape.half_height
-    layout = ArrayLayout(name, kind, unit_shape, grid, sites, channels, (x1, y1, x2, y2))
+    layout = ArrayLayout(name, kind, unit_shape, grid, sites, channels, (x1, y1, x2, y2), taps=taps)
     for left, right in bridges:
         x_left = left.x + unit_shape.drain_x
         x_right = right.x + unit_shape.source_x
@@ -181,6 +198,81 @@ def build_array(name, kind, style, unit_shape, devices, topology, rows, rail, ke
     ring_h = (y2 - y1) + 2 * RING_MARGIN + RING_DIFF
     layout.ring = (snap((x1 + x2) / 2), snap((y1 + y2) / 2), snap(ring_w), snap(ring_h))
     return layout
+
+
+def tap_rows(rows, row_pitch, reach=TIE_REACH):
+    """Rows after which a tap row goes, so that every unit lies within reach
+    of a tie above or below it.
+
+    Ties are the ring's inner edges and the tap rows. A unit between two
+    ties is at most half their gap from one of them, so no gap may pass
+    twice the reach. The fewest tap rows that do it are spread evenly and
+    placed symmetrically about the array's centre, so that the tap rows
+    move no group's centroid.
+    """
+    for count in range(rows):
+        after = _symmetric(rows, count)
+        if after is not None and max(tie_gaps(rows, row_pitch, after)) <= 2 * reach:
+            return after
+    raise ValueError(f"a row of {row_pitch:g} um cannot stay within {reach:g} um of a tie")
+
+
+def _symmetric(rows, count):
+    """count tap positions between rows, mirror images of each other, or None."""
+    if count % 2 and rows % 2:
+        return None
+    lower = [int((k + 1) * rows / (count + 1) - 0.5) for k in range(count // 2)]
+    after = set(lower) | {rows - 2 - r for r in lower}
+    if count % 2:
+        after.add(rows // 2 - 1)
+    after = sorted(after)
+    if len(after) != count or any(not 0 <= r <= rows - 2 for r in after):
+        return None
+    return after
+
+
+def tie_gaps(rows, row_pitch, after):
+    """Distance between neighbouring ties, from the bottom of the ring up."""
+    gaps, low, bottom = [], -RING_MARGIN, 0.0
+    for row in range(rows):
+        top = bottom + row_pitch
+        if row in after:
+            gaps.append(top + RING_MARGIN - low)
+            low = top + RING_MARGIN + RING_DIFF
+            top += TAP_SLOT
+        bottom = top
+    gaps.append(bottom + RING_MARGIN - low)
+    return gaps
+
+
+def _farthest(low, high, ties_low, ties_high):
+    """Largest distance from a point of [low, high] to the nearer of two ties."""
+    middle = (ties_low + ties_high) / 2
+    if low <= middle <= high:
+        return (ties_high - ties_low) / 2
+    return ties_high - low if middle < low else high - ties_low
+
+
+def tie_distance(layout):
+    """Largest distance from an active unit to its nearest tie, bounded by
+    the lesser of its worst vertical and worst horizontal distance."""
+    cx, cy, w, h = layout.ring
+    inner = RING_DIFF / 2
+    edges = sorted([cy - h / 2 + inner, cy + h / 2 - inner]
+                   + [y + side for y in layout.taps for side in (-inner, inner)])
+    shape = layout.shape
+    worst = 0.0
+    for site in layout.sites:
+        if site.group == pattern.DUMMY:
+            continue
+        bottom, top = site.y - shape.half_height, site.y + shape.half_height
+        below = max(y for y in edges if y <= bottom)
+        above = min(y for y in edges if y >= top)
+        vertical = _farthest(bottom, top, below, above)
+        horizontal = _farthest(site.x - shape.l / 2, site.x + shape.l / 2,
+                               cx - w / 2 + inner, cx + w / 2 - inner)
+        worst = max(worst, min(vertical, horizontal))
+    return worst
 
 
 def _bridges(sites, keep):
@@ -256,83 +348,192 @@ def ring_outer(layout):
 class CellLayout:
     name: str
     arrays: list
-    trunks: dict              # net -> (x, y1, y2)
+    trunks: dict              # net -> [(x, y1, y2)], one trunk beside each array
     rects: list
     vias: list
-    labels: list              # (net, x, y, port index or None)
+    labels: list              # (net, x, y, port index or None, layer)
     bbox: tuple
+    buses: dict = field(default_factory=dict)   # net -> (y, x1, x2) in the channel
+
+
+def shift(layout, dx, dy):
+    """Move a built array by (dx, dy)."""
+    for site in layout.sites:
+        site.x = snap(site.x + dx)
+        site.y = snap(site.y + dy)
+    layout.channels = {row: {net: snap(y + dy) for net, y in channel.items()}
+                       for row, channel in layout.channels.items()}
+    x1, y1, x2, y2 = layout.bbox
+    layout.bbox = (x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+    cx, cy, w, h = layout.ring
+    layout.ring = (snap(cx + dx), snap(cy + dy), w, h)
+    layout.taps = [snap(y + dy) for y in layout.taps]
+    layout.rects = [Rect(r.layer, r.x1 + dx, r.y1 + dy, r.x2 + dx, r.y2 + dy) for r in layout.rects]
+    layout.vias = [(kind, snap(x + dx), snap(y + dy)) for kind, x, y in layout.vias]
+
+
+def array_nets(built):
+    nets = []
+    for channel in built.channels.values():
+        for net in channel:
+            if net not in nets:
+                nets.append(net)
+    return sorted(nets)
+
+
+def footprint(built):
+    """Width and height of an array with its ring and its trunks."""
+    x1, y1, x2, y2 = ring_outer(built)
+    return (x2 - x1) + TRUNK_OFFSET + len(array_nets(built)) * TRUNK_PITCH, y2 - y1
+
+
+def shelves(sizes, gap=ARRAY_GAP, channel=0.0):
+    """Two rows of arrays, largest first, with the least bounding box.
+
+    sizes holds (width, height) of each array, gap the space between two
+    arrays of a row and channel the height between the rows. Returns the
+    indices of the lower and the upper row, each from left to right by
+    falling area.
+    """
+    order = sorted(range(len(sizes)), key=lambda k: (-sizes[k][0] * sizes[k][1], k))
+    best = None
+    for mask in range(1 << len(order)):
+        rows = ([k for j, k in enumerate(order) if not mask >> j & 1],
+                [k for j, k in enumerate(order) if mask >> j & 1])
+        if not rows[0] or order[0] not in rows[0]:
+            continue
+        widths = [sum(sizes[k][0] for k in row) + gap * (len(row) - 1) for row in rows if row]
+        heights = [max(sizes[k][1] for k in row) for row in rows if row]
+        area = max(widths) * (sum(heights) + channel * (len(heights) - 1))
+        if best is None or area < best[0] - 1e-9:
+            best = (area, rows)
+    return best[1]
 
 
 def build_cell(cell, units, topology, rails, ports, probes):
-    """Stack the cell's arrays bottom-up and join their tracks on trunks."""
-    arrays = []
-    y = 0.0
+    """Pack the cell's arrays in two rows with one channel between them.
+
+    Each array's tracks end on Metal4 trunks at its right side. A net that
+    more than one array or the cell's ports need runs on Metal5 in the
+    channel, and a port leaves the cell at the channel's nearer end.
+    """
     keep = set(ports) | set(probes) | set(rails.values())
     order = sorted(cell.arrays.values(), key=lambda a: (a.type != "nmos", a.name))
+    arrays = []
     for array in order:
         devices = [cell.devices[name] for name in array.devices]
         unit_shape = UnitShape(array.type, units[array.type].w, devices[0].l)
-        built = build_array(array.name, array.type, array.style, unit_shape, devices, topology,
-                            array.rows, rails[array.type], keep, y + RING_MARGIN + 1.0)
-        arrays.append(built)
-        y = ring_outer(built)[3] + ARRAY_GAP
-
-    nets = []
+        arrays.append(build_array(array.name, array.type, array.style, unit_shape, devices, topology,
+                                  array.rows, rails[array.type], keep, 0.0))
+    # nets on the channel: every port and every net of two or more arrays
+    users = {}
     for built in arrays:
-        for channel in built.channels.values():
-            for net in channel:
-                if net not in nets:
-                    nets.append(net)
-    nets.sort(key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
+        for net in array_nets(built):
+            users[net] = users.get(net, 0) + 1
+    bus_nets = sorted((n for n in users if users[n] > 1 or n in ports),
+                      key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
+    channel = 2 * CHANNEL_GAP + (len(bus_nets) - 1) * BUS_PITCH
+    sizes = [footprint(built) for built in arrays]
+    lower, upper = shelves(sizes, ARRAY_GAP, channel)
 
-    right = max(ring_outer(a)[2] for a in arrays)
-    trunk_x = {net: snap(right + TRUNK_OFFSET + k * TRUNK_PITCH) for k, net in enumerate(nets)}
-    rects = []
-    vias = []
-    spans = {}
+    # lower row, then the upper row above the channel, kept off the lower row's trunks
+    lower_top = 0.0
+    x = 0.0
+    for k in lower:
+        x1, y1, x2, y2 = ring_outer(arrays[k])
+        shift(arrays[k], x - x1, -y1)
+        x += sizes[k][0] + ARRAY_GAP
+        lower_top = max(lower_top, ring_outer(arrays[k])[3])
+    bus_y = {net: snap(lower_top + CHANNEL_GAP + j * BUS_PITCH) for j, net in enumerate(bus_nets)}
+    busy = [_trunk_span(arrays[k]) for k in lower]
+    x = 0.0
+    for k in upper:
+        while True:
+            x1, y1, _, _ = ring_outer(arrays[k])
+            shift(arrays[k], x - x1, lower_top + channel - y1)
+            span = _trunk_span(arrays[k])
+            clash = [b for b in busy if span[0] < b[1] and b[0] < span[1]]
+            if not clash:
+                break
+            x += max(b[1] for b in clash) - span[0]
+        busy.append(span)
+        x += sizes[k][0] + ARRAY_GAP
+
+    rects, vias, trunks = [], [], {}
     for built in arrays:
-        for row, channel in built.channels.items():
+        nets = array_nets(built)
+        right = ring_outer(built)[2]
+        trunk_x = {net: snap(right + TRUNK_OFFSET + k * TRUNK_PITCH) for k, net in enumerate(nets)}
+        spans = {}
+        for row, channel_nets in built.channels.items():
             left = min(s.x for s in built.sites if s.row == row) + built.shape.source_x
-            for net, track_y in channel.items():
-                x = trunk_x[net]
+            for net, track_y in channel_nets.items():
+                tx = trunk_x[net]
                 rects.append(Rect("metal3", left - PAD / 2, track_y - TRACK_W / 2,
-                                  x + PAD / 2, track_y + TRACK_W / 2))
-                vias.append(("via3", x, track_y))
+                                  tx + PAD / 2, track_y + TRACK_W / 2))
+                vias.append(("via3", tx, track_y))
                 low, high = spans.get(net, (track_y, track_y))
                 spans[net] = (min(low, track_y), max(high, track_y))
         # rail track to the ring's right side; the Metal2 between the two
         # vias is stretched past the minimum area
         cx, cy, w, h = built.ring
         rail = rails[built.type]
-        for channel in built.channels.values():
-            vias.append(("via1", cx + w / 2, channel[rail]))
-            vias.append(("via2", cx + w / 2, channel[rail]))
-            rects.append(Rect("metal2", cx + w / 2 - PAD / 2, channel[rail] - 0.25,
-                              cx + w / 2 + PAD / 2, channel[rail] + 0.25))
+        for channel_nets in built.channels.values():
+            vias.append(("via1", cx + w / 2, channel_nets[rail]))
+            vias.append(("via2", cx + w / 2, channel_nets[rail]))
+            rects.append(Rect("metal2", cx + w / 2 - PAD / 2, channel_nets[rail] - 0.25,
+                              cx + w / 2 + PAD / 2, channel_nets[rail] + 0.25))
 
-    # a trunk that meets a single track still gets room for its label
-    trunks = {}
-    for net, (low, high) in spans.items():
-        x = trunk_x[net]
-        low, high = low - PAD / 2, high + PAD / 2
-        if high - low < 2.0:
-            high = low + 2.0
-        trunks[net] = (x, snap(low), snap(high))
-        rects.append(Rect("metal4", x - TRUNK_W / 2, low, x + TRUNK_W / 2, high))
-
-    labels = []
-    for net in ports:
-        if net not in trunks:
-            raise ValueError(f"port {net} has no trunk")
-        x, low, high = trunks[net]
-        labels.append((net, x, snap((low + high) / 2), ports.index(net) + 1))
-    for net in probes:
-        if net in trunks:
-            x, low, high = trunks[net]
-            labels.append((net, x, snap((low + high) / 2), None))
+        # a trunk that meets a single track still gets room for its label
+        for net, (low, high) in spans.items():
+            tx = trunk_x[net]
+            if net in bus_y:
+                low, high = min(low, bus_y[net]), max(high, bus_y[net])
+                vias.append(("via4", tx, bus_y[net]))
+            low, high = low - PAD / 2, high + PAD / 2
+            if high - low < 2.0:
+                high = low + 2.0
+            trunks.setdefault(net, []).append((tx, snap(low), snap(high)))
+            rects.append(Rect("metal4", tx - TRUNK_W / 2, low, tx + TRUNK_W / 2, high))
 
     x1 = min(ring_outer(a)[0] for a in arrays)
     y1 = min(ring_outer(a)[1] for a in arrays)
-    x2 = max(t[0] for t in trunks.values()) + TRUNK_W
+    x2 = max(t[0] for spans in trunks.values() for t in spans) + TRUNK_W
     y2 = max(ring_outer(a)[3] for a in arrays)
-    return CellLayout(cell.name, arrays, trunks, rects, vias, labels, (x1, y1, x2, y2))
+
+    # channel buses; a port runs on to the nearer edge of the cell
+    buses = {}
+    for net in bus_nets:
+        xs = [t[0] for t in trunks[net]]
+        low, high = min(xs), max(xs)
+        if net in ports:
+            if low - x1 <= x2 - high:
+                low = x1 + PAD
+            else:
+                high = x2 - PAD
+        buses[net] = (bus_y[net], snap(low - PAD / 2), snap(high + PAD / 2))
+        rects.append(Rect("metal5", low - PAD / 2, bus_y[net] - BUS_W / 2,
+                          high + PAD / 2, bus_y[net] + BUS_W / 2))
+
+    labels = []
+    for net in ports:
+        if net not in buses:
+            raise ValueError(f"port {net} has no channel bus")
+        y, low, high = buses[net]
+        edge = low + PAD / 2 if abs(low - x1) <= abs(x2 - high) else high - PAD / 2
+        labels.append((net, snap(edge), y, ports.index(net) + 1, "metal5"))
+    for net in probes:
+        if net in buses:
+            y, low, high = buses[net]
+            labels.append((net, snap((low + high) / 2), y, None, "metal5"))
+        elif net in trunks:
+            tx, low, high = trunks[net][0]
+            labels.append((net, tx, snap((low + high) / 2), None, "metal4"))
+    return CellLayout(cell.name, arrays, trunks, rects, vias, labels, (x1, y1, x2, y2), buses)
+
+
+def _trunk_span(built):
+    """x range of an array's trunks."""
+    right = ring_outer(built)[2]
+    count = len(array_nets(built))
+    return (right + TRUNK_OFFSET - TRUNK_PITCH, right + TRUNK_OFFSET + count * TRUNK_PITCH)

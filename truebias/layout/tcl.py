@@ -35,6 +35,21 @@ proc place {cell x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell child 0 0
 }
+
+# a tap row across an array, drawn as one side of the kit's guard ring
+proc tap_row {diff contact x y width} {
+    set cs [dict get $sg13g2::ruleset contact_size]
+    set ds [dict get $sg13g2::ruleset diff_surround]
+    set ms [dict get $sg13g2::ruleset metal_surround]
+    set sp [dict get $sg13g2::ruleset metal_spacing]
+    set hw [expr {$width / 2.0}]
+    set hd %(diff)s
+    rect $diff [expr {$x - $hw}] [expr {$y - $hd}] [expr {$x + $hw}] [expr {$y + $hd}]
+    set hm [expr {($width + $cs) / 2.0}]
+    rect m1 [expr {$x - $hm}] [expr {$y - $cs / 2.0}] [expr {$x + $hm}] [expr {$y + $cs / 2.0}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    sg13g2::draw_contact [expr {$width - $cs - 2.0 * ($ms + $sp)}] 0 $ds $ms $cs $diff $contact m1 horz
+}
 """
 
 
@@ -48,7 +63,7 @@ def write(cell_layout, gds_path):
         "",
         "drc off",
         "snap internal",
-        PROLOGUE % {"via": _fmt(VIA / 2), "pad": _fmt(PAD / 2)},
+        PROLOGUE % {"via": _fmt(VIA / 2), "pad": _fmt(PAD / 2), "diff": _fmt(RING_DIFF / 2)},
         f"load {cell_layout.name} -force",
         "",
         "# unit cells",
@@ -75,6 +90,7 @@ def write(cell_layout, gds_path):
             lower, upper = VIA_METALS[kind]
             lines.append(f"via {kind} {lower} {upper} {_fmt(x)} {_fmt(y)}")
         lines += _ring(array)
+        lines += _taps(array)
         lines.append("")
 
     lines.append("# tracks and trunks")
@@ -85,9 +101,9 @@ def write(cell_layout, gds_path):
         lines.append(f"via {kind} {lower} {upper} {_fmt(x)} {_fmt(y)}")
 
     lines += ["", "# labels on metal in the top cell"]
-    for net, x, y, port in cell_layout.labels:
+    for net, x, y, port, layer in cell_layout.labels:
         lines.append(f"box values {_fmt(x - 0.1)}um {_fmt(y - 0.1)}um {_fmt(x + 0.1)}um {_fmt(y + 0.1)}um")
-        lines.append(f"label {net} c metal4")
+        lines.append(f"label {net} c {layer}")
         if port is not None:
             lines.append("select area label")
             lines.append(f"port make {port}")
@@ -119,3 +135,10 @@ def _ring(array):
         f"sg13g2::guard_ring {_fmt(width)} {_fmt(height)} "
         f"[dict merge $sg13g2::ruleset [dict create {params} diff_width {_fmt(RING_DIFF)}]]")
     return lines
+
+
+def _taps(array):
+    cx, _, width, _ = array.ring
+    ring = RINGS[array.type]
+    return [f"tap_row {ring['plus_diff_type']} {ring['plus_contact_type']} {_fmt(cx)} {_fmt(y)} {_fmt(width)}"
+            for y in array.taps]

@@ -42,16 +42,27 @@ MP2C, the diode-connected cascode of the mirror, only sets the cascode bias pcas
 
 ## 3 Layout
 
-truebias.layout writes a Magic script for each cell from design/nanobias.toml alone. The units are the kit's generators (sg13g2::sg13_hv_nmos, sg13g2::sg13_hv_pmos). Each cell holds four arrays, each with one dummy row and column on every side and its own guard ring, a p+ tap for nMOS and an n+ tap in NWell for pMOS. The ring is each array's only tap, so the sizer gives every array the row count that keeps each unit within 19 um of its ring, inside the 20 um of the kit's latch-up rules LU.a and LU.b.
+truebias.layout writes a Magic script for each cell from design/nanobias.toml alone. The units are the kit's generators (sg13g2::sg13_hv_nmos, sg13g2::sg13_hv_pmos). Each cell holds four arrays, each with one dummy row and column on every side and its own guard ring, a p+ tap for nMOS and an n+ tap in NWell for pMOS. Tap rows of the ring's own type cross an array wherever a unit would otherwise lie more than 19 um from a tie, inside the 20 um of the kit's latch-up rules LU.a and LU.b. They are placed in mirror pairs about the array's centre, so that they move no group's centroid, and the sizer chooses each array's rows for a near-square ring.
 
-| Array | Devices | Pattern |
-| --- | --- | --- |
-| mirror | MP1 .. MP3C | common centroid, 3 rows |
-| pair | M1, M2, M1C, M2C | common centroid, 3 rows |
-| triode | M5 | series units end to end, joined on Metal1, 5 rows |
-| bias | M6 | series units end to end, joined on Metal1, 5 rows |
+| Array | Devices | Pattern | Rows x columns, bmult_a | bmult_b | Tap rows |
+| --- | --- | --- | --- | --- | --- |
+| mirror | MP1 .. MP3C | common centroid | 8 x 6 | 8 x 6 | 2 |
+| pair | M1, M2, M1C, M2C | common centroid | 5 x 6 | 5 x 5 | 2 |
+| triode | M5 | series units end to end, joined on Metal1 | 5 x 1 | 5 x 1 | none |
+| bias | M6 | series units end to end, joined on Metal1 | 9 x 3 | 7 x 2 | 2 |
 
-Terminals drop on Metal2 to Metal3 tracks in a channel under each row. The tracks end on Metal4 trunks beside the arrays, and the ports are labelled on those trunks in the top cell. build/layout/CELL.json gives each array's pattern and the centroid of every group. The nets s2 and g5 carry labels too, so that the benches can probe them on the extracted netlist.
+The arrays are packed in two rows, the largest first, with one routing channel between them. Terminals drop on Metal2 to Metal3 tracks in a channel under each unit row, and the tracks end on Metal4 trunks at the right side of their own array. A net that several arrays share, and every port, runs on Metal5 in the channel between the rows, so that no net crosses the cell twice, and each port leaves the cell at the channel's nearer end, where it is labelled. The nets s2 and g5 carry labels too, so that the benches can probe them on the extracted netlist. build/layout/CELL.json gives each array's pattern and ring, the centroid of every group, and the cell's bounding box, ring area and gate area, which `make layout` prints.
+
+The table gives the cells of this release against those of the previous release (commit d522b46), from `make layout`. The target is a bounding box of at most 1.6 times the area that the rings enclose.
+
+| Cell | Bounding box (um) | Area (um2) | Rings (um2) | Area over rings | Gates (um2) |
+| --- | --- | --- | --- | --- | --- |
+| bmult_a, d522b46 | 228.6 x 163.3 | 37 325 | 14 252 | 2.62 | 693 |
+| bmult_a | 151.3 x 164.1 | 24 825 | 16 329 | 1.52 | 693 |
+| bmult_b, d522b46 | 228.6 x 163.3 | 37 325 | 12 959 | 2.88 | 628 |
+| bmult_b | 151.2 x 156.0 | 23 586 | 14 790 | 1.59 | 628 |
+
+`signoff run` measures 24 747 um2 and 23 510 um2 on the GDS. The tap rows and their square arrays add about 2 000 um2 of ring area to each cell, and the packing removes the empty space beside the long mirror and the routing column at the cell's edge.
 
 ## 4 Figures
 
@@ -66,10 +77,10 @@ The figures below come from `signoff run signoff/nanobias.toml` on the extracted
 | TC_B - TC_A (ppm/C) | 568 | 596 | 534 | 583 | 552 | at least 0 |
 | V_DS5 of A at 27 C (mV) | 50.1 | 49.9 | 50.4 | 50.0 | 50.2 | 1 to 2 x U_T ln 5 |
 | V_DS5 of B at 27 C (mV) | 70.3 | 69.9 | 70.7 | 70.1 | 70.5 | 1 to 2 x U_T ln 8 |
-| Line of I_A (%/V) | 0.0153 | 0.0260 | 0.0216 | 0.0145 | 0.0162 | at most 0.125 |
-| Line of I_B (%/V) | 0.0155 | 0.0258 | 0.0199 | 0.0145 | 0.0164 | at most 0.125 |
+| Line of I_A (%/V) | 0.0153 | 0.0259 | 0.0216 | 0.0146 | 0.0162 | at most 0.125 |
+| Line of I_B (%/V) | 0.0154 | 0.0257 | 0.0199 | 0.0145 | 0.0165 | at most 0.125 |
 | 22/14 I_A - 17/14 I_B at 27 C (nA) | 16.52 | 15.66 | 17.53 | 16.09 | 17.02 | |
 | TC of that output, box (ppm/C) | 45.9 | 45.2 | 25.0 | 46.7 | 37.4 | at most 400, own target 150, stretch 100 |
 | That output against the trim's 16.52 nA (%) | -0.015 | | | | | -5 to 5 at tt |
 
-The last three lines come from bmult_pair, a bench that make netlists renders from templates/benches with the trimmed weights of design/nanobias.toml. It weights the two extracted cells' currents in arithmetic, because the core is not drawn yet. The line rows give each subcircuit its share of the core's 1.0 %/V. The subtraction can add the two sensitivities with a gain of up to 2G - 1, which is 8 at the plan's G of 4.5. The drawn areas are 37 212 um2 for each cell, against 12 112 um2 and 10 077 um2 for the first cut of commit 0b65d8b in its own .ci/run. Most of the growth is the 14-unit mirror devices that the weights need and the long arrays that the latch-up rules allow.
+The last three lines come from bmult_pair, a bench that make netlists renders from templates/benches with the trimmed weights of design/nanobias.toml. It weights the two extracted cells' currents in arithmetic, because the core is not drawn yet. The line rows give each subcircuit its share of the core's 1.0 %/V. The subtraction can add the two sensitivities with a gain of up to 2G - 1, which is 8 at the plan's G of 4.5. The drawn areas are 24 747 um2 and 23 510 um2 (section 3), against 37 212 um2 each in the previous release and 12 112 um2 and 10 077 um2 for the first cut of commit 0b65d8b. Most of the growth over the first cut is the 14-unit mirror devices that the weights need.

@@ -17,7 +17,7 @@ The steps are listed below with the module of truebias that holds each. Data flo
 | Output | Output mirror devices are 10 um units in series until gm/ID is at most 8 /V, at the trimmed core current. | model | stage |
 | Predictions | Written under [prediction] from the model at the chosen sizes and the weights of the whole-unit step, so that the proof shows the model's own error. gm is I_S q / (n U_T) of the charge-sheet join, and the line figure is G times the supply slope of A less G - 1 times that of B, since both currents rise together with the supply. The output ratio is the trimmed one. | model | sizer, stage, floorplan |
 
-Every array keeps each unit within 19 um of its guard ring, 1 um inside the kit's 20 um latch-up rules LU.a and LU.b, because the ring is the array's only tap. The sizer picks the row count nearest to square that allows it, from the layout writer's own geometry.
+Every unit lies within 19 um of a tie, 1 um inside the kit's 20 um latch-up rules LU.a and LU.b. The layout writer puts tap rows into each array for that, so the sizer picks the row count whose ring is nearest to square, from the layout writer's own geometry, and the area figure is the layout writer's bounding box of each cell.
 
 ## 2 Model against simulation
 
@@ -95,7 +95,7 @@ The predictions are listed below. They are the model's figures at the chosen siz
 | line_pct_v | 0.0151 | with the loop factor 2 / ln(K2/K1), G times A less G - 1 times B |
 | inoise_na | 0.585 | mirror noise, 10 Hz to 100 kHz, with the trimmed units |
 | isupply_ua | 1.001 | |
-| area_um2 | 100 100 | both cells as drawn and the trimmed core's arrays without routing |
+| area_um2 | 72 210 | both cells as drawn and the trimmed core's arrays without routing |
 
 The weighted TC predictions miss by two orders of magnitude, because the model's TC_B - TC_A has the wrong sign (section 2).
 
