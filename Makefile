@@ -24,7 +24,7 @@ export OMP_NUM_THREADS := 1
 
 TARGETS  := design/targets.toml
 
-.PHONY: all venv netlists layout characterise fit fit-check bench-char size size-check bench-size \
+.PHONY: all venv netlists layout layoutcheck characterise fit fit-check bench-char size size-check bench-size \
         proof test signoff clean
 .DELETE_ON_ERROR:
 
@@ -64,6 +64,12 @@ $(BUILD)/gds/%.gds: $(BUILD)/mag/%.tcl
 	@rm -f $@
 	cd $(BUILD)/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout: magic wrote no $@, see $(BUILD)/mag/$*.log" >&2; exit 1; }
+
+# rings, LU.b and wide-line space of every cell, all cells checked before it fails
+layoutcheck: $(GDS) | $(VENV)/.done
+	@status=0; for cell in $(CELLS); do \
+	    $(PYTHON) -m truebias.layoutcheck $(BUILD)/gds/$$cell.gds $(BUILD)/layout/$$cell.json || status=1; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Characterisation and model fit

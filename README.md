@@ -35,7 +35,7 @@ The project needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT` 
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the benches at the corners |
 | ngspice | device sweeps, benches and bench tests |
 | Magic | layout from the kit's device generators, GDS output |
-| KLayout | DRC deck of the kit, run by `signoff` |
+| KLayout | DRC deck of the kit, run by `signoff`, and `make layoutcheck` through its Python package (klayout, installed into build/venv) |
 | Python 3.11 or newer | truebias itself (Jinja2, NumPy, SciPy, pytest) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which .ci/run prints after the run.
@@ -55,7 +55,7 @@ Each stage reads files and writes files that the next stage reads. The renderer 
 | Tests | truebias, tests | | `make test` |
 | Sign-off | build, benches, signoff | build/signoff/nanobias/report.json | `make signoff` |
 
-`make fit-check` refits the tables into build/model and fails when a figure moves by more than 0.5 % from the committed model file, and `make size-check` sizes again into build/size and fails when the result differs from design/nanobias.toml. CI runs both. `truebias model DEVICE --corner C --temp T --l L` prints the fitted parameters of one device, `make bench-char` times the batched sweeps against one deck a bias point, and `make bench-size` times the sizer's model search against one ngspice deck a candidate, and then the short and the full ngspice screen side by side. Section 1 of docs/characterisation.md gives the fitted figures, and docs/sizer.md the sizer's steps, choices and predictions. `make clean` removes build/. GDS, Magic views, waveforms and extraction output are never committed.
+`make fit-check` refits the tables into build/model and fails when a figure moves by more than 0.5 % from the committed model file, and `make size-check` sizes again into build/size and fails when the result differs from design/nanobias.toml. CI runs both. `make layoutcheck`, which CI also runs, reads each cell's GDS and placement report with KLayout and fails unless every array lies in a closed tap ring of its type, every N+ area outside NWell lies within 20 um of a substrate tie (LU.b) and the space beside every wide line keeps to the kit's wide-metal rules, and it prints the worst value of each figure with its place. `truebias model DEVICE --corner C --temp T --l L` prints the fitted parameters of one device, `make bench-char` times the batched sweeps against one deck a bias point, and `make bench-size` times the sizer's model search against one ngspice deck a candidate, and then the short and the full ngspice screen side by side. Section 1 of docs/characterisation.md gives the fitted figures, and docs/sizer.md the sizer's steps, choices and predictions. `make clean` removes build/. GDS, Magic views, waveforms and extraction output are never committed.
 
 ## 4 Repository
 

@@ -64,6 +64,15 @@ The table gives the cells of this release against those of the previous release 
 
 `signoff run` measures 24 747 um2 and 23 510 um2 on the GDS. The tap rows and their square arrays add about 2 000 um2 of ring area to each cell, and the packing removes the empty space beside the long mirror and the routing column at the cell's edge.
 
+`make layoutcheck` reads each cell's GDS and its placement report with KLayout (truebias/layoutcheck.py) and measures three figures. Every array of the report must lie in a closed tap ring of its own type, within 1 um of the ring's place in the report. A p+ tap is Activ with pSD outside NWell, and an n+ tap is Activ without pSD inside NWell, as in the kit's DRC deck. The LU.b figure is the largest distance from any point of N+ Activ outside NWell, gate areas included, to a p+ tap with a contact, found to within 5 nm. The wide-line figure is the least space beside a line wider than a rule's width over a parallel run longer than the rule's run, for M1.e, M1.f, Mn.e, Mn.f and TM2.bR, measured square to the facing edges. Shielding is left off, because the kit deck's own check misses the space between two wide lines. The fault guard_ring_removed drops the triode array's ring in a copy of the layout writer, and `signoff run` requires `make layoutcheck` to fail on it. The table gives the worst value of each figure from `make layoutcheck` on the cells of this release.
+
+| Figure | Limit | bmult_a | bmult_b |
+| --- | --- | --- | --- |
+| Arrays without a closed ring | 0 | 0 of 4 | 0 of 4 |
+| LU.b, N+ to the nearest tie (um) | at most 20 | 16.891 at (124.640, 21.110), triode | 16.890 at (124.625, 21.110), triode |
+| Mn.e, space beside a line wider than 0.39 um (um) | at least 0.24 | 0.600 at (102.920, 56.110), Metal4 | 0.600 at (102.920, 56.110), Metal4 |
+| M1.e, M1.f, Mn.f, TM2.bR | 0.22, 0.6, 0.6, 5 um | no wide line with a neighbour within 2 um | no wide line with a neighbour within 2 um |
+
 ## 4 Figures
 
 The figures below come from `signoff run signoff/nanobias.toml` on the extracted netlists of this release, the run that .ci/run makes. bmult_temp sweeps -20 C to 80 C and bmult_line sweeps the supply from 3.0 V to 3.6 V, so the corner gives the process and the other condition.
