@@ -77,7 +77,7 @@ layoutcheck: $(GDS) | $(VENV)/.done
 
 characterise: $(BUILD)/char/.done
 
-$(BUILD)/char/.done: $(DESIGN) $(wildcard templates/char/*.j2) $(SOURCES) | $(VENV)/.done
+$(BUILD)/char/.done: $(DESIGN) $(wildcard templates/char/*.j2 templates/matching/*.j2) $(SOURCES) | $(VENV)/.done
 	$(PYTHON) -m truebias.cli characterise --design $(DESIGN) --build $(BUILD) --jobs $(JOBS)
 	touch $@
 

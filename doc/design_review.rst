@@ -423,7 +423,12 @@ the named test prints.
      - high
      - The sizer samples dies of a linear model of every offset and takes
        each die's box TC.
-     - Not built yet: the mismatch model comes with the mismatch change.
+     - tests/test_mismatch.py: a stand-in where the sum of squares puts the
+       90th percentile at 1 281 ppm/C and the sampled dies at 3 141 ppm/C,
+       the linear model against a direct solve within 0.3 %, and the 10 %
+       limit just inside and just past. Pass. `make size` prints the sampled
+       figures. The rejection and the comparison with signoff's Monte Carlo
+       are not built yet.
    * - W2
      - Nominal TC plus three sigmas ranks against the yield goal
      - medium
@@ -434,7 +439,13 @@ the named test prints.
      - medium
      - Every device of both cells and of the alpha, beta and output mirrors
        carries offsets.
-     - Not built yet: the mismatch model comes with the mismatch change.
+     - truebias/mismatch.py carries M1, M2, M5, M6, MP1 to MP3 and the
+       alpha and beta copies; the output mirror is not in it yet.
+       tests/test_mismatch.py checks M1's slope against 2 / V_DS5 within
+       15 % and MP2's against MP1 and MP3. Against signoff's 30 samples of
+       bmult_temp the model gives sigma(I_A) 11.5 % against 12.9 % and
+       sigma(TC_A) 449 against 732 ppm/C (docs/sizer.md, section 6): the
+       currents within 25 %, the TCs not.
    * - W4
      - A 40 000 um2 budget cannot reach 90 % yield
      - medium

@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import benchchar, benchsize, char, design, ekv, layout, loop, proof, render, screen, sizer
+from . import benchchar, benchsize, char, design, ekv, layout, loop, matching, proof, render, screen, sizer
 from .layout import pattern
 from .weighting import SizerError
 
@@ -26,7 +26,7 @@ def parser():
     _design_build(commands.add_parser("netlists", help="render build/cells/CELL.spice"))
     _design_build(commands.add_parser("layout", help="write build/mag/CELL.tcl and build/layout/CELL.json"))
 
-    sub = commands.add_parser("characterise", help="write build/char/DEVICE_CORNER.csv")
+    sub = commands.add_parser("characterise", help="write build/char/DEVICE_CORNER.csv and build/char/matching.toml")
     _design_build(sub)
     sub.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
 
@@ -129,6 +129,7 @@ def main(argv=None):
             layout.main(args.design, args.build)
         elif args.command == "characterise":
             char.main(args.design, args.build, args.jobs)
+            matching.main(args.design, args.build, args.jobs)
         elif args.command == "bench-char":
             benchchar.main(args.design, args.build, args.jobs)
         elif args.command == "fit":
@@ -146,7 +147,7 @@ def main(argv=None):
         elif args.command == "model":
             return model(args)
     except (design.DesignError, pattern.PatternError, char.CharError, ekv.FitError,
-            SizerError, loop.LoopError, screen.ScreenError, proof.ProofError) as err:
+            SizerError, loop.LoopError, screen.ScreenError, proof.ProofError, matching.MatchingError) as err:
         print(f"truebias {args.command}: {err}", file=sys.stderr)
         return 1
     return 0

@@ -201,10 +201,29 @@ class Batch:
         self.is5, self.n5, self.vt5, self.phi5 = strong(lambda s: s.l5, lambda s: w / (s.s5 * s.l5))
         self.is6, self.n6, self.vt6, self.phi6 = strong(lambda s: s.l6, lambda s: w / (s.s6 * s.l6))
         self.ratio = np.array([s.ratio for s in self.subcircuits], dtype=float)[:, None]
+        self.shift12 = np.zeros_like(self.is1)
+
+    def offset(self, dvt1=0.0, dvt2=0.0, dvt5=0.0, dvt6=0.0, b1=0.0, b2=0.0, b5=0.0, b6=0.0,
+               e1=0.0, e6=0.0):
+        """Apply device offsets: threshold shifts dvt in V, current-factor
+        errors b as fractions, and the mirror's errors e1 and e6 of the
+        currents into M1 and M6 against that of M2, as fractions. Each may be
+        a number, a row of subcircuits (shape (n, 1)) or a full array."""
+        self.is1 = self.is1 * (1.0 + b1) / (1.0 + e1)
+        self.is2 = self.is2 * (1.0 + b2)
+        self.is5 = self.is5 * (1.0 + b5)
+        self.is6 = self.is6 * (1.0 + b6) / (1.0 + e6)
+        self.vt1 = self.vt1 + dvt1
+        self.vt5 = self.vt5 + dvt5
+        self.vt6 = self.vt6 + dvt6
+        # M1 and M2 share their gate, so M2's pinch-off moves by the difference
+        self.shift12 = self.shift12 + (np.asarray(dvt1) - np.asarray(dvt2)) / self.n1
+        return self
 
     def arguments(self):
         """Per-point figures, broadcast to one shape, in the order of _voltages."""
-        names = ("ut", "is1", "is2", "is5", "is6", "n1", "n5", "n6", "vt1", "vt5", "vt6", "phi5", "phi6")
+        names = ("ut", "is1", "is2", "is5", "is6", "n1", "n5", "n6", "vt1", "vt5", "vt6", "phi5", "phi6",
+                 "shift12")
         shape_ = self.is1.shape
         return tuple(np.broadcast_to(getattr(self, name), shape_).copy() for name in names)
 
@@ -260,17 +279,18 @@ class Batch:
                         np.where(ok, vg5, nan), np.where(ok, vg1, nan), ok, reason)
 
 
-def _voltages(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6, phi5, phi6):
+def _voltages(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6, phi5, phi6, shift12=0.0):
     vp1 = ut * shape_inverse(current / is1)
-    vds5 = vp1 - ut * shape_inverse(current / is2)
+    vds5 = vp1 + shift12 - ut * shape_inverse(current / is2)
     vg5 = vt6 + ekv.gate_overdrive(ut * shape_inverse(current / is6), n6, phi6)
     vg1 = vt1 + n1 * vp1
     return vds5, vg5, vg1
 
 
-def _gain(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6, phi5, phi6):
+def _gain(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6, phi5, phi6, shift12=0.0):
     """I5 / I - 1, positive between the zero state and the working state."""
-    vds5, vg5, _ = _voltages(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6, phi5, phi6)
+    vds5, vg5, _ = _voltages(current, ut, is1, is2, is5, is6, n1, n5, n6, vt1, vt5, vt6, phi5, phi6,
+                             shift12)
     vp5 = ekv.pinch_off(vg5 - vt5, n5, phi5)
     return is5 * (shape(vp5 / ut) - shape((vp5 - vds5) / ut)) / current - 1.0
 

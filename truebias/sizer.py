@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design as design_file, loop, screen, trim
+from . import design as design_file, loop, matching, mismatch, screen, trim
 from .floorplan import CellSizes, area, cell_table, centroid_ready
 from .pairing import rank_pairs, show, supply_ua
 from .rounding import resolve, whole_units
@@ -25,7 +25,8 @@ from .weighting import CORNERS, SizerError, box_tc, index27
 PREDICTIONS = ("i_a_na", "i_b_na", "weight_a", "weight_b", "gain_g", "i_core_na", "output_ratio",
                "tc_a_ppm", "tc_b_ppm", "tc_diff_ppm", "tc_ppm_tt", "tc_ppm_ss", "tc_ppm_ff", "tc_ppm_sf",
                "tc_ppm_fs", "gm_m1_us", "gm_m2_us", "line_pct_v", "inoise_na", "isupply_ua",
-               "area_um2")
+               "area_um2", "sigma_i_a_pct", "sigma_i_b_pct", "sigma_tc_a_ppm", "sigma_tc_b_ppm",
+               "sigma_core_pct", "yield_pct", "tc_p90_ppm")
 
 
 @dataclass
@@ -188,11 +189,35 @@ def size(model_path, targets_path, build, say=print):
         "inoise_na": math.sqrt(noise) * 1e9,
         "isupply_ua": float(supply_ua(targets, i_a[k], i_b[k], gain)),
         "area_um2": area(cells, units, output, alpha, beta),
+        **mismatch_figures(model, sub_a, sub_b, temps, units, mirror, alpha, beta, say),
     }
     core_table = {"mirror_units": mirror, "alpha_units": trimmed.alpha_units,
                   "beta_units": trimmed.beta_units, **output}
     return Result(targets, units, cells, core_table, prediction, trimmed,
                   [(subs[p.a], subs[p.b], p, i27[p.a], i27[p.b]) for p in pairs[:5]])
+
+
+def mismatch_figures(model, sub_a, sub_b, temps, units, mirror, alpha, beta, say=print):
+    """Sampled mismatch of the chosen cells and the trimmed weights at tt,
+    from the kit's coefficients; printed and predicted, not yet an objective."""
+    try:
+        coefficients = mismatch.coefficients_of(matching.read())
+    except matching.MatchingError as error:
+        raise SizerError(str(error)) from None
+    pair, (nominal_a, sens_a, params_a), (nominal_b, sens_b, params_b) = mismatch.pair_figures(
+        model, "tt", sub_a, sub_b, temps, units, mirror, alpha, beta, coefficients)
+    sigma_i_a, sigma_tc_a = mismatch.cell_sigmas(nominal_a, sens_a, params_a, temps)
+    sigma_i_b, sigma_tc_b = mismatch.cell_sigmas(nominal_b, sens_b, params_b, temps)
+    say(f"size: mismatch at tt over {mismatch.DIES} sampled dies: sigma(I)/I {100 * sigma_i_a:.1f} % (A) and "
+        f"{100 * sigma_i_b:.1f} % (B), sigma(TC) {sigma_tc_a:.0f} and {sigma_tc_b:.0f} ppm/C; the weighted core "
+        f"spreads by {100 * pair.sigma_rel:.1f} %, {pair.lost} dies reach zero, {100 * pair.yield_:.1f} % are at "
+        f"or under {mismatch.TC_LIMIT:g} ppm/C, and the 90th percentile is {pair.tc_p90:.0f} ppm/C")
+    if pair.sigma_rel > mismatch.SIGMA_LIMIT:
+        say(f"size: the core's sigma(I)/I passes {100 * mismatch.SIGMA_LIMIT:g} %, where the linear model no "
+            "longer holds; the sizing for mismatch is not built yet")
+    return {"sigma_i_a_pct": 100 * sigma_i_a, "sigma_i_b_pct": 100 * sigma_i_b, "sigma_tc_a_ppm": sigma_tc_a,
+            "sigma_tc_b_ppm": sigma_tc_b, "sigma_core_pct": 100 * pair.sigma_rel, "yield_pct": 100 * pair.yield_,
+            "tc_p90_ppm": pair.tc_p90}
 
 
 def model_figures(model, sub_a, sub_b, weight_a, weight_b, temps_c, w):

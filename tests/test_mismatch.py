@@ -1,0 +1,174 @@
+# ============================================================================
+# test_mismatch.py   device offsets, loop sensitivities and sampled dies
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from truebias import design as design_file, loop, mismatch, proof, targets as targets_file, weighting
+
+TEMPS = np.array([-20.0, 0.0, 27.0, 50.0, 80.0])
+COEFFICIENTS = {loop.NMOS: (0.007, 0.005), loop.PMOS: (0.0045, 0.004)}
+
+
+@pytest.fixture(scope="module")
+def model():
+    return targets_file.load_model(ROOT / "model" / "ekv_fit.toml")
+
+
+@pytest.fixture(scope="module")
+def cell_a():
+    design = design_file.load(ROOT / "design" / "nanobias.toml")
+    return design, proof.subcircuit_of(design.cells["bmult_a"])
+
+
+# ----------------------------------------------------------------------------
+# Sensitivities against hand figures and a direct solve
+# ----------------------------------------------------------------------------
+
+def test_threshold_of_m1_by_hand(model, cell_a):
+    # in weak inversion I goes as V_DS5 squared, and an offset of M1 adds to V_DS5
+    design, sub = cell_a
+    w = design.units["nmos"].w
+    nominal, sens = mismatch.sensitivities(model, "tt", sub, TEMPS, w, 14, design.units["pmos"].w)
+    found = loop.Batch(model, "tt", [sub], TEMPS, w).solve()
+    hand = 2.0 / found.vds5[0]
+    assert sens["m1"][0] == pytest.approx(hand, rel=0.15)
+    # M1 and M2 share the gate, so their thresholds act with opposite signs
+    assert sens["m2"][0] == pytest.approx(-sens["m1"][0], rel=1e-6)
+    # MP2 feeds both other branches
+    assert sens["mp2"][1] == pytest.approx(-(sens["mp1"][1] + sens["mp3"][1]), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [("dvt1", "b5"), ("b5", "dvt1")])
+def test_linear_model_against_a_direct_solve(model, cell_a, order):
+    # two devices of unequal sensitivity: 1 mV on M1 moves I by about 4 %, 1 % on M5 by about 3 %
+    design, sub = cell_a
+    w = design.units["nmos"].w
+    nominal, sens = mismatch.sensitivities(model, "tt", sub, TEMPS, w, 14, design.units["pmos"].w)
+    steps = {"dvt1": 1e-3, "b5": 0.01}
+    offsets = {name: steps[name] for name in order}
+    direct = loop.Batch(model, "tt", [sub], TEMPS, w).offset(**offsets).solve().current[0]
+    linear = nominal * (1 + sens["m1"][0] * 1e-3 + sens["m5"][1] * 0.01)
+    assert np.all(np.abs(sens["m1"][0] * 1e-3) > 1.2 * np.abs(sens["m5"][1] * 0.01))
+    assert linear == pytest.approx(direct, rel=0.003)
+
+
+# ----------------------------------------------------------------------------
+# Sampled dies
+# ----------------------------------------------------------------------------
+
+def stand_in(sens_a, sens_b, sigma_a, sigma_b):
+    """Two flat cells of one device each, with their offsets and sensitivities."""
+    nominal_a = 40e-9 * (1 + 2000e-6 * (TEMPS - 27))
+    nominal_b = 40e-9 * (1 + 2500e-6 * (TEMPS - 27))
+    params_a = [mismatch.Parameter("a.m1.vt", "m1", "vt", sigma_a), mismatch.Parameter("a.mp2.vt", "mp2", "vt", 0.0),
+                mismatch.Parameter("a.mp2.beta", "mp2", "beta", 0.0)]
+    params_b = [mismatch.Parameter("b.m1.vt", "m1", "vt", sigma_b), mismatch.Parameter("b.mp2.vt", "mp2", "vt", 0.0),
+                mismatch.Parameter("b.mp2.beta", "mp2", "beta", 0.0)]
+    zero = np.zeros_like(TEMPS)
+    sa = {"m1": (sens_a, zero), "mp2": (zero, zero)}
+    sb = {"m1": (sens_b, zero), "mp2": (zero, zero)}
+    weights = [mismatch.Parameter(n, n.split(".")[0], n.split(".")[1], 0.0)
+               for n in ("alpha.vt", "alpha.beta", "beta.vt", "beta.beta")]
+    return nominal_a, nominal_b, sa, sb, params_a, params_b, weights
+
+
+def test_sample_does_not_depend_on_the_order_of_the_offsets():
+    nominal_a, nominal_b, sa, sb, pa, pb, weights = stand_in(np.full(5, 40.0), np.full(5, 10.0), 2e-3, 1e-3)
+    gm = np.full(5, 25.0)
+    one = mismatch.sample(nominal_a, nominal_b, sa, sb, (5.0, 4.0), pa, pb, weights, gm, gm, dies=500)
+    two = mismatch.sample(nominal_a, nominal_b, sa, sb, (5.0, 4.0), pa[::-1], pb[::-1], weights[::-1], gm, gm,
+                          dies=500)
+    assert np.array_equal(one, two)
+
+
+def test_sampled_spread_by_hand():
+    # an offset that scales cell A alone by 1 + 40 x 2 mV = 8 % a sigma gives the
+    # output 5 x 40 / (5 x 40 - 4 x 40) = 5 times that at 27 C
+    nominal_a, nominal_b, sa, sb, pa, pb, weights = stand_in(np.full(5, 40.0), np.zeros(5), 2e-3, 0.0)
+    gm = np.zeros(5)
+    out = mismatch.sample(nominal_a, nominal_b, sa, sb, (5.0, 4.0), pa, pb, weights, gm, gm, dies=20000)
+    assert np.std(out[:, 2]) / np.mean(out[:, 2]) == pytest.approx(5 * 0.08, rel=0.03)
+
+
+def test_sum_of_squares_and_sampled_figure_disagree():
+    # the weighted output's TC is far from linear in the offsets: a root sum
+    # of squares of the TC slopes puts the 90th percentile well under the
+    # sampled one, whose dies near zero output have a steep TC
+    nominal_a, nominal_b, sa, sb, pa, pb, weights = stand_in(np.full(5, 40.0), np.full(5, -30.0), 2e-3, 2e-3)
+    gm = np.zeros(5)
+    out = mismatch.sample(nominal_a, nominal_b, sa, sb, (5.0, 4.0), pa, pb, weights, gm, gm)
+    sampled = mismatch.figures_of(out, TEMPS)
+    nominal_out = 5.0 * nominal_a - 4.0 * nominal_b
+    nominal_tc = float(mismatch.box_tcs(nominal_out[None, :], TEMPS)[0])
+    # TC slope of each offset by a small step, then 1.28 sigma of their sum of squares
+    step = 1e-6
+    slopes = []
+    for sens, weight, nominal, sigma in ((40.0, 5.0, nominal_a, 2e-3), (-30.0, -4.0, nominal_b, 2e-3)):
+        moved = nominal_out + weight * nominal * sens * step
+        slopes.append((float(mismatch.box_tcs(moved[None, :], TEMPS)[0]) - nominal_tc) / step * sigma)
+    linear_p90 = nominal_tc + 1.2816 * math.sqrt(sum(s * s for s in slopes))
+    print(f"nominal {nominal_tc:.0f}, linear 90th percentile {linear_p90:.0f}, sampled {sampled.tc_p90:.0f} ppm/C")
+    assert sampled.tc_p90 > 1.5 * linear_p90
+
+
+def test_lost_die_counts_as_failed():
+    outputs = np.tile(10e-9 * (1 + 50e-6 * (TEMPS - 27)), (10, 1))
+    outputs[3, 0] = -1e-12
+    found = mismatch.figures_of(outputs, TEMPS)
+    assert found.lost == 1 and found.yield_ == pytest.approx(0.9)
+    assert math.isinf(found.tcs[3])
+
+
+@pytest.mark.parametrize("lost, p90_finite", [(1, True), (2, False)])
+def test_ninetieth_percentile_with_lost_dies(lost, p90_finite):
+    # ten dies: one lost leaves the ninth finite, two put it at infinity
+    outputs = np.array([10e-9 * (1 + k * 10e-6 * (TEMPS - 27)) for k in range(10)])
+    for k in range(lost):
+        outputs[k, 0] = -1e-12
+    found = mismatch.figures_of(outputs, TEMPS)
+    assert math.isfinite(found.tc_p90) == p90_finite
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "flat"])
+def test_figures_refuse_garbled_outputs(bad):
+    outputs = np.tile(10e-9 * (1 + 50e-6 * (TEMPS - 27)), (20, 1))
+    if bad == "nan":
+        outputs[4, 2] = np.nan
+    elif bad == "short":
+        outputs = outputs[:3]
+    else:
+        outputs = outputs[0]
+    with pytest.raises(weighting.SizerError, match="not all numbers"):
+        mismatch.figures_of(outputs, TEMPS)
+
+
+@pytest.mark.parametrize("sigma, ok", [(0.0999, True), (0.1001, False), (math.nan, False)])
+def test_sigma_limit_just_inside_and_just_past(sigma, ok):
+    figures = mismatch.Figures(1.0, 10.0, sigma, 0, np.zeros(1))
+    if ok:
+        assert mismatch.check_sigma(figures) is figures
+    else:
+        with pytest.raises(weighting.SizerError, match="linear model no longer holds"):
+            mismatch.check_sigma(figures)
+
+
+def test_device_sigma_by_hand():
+    # M1 of 4 units of 0.5 x 5 um: 7 mV / sqrt(10) and 0.5 % / sqrt(10)
+    vt, beta = mismatch.device_sigma(COEFFICIENTS, loop.NMOS, 0.5, 5.0, 4)
+    assert vt == pytest.approx(0.007 / math.sqrt(10), rel=1e-12)
+    assert beta == pytest.approx(0.005 / math.sqrt(10), rel=1e-12)
+
+
+def test_geometry_draws_fall_with_instances_not_units():
+    # 3 nm on W = 0.5 um is 0.6 %, once per instance
+    coefficients = {loop.NMOS: (0.007, 0.005, 0.003, 0.003)}
+    _, one = mismatch.device_sigma(coefficients, loop.NMOS, 0.5, 10.0, 20, instances=1)
+    _, stack = mismatch.device_sigma(coefficients, loop.NMOS, 0.5, 10.0, 20, instances=20)
+    factuo = 0.005 / math.sqrt(100)
+    assert one == pytest.approx(math.sqrt(factuo ** 2 + 0.006 ** 2 + 0.0003 ** 2), rel=1e-9)
+    assert stack == pytest.approx(math.sqrt(factuo ** 2 + (0.006 ** 2 + 0.0003 ** 2) / 20), rel=1e-9)

@@ -46,9 +46,9 @@ Each stage reads files and writes files that the next stage reads. The renderer 
 
 | Stage | Reads | Writes | Command |
 | --- | --- | --- | --- |
-| Characterisation | kit models, design/nanobias.toml (unit widths), templates/char | build/char/DEVICE_CORNER.csv, build/char/DEVICE_noise.txt | `make characterise` |
+| Characterisation | kit models and mismatch library, design/nanobias.toml (unit widths), templates/char, templates/matching | build/char/DEVICE_CORNER.csv, build/char/DEVICE_noise.txt, build/char/matching.toml | `make characterise` |
 | Fit | build/char | model/ekv_fit.toml (committed, generated) | `make fit` |
-| Sizer | design/targets.toml, model/ekv_fit.toml, build/char (gds tables), templates/cells | design/nanobias.toml (committed, generated), build/size | `make size` |
+| Sizer | design/targets.toml, model/ekv_fit.toml, build/char (gds tables), the kit's mismatch library, templates/cells | design/nanobias.toml (committed, generated), build/size | `make size` |
 | Rendering | design/nanobias.toml, templates/cells, templates/benches | build/cells/CELL.spice, build/benches/bmult_pair.sp | `make netlists` |
 | Layout | design/nanobias.toml | build/mag/CELL.tcl, build/layout/CELL.json, build/gds/CELL.gds | `make layout` |
 | Proof | design/nanobias.toml (predictions), build/cells, tests/proof_misses.txt | build/proof | `make proof` |

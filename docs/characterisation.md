@@ -92,6 +92,26 @@ The two gm misses lie at the minimum of a pMOS drain current at VDS = 3.6 V, whe
 
 The 10 mV case fails as it must, but only by 0.08 %, because the error of a 10 mV central difference is about (10 mV / n U_T)^2 / 6, which is 2.1 % at -20 C for n = 1.3, and not 7 % as the plan estimated.
 
-## 5 Run time
+## 5 Matching
+
+The mismatch coefficients of sg13_hv_nmos and sg13_hv_pmos are read from the kit by `make characterise` and are not typed into the project. sg13g2_moshv_mismatch.lib holds them, and sg13g2_moshv_mod_mismatch.lib draws delvto and factuo of every instance with sigma = A / sqrt(m W L), W and L in um. The reader refuses a kit whose model file draws them in any other form or whose section mos_tt_mismatch does not include both files. It writes the coefficients to build/char/matching.toml together with the file they came from. The table gives the coefficients of this kit.
+
+| Device | A_VT (mV um) | A_beta (% um) | W and L sigma per instance (nm) |
+| --- | --- | --- | --- |
+| sg13_hv_nmos | 7.0 | 0.50 | 3 |
+| sg13_hv_pmos | 4.5 | 0.40 | 3 |
+
+A Monte Carlo in `make characterise` confirms each coefficient in section mos_tt_mismatch at 27 C, with 400 pairs of unit devices per deck, one deck per device and length, and fixed seeds. Each device is diode-connected and carries 10 nA and then 10 uA per square. The two VGS differences of a pair give delta VT and delta beta / beta through dVGS = dVT - (dbeta / beta) / (gm/ID), with gm/ID taken from a nominal device at each current. Each sigma must lie within 15 % of sqrt(2) times the figure of one device. The table gives the figures that tests/test_matching.py prints under `pytest -s`.
+
+| Device | L (um) | sigma(dVT), kit (mV) | Monte Carlo (mV) | sigma(dbeta/beta), kit (%) | Monte Carlo (%) |
+| --- | --- | --- | --- | --- | --- |
+| sg13_hv_nmos | 5 | 6.26 | 6.06 | 0.447 | 0.453 |
+| sg13_hv_nmos | 10 | 4.43 | 4.37 | 0.316 | 0.318 |
+| sg13_hv_pmos | 5 | 2.85 | 2.92 | 0.253 | 0.245 |
+| sg13_hv_pmos | 10 | 2.01 | 1.87 | 0.179 | 0.183 |
+
+Note that the kit also draws W and L of every instance with a sigma of 3 nm, once per instance whatever m is. The confirmation decks set these draws to zero, because at the unit widths they outweigh the factuo term, and the sizer's mismatch model adds them per netlist instance (docs/sizer.md, section 6). With them on, sigma(dbeta/beta) of a unit pair is 0.83 % for the nMOS at both lengths and 0.43 % to 0.49 % for the pMOS, while sigma(dVT) stays within 8 % of the kit figure. These last figures come from one run of matching.confirm with the W and L draws left on, and no test makes them.
+
+## 6 Run time
 
 `make bench-char` runs the whole grid on every core and then the same kind of point as one deck for each bias point on a small subset (both devices, tt, 27 C, VDS = 1 V, L = 10 um, VGS every 100 mV). It is not a timed test, and its figures are given in the release notes of each change.

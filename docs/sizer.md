@@ -144,3 +144,18 @@ Two damaged copies of model/ekv_fit.toml test the proof against a model error, e
 `make bench-size` times the model search over all 1 920 candidates at tt against one ngspice deck a candidate for 12 candidates spread over those that hold the working state, and then the short and the full screen of the sizer side by side. It is a benchmark and not a test. One run on 8 cores of an otherwise idle machine, made for this release, gave 1.761 ms a candidate for the model (0.420 ms with the model of the previous release) and 0.20 s to 0.66 s a candidate for ngspice, a ratio of 115 to 373. The short screen took 11.4 s for 80 subcircuits and the full screen 72.4 s for 520, with rank correlations of 0.3745 and 0.4068, and the 80 subcircuits of both gave the same currents. The model is now closer in current, for example 42.85 nA against 55.33 nA for K2/K1 = 4, M1 4 x 10 um, M5 3 x 9 um, M6 10 x 10 um, but it still misses by up to 30 % on some candidates.
 
 `time make size` took 2 min 13 s on 8 cores for this release, against 2 min 26 s for the previous release (bfcfafc) on the same machine and tables, each the only job running. Most of it is the 2 600 screening runs of the full screen, which the short screen would cut to 400 where the model's rank correlation allows it.
+
+## 6 Mismatch
+
+The sizer predicts the spread of both cells and of the weighted core from the kit's matching coefficients (docs/characterisation.md, section 5). The loop is solved again with a threshold step of 1 mV and a current-factor step of 1 % on each current-setting device in turn, and the central differences give each offset's effect on I_A(T) and I_B(T) at every temperature. M1 and M2 share their gate, so their thresholds act through the difference of their pinch-off voltages. The pMOS mirror enters as the errors of the currents into M1 and M6 against the diode MP2, each gm / I times a threshold difference less a current-factor difference. The cascodes pass the current of the device under them and are left out. The alpha and beta copies mirror each cell's MP2 and carry their own offsets. Each device's sigma is A / sqrt(m W L), with the kit's W and L draws added once per netlist instance.
+
+From that linear model, 4 000 dies are drawn with a fixed seed, and each die's weighted core is formed over temperature. A die whose core reaches zero is lost, counts as failed and takes an infinite TC. The figures are the yield at 400 ppm/C, the 90th-percentile box TC and sigma(I)/I of the core at 27 C. The table compares the model with signoff's Monte Carlo of bmult_temp on the cells of this release (`signoff sim signoff/nanobias.toml bmult_temp --corner tt --schematic --samples 30`, of which 29 samples gave I_A and TC_A and 30 gave I_B and TC_B).
+
+| Figure at tt | Model, 4 000 dies | signoff, 30 samples |
+| --- | --- | --- |
+| sigma(I_A) / I_A | 11.5 % | 12.9 % |
+| sigma(I_B) / I_B | 13.4 % | 13.9 % |
+| sigma(TC_A) | 449 ppm/C | 732 ppm/C |
+| sigma(TC_B) | 546 ppm/C | 788 ppm/C |
+
+The current spreads agree within 11 %, but the TC spreads are 31 % to 39 % low, which is the temperature error of the model of section 2 seen through its offsets. For the weighted core the model gives sigma(I)/I of 70.9 %, 518 of the 4 000 dies reach zero, 1.7 % are at or under 400 ppm/C, and the 90th percentile is infinite. That spread is seven times the 10 % up to which the linear model holds, so the sizer prints a warning. The sizing for mismatch, with area spent on M1, M2 and the mirror and G chosen for the 90th-percentile TC, is not built yet, nor are the bench's yield figure and the proof's comparison with signoff's Monte Carlo. The figures are written under [prediction] as sigma_i_a_pct, sigma_i_b_pct, sigma_tc_a_ppm, sigma_tc_b_ppm, sigma_core_pct, yield_pct and tc_p90_ppm.
