@@ -458,4 +458,8 @@ the named test prints.
      - high
      - bmult_pair prints a 0/1 yield figure per sample, and mc500 runs the
        temp bench too.
-     - Not built yet: the yield figure comes with the mismatch change.
+     - tests/test_benches.py: outputs below zero at the cold and at the hot
+       end print 0 and are kept, and TCs of 396 and 404 ppm/C print 1 and
+       0. Pass. The stretch row bmult_pair_yield reads 4 of 30 in
+       `signoff run`, all 30 samples counted. mc500 on the temp bench is
+       not built yet.

@@ -27,14 +27,34 @@ def holds(run, bench, cell):
     """True when the cell's gate passed, False when it refused the cell.
 
     The pair bench prints no figure of either cell, so there the gate's own
-    printed value is read instead."""
+    printed value is read instead, and a refused cell must leave a counted
+    sample with a yield of 0."""
     measure, figure = GATES[(bench, cell)]
     passed = run.passed(measure) if figure is None else figure in run.figures
+    if bench == PAIR:
+        assert counted(run), run.log
     if passed:
         assert not run.refused(measure), run.log
         return True
     assert run.refused(measure), run.log
+    if bench == PAIR:
+        assert run.figures["yield_pair"] == 0
     return False
+
+
+def counted(run):
+    """True when signoff would keep the pair run as a sample.
+
+    signoff voids a run on any ngspice error, and on a failed measure that
+    another line of the deck reads. A failed gate is allowed only because no
+    other line reads it. The gates' lines do not depend on the weights, so
+    the deck is rendered with one pair of them."""
+    deck = "\n".join(line for line in pair_deck(26, 20).splitlines() if not line.startswith("*"))
+    failed = re.findall(r"^\s*meas dc (\w+) .* failed!$", run.log, re.M)
+    read = [name for name in failed if len(re.findall(rf"(?<![\w.]){name}\b", deck)) > 1]
+    errors = [line for line in run.log.splitlines()
+              if re.match(r"\s*(error|warning)", line, re.I) and not re.match(r"\s*error: measure\s", line, re.I)]
+    return run.status == 0 and not read and not errors and "yield_pair" in run.figures
 
 
 # ----------------------------------------------------------------------------
@@ -154,8 +174,9 @@ def pair_deck(alpha, beta, mirror=14, i_trim=20.0):
     return render.render_pair_bench(nanobias)
 
 
-@pytest.mark.parametrize("alpha, beta", [(26, 20), (20, 12)])
-def test_pair_figures_match_hand_calculation(tmp_path, alpha, beta):
+# 105 ppm/C and 667 ppm/C, on each side of the 400 ppm/C of the yield
+@pytest.mark.parametrize("alpha, beta, passes", [(26, 20, 1), (20, 12, 0)])
+def test_pair_figures_match_hand_calculation(tmp_path, alpha, beta, passes):
     # stand-ins of 30 nA at 2000 ppm/C and 20 nA at 4000 ppm/C, both lines:
     # the output is a line too, so its box TC is its slope over its 27 C value
     run = run_bench(tmp_path, "bmult_pair.sp", deck_text=pair_deck(alpha, beta))
@@ -166,19 +187,23 @@ def test_pair_figures_match_hand_calculation(tmp_path, alpha, beta):
     assert run.figures["i_pair_na"] == pytest.approx(out, rel=1e-4)
     assert run.figures["tc_pair_ppm"] == pytest.approx(abs(slope) / out * 1e6, rel=1e-3)
     assert run.figures["dev_pair_pct"] == pytest.approx((out / 20.0 - 1) * 100, rel=1e-3)
+    assert run.figures["yield_pair"] == passes
 
 
 def test_pair_refuses_a_cell_out_of_its_working_state(tmp_path):
     run = run_bench(tmp_path, "bmult_pair.sp", deck_text=pair_deck(26, 20), a_i0=500e-9, a_g5=3.25, a_n=3)
     assert "tc_pair_ppm" not in run.figures
     assert run.refused("gate_a")
+    assert counted(run) and run.figures["yield_pair"] == 0
 
 
 def test_pair_refuses_a_negative_output(tmp_path):
-    # 14 / 14 x 30 nA - 28 / 14 x 20 nA = -10 nA
+    # 14 / 14 x 30 nA - 28 / 14 x 20 nA = -10 nA, whose box TC would come out
+    # negative and so below 400 ppm/C
     run = run_bench(tmp_path, "bmult_pair.sp", deck_text=pair_deck(14, 28))
     assert "tc_pair_ppm" not in run.figures
     assert run.refused("gate_out")
+    assert counted(run) and run.figures["yield_pair"] == 0
 
 
 def test_pair_bench_follows_the_trim():
@@ -258,3 +283,49 @@ def test_pair_bad_cell_fails(tmp_path, cells, message):
     assert run.status != 0 and not run.figures
     assert message in run.log
     assert not run.passed("gate_a") and not run.passed("gate_b")
+
+
+# ----------------------------------------------------------------------------
+# Weighted pair bench, 0/1 yield of a sample
+# ----------------------------------------------------------------------------
+
+# with weights 26/14 and 20/14 the output at 27 C is 380/14 nA, and cell B
+# keeps its 4000 ppm/C
+OUT27_NA = (26 * 30.0 - 20 * 20.0) / 14
+
+
+def output_slope_tc(slope_na):
+    """TC of cell A that gives the weighted output this slope in nA per C."""
+    return (14 * slope_na + 20 * 20.0 * NOMINAL["b_tc"]) / (26 * 30.0)
+
+
+# the output is a line that ends at share x its 27 C value at one end, so it
+# is negative there alone, or just above zero with a box TC far over 400
+@pytest.mark.parametrize("half", ["cold", "hot"])
+@pytest.mark.parametrize("share, positive", [(0.01, True), (-0.01, False)])
+def test_pair_yield_counts_a_negative_end_as_lost(tmp_path, half, share, positive):
+    slope = OUT27_NA * (share - 1) / (SWEEP_END[half] - 27)
+    run = run_bench(tmp_path, PAIR, deck_text=pair_deck(26, 20), a_tc=output_slope_tc(slope))
+    assert counted(run), run.log
+    assert run.figures["yield_pair"] == 0
+    assert ("tc_pair_ppm" in run.figures) == positive
+    assert bool(run.refused("gate_out")) != positive
+    if positive:
+        assert run.figures["tc_pair_ppm"] > 10000
+
+
+# a rising output is lowest at -20 C and a falling one at 80 C
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("tc_ppm, passes", [(396.0, 1), (404.0, 0)])
+def test_pair_yield_tc_limit(tmp_path, sign, tc_ppm, passes):
+    slope = sign * tc_ppm * 1e-6 * OUT27_NA
+    run = run_bench(tmp_path, PAIR, deck_text=pair_deck(26, 20), a_tc=output_slope_tc(slope))
+    assert run.clean and counted(run), run.log
+    assert run.figures["tc_pair_ppm"] == pytest.approx(tc_ppm, rel=1e-3)
+    assert run.figures["yield_pair"] == passes
+
+
+def test_pair_yield_of_the_nominal_stand_ins(tmp_path):
+    run = run_bench(tmp_path, PAIR, deck_text=pair_deck(26, 20))
+    assert run.clean and counted(run), run.log
+    assert run.figures["yield_pair"] == 1

@@ -92,4 +92,4 @@ The figures below come from `signoff run signoff/nanobias.toml` on the extracted
 | TC of that output, box (ppm/C) | 45.9 | 45.2 | 25.0 | 46.7 | 37.4 | at most 400, own target 150, stretch 100 |
 | That output against the trim's 16.52 nA (%) | -0.015 | | | | | -5 to 5 at tt |
 
-The last three lines come from bmult_pair, a bench that make netlists renders from templates/benches with the trimmed weights of design/nanobias.toml. It weights the two extracted cells' currents in arithmetic, because the core is not drawn yet. The line rows give each subcircuit its share of the core's 1.0 %/V. The subtraction can add the two sensitivities with a gain of up to 2G - 1, which is 8 at the plan's G of 4.5. The drawn areas are 24 747 um2 and 23 510 um2 (section 3), against 37 212 um2 each in the previous release and 12 112 um2 and 10 077 um2 for the first cut of commit 0b65d8b. Most of the growth over the first cut is the 14-unit mirror devices that the weights need.
+The last three lines come from bmult_pair, a bench that make netlists renders from templates/benches with the trimmed weights of design/nanobias.toml. It weights the two extracted cells' currents in arithmetic, because the core is not drawn yet. bmult_pair also prints yield_pair in every run. It is 1 when both cells hold their working state, the weighted output stays above zero at every step from -20 C to 80 C and its box TC is at most 400 ppm/C, and 0 otherwise, so a sample whose output reaches zero counts as a failed die and is never dropped. The stretch row bmult_pair_yield takes the mean over 30 mismatch samples at tt and gates nothing. `signoff sim signoff/nanobias.toml bmult_pair --corner tt --schematic --samples 30` gives 0.067 (2 of 30 samples), with seven samples at zero or below and 21 of the other 23 above 400 ppm/C, and `signoff run` gives 0.133 (4 of 30) on the extracted netlists. The line rows give each subcircuit its share of the core's 1.0 %/V. The subtraction can add the two sensitivities with a gain of up to 2G - 1, which is 8 at the plan's G of 4.5. The drawn areas are 24 747 um2 and 23 510 um2 (section 3), against 37 212 um2 each in the previous release and 12 112 um2 and 10 077 um2 for the first cut of commit 0b65d8b. Most of the growth over the first cut is the 14-unit mirror devices that the weights need.
