@@ -427,8 +427,9 @@ the named test prints.
        90th percentile at 1 281 ppm/C and the sampled dies at 3 141 ppm/C,
        the linear model against a direct solve within 0.3 %, and the 10 %
        limit just inside and just past. Pass. `make size` prints the sampled
-       figures. The rejection and the comparison with signoff's Monte Carlo
-       are not built yet.
+       figures, and `make proof` compares them with its own 30 dies; the
+       yield (1.7 % against 5 of 30) is a listed miss. The rejection of a
+       pair past 10 % is not built yet.
    * - W2
      - Nominal TC plus three sigmas ranks against the yield goal
      - medium
@@ -444,8 +445,9 @@ the named test prints.
        tests/test_mismatch.py checks M1's slope against 2 / V_DS5 within
        15 % and MP2's against MP1 and MP3. Against signoff's 30 samples of
        bmult_temp the model gives sigma(I_A) 11.5 % against 12.9 % and
-       sigma(TC_A) 449 against 732 ppm/C (docs/sizer.md, section 6): the
-       currents within 25 %, the TCs not.
+       sigma(TC_A) 449 against 732 ppm/C (docs/sizer.md, section 6), and
+       `make proof` holds the four spreads against its own 30 dies within
+       25 %: the currents pass, the TCs are listed misses at -45 %.
    * - W4
      - A 40 000 um2 budget cannot reach 90 % yield
      - medium

@@ -92,8 +92,10 @@ def planted_rows(tmp_path):
     netlists = {name: (BUILD / "cells" / f"{name}.spice").read_text() for name in ("bmult_a", "bmult_b")}
     current, points = proof.sweep_cells(design, netlists, planted, targets, tmp_path / "build", 2)
     simulated = proof.figures_from(design, targets, current, points)
+    dies = proof.monte_carlo(design, netlists, planted, targets, tmp_path / "build", 2)
+    simulated.update(proof.mc_figures(design, temps, dies))
     predicted = proof.predictions(design)
-    return (design, targets, temps, current, points, predicted,
+    return (design, targets, temps, (current, dies), points, predicted,
             proof.judge({**predicted, **clean}, simulated), proof.judge({**predicted, **moved}, simulated))
 
 
@@ -109,7 +111,7 @@ def test_planted_tc_a_error_is_flagged(tmp_path):
 
 
 def test_planted_tc_a_error_is_trimmed(tmp_path):
-    design, targets, temps, current, points, predicted, clean_rows, _ = planted_rows(tmp_path)
+    design, targets, temps, (current, dies), points, predicted, clean_rows, _ = planted_rows(tmp_path)
     listed = proof.read_misses(ROOT / "tests" / "proof_misses.txt")
     assert proof.compare(clean_rows, listed) == ([], [])
 
@@ -121,7 +123,9 @@ def test_planted_tc_a_error_is_trimmed(tmp_path):
     short_design = design_file.load(ROOT / "design" / "nanobias.toml")
     short_design.trim["beta_units"] -= 1
     clean = {row.figure: row.predicted for row in clean_rows}
-    short = proof.judge({**predicted, **clean}, proof.figures_from(short_design, targets, current, points))
+    short_figures = proof.figures_from(short_design, targets, current, points)
+    short_figures.update(proof.mc_figures(short_design, temps, dies))
+    short = proof.judge({**predicted, **clean}, short_figures)
     unlisted, _ = proof.compare(short, listed)
     print(f"flagged with one beta unit less: {unlisted}")
     assert "trim_i_core_na tt" in unlisted

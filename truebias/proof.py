@@ -16,8 +16,10 @@ from .weighting import CORNERS, SizerError, box_tc, index27
 
 # relative error allowed for each kind of figure, and the difference in
 # ppm/C allowed for a weighted TC
-TOLERANCE = {"current": 0.15, "gm": 0.15, "tc": 0.25, "line": 0.30, "trim_current": 0.02}
+TOLERANCE = {"current": 0.15, "gm": 0.15, "tc": 0.25, "line": 0.30, "trim_current": 0.02, "sigma": 0.25}
 PPM_TOLERANCE = {"weighted": 150.0, "trim_tc": 10.0}
+# kinds held in percentage points, within the binomial spread of the samples
+POINTS = {"yield"}
 
 # The trim's figures come from ngspice on the same netlists and the same
 # temperature grid, so they are held far tighter than the model's.
@@ -26,7 +28,14 @@ ROWS = ([("i_a_na", "tt", "current"), ("i_b_na", "tt", "current"), ("i_core_na",
          ("tc_a_ppm", "tt", "tc"), ("tc_b_ppm", "tt", "tc"), ("tc_diff_ppm", "tt", "tc")]
         + [(f"tc_ppm_{corner}", corner, "weighted") for corner in CORNERS]
         + [("line_pct_v", "tt", "line"), ("trim_i_core_na", "tt", "trim_current")]
-        + [(f"trim_tc_ppm_{corner}", corner, "trim_tc") for corner in CORNERS])
+        + [(f"trim_tc_ppm_{corner}", corner, "trim_tc") for corner in CORNERS]
+        + [(f"sigma_{figure}", "tt", "sigma") for figure in ("i_a_pct", "i_b_pct", "tc_a_ppm", "tc_b_ppm")]
+        + [("yield_pct", "tt", "yield")])
+
+# the mismatch figures come from a Monte Carlo of the rendered cells at tt
+MC_SAMPLES = 30
+MC_SEED = 1
+YIELD_TC = 400.0
 
 RUN_TIMEOUT_S = 120
 
@@ -53,6 +62,8 @@ class Row:
 
     @property
     def tolerance(self):
+        if self.kind in POINTS:
+            return f"{self.limit:.1f} points"
         return f"{self.limit:g} ppm/C" if self.kind in PPM_TOLERANCE else f"{100 * self.limit:g} %"
 
     @property
@@ -73,6 +84,10 @@ def verdict(figure, corner, kind, predicted, simulated):
     if kind in PPM_TOLERANCE:
         error = predicted - simulated
         limit = PPM_TOLERANCE[kind]
+        return Row(figure, corner, predicted, simulated, error, limit, abs(error) > limit, kind)
+    if kind in POINTS:
+        error = predicted - simulated
+        limit = binomial_spread(predicted, MC_SAMPLES)
         return Row(figure, corner, predicted, simulated, error, limit, abs(error) > limit, kind)
     if kind not in TOLERANCE:
         raise ProofError(f"{figure}: no tolerance for a figure of kind {kind!r}")
@@ -106,7 +121,17 @@ def predictions(design):
     return {**design.prediction, **{f"trim_{name}": trim[name] for name in wanted}}
 
 
+def binomial_spread(percent, samples):
+    """Two sigma, in percentage points, of a yield of percent measured on
+    samples dies; the yield is held one die from 0 and from all, so that a
+    predicted 0 % still leaves room for one die."""
+    p = min(max(percent / 100.0, 1.0 / samples), 1.0 - 1.0 / samples)
+    return 200.0 * math.sqrt(p * (1.0 - p) / samples)
+
+
 def _error_text(kind, error):
+    if kind in POINTS:
+        return f"{error:+.1f} points"
     if kind == "trim_tc":
         return f"{error:+.1f} ppm/C"
     return f"{error:+.0f} ppm/C" if kind in PPM_TOLERANCE else f"{100 * error:+.1f} %"
@@ -136,7 +161,7 @@ def read_misses(path):
             raise ProofError(f"{path}:{number}: '{key}' is no figure and corner of the proof")
         if key in listed:
             raise ProofError(f"{path}:{number}: '{key}' is listed twice")
-        unit = "ppm/C" if kinds[key] in PPM_TOLERANCE else "%"
+        unit = "ppm/C" if kinds[key] in PPM_TOLERANCE else "points" if kinds[key] in POINTS else "%"
         value, _, written = fields[1].partition(" ")
         try:
             error = float(value)
@@ -144,7 +169,7 @@ def read_misses(path):
             raise ProofError(f"{path}:{number}: error '{fields[1]}' is not a number") from None
         if written != unit or not math.isfinite(error):
             raise ProofError(f"{path}:{number}: error '{fields[1]}' must be a number in {unit}")
-        listed[key] = (error if unit == "ppm/C" else error / 100, fields[2])
+        listed[key] = (error / 100 if unit == "%" else error, fields[2])
     return listed
 
 
@@ -262,10 +287,9 @@ def read_sweep(path, grid):
     return data
 
 
-def sweep_cells(design, netlists, model, targets, build, jobs):
-    """Temperature sweeps of both cells at every corner, of shape (corners,
-    cells, temps), and the operating point and supply sweep of each at tt.
-    The model's node voltages are the nodesets."""
+def _entries(design, netlists, model, targets, corners):
+    """Names, subcircuits and (name, netlist, nodesets by corner) of both
+    cells, with the model's node voltages as nodesets."""
     temps = np.asarray(targets.temps_c)
     units = design.units
     names = ("bmult_a", "bmult_b")
@@ -277,12 +301,56 @@ def sweep_cells(design, netlists, model, targets, build, jobs):
     entries = []
     for index, name in enumerate(names):
         nodes = {}
-        for corner in CORNERS:
+        for corner in corners:
             solution = loop.solve(model, corner, [subs[index]], temps, units["nmos"].w)
             if not solution.ok.all():
                 raise ProofError(f"the model finds no working state of {name} at {corner} for the nodesets")
             nodes[corner] = screen.nodes_of(solution, 0, targets.vdd, model, corner, mirror, units)
         entries.append((name, netlists[name], nodes))
+    return names, subs, entries
+
+
+def monte_carlo(design, netlists, model, targets, build, jobs):
+    """Currents of both cells over MC_SAMPLES dies at tt, shape (samples,
+    cells, temps), each cell with its own fixed seeds."""
+    _, _, entries = _entries(design, netlists, model, targets, ("tt",))
+    tt = [(name, netlist, nodes["tt"]) for name, netlist, nodes in entries]
+    current = screen.monte_carlo(tt, targets.vdd, targets.temps_c, Path(build) / "proof" / "mc", jobs,
+                                 MC_SAMPLES, MC_SEED)
+    if not np.isfinite(current).all():
+        raise ProofError("a Monte Carlo sweep of the proof holds a current that is not a number")
+    return current
+
+
+def mc_figures(design, temps_c, current):
+    """Spread of each cell and the trimmed pair's yield at 400 ppm/C over
+    the sampled dies; a die whose output reaches zero counts as failed."""
+    temps_c = np.asarray(temps_c, dtype=float)
+    samples = len(current)
+    if current.ndim != 3 or current.shape[1] != 2 or samples < 3:
+        raise ProofError(f"Monte Carlo currents of shape {current.shape}, expected (samples, 2, temps)")
+    k = index27(temps_c)
+    span = temps_c[-1] - temps_c[0]
+    figures = {}
+    for index, cell in enumerate(("a", "b")):
+        i27 = current[:, index, k]
+        tcs = box_tc(current[:, index], temps_c)
+        figures[(f"sigma_i_{cell}_pct", "tt")] = float(100 * np.std(i27, ddof=1) / np.mean(i27))
+        figures[(f"sigma_tc_{cell}_ppm", "tt")] = float(np.std(tcs, ddof=1))
+    trim_a, trim_b = trim_weights(design)
+    out = trim_a * current[:, 0] - trim_b * current[:, 1]
+    positive = out.min(axis=1) > 0
+    tcs = np.where(positive, (out.max(axis=1) - out.min(axis=1)) / (np.abs(out[:, k]) * span) * 1e6, np.inf)
+    figures[("yield_pct", "tt")] = float(100 * np.count_nonzero(tcs <= YIELD_TC) / samples)
+    return figures
+
+
+def sweep_cells(design, netlists, model, targets, build, jobs):
+    """Temperature sweeps of both cells at every corner, of shape (corners,
+    cells, temps), and the operating point and supply sweep of each at tt.
+    The model's node voltages are the nodesets."""
+    temps = np.asarray(targets.temps_c)
+    names, subs, entries = _entries(design, netlists, model, targets, CORNERS)
     current, vds5, vg5 = screen.sweep(entries, targets.vdd, temps, Path(build) / "proof" / "temp", jobs)
     for index, name in enumerate(names):
         state = screened(current[:, index], vds5[:, index], vg5[:, index], subs[index].ratio,
@@ -301,7 +369,10 @@ def sweep_cells(design, netlists, model, targets, build, jobs):
 
 def simulate(design, netlists, model, targets, build, jobs):
     """Figures of the rendered cells, keyed (figure, corner)."""
-    return figures_from(design, targets, *sweep_cells(design, netlists, model, targets, build, jobs))
+    figures = figures_from(design, targets, *sweep_cells(design, netlists, model, targets, build, jobs))
+    figures.update(mc_figures(design, targets.temps_c,
+                              monte_carlo(design, netlists, model, targets, build, jobs)))
+    return figures
 
 
 def trim_weights(design):

@@ -122,7 +122,12 @@ The first table is the output of `make JOBS=8 proof` on this release, after `mak
 | tc_ppm_fs | fs | 3177 | 25.45 | +3152 ppm/C | 150 ppm/C | listed miss |
 | line_pct_v | tt | 0.01511 | 0.01494 | +1.1 % | 30 % | pass |
 | trim_i_core_na | tt | 16.52 | 16.52 | +0.0 % | 2 % | pass |
-| trim_tc_ppm_tt .. trim_tc_ppm_fs | each | 45.69, 45.52, 25.49, 46.71, 37.34 | the same to 0.05 ppm/C | | 10 ppm/C | pass |
+| trim_tc_ppm_tt .. trim_tc_ppm_fs | each | 45.69, 45.52, 25.49, 46.7, 37.34 | the same to 0.05 ppm/C | | 10 ppm/C | pass |
+| sigma_i_a_pct | tt | 11.5 | 14.17 | -18.8 % | 25 % | pass |
+| sigma_i_b_pct | tt | 13.4 | 17.38 | -22.9 % | 25 % | pass |
+| sigma_tc_a_ppm | tt | 449.2 | 821.2 | -45.3 % | 25 % | listed miss |
+| sigma_tc_b_ppm | tt | 545.6 | 981.4 | -44.4 % | 25 % | listed miss |
+| yield_pct | tt | 1.7 | 16.67 | -15.0 points | 6.6 points | listed miss |
 
 | Figure | Predicted at 03b1c3f | Simulated | Error | Verdict |
 | --- | --- | --- | --- | --- |
@@ -133,7 +138,7 @@ The first table is the output of `make JOBS=8 proof` on this release, after `mak
 | tc_ppm_tt .. tc_ppm_fs | 4707 to 4743 | 19.5 to 47.7 | +4667 to +4720 ppm/C | listed misses |
 | line_pct_v | 0.06961 | 0.01489 | +367.3 % | listed miss |
 
-The currents, gm, TC_B and line now pass, and TC_A, TC_B - TC_A and the five weighted TCs stay listed with their reasons (section 2). The line figure passes because the prediction now takes G times the supply slope of A less G - 1 times that of B, where it added them before. The trim's rows show that the written [trim] table belongs to the cells as rendered. With one beta unit less (16/14 for 17/14), tests/test_proof_sim.py finds every trim row moved, the core current by about 18 %.
+The currents, gm, TC_B and line now pass, and TC_A, TC_B - TC_A and the five weighted TCs stay listed with their reasons (section 2). The last five rows compare the mismatch figures of section 6 with the proof's own Monte Carlo of the rendered cells: 30 dies at tt in section mos_tt_mismatch of the kit, each cell with its own fixed seeds, swept from -20 C to 80 C as the other sweeps are. The spreads must agree within 25 %, and the yield of the trimmed pair at 400 ppm/C within two binomial sigmas of 30 dies, with a die whose output reaches zero counted as failed. The line figure passes because the prediction now takes G times the supply slope of A less G - 1 times that of B, where it added them before. The trim's rows show that the written [trim] table belongs to the cells as rendered. With one beta unit less (16/14 for 17/14), tests/test_proof_sim.py finds every trim row moved, the core current by about 18 %.
 
 The fault template_ratios_swapped of signoff/nanobias.toml patches a copy of the renderer so that each cell takes the other cell's K2/K1 (M2 of 32 units in bmult_a and 10 in bmult_b), re-renders and runs `make proof`. In `signoff run` of this release the proof fails with bmult_b out of its working state (V_DS5 of 0.90 to 0.91 times U_T ln(K2/K1) of the design), and the clean copy passes. The fault is judged by that message, so a later check of the proof cannot catch it in place of the window.
 
@@ -158,4 +163,4 @@ From that linear model, 4 000 dies are drawn with a fixed seed, and each die's w
 | sigma(TC_A) | 449 ppm/C | 732 ppm/C |
 | sigma(TC_B) | 546 ppm/C | 788 ppm/C |
 
-The current spreads agree within 11 %, but the TC spreads are 31 % to 39 % low, which is the temperature error of the model of section 2 seen through its offsets. For the weighted core the model gives sigma(I)/I of 70.9 %, 518 of the 4 000 dies reach zero, 1.7 % are at or under 400 ppm/C, and the 90th percentile is infinite. That spread is seven times the 10 % up to which the linear model holds, so the sizer prints a warning. The sizing for mismatch, with area spent on M1, M2 and the mirror and G chosen for the 90th-percentile TC, is not built yet, nor are the bench's yield figure and the proof's comparison with signoff's Monte Carlo. The figures are written under [prediction] as sigma_i_a_pct, sigma_i_b_pct, sigma_tc_a_ppm, sigma_tc_b_ppm, sigma_core_pct, yield_pct and tc_p90_ppm.
+The current spreads agree within 11 %, but the TC spreads are 31 % to 39 % low, which is the temperature error of the model of section 2 seen through its offsets. The proof's own Monte Carlo of 30 dies (section 4) gives 14.2 %, 17.4 %, 821 ppm/C and 981 ppm/C for the same four figures, so the current spreads pass and the TC spreads are listed misses. For the weighted core the model gives sigma(I)/I of 70.9 %, 518 of the 4 000 dies reach zero, 1.7 % are at or under 400 ppm/C, and the 90th percentile is infinite. The proof's 30 dies give a yield of 5 of 30, and bmult_pair's yield row 4 of 30 on the extracted cells (docs/bmult.md, section 4). That spread is seven times the 10 % up to which the linear model holds, so the sizer prints a warning. The sizing for mismatch, with area spent on M1, M2 and the mirror and G chosen for the 90th-percentile TC within an area budget, is not built yet. The figures are written under [prediction] as sigma_i_a_pct, sigma_i_b_pct, sigma_tc_a_ppm, sigma_tc_b_ppm, sigma_core_pct, yield_pct and tc_p90_ppm.
