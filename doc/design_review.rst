@@ -427,14 +427,16 @@ the named test prints.
        90th percentile at 1 281 ppm/C and the sampled dies at 3 141 ppm/C,
        the linear model against a direct solve within 0.3 %, and the 10 %
        limit just inside and just past. Pass. `make size` prints the sampled
-       figures, and `make proof` compares them with its own 30 dies; the
-       yield (1.7 % against 5 of 30) is a listed miss. The rejection of a
-       pair past 10 % is not built yet.
+       figures, and `make proof` compares them with its own 30 dies: the
+       yield (27.7 % against 5 of 30) passes within the binomial spread.
+       The objective refuses to rank pairs past 10 %.
    * - W2
      - Nominal TC plus three sigmas ranks against the yield goal
      - medium
      - The sizer ranks by the 90th-percentile box TC of its sampled model.
-     - Not built yet: the mismatch model comes with the mismatch change.
+     - tests/test_mismatch.py: the two stand-in pairs in both orders pick
+       the second. Pass. `make size` prints the front; no pair reaches
+       10 %, so the best nominal pair is kept (docs/sizer.md, section 6).
    * - W3
      - Sensitivities without the mirrors fall 45 % short
      - medium
@@ -453,7 +455,10 @@ the named test prints.
      - medium
      - The budget is 60 000 um2 for the two beta-multipliers, and the
        sizer prints the front of yield against area and G.
-     - Not built yet: the mismatch model comes with the mismatch change.
+     - tests/test_mismatch.py: the budget just inside and just past. Pass.
+       The front of `make size` holds five unscaled pairs of 50 947 to
+       55 434 um2 with 17.7 % to 26.1 % yield; every pair with M1 and M2
+       scaled two to eight times loses the 150 ppm/C margin in ngspice.
    * - W5
      - Neither check could measure the goal, since mc500 ran only the dc
        bench and bmult_pair voided the samples whose output went negative

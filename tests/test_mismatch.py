@@ -172,3 +172,65 @@ def test_geometry_draws_fall_with_instances_not_units():
     factuo = 0.005 / math.sqrt(100)
     assert one == pytest.approx(math.sqrt(factuo ** 2 + 0.006 ** 2 + 0.0003 ** 2), rel=1e-9)
     assert stack == pytest.approx(math.sqrt(factuo ** 2 + (0.006 ** 2 + 0.0003 ** 2) / 20), rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Objective
+# ----------------------------------------------------------------------------
+
+def candidate(label, nominal, spread, area=20000.0, sigma=0.05):
+    # a normal spread of the TC puts its 90th percentile 1.2816 sigma above nominal
+    return mismatch.Candidate(label, 3.0, area, mismatch.Figures(0.5, nominal + 1.2816 * spread, sigma, 0,
+                                                                 np.zeros(1)))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_objective_picks_the_least_ninetieth_percentile(reverse):
+    # 345 ppm/C with a spread of 100 (473 at the 90th percentile) against
+    # 100 ppm/C with a spread of 200 (356)
+    given = [candidate("narrow", 345.0, 100.0), candidate("wide", 100.0, 200.0)]
+    chosen, reached = mismatch.choose(given[::-1] if reverse else given, 60000.0)
+    assert (chosen.label, reached) == ("wide", True)
+
+
+@pytest.mark.parametrize("area, chosen_label", [(60000.0, "big"), (60000.1, "small")])
+def test_area_budget_just_inside_and_just_past(area, chosen_label):
+    given = [candidate("small", 300.0, 100.0, area=30000.0), candidate("big", 100.0, 50.0, area=area)]
+    chosen, _ = mismatch.choose(given, 60000.0)
+    assert chosen.label == chosen_label
+
+
+@pytest.mark.parametrize("sigma, chosen_label, reached", [(0.0999, "good", True), (0.1001, "good", False)])
+def test_rejection_just_inside_and_just_past(sigma, chosen_label, reached):
+    # past 10 % the linear model no longer holds, so no pair reaches the goal
+    # and the pair of least spread is kept
+    given = [candidate("good", 100.0, 50.0, sigma=sigma), candidate("fair", 300.0, 100.0, sigma=0.12)]
+    chosen, found = mismatch.choose(given, 60000.0)
+    assert (chosen.label, found) == (chosen_label, reached)
+
+
+def test_objective_refuses_no_candidate_and_all_over_budget():
+    with pytest.raises(weighting.SizerError, match="no candidate pair"):
+        mismatch.choose([], 60000.0)
+    with pytest.raises(weighting.SizerError, match="smallest takes 70000 um2"):
+        mismatch.choose([candidate("big", 100.0, 50.0, area=70000.0)], 60000.0)
+
+
+def test_front_marks_the_candidates_out_of_bounds():
+    lines = mismatch.front_lines([candidate("big", 100.0, 50.0, area=70000.0, sigma=0.2),
+                                  candidate("small", 100.0, 50.0)], 60000.0)
+    assert "over the budget" in lines[2] and "past the linear model" in lines[2]
+    assert "(" not in lines[1]
+
+
+def test_balanced_weights_cancel_the_model_nominal_tc(model, cell_a):
+    design = design_file.load(ROOT / "design" / "nanobias.toml")
+    sub_b = proof.subcircuit_of(design.cells["bmult_b"])
+    _, sub_a = cell_a
+    figures = mismatch.pair_figures(model, "tt", sub_a, sub_b, TEMPS, design.units, 14, 22, 17, COEFFICIENTS,
+                                    dies=200, balance=True)[0]
+    # the median die sits near the model's cancelled nominal, far under the unbalanced one
+    unbalanced = mismatch.pair_figures(model, "tt", sub_a, sub_b, TEMPS, design.units, 14, 22, 17, COEFFICIENTS,
+                                       dies=200)[0]
+    finite = figures.tcs[np.isfinite(figures.tcs)]
+    assert np.median(finite) < np.median(unbalanced.tcs[np.isfinite(unbalanced.tcs)])

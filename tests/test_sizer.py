@@ -546,6 +546,8 @@ def proof_sub(cell):
     ("targets_string_ratio.toml", r"\[search\] ratio must be a finite number, not 'five'"),
     ("targets_no_gain_max.toml", r"\[core\] has no 'gain_max'"),
     ("targets_absent.toml", "cannot read"),
+    ("targets_no_mismatch.toml", r"no table \[mismatch\]"),
+    ("targets_pair_scale_zero.toml", r"\[mismatch\] pair_scale must hold whole numbers of at least 1"),
 ])
 def test_bad_targets_fail_naming_the_file(case, message):
     with pytest.raises(weighting.SizerError, match=message) as caught:

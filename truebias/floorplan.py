@@ -122,14 +122,20 @@ def array_area(kind, w, l, counts, rows, style="centroid"):
     return (x2 - x1) * (y2 - y1)
 
 
+def cells_area(cells, units):
+    """Bounding boxes of the cells as the layout writer draws them, um^2."""
+    total = 0.0
+    for cell in design_cells(cells, units).values():
+        x1, y1, x2, y2 = layout.build(cell, units).bbox
+        total += (x2 - x1) * (y2 - y1)
+    return total
+
+
 def area(cells, units, output, n_a, n_b):
     """Both cells as the layout writer draws them, and an estimate of the
     core's arrays with the same array geometry; routing between the core's
     arrays is not counted."""
-    total = 0.0
-    for name, cell in design_cells(cells, units).items():
-        x1, y1, x2, y2 = layout.build(cell, units).bbox
-        total += (x2 - x1) * (y2 - y1)
+    total = cells_area(cells, units)
     w_p, w_n = units["pmos"].w, units["nmos"].w
     ratio = output["output_ratio"]
     copies = {"alpha": n_a, "beta": n_b, "alpha_c": n_a, "beta_c": n_b}

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import loop, stage
-from .weighting import SizerError, index27
+from .weighting import SizerError, best_gain, index27
 
 # finite steps of the sensitivities
 VT_STEP = 1e-3
@@ -206,16 +206,30 @@ def weight_parameters(coefficients, alpha_units, beta_units, w_p):
 
 
 def pair_figures(model, corner, sub_a, sub_b, temps_c, units, mirror_units, alpha_units, beta_units,
-                 coefficients, dies=DIES, seed=SEED):
-    """Sampled figures of the weighted pair at one corner."""
+                 coefficients, dies=DIES, seed=SEED, balance=False, nominal=None, weights=None):
+    """Sampled figures of the weighted pair at one corner.
+
+    The weights are alpha and beta units over the mirror units, or weights
+    when given, or with balance those that cancel the nominal TC, as the
+    trim would in simulation; the units still set the copies' offsets.
+    nominal, when given, holds I_A(T) and I_B(T) from ngspice, which then
+    carry the model's relative sensitivities: the model's own TCs are too
+    far off for its nominal to stand under a weighted difference.
+    """
     w_n, w_p = units["nmos"].w, units["pmos"].w
     nominal_a, sens_a = sensitivities(model, corner, sub_a, temps_c, w_n, mirror_units, w_p)
     nominal_b, sens_b = sensitivities(model, corner, sub_b, temps_c, w_n, mirror_units, w_p)
+    if nominal is not None:
+        nominal_a, nominal_b = (np.asarray(x, dtype=float) for x in nominal)
     params_a = cell_parameters(coefficients, sub_a, mirror_units, w_n, w_p, "a.")
     params_b = cell_parameters(coefficients, sub_b, mirror_units, w_n, w_p, "b.")
     gm_a = mirror_gm_per_id(model, corner, nominal_a, mirror_units, w_p, temps_c)
     gm_b = mirror_gm_per_id(model, corner, nominal_b, mirror_units, w_p, temps_c)
-    weights = (alpha_units / mirror_units, beta_units / mirror_units)
+    weights = weights or (alpha_units / mirror_units, beta_units / mirror_units)
+    if balance:
+        k = index27(np.asarray(temps_c, dtype=float))
+        gain, _ = best_gain(nominal_a[None] / nominal_a[k], nominal_b[None] / nominal_b[k], temps_c)
+        weights = (float(gain[0]), float(gain[0] - 1.0) * nominal_a[k] / nominal_b[k])
     outputs = sample(nominal_a, nominal_b, sens_a, sens_b, weights, params_a, params_b,
                      weight_parameters(coefficients, alpha_units, beta_units, w_p), gm_a, gm_b, dies, seed)
     return figures_of(outputs, temps_c), (nominal_a, sens_a, params_a), (nominal_b, sens_b, params_b)
@@ -243,3 +257,49 @@ def cell_sigmas(nominal, sens, params, temps_c, dies=DIES, seed=SEED):
     tcs = (currents.max(axis=1) - currents.min(axis=1)) / (currents[:, k] * span) * 1e6
     return float(np.std(currents[:, k]) / nominal[k]), float(np.std(tcs))
 
+
+
+# ----------------------------------------------------------------------------
+# Objective
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Candidate:
+    label: str
+    gain: float
+    area_um2: float
+    figures: Figures
+    payload: object = None
+
+
+def choose(candidates, area_budget, limit=SIGMA_LIMIT):
+    """The candidate of least 90th-percentile box TC within the area budget
+    whose output stays within the linear model's reach, ties to the smaller
+    area. Returns (candidate, reached): where no candidate is within reach,
+    the one of least spread within the budget is kept and reached is False.
+    """
+    if not candidates:
+        raise SizerError("no candidate pair for the mismatch objective")
+    within = [c for c in candidates if c.area_um2 <= area_budget]
+    if not within:
+        least = min(c.area_um2 for c in candidates)
+        raise SizerError(f"no candidate pair within {area_budget:g} um2; the smallest takes {least:.0f} um2")
+    valid = [c for c in within if math.isfinite(c.figures.sigma_rel) and c.figures.sigma_rel <= limit]
+    if valid:
+        return min(valid, key=lambda c: (c.figures.tc_p90, c.area_um2, c.label)), True
+    return min(within, key=lambda c: (c.figures.sigma_rel, c.figures.tc_p90, c.area_um2, c.label)), False
+
+
+def front_lines(candidates, area_budget, limit=SIGMA_LIMIT):
+    """The front as printed: every candidate with its area, G and figures."""
+    lines = [f"{'pair':<64} {'G':>5} {'area um2':>9} {'sigma %':>8} {'yield %':>8} {'p90 ppm/C':>10}"]
+    for c in sorted(candidates, key=lambda c: (c.area_um2, c.label)):
+        flags = []
+        if c.area_um2 > area_budget:
+            flags.append("over the budget")
+        if not c.figures.sigma_rel <= limit:
+            flags.append("past the linear model")
+        lines.append(f"{c.label:<64} {c.gain:5.2f} {c.area_um2:9.0f} {100 * c.figures.sigma_rel:8.1f} "
+                     f"{100 * c.figures.yield_:8.1f} {c.figures.tc_p90:10.0f}"
+                     + (f"  ({', '.join(flags)})" if flags else ""))
+    return lines

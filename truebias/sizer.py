@@ -4,13 +4,13 @@
 
 import math
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from . import design as design_file, loop, matching, mismatch, screen, trim
-from .floorplan import CellSizes, area, cell_table, centroid_ready
+from .floorplan import CellSizes, area, cell_table, cells_area, centroid_ready
 from .pairing import rank_pairs, show, supply_ua
 from .rounding import resolve, whole_units
 from .search import grid, in_window, screen_pairs, screened, solve_all
@@ -84,9 +84,12 @@ def size(model_path, targets_path, build, say=print):
         f"{simulated[0][best.b, k] * 1e9:.2f} nA, TC_B {box_tc(currents[0][best.b], temps):.0f} and "
         f"{box_tc(simulated[0][best.b], temps):.0f} ppm/C")
 
-    # whole units, each choice re-solved in ngspice, the least box TC kept
+    # the best pairs with M1 and M2 scaled, judged by their sampled mismatch
     core = targets.core_na * 1e-9
-    sim_a, sim_b = simulated[0][best.a], simulated[0][best.b]
+    best, sub_a, sub_b, sim_a, sim_b = mismatch_choice(model, targets, units, subs, ranked, simulated, temps,
+                                                       build, say)
+
+    # whole units, each choice re-solved in ngspice, the least box TC kept
     ideal_a = best.gain * core / sim_a[k]
     ideal_b = (best.gain - 1.0) * core / sim_b[k]
     even_min = targets.units_min + targets.units_min % 2
@@ -189,7 +192,8 @@ def size(model_path, targets_path, build, say=print):
         "inoise_na": math.sqrt(noise) * 1e9,
         "isupply_ua": float(supply_ua(targets, i_a[k], i_b[k], gain)),
         "area_um2": area(cells, units, output, alpha, beta),
-        **mismatch_figures(model, sub_a, sub_b, temps, units, mirror, alpha, beta, say),
+        **mismatch_figures(model, sub_a, sub_b, temps, units, mirror, alpha, beta, (final_sim[0, 0], final_sim[0, 1]),
+                           say),
     }
     core_table = {"mirror_units": mirror, "alpha_units": trimmed.alpha_units,
                   "beta_units": trimmed.beta_units, **output}
@@ -197,15 +201,106 @@ def size(model_path, targets_path, build, say=print):
                   [(subs[p.a], subs[p.b], p, i27[p.a], i27[p.b]) for p in pairs[:5]])
 
 
-def mismatch_figures(model, sub_a, sub_b, temps, units, mirror, alpha, beta, say=print):
+def mismatch_choice(model, targets, units, subs, ranked, simulated, temps, build, say=print):
+    """The pair and M1-M2 scale of least 90th-percentile box TC within the
+    area budget, among the best ngspice pairs scaled by every pair_scale.
+
+    Every scaled cell is swept in ngspice at every corner first, because
+    the size of M1 and M2 moves a cell's TC; a scaled pair that leaves the
+    working state or the worst-corner margin is left out. The sampled dies
+    carry the model's relative sensitivities about ngspice's currents.
+    Returns (pair, sub_a, sub_b, I_A and I_B at tt).
+    """
+    try:
+        coefficients = mismatch.coefficients_of(matching.read())
+    except matching.MatchingError as error:
+        raise SizerError(str(error)) from None
+    k = index27(temps)
+    w = units["nmos"].w
+    core = targets.core_na * 1e-9
+    # the mirror is not sized yet; its largest count gives the least spread
+    mirror = targets.units_max
+    bases = [pair for pair in ranked[:targets.candidates] if pair.worst <= targets.tc_margin_ppm]
+
+    # every scaled cell once, in one ngspice screen
+    scaled = {}
+    for pair in bases:
+        for scale in targets.pair_scale:
+            for index in (pair.a, pair.b):
+                sub = replace(subs[index], m1=subs[index].m1 * scale)
+                if scale > 1 and centroid_ready(sub):
+                    scaled.setdefault(sub, None)
+    cells = [CellSizes(f"scaled{j}", sub.label, sub, targets.units_min) for j, sub in enumerate(scaled)]
+    if cells:
+        picked = list(scaled)
+        solutions = {c: loop.solve(model, c, picked, temps, w) for c in CORNERS}
+        found = screen.screen(cells, solutions, model, units, targets.vdd, temps,
+                              Path(build) / "size" / "scaled", len(os.sched_getaffinity(0)), say)
+        for j, sub in enumerate(picked):
+            if screened(found[0][:, j], found[1][:, j], found[2][:, j], sub.ratio, temps, targets)["ok"]:
+                scaled[sub] = found[0][:, j]
+    for index in {i for pair in bases for i in (pair.a, pair.b)}:
+        scaled[subs[index]] = simulated[:, index]
+
+    candidates = []
+    for pair in bases:
+        for scale in targets.pair_scale:
+            sub_a, sub_b = (replace(subs[i], m1=subs[i].m1 * scale) for i in (pair.a, pair.b))
+            label = f"{sub_a.label} and {sub_b.label}"
+            current = [scaled.get(sub_a), scaled.get(sub_b)]
+            if current[0] is None or current[1] is None:
+                say(f"size: {label} left out of the mismatch front: a cell leaves the working state in ngspice")
+                continue
+            again = [p for p in rank_pairs(np.stack(current, axis=1), np.ones(2, dtype=bool), targets,
+                                           lambda line: None) if (p.a, p.b) == (0, 1)]
+            if not again or again[0].worst > targets.tc_margin_ppm:
+                say(f"size: {label} left out of the mismatch front: no weighting within "
+                    f"{targets.tc_margin_ppm:g} ppm/C at every corner in ngspice")
+                continue
+            gain = again[0].gain
+            alpha = max(targets.units_min, round(gain * core / current[0][0, k] * mirror))
+            beta = max(targets.units_min, round((gain - 1.0) * core / current[1][0, k] * mirror))
+            try:
+                figures = mismatch.pair_figures(
+                    model, "tt", sub_a, sub_b, temps, units, mirror, alpha, beta, coefficients,
+                    nominal=(current[0][0], current[1][0]),
+                    weights=(gain * core / current[0][0, k], (gain - 1.0) * core / current[1][0, k]))[0]
+                area_um2 = cells_area([CellSizes("bmult_a", "", sub_a, mirror),
+                                       CellSizes("bmult_b", "", sub_b, mirror)], units)
+            except SizerError as error:
+                say(f"size: {label} left out of the mismatch front: {error}")
+                continue
+            candidates.append(mismatch.Candidate(label, gain, area_um2, figures,
+                                                 (again[0], scale, sub_a, sub_b, current)))
+    say(f"size: mismatch front at tt, {mismatch.DIES} sampled dies a pair with {mirror} mirror units, "
+        f"budget {targets.area_um2:g} um2 for both cells")
+    for line in mismatch.front_lines(candidates, targets.area_um2):
+        say("    " + line)
+    chosen, reached = mismatch.choose(candidates, targets.area_um2)
+    pair, scale, sub_a, sub_b, current = chosen.payload
+    say(f"size: the mismatch objective takes {chosen.label} ({scale} times M1 and M2, G = {pair.gain:.2f}, "
+        f"{pair.worst:.0f} ppm/C at the worst corner in ngspice), {100 * chosen.figures.yield_:.1f} % at or "
+        f"under {mismatch.TC_LIMIT:g} ppm/C"
+        + ("" if reached else f"; no pair within the budget keeps the core within "
+                              f"{100 * mismatch.SIGMA_LIMIT:g} %, so the goal is out of reach"))
+    if not reached:
+        # past the linear model the sampled figures do not rank, so the best
+        # nominal pair is kept
+        best = ranked[0]
+        say(f"size: the best nominal pair {subs[best.a].label} and {subs[best.b].label} is kept")
+        return best, subs[best.a], subs[best.b], simulated[0][best.a], simulated[0][best.b]
+    return pair, sub_a, sub_b, current[0][0], current[1][0]
+
+
+def mismatch_figures(model, sub_a, sub_b, temps, units, mirror, alpha, beta, nominal, say=print):
     """Sampled mismatch of the chosen cells and the trimmed weights at tt,
-    from the kit's coefficients; printed and predicted, not yet an objective."""
+    from the kit's coefficients, about ngspice's nominal currents."""
     try:
         coefficients = mismatch.coefficients_of(matching.read())
     except matching.MatchingError as error:
         raise SizerError(str(error)) from None
     pair, (nominal_a, sens_a, params_a), (nominal_b, sens_b, params_b) = mismatch.pair_figures(
-        model, "tt", sub_a, sub_b, temps, units, mirror, alpha, beta, coefficients)
+        model, "tt", sub_a, sub_b, temps, units, mirror, alpha, beta, coefficients, nominal=nominal)
     sigma_i_a, sigma_tc_a = mismatch.cell_sigmas(nominal_a, sens_a, params_a, temps)
     sigma_i_b, sigma_tc_b = mismatch.cell_sigmas(nominal_b, sens_b, params_b, temps)
     say(f"size: mismatch at tt over {mismatch.DIES} sampled dies: sigma(I)/I {100 * sigma_i_a:.1f} % (A) and "

@@ -43,6 +43,10 @@ class Targets:
     cascode_na: float
     tree_na: float
     startup_na: float
+    area_um2: float
+    pair_scale: tuple
+    candidates: int
+    tc_margin_ppm: float
 
 
 SECTIONS = {
@@ -52,8 +56,9 @@ SECTIONS = {
     "core": ("core_na", "output_na", "gain_max", "units_min", "units_max", "copy_max", "gm_id_max",
              "resolve"),
     "budget": ("isupply_ua", "cascode_na", "tree_na", "startup_na"),
+    "mismatch": ("area_um2", "pair_scale", "candidates", "tc_margin_ppm"),
 }
-INTEGER_LISTS = ("ratio", "m1_units", "m5_stack", "m6_stack")
+INTEGER_LISTS = ("ratio", "m1_units", "m5_stack", "m6_stack", "pair_scale")
 PAIRS = ("current_na", "resolve")
 
 
@@ -88,7 +93,7 @@ def load_targets(path):
             and not values["temp_low"] < 27 < values["temp_high"]:
         raise SizerError(f"{path}: [conditions] gives no temperature grid around 27 C")
     temps = tuple(sorted(set(temps.tolist()) | {27.0}))
-    for name in ("units_min", "units_max", "copy_max"):
+    for name in ("units_min", "units_max", "copy_max", "candidates"):
         if values[name] != int(values[name]) or values[name] < 1:
             raise SizerError(f"{path}: {name} must be a whole number of at least 1")
     if values["units_min"] > values["units_max"]:
@@ -100,7 +105,9 @@ def load_targets(path):
                    values["m5_length"], values["m6_length"], tuple(values["current_na"]), values["core_na"],
                    values["output_na"], values["gain_max"], int(values["units_min"]),
                    int(values["units_max"]), int(values["copy_max"]), values["gm_id_max"], tuple(values["resolve"]),
-                   values["isupply_ua"], values["cascode_na"], values["tree_na"], values["startup_na"])
+                   values["isupply_ua"], values["cascode_na"], values["tree_na"], values["startup_na"],
+                   values["area_um2"], tuple(values["pair_scale"]), int(values["candidates"]),
+                   values["tc_margin_ppm"])
 
 
 def _value(path, section, name, value):

@@ -448,14 +448,18 @@ def build_cell(cell, units, topology, rails, ports, probes):
     busy = [_trunk_span(arrays[k]) for k in lower]
     x = 0.0
     for k in upper:
-        while True:
+        # each step clears one lower bundle; one grid step more, because the
+        # shift snaps to the grid
+        for _ in range(len(busy) + 1):
             x1, y1, _, _ = ring_outer(arrays[k])
             shift(arrays[k], x - x1, lower_top + channel - y1)
             span = _trunk_span(arrays[k])
             clash = [b for b in busy if span[0] < b[1] and b[0] < span[1]]
             if not clash:
                 break
-            x += max(b[1] for b in clash) - span[0]
+            x += max(b[1] for b in clash) - span[0] + GRID
+        else:
+            raise ValueError(f"{cell.name}: the trunks of array {arrays[k].name} cannot clear the lower row's")
         busy.append(span)
         x += sizes[k][0] + ARRAY_GAP
 

@@ -125,9 +125,9 @@ The first table is the output of `make JOBS=8 proof` on this release, after `mak
 | trim_tc_ppm_tt .. trim_tc_ppm_fs | each | 45.69, 45.52, 25.49, 46.7, 37.34 | the same to 0.05 ppm/C | | 10 ppm/C | pass |
 | sigma_i_a_pct | tt | 11.5 | 14.17 | -18.8 % | 25 % | pass |
 | sigma_i_b_pct | tt | 13.4 | 17.38 | -22.9 % | 25 % | pass |
-| sigma_tc_a_ppm | tt | 449.2 | 821.2 | -45.3 % | 25 % | listed miss |
-| sigma_tc_b_ppm | tt | 545.6 | 981.4 | -44.4 % | 25 % | listed miss |
-| yield_pct | tt | 1.7 | 16.67 | -15.0 points | 6.6 points | listed miss |
+| sigma_tc_a_ppm | tt | 441.3 | 821.2 | -46.3 % | 25 % | listed miss |
+| sigma_tc_b_ppm | tt | 531.6 | 981.4 | -45.8 % | 25 % | listed miss |
+| yield_pct | tt | 27.65 | 16.67 | +11.0 points | 16.3 points | pass |
 
 | Figure | Predicted at 03b1c3f | Simulated | Error | Verdict |
 | --- | --- | --- | --- | --- |
@@ -154,13 +154,25 @@ Two damaged copies of model/ekv_fit.toml test the proof against a model error, e
 
 The sizer predicts the spread of both cells and of the weighted core from the kit's matching coefficients (docs/characterisation.md, section 5). The loop is solved again with a threshold step of 1 mV and a current-factor step of 1 % on each current-setting device in turn, and the central differences give each offset's effect on I_A(T) and I_B(T) at every temperature. M1 and M2 share their gate, so their thresholds act through the difference of their pinch-off voltages. The pMOS mirror enters as the errors of the currents into M1 and M6 against the diode MP2, each gm / I times a threshold difference less a current-factor difference. The cascodes pass the current of the device under them and are left out. The alpha and beta copies mirror each cell's MP2 and carry their own offsets. Each device's sigma is A / sqrt(m W L), with the kit's W and L draws added once per netlist instance.
 
-From that linear model, 4 000 dies are drawn with a fixed seed, and each die's weighted core is formed over temperature. A die whose core reaches zero is lost, counts as failed and takes an infinite TC. The figures are the yield at 400 ppm/C, the 90th-percentile box TC and sigma(I)/I of the core at 27 C. The table compares the model with signoff's Monte Carlo of bmult_temp on the cells of this release (`signoff sim signoff/nanobias.toml bmult_temp --corner tt --schematic --samples 30`, of which 29 samples gave I_A and TC_A and 30 gave I_B and TC_B).
+From that linear model, 4 000 dies are drawn with a fixed seed, and each die's weighted core is formed over temperature. The model's own TCs miss (section 2), and its TC_B - TC_A has the wrong sign, so no weighting cancels its nominal TC. The dies therefore carry the model's relative sensitivities about ngspice's nominal currents of the same cells. A die whose core reaches zero is lost, counts as failed and takes an infinite TC. The figures are the yield at 400 ppm/C, the 90th-percentile box TC and sigma(I)/I of the core at 27 C. The table compares the model with signoff's Monte Carlo of bmult_temp on the cells of this release (`signoff sim signoff/nanobias.toml bmult_temp --corner tt --schematic --samples 30`, of which 29 samples gave I_A and TC_A and 30 gave I_B and TC_B).
 
 | Figure at tt | Model, 4 000 dies | signoff, 30 samples |
 | --- | --- | --- |
 | sigma(I_A) / I_A | 11.5 % | 12.9 % |
 | sigma(I_B) / I_B | 13.4 % | 13.9 % |
-| sigma(TC_A) | 449 ppm/C | 732 ppm/C |
-| sigma(TC_B) | 546 ppm/C | 788 ppm/C |
+| sigma(TC_A) | 441 ppm/C | 732 ppm/C |
+| sigma(TC_B) | 532 ppm/C | 788 ppm/C |
 
-The current spreads agree within 11 %, but the TC spreads are 31 % to 39 % low, which is the temperature error of the model of section 2 seen through its offsets. The proof's own Monte Carlo of 30 dies (section 4) gives 14.2 %, 17.4 %, 821 ppm/C and 981 ppm/C for the same four figures, so the current spreads pass and the TC spreads are listed misses. For the weighted core the model gives sigma(I)/I of 70.9 %, 518 of the 4 000 dies reach zero, 1.7 % are at or under 400 ppm/C, and the 90th percentile is infinite. The proof's 30 dies give a yield of 5 of 30, and bmult_pair's yield row 4 of 30 on the extracted cells (docs/bmult.md, section 4). That spread is seven times the 10 % up to which the linear model holds, so the sizer prints a warning. The sizing for mismatch, with area spent on M1, M2 and the mirror and G chosen for the 90th-percentile TC within an area budget, is not built yet. The figures are written under [prediction] as sigma_i_a_pct, sigma_i_b_pct, sigma_tc_a_ppm, sigma_tc_b_ppm, sigma_core_pct, yield_pct and tc_p90_ppm.
+The current spreads agree within 11 %, but the TC spreads are 33 % to 40 % low, which is the temperature error of the model of section 2 seen through its offsets. The proof's own Monte Carlo of 30 dies (section 4) gives 14.2 %, 17.4 %, 821 ppm/C and 981 ppm/C for the same four figures, so the current spreads pass and the TC spreads are listed misses. For the weighted core of the built pair the model gives sigma(I)/I of 66.5 %, 307 of the 4 000 dies reach zero, 27.7 % are at or under 400 ppm/C, and the 90th percentile is 8 567 ppm/C. The proof's 30 dies give 5 of 30 (16.7 %), within the binomial spread, and bmult_pair's yield row 4 of 30 on the extracted cells (docs/bmult.md, section 4).
+
+The sizer's objective takes the five best ngspice pairs within 150 ppm/C at every corner, each with M1 and M2 scaled by 1, 2, 4 and 8, and the mirror at its largest count of 16 units. Every scaled cell is swept in ngspice at every corner, and a scaled pair is kept only if a weighting still holds 150 ppm/C at every corner. Among those within 60 000 um2 for the two cells (design/targets.toml, [mismatch]), the pair of least 90th-percentile TC is taken, but only among pairs whose core stays within sigma(I)/I of 10 %, where the linear model holds. Where none does, the goal is out of reach, and the best nominal pair is kept. The table gives the front printed by the `make size` run that wrote the committed design file.
+
+| Pair | G | Area (um2) | sigma(I)/I | Yield at 400 ppm/C | 90th percentile (ppm/C) |
+| --- | --- | --- | --- | --- | --- |
+| K=3 M1=4x5 M5=3x9 M6=18x10 and K=8 M1=1x5 M5=6x9 M6=14x10 | 3.72 | 50 947 | 91.4 % | 19.6 % | infinite |
+| K=5 M1=2x5 M5=6x9 M6=24x10 and K=8 M1=1x5 M5=4x9 M6=8x10 | 2.94 | 52 347 | 69.1 % | 26.1 % | 11 870 |
+| K=5 M1=4x5 M5=5x9 M6=24x10 and K=6 M1=2x5 M5=5x9 M6=16x10 | 4.08 | 52 722 | 70.4 % | 24.8 % | 13 556 |
+| K=5 M1=4x5 M5=5x9 M6=24x10 and K=8 M1=2x5 M5=5x9 M6=14x10 (built) | 4.20 | 52 951 | 67.9 % | 25.1 % | 11 210 |
+| K=6 M1=4x10 M5=5x9 M6=16x10 and K=4 M1=1x10 M5=4x9 M6=8x10 | 2.25 | 55 434 | 47.6 % | 17.7 % | 5 946 |
+
+Every scaled pair was left out: with M1 and M2 two to eight times larger the cells' TCs move so far that no weighting holds 150 ppm/C at every corner, because M1 and M2 go deeper into weak inversion. The least spread within the budget is 47.6 %, almost five times the 10 % limit, so the goal of 90 % of dies at 400 ppm/C is out of reach with these cells, and the built pair stays. The review's figure of M1 and M2 about 31 times and the mirror about 7 times larger at G = 2 is beyond both the budget and the cells' working window, where the M1 offset of 1 mV already takes a loop with 32 units of M1 out of its window of 1 to 2 U_T ln(K2/K1). A per-die trim of beta in whole units, as the plan names, or a new search of K2/K1 and M5 and M6 with larger M1 and M2, is the next step. The figures are written under [prediction] as sigma_i_a_pct, sigma_i_b_pct, sigma_tc_a_ppm, sigma_tc_b_ppm, sigma_core_pct, yield_pct and tc_p90_ppm.
