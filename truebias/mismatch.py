@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import loop, stage
-from .weighting import SizerError, best_gain, index27
+from .weighting import SizerError, best_gain, box_tc, index27
 
 # finite steps of the sensitivities
 VT_STEP = 1e-3
@@ -140,11 +140,8 @@ def sensitivities(model, corner, sub, temps_c, w, mirror_units, w_p):
 
 def box_tcs(outputs, temps_c):
     """|Box TC| of each row in ppm/C, inf where the row reaches zero."""
-    temps_c = np.asarray(temps_c, dtype=float)
-    at27 = outputs[:, index27(temps_c)]
-    span = temps_c[-1] - temps_c[0]
-    tcs = (outputs.max(axis=1) - outputs.min(axis=1)) / (np.abs(at27) * span) * 1e6
-    return np.where(outputs.min(axis=1) > 0, tcs, np.inf)
+    positive = outputs.min(axis=1) > 0
+    return np.where(positive, np.abs(box_tc(np.where(positive[:, None], outputs, 1.0), temps_c)), np.inf)
 
 
 def figures_of(outputs, temps_c, limit=TC_LIMIT):
@@ -253,8 +250,7 @@ def cell_sigmas(nominal, sens, params, temps_c, dies=DIES, seed=SEED):
         rel += (rng.standard_normal(dies) * p.sigma)[:, None] * (vt_slope if p.kind == "vt" else beta_slope)[None, :]
     currents = nominal[None, :] * (1.0 + rel)
     k = index27(np.asarray(temps_c, dtype=float))
-    span = temps_c[-1] - temps_c[0]
-    tcs = (currents.max(axis=1) - currents.min(axis=1)) / (currents[:, k] * span) * 1e6
+    tcs = np.abs(box_tc(currents, temps_c))
     return float(np.std(currents[:, k]) / nominal[k]), float(np.std(tcs))
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design as design_file, ekv, loop, screen, spice
+from . import design as design_file, ekv, loop, mismatch, screen, spice
 from .search import screened
 from .targets import load_model, load_targets
 from .weighting import CORNERS, SizerError, box_tc, index27
@@ -330,7 +330,6 @@ def mc_figures(design, temps_c, current):
     if current.ndim != 3 or current.shape[1] != 2 or samples < 3:
         raise ProofError(f"Monte Carlo currents of shape {current.shape}, expected (samples, 2, temps)")
     k = index27(temps_c)
-    span = temps_c[-1] - temps_c[0]
     figures = {}
     for index, cell in enumerate(("a", "b")):
         i27 = current[:, index, k]
@@ -338,9 +337,7 @@ def mc_figures(design, temps_c, current):
         figures[(f"sigma_i_{cell}_pct", "tt")] = float(100 * np.std(i27, ddof=1) / np.mean(i27))
         figures[(f"sigma_tc_{cell}_ppm", "tt")] = float(np.std(tcs, ddof=1))
     trim_a, trim_b = trim_weights(design)
-    out = trim_a * current[:, 0] - trim_b * current[:, 1]
-    positive = out.min(axis=1) > 0
-    tcs = np.where(positive, (out.max(axis=1) - out.min(axis=1)) / (np.abs(out[:, k]) * span) * 1e6, np.inf)
+    tcs = mismatch.box_tcs(trim_a * current[:, 0] - trim_b * current[:, 1], temps_c)
     figures[("yield_pct", "tt")] = float(100 * np.count_nonzero(tcs <= YIELD_TC) / samples)
     return figures
 

@@ -201,6 +201,13 @@ def size(model_path, targets_path, build, say=print):
                   [(subs[p.a], subs[p.b], p, i27[p.a], i27[p.b]) for p in pairs[:5]])
 
 
+def kit_coefficients():
+    try:
+        return mismatch.coefficients_of(matching.read())
+    except matching.MatchingError as error:
+        raise SizerError(str(error)) from None
+
+
 def mismatch_choice(model, targets, units, subs, ranked, simulated, temps, build, say=print):
     """The pair and M1-M2 scale of least 90th-percentile box TC within the
     area budget, among the best ngspice pairs scaled by every pair_scale.
@@ -211,10 +218,7 @@ def mismatch_choice(model, targets, units, subs, ranked, simulated, temps, build
     carry the model's relative sensitivities about ngspice's currents.
     Returns (pair, sub_a, sub_b, I_A and I_B at tt).
     """
-    try:
-        coefficients = mismatch.coefficients_of(matching.read())
-    except matching.MatchingError as error:
-        raise SizerError(str(error)) from None
+    coefficients = kit_coefficients()
     k = index27(temps)
     w = units["nmos"].w
     core = targets.core_na * 1e-9
@@ -295,10 +299,7 @@ def mismatch_choice(model, targets, units, subs, ranked, simulated, temps, build
 def mismatch_figures(model, sub_a, sub_b, temps, units, mirror, alpha, beta, nominal, say=print):
     """Sampled mismatch of the chosen cells and the trimmed weights at tt,
     from the kit's coefficients, about ngspice's nominal currents."""
-    try:
-        coefficients = mismatch.coefficients_of(matching.read())
-    except matching.MatchingError as error:
-        raise SizerError(str(error)) from None
+    coefficients = kit_coefficients()
     pair, (nominal_a, sens_a, params_a), (nominal_b, sens_b, params_b) = mismatch.pair_figures(
         model, "tt", sub_a, sub_b, temps, units, mirror, alpha, beta, coefficients, nominal=nominal)
     sigma_i_a, sigma_tc_a = mismatch.cell_sigmas(nominal_a, sens_a, params_a, temps)
