@@ -9,7 +9,7 @@ BUILD    := build
 VENV     := $(BUILD)/venv
 PYTHON   := $(VENV)/bin/python
 DESIGN   := design/nanobias.toml
-CELLS    := bmult_a bmult_b
+CELLS    := bmult_a bmult_b iref_core
 
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/benches/bmult_pair.sp
 SCRIPTS  := $(CELLS:%=$(BUILD)/mag/%.tcl)
@@ -25,7 +25,7 @@ export OMP_NUM_THREADS := 1
 TARGETS  := design/targets.toml
 
 .PHONY: all venv netlists layout layoutcheck characterise fit fit-check bench-char size size-check bench-size \
-        proof test signoff clean
+        proof test signoff crossings clean
 .DELETE_ON_ERROR:
 
 # the main job: size, render, lay out and sign off, one stage after another
@@ -103,10 +103,11 @@ size: $(BUILD)/char/.done
 size-check: $(BUILD)/char/.done
 	$(PYTHON) -m truebias.cli size-check --targets $(TARGETS) --model $(MODEL) --build $(BUILD) --design $(DESIGN)
 
-# predictions against ngspice on the rendered cells; misses are listed with their reason
+# predictions against ngspice on the rendered cells and signoff's Monte Carlo;
+# misses are listed with their reason
 proof: $(NETLISTS) | $(VENV)/.done
 	$(PYTHON) -m truebias.cli proof --design $(DESIGN) --targets $(TARGETS) --model $(MODEL) \
-	    --build $(BUILD) --misses tests/proof_misses.txt --jobs $(JOBS)
+	    --build $(BUILD) --misses tests/proof_misses.txt --signoff signoff/nanobias.toml --jobs $(JOBS)
 
 # not a test: times the model search and the short and full screens
 bench-size: $(VENV)/.done
@@ -124,6 +125,16 @@ test: $(VENV)/.done $(BUILD)/char/.done $(NETLISTS)
 
 signoff: netlists layout
 	signoff run signoff/nanobias.toml
+
+# not in CI: core_startup on the extracted core at the crossings of the
+# specification's ranges, with supply ramps of 1 us, 10 us and 1 ms
+CROSSINGS := ss_cold_nominal_cap ff_hot_low_supply ss_cold_cap_bcs ff_hot_cap_wcs
+
+crossings: netlists layout
+	@status=0; for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings.toml core_startup --corner $$corner --at ramp=1e-6,1e-5,1e-3 \
+	        -j $(JOBS) --out $(BUILD)/crossings/$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD) spec

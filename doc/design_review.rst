@@ -73,10 +73,12 @@ the named test prints.
      - The sinks, the alpha device and the core outputs are cascoded. The
        device tables reach VDS = 3.6 V, and the sizer predicts each output's
        line figure from the gds tables.
-     - Schematic line bench at most 1.5 %/V on every output at tt, ss_cold and
-       ff_hot, outputs within 2 %, prediction within 30 %. Not built yet
-       (iref_top). The tables reach 3.6 V (docs/characterisation.md,
-       section 3).
+     - iref_core: `signoff run` holds core_line_n and core_line_p within
+       1.0 %/V at all five corners after extraction, with 0.106 %/V at
+       most (IREFP, ss_cold), and core_dc gives IREFN and IREFP within
+       0.01 % of each other at tt. Pass. The tree's outputs and the line
+       prediction against the bench are not built yet (iref_top). The
+       tables reach 3.6 V (docs/characterisation.md, section 3).
    * - R5
      - Start-up settling of the gate filters
      - high
@@ -90,15 +92,22 @@ the named test prints.
      - high
      - The sizer adds the subcircuits' noise as uncorrelated and computes a
        window from tau_min (noise, ff_hot) to tau_max (start-up).
-     - Noise bench at ff_hot and ss_cold within 1 nA rms, and the sizer's core
-       noise within 30 % of .noise at tt. Not built yet (iref_core, sizer).
+     - `make proof`: the sizer's core noise of 0.585 nA against core_noise
+       at tt, 1.162 nA, is a listed miss at -49.7 %, because the
+       prediction holds the mirrors' noise only. core_noise finds no
+       operating point at ss_cold. The window and the noise row on
+       iref_top are not built yet (sizer, iref_top).
    * - R7
      - Start-up bench referred to a value that the fault moves
      - high
      - The final value is taken at the end of the transient, and a measure
        fails below half of 100 nA.
-     - The clean design passes with nodesets at the rails, and startup_open
-       fails spec:startup with and without them. Not built yet (iref_core).
+     - core_startup takes its final value as the mean of the last 50 us of
+       a transient from 0 V (uic, so no nodeset reaches it) and fails
+       under 50 nA. `signoff run`: startup_open is caught by
+       core_tsettle_n. tests/test_core_benches.py: a final value of 49.9
+       and 50.1 nA, and one 0.99 % and 1.01 % off the operating point.
+       Pass. spec:startup on iref_top is not built yet.
    * - R8
      - Mismatch row printed eight times a sample
      - medium
@@ -373,14 +382,21 @@ the named test prints.
      - high
      - The inverter's nMOS has at least the W/L of M1, and only the pull-up
        is weak.
-     - Not built yet: the start-up circuits belong to iref_core.
+     - tests/test_core.py: each loop's inverter nMOS has the W/L of its M1
+       or more and one unit less would not. `signoff run`: core_startup
+       at most 0.143 nA for both loops at ff_hot and every output within
+       90 to 110 nA at tt. Pass.
    * - V2
      - A long pMOS pull-up needs hundreds of units and a delay of
        milliseconds
      - high
      - The pull-up is a stack of diode-connected pMOS devices sized at ff,
        -20 C and 3.6 V, and its delay counts in the start-up budget.
-     - Not built yet: the start-up circuits belong to iref_core.
+     - `make size` sizes the pull-up in ngspice at ff and 3.6 V from -20 C
+       to 80 C: five units pass 71.4 pA where four pass 3.36 nA.
+       `signoff run`: core_tsettle_n and core_tsettle_p at most 437 us
+       (IREFP, ss_cold) after extraction. Pass. The 1 us and 1 ms ramps
+       and the crossings are not run.
    * - V3
      - One dead loop passes the start-up bench and the fault, with each
        output near 410 nA
@@ -388,7 +404,9 @@ the named test prints.
      - The start-up bench fails unless both loops end in their working
        window and each output is within 1 % of an operating point checked
        in the same deck, and a second fault opens loop B.
-     - Not built yet: core_startup and the faults belong to iref_core.
+     - `signoff run`: startup_open and startup_open_b are each caught by
+       core_tsettle_n. The schematic copy without loop B's pull-down
+       settles at 407 nA at tt and is refused. Pass.
    * - V4
      - A proof tolerance of 150 ppm/C cannot rank pairs at 80 ppm/C
      - high
@@ -427,9 +445,11 @@ the named test prints.
        90th percentile at 1 281 ppm/C and the sampled dies at 3 141 ppm/C,
        the linear model against a direct solve within 0.3 %, and the 10 %
        limit just inside and just past. Pass. `make size` prints the sampled
-       figures, and `make proof` compares them with its own 30 dies: the
-       yield (27.7 % against 5 of 30) passes within the binomial spread.
-       The objective refuses to rank pairs past 10 %.
+       figures, and `make proof` compares them with signoff's 30 samples of
+       bmult_pair: the yield of 26.7 % against 2 of 30 is a listed miss at
+       +20.0 points, past the binomial spread of 16.1 points, because the
+       model's TC spreads are low (W3). The objective refuses to rank pairs
+       past 10 %.
    * - W2
      - Nominal TC plus three sigmas ranks against the yield goal
      - medium
@@ -442,23 +462,27 @@ the named test prints.
      - medium
      - Every device of both cells and of the alpha, beta and output mirrors
        carries offsets.
-     - truebias/mismatch.py carries M1, M2, M5, M6, MP1 to MP3 and the
-       alpha and beta copies; the output mirror is not in it yet.
+     - truebias/mismatch.py carries M1, M2, M5, M6, MP1 to MP3, the alpha
+       and beta copies, the subtraction's 1:1 mirror and the IREFN mirror.
        tests/test_mismatch.py checks M1's slope against 2 / V_DS5 within
-       15 % and MP2's against MP1 and MP3. Against signoff's 30 samples of
-       bmult_temp the model gives sigma(I_A) 11.5 % against 12.9 % and
-       sigma(TC_A) 449 against 732 ppm/C (docs/sizer.md, section 6), and
-       `make proof` holds the four spreads against its own 30 dies within
-       25 %: the currents pass, the TCs are listed misses at -45 %.
+       15 %, MP2's against MP1 and MP3, and a core mirror's spread on the
+       output and on the beta branch by hand. `make proof` holds the four
+       spreads against signoff's 30 samples of bmult_temp within 25 %:
+       sigma(I_A) 11.5 % against 12.9 % and sigma(I_B) 13.4 % against
+       13.9 % pass, sigma(TC_A) 441 against 732 ppm/C and sigma(TC_B) 532
+       against 788 ppm/C are listed misses at -39.7 % and -32.5 %.
    * - W4
      - A 40 000 um2 budget cannot reach 90 % yield
      - medium
      - The budget is 60 000 um2 for the two beta-multipliers, and the
        sizer prints the front of yield against area and G.
      - tests/test_mismatch.py: the budget just inside and just past. Pass.
-       The front of `make size` holds five unscaled pairs of 50 947 to
-       55 434 um2 with 17.7 % to 26.1 % yield; every pair with M1 and M2
-       scaled two to eight times loses the 150 ppm/C margin in ngspice.
+       Three attempts are recorded in docs/sizer.md, section 6: M1 and M2
+       scaled in count (every pair loses the 150 ppm/C margin), in count
+       and length at constant W/L, and the mirror at 14 to 32 units. The
+       best yield within the budget is 26.5 % against the goal of 90 %,
+       the least spread 46.5 % against 10 %; a pair scaled in count and
+       length reaches 60.8 % at 80 635 um2, past the budget.
    * - W5
      - Neither check could measure the goal, since mc500 ran only the dc
        bench and bmult_pair voided the samples whose output went negative
@@ -469,4 +493,4 @@ the named test prints.
        end print 0 and are kept, and TCs of 396 and 404 ppm/C print 1 and
        0. Pass. The stretch row bmult_pair_yield reads 4 of 30 in
        `signoff run`, all 30 samples counted. mc500 on the temp bench is
-       not built yet.
+       not built yet (build:step:mc500).

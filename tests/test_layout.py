@@ -16,7 +16,7 @@ def nanobias():
     return design.load(ROOT / "design" / "nanobias.toml")
 
 
-@pytest.mark.parametrize("cell", ["bmult_a", "bmult_b"])
+@pytest.mark.parametrize("cell", ["bmult_a", "bmult_b", "iref_core"])
 def test_matched_groups_share_the_array_centre(nanobias, cell):
     built = layout.build(nanobias.cells[cell], nanobias.units)
     report = layout.report(built)
@@ -29,7 +29,7 @@ def test_matched_groups_share_the_array_centre(nanobias, cell):
         assert len(xs) == 1 and len(ys) == 1, centroids
 
 
-@pytest.mark.parametrize("cell", ["bmult_a", "bmult_b"])
+@pytest.mark.parametrize("cell", ["bmult_a", "bmult_b", "iref_core"])
 def test_every_array_sits_inside_its_ring(nanobias, cell):
     built = layout.build(nanobias.cells[cell], nanobias.units)
     for array in built.arrays:
@@ -90,7 +90,7 @@ def ring_faults(cell, script):
     return faults
 
 
-@pytest.mark.parametrize("cell", ["bmult_a", "bmult_b"])
+@pytest.mark.parametrize("cell", ["bmult_a", "bmult_b", "iref_core"])
 def test_script_rings_match_device_type(nanobias, cell):
     script = tcl.write(layout.build(nanobias.cells[cell], nanobias.units), "x.gds")
     assert ring_faults(nanobias.cells[cell], script) == []
@@ -106,14 +106,22 @@ def test_swapped_ring_layers_are_caught(nanobias, monkeypatch):
     assert "mirror: plus_diff_type is not hvnsd" in faults
 
 
-def test_ports_are_labelled_in_order(nanobias):
-    script = tcl.write(layout.build(nanobias.cells["bmult_a"], nanobias.units), "x.gds")
+@pytest.mark.parametrize("cell, expected", [
+    ("bmult_a", ["VDD", "VSS", "NBIAS", "PBIAS"]), ("iref_core", ["VDD", "VSS", "IREFN", "IREFP"])])
+def test_ports_are_labelled_in_order(nanobias, cell, expected):
+    script = tcl.write(layout.build(nanobias.cells[cell], nanobias.units), "x.gds")
     ports = []
     lines = script.splitlines()
     for k, line in enumerate(lines):
         if line.startswith("port make"):
             ports.append((lines[k - 2].split()[1], int(line.split()[2])))
-    assert ports == [("VDD", 1), ("VSS", 2), ("NBIAS", 3), ("PBIAS", 4)]
+    assert ports == [(name, k + 1) for k, name in enumerate(expected)]
+
+
+def test_core_probes_are_labelled_in_the_top_cell(nanobias):
+    script = tcl.write(layout.build(nanobias.cells["iref_core"], nanobias.units), "x.gds")
+    labelled = {line.split()[1] for line in script.splitlines() if line.startswith("label ")}
+    assert set(layout.PROBES["core"]) <= labelled
 
 
 def test_units_come_from_the_kit_generators(nanobias):

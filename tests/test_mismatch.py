@@ -95,6 +95,39 @@ def test_sampled_spread_by_hand():
     assert np.std(out[:, 2]) / np.mean(out[:, 2]) == pytest.approx(5 * 0.08, rel=0.03)
 
 
+def flat_mirror(name, target, sigma_vt, sigma_beta, gm_per_id):
+    params = [mismatch.Parameter(f"{name}.{part}.{kind}", f"{name}.{part}", kind, sigma)
+              for part in ("diode", "copy") for kind, sigma in (("vt", sigma_vt), ("beta", sigma_beta))]
+    return mismatch.Mirror(name, params, gm_per_id, target)
+
+
+@pytest.mark.parametrize("target, gain", [("out", 1.0), ("b", 4.0)])
+def test_core_mirror_spread_by_hand(target, gain):
+    # cells without offsets; a mirror with 1 mV and 0.5 % a device at gm / I
+    # of 10 /V moves its ratio by sqrt(2) x sqrt((10 x 1 mV)^2 + 0.5 %^2),
+    # 1.58 %, which the output carries once and the beta branch 4 times
+    nominal_a, nominal_b, sa, sb, pa, pb, weights = stand_in(np.zeros(5), np.zeros(5), 0.0, 0.0)
+    gm = np.zeros(5)
+    mirror = flat_mirror("m", target, 1e-3, 0.005, 10.0)
+    out = mismatch.sample(nominal_a, nominal_b, sa, sb, (5.0, 4.0), pa, pb, weights, gm, gm, dies=20000,
+                          mirrors=[mirror])
+    ratio = math.sqrt(2) * math.hypot(10.0 * 1e-3, 0.005)
+    assert np.std(out[:, 2]) / np.mean(out[:, 2]) == pytest.approx(gain * ratio, rel=0.03)
+
+
+def test_core_mirror_with_an_unknown_target_is_refused():
+    with pytest.raises(weighting.SizerError, match="scales 'a'"):
+        mismatch.core_mirror({"sg13_hv_nmos": (7e-3, 0.005)}, "m", "nmos", 0.5, 10.0, (1, 2), (6, 2), 8.0, "a")
+
+
+def test_core_mirror_offsets_of_a_stack_by_hand():
+    # a diode of 1 x 2 units of 0.5 x 10 um: A_VT / sqrt(10 um2); the copy of 6 x 2 units: A_VT / sqrt(60 um2)
+    mirror = mismatch.core_mirror({"sg13_hv_nmos": (7e-3, 0.005)}, "m", "nmos", 0.5, 10.0, (1, 2), (6, 2), 8.0, "out")
+    sigmas = {p.name: p.sigma for p in mirror.params}
+    assert sigmas["m.diode.vt"] == pytest.approx(7e-3 / math.sqrt(10.0))
+    assert sigmas["m.copy.vt"] == pytest.approx(7e-3 / math.sqrt(60.0))
+
+
 def test_sum_of_squares_and_sampled_figure_disagree():
     # the weighted output's TC is far from linear in the offsets: a root sum
     # of squares of the TC slopes puts the 90th percentile well under the
@@ -175,6 +208,70 @@ def test_geometry_draws_fall_with_instances_not_units():
 
 
 # ----------------------------------------------------------------------------
+# Scaled M1 and M2, mirror count and copies
+# ----------------------------------------------------------------------------
+
+STAND_IN = loop.Subcircuit(5, 2, 5.0, 5, 9.0, 24, 10.0)
+
+
+def m1_sigmas(sub):
+    found = {p.name: p.sigma for p in mismatch.cell_parameters(COEFFICIENTS, sub, 14, 0.5, 1.0)}
+    return found["m1.vt"], found["m1.beta"], found["m2.vt"]
+
+
+@pytest.mark.parametrize("length", [1, 2])
+def test_length_scale_keeps_w_over_l_and_divides_the_offset(length):
+    # M1 of 2 units of 0.5 x 5 um: 7 mV / sqrt(5) = 3.13 mV; twice the units
+    # at twice the length hold 4 x the gate area and give 1.57 mV
+    scaled = mismatch.scale_pair(STAND_IN, 1, length)
+    assert (scaled.m1, scaled.l1) == (2 * length, 5.0 * length)
+    assert scaled.m1 / scaled.l1 == pytest.approx(STAND_IN.m1 / STAND_IN.l1, rel=1e-12)
+    vt, beta, vt2 = m1_sigmas(scaled)
+    assert vt == pytest.approx(0.007 / math.sqrt(5.0) / length, rel=1e-12)
+    assert beta == pytest.approx(0.005 / math.sqrt(5.0) / length, rel=1e-12)
+    assert vt2 == pytest.approx(0.007 / math.sqrt(25.0) / length, rel=1e-12)
+
+
+def test_count_scale_divides_the_offset_by_its_root_only():
+    # twice the units at the same length: W/L doubles and sigma falls by sqrt(2)
+    scaled = mismatch.scale_pair(STAND_IN, 2, 1)
+    assert (scaled.m1, scaled.l1) == (4, 5.0)
+    assert m1_sigmas(scaled)[0] == pytest.approx(m1_sigmas(STAND_IN)[0] / math.sqrt(2.0), rel=1e-12)
+    both = mismatch.scale_pair(STAND_IN, 2, 2)
+    assert (both.m1, both.l1) == (8, 10.0)
+
+
+@pytest.mark.parametrize("alpha, ok", [(64, True), (65, False)])
+def test_copies_at_copy_max(alpha, ok):
+    weights = (alpha / 32, 0.5)
+    if ok:
+        assert mismatch.copy_units(weights, 32, 8, 64) == (alpha, 16)
+    else:
+        with pytest.raises(weighting.SizerError, match="65 alpha copy units pass copy_max = 64"):
+            mismatch.copy_units(weights, 32, 8, 64)
+
+
+@pytest.mark.parametrize("beta, ok", [(8, True), (7, False)])
+def test_copies_at_units_min(beta, ok):
+    weights = (1.0, beta / 16)
+    if ok:
+        assert mismatch.copy_units(weights, 16, 8, 64) == (16, beta)
+    else:
+        with pytest.raises(weighting.SizerError, match="7 beta copy units fall below units_min = 8"):
+            mismatch.copy_units(weights, 16, 8, 64)
+
+
+@pytest.mark.parametrize("mirror, ok", [(24, True), (32, False)])
+def test_mirror_count_whose_copies_pass_copy_max_is_left_out(mirror, ok):
+    # a weight of 2.2 needs 52.8 copies of 24 mirror units and 70.4 of 32
+    if ok:
+        assert mismatch.copy_units((2.2, 1.2), mirror, 8, 64) == (53, 29)
+    else:
+        with pytest.raises(weighting.SizerError, match="70 alpha copy units pass copy_max"):
+            mismatch.copy_units((2.2, 1.2), mirror, 8, 64)
+
+
+# ----------------------------------------------------------------------------
 # Objective
 # ----------------------------------------------------------------------------
 
@@ -207,6 +304,16 @@ def test_rejection_just_inside_and_just_past(sigma, chosen_label, reached):
     given = [candidate("good", 100.0, 50.0, sigma=sigma), candidate("fair", 300.0, 100.0, sigma=0.12)]
     chosen, found = mismatch.choose(given, 60000.0)
     assert (chosen.label, found) == (chosen_label, reached)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_front_over_mirror_counts_picks_the_least_ninetieth_percentile(reverse):
+    # one pair at three mirror counts: 24 units cost area but cut the 90th
+    # percentile, and 32 units would cut it more but pass the budget
+    given = [candidate("MP=16", 400.0, 100.0, area=45000.0), candidate("MP=24", 380.0, 80.0, area=55000.0),
+             candidate("MP=32", 370.0, 60.0, area=66000.0)]
+    chosen, reached = mismatch.choose(given[::-1] if reverse else given, 60000.0)
+    assert (chosen.label, reached) == ("MP=24", True)
 
 
 def test_objective_refuses_no_candidate_and_all_over_budget():

@@ -401,53 +401,8 @@ def test_weighted_output_below_zero_at_one_point_fails(weights):
 
 
 # ----------------------------------------------------------------------------
-# Monte Carlo figures
+# Yield row
 # ----------------------------------------------------------------------------
-
-def mc_currents(temps, tc_a, tc_b, scale_a, scale_b):
-    """Dies with a line each, I_A at 40 nA and I_B at 45 nA times their scales."""
-    current = np.zeros((len(tc_a), 2, len(temps)))
-    for die in range(len(tc_a)):
-        current[die, 0] = scale_a[die] * 40e-9 * (1 + tc_a[die] * 1e-6 * (temps - 27))
-        current[die, 1] = scale_b[die] * 45e-9 * (1 + tc_b[die] * 1e-6 * (temps - 27))
-    return current
-
-
-def test_mc_figures_by_hand():
-    targets = targets_file.load_targets(TARGETS)
-    temps = np.asarray(targets.temps_c)
-    # three dies; I_A at 0.9, 1.0 and 1.1 of 40 nA has sigma 10 % of its mean
-    current = mc_currents(temps, [1500, 1600, 1700], [2000, 2000, 2300], [0.9, 1.0, 1.1], [1.0, 1.0, 1.0])
-    found = proof.mc_figures(hand_design(), temps, current)
-    assert found[("sigma_i_a_pct", "tt")] == pytest.approx(10.0, rel=1e-9)
-    assert found[("sigma_i_b_pct", "tt")] == pytest.approx(0.0, abs=1e-9)
-    assert found[("sigma_tc_a_ppm", "tt")] == pytest.approx(100.0, rel=1e-6)
-    # 2000, 2000 and 2300: deviations -100, -100 and 200, so sqrt(60 000 / 2)
-    assert found[("sigma_tc_b_ppm", "tt")] == pytest.approx(math.sqrt(30000.0), rel=1e-6)
-    out = 22 / 14 * current[:, 0] - 17 / 14 * current[:, 1]
-    tcs = (out.max(axis=1) - out.min(axis=1)) / (out[:, 10] * 100) * 1e6
-    assert found[("yield_pct", "tt")] == pytest.approx(100 * np.count_nonzero(tcs <= 400) / 3)
-
-
-def test_mc_yield_counts_a_die_below_zero_as_failed():
-    targets = targets_file.load_targets(TARGETS)
-    temps = np.asarray(targets.temps_c)
-    # 22/14 x 40 x 1500 = 17/14 x 45 x TC_B puts the output's TC at zero, so
-    # every die passes but the one whose low I_A takes the output below zero
-    tc_b = 22 * 40 * 1500 / (17 * 45)
-    current = mc_currents(temps, [1500] * 4, [tc_b] * 4, [1.0, 0.5, 1.0, 1.0], [1.0] * 4)
-    found = proof.mc_figures(hand_design(), temps, current)
-    out = 22 / 14 * current[:, 0] - 17 / 14 * current[:, 1]
-    assert out[0].min() > 0 and out[1].max() < 0
-    assert found[("yield_pct", "tt")] == pytest.approx(75.0)
-
-
-@pytest.mark.parametrize("shape", [(2, 2, 22), (30, 3, 22), (30, 22)])
-def test_mc_figures_refuse_a_wrong_shape(shape):
-    targets = targets_file.load_targets(TARGETS)
-    with pytest.raises(proof.ProofError, match="Monte Carlo currents of shape"):
-        proof.mc_figures(hand_design(), np.asarray(targets.temps_c), np.ones(shape))
-
 
 def test_binomial_spread_by_hand():
     # 50 % of 30 dies: 2 x sqrt(0.25 / 30) = 18.3 points; 0 % is held at one die

@@ -92,14 +92,18 @@ def planted_rows(tmp_path):
     netlists = {name: (BUILD / "cells" / f"{name}.spice").read_text() for name in ("bmult_a", "bmult_b")}
     current, points = proof.sweep_cells(design, netlists, planted, targets, tmp_path / "build", 2)
     simulated = proof.figures_from(design, targets, current, points)
-    dies = proof.monte_carlo(design, netlists, planted, targets, tmp_path / "build", 2)
-    simulated.update(proof.mc_figures(design, temps, dies))
+    # signoff's samples do not depend on the model
+    folder = tmp_path / "build" / "proof" / "signoff_mc"
+    proof.run_signoff_mc(ROOT / "signoff" / "nanobias.toml", folder, 2)
+    mismatch, _ = proof.mc_figures(folder)
+    simulated.update(mismatch)
+    simulated.update(proof.simulate_core(ROOT / "signoff" / "nanobias.toml", tmp_path / "build", 2))
     predicted = proof.predictions(design)
-    return (design, targets, temps, (current, dies), points, predicted,
+    return (design, targets, temps, (current, mismatch), points, predicted,
             proof.judge({**predicted, **clean}, simulated), proof.judge({**predicted, **moved}, simulated))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the planted 5 % on 2 - m moves TC_A by 8 %, inside "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the planted 5 % on 2 - m moves TC_A by 8 %, inside "
                    "the 25 % of its row, and the weighted TC at tt by 95 ppm/C, inside 150 ppm/C")
 def test_planted_tc_a_error_is_flagged(tmp_path):
     *_, clean_rows, moved_rows = planted_rows(tmp_path)
@@ -111,7 +115,7 @@ def test_planted_tc_a_error_is_flagged(tmp_path):
 
 
 def test_planted_tc_a_error_is_trimmed(tmp_path):
-    design, targets, temps, (current, dies), points, predicted, clean_rows, _ = planted_rows(tmp_path)
+    design, targets, temps, (current, mismatch), points, predicted, clean_rows, _ = planted_rows(tmp_path)
     listed = proof.read_misses(ROOT / "tests" / "proof_misses.txt")
     assert proof.compare(clean_rows, listed) == ([], [])
 
@@ -119,12 +123,15 @@ def test_planted_tc_a_error_is_trimmed(tmp_path):
     # beta unit less (16/14 for 17/14) moves the core by about 18 %
     trim_rows = [row for row in clean_rows if row.kind.startswith("trim_")]
     print("trim: " + ", ".join(f"{row.key} {row.predicted:.4g} against {row.simulated:.4g}" for row in trim_rows))
-    assert len(trim_rows) == 6 and not any(row.miss for row in trim_rows)
+    assert len(trim_rows) == 8 and not any(row.miss for row in trim_rows)
     short_design = design_file.load(ROOT / "design" / "nanobias.toml")
     short_design.trim["beta_units"] -= 1
     clean = {row.figure: row.predicted for row in clean_rows}
     short_figures = proof.figures_from(short_design, targets, current, points)
-    short_figures.update(proof.mc_figures(short_design, temps, dies))
+    short_figures.update(mismatch)
+    # the drawn core's runs do not read the trim table
+    short_figures.update({(row.figure, row.corner): row.simulated for row in clean_rows
+                          if (row.figure, row.corner) not in short_figures})
     short = proof.judge({**predicted, **clean}, short_figures)
     unlisted, _ = proof.compare(short, listed)
     print(f"flagged with one beta unit less: {unlisted}")

@@ -136,8 +136,10 @@ def test_sizes_on_the_limits_load(tmp_path, old, new, kind, size):
     if old.startswith("w"):
         assert loaded.units[kind].w == size
     else:
+        name = "m1" if kind == "nmos" else "mp1"
         for cell in loaded.cells.values():
-            assert cell.devices["m1" if kind == "nmos" else "mp1"].l == size
+            # the core draws both loops again under their prefixes
+            assert cell.devices[name if name in cell.devices else f"a_{name}"].l == size
 
 
 def test_missing_design_file(tmp_path):

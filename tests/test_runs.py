@@ -242,42 +242,11 @@ def test_damaged_point_run_names_the_deck(monkeypatch, point, damage):
 
 
 # ----------------------------------------------------------------------------
-# Monte Carlo sweeps
+# Nominal sweeps
 # ----------------------------------------------------------------------------
-
-def test_mismatch_deck_takes_its_section_and_seed(job):
-    job.section, job.seed = screen.MISMATCH_SECTION, 1007
-    text = screen.deck(job)
-    assert ".lib cornerMOShv.lib mos_tt_mismatch" in text
-    assert ".option seed=1007" in text
-
 
 def test_nominal_deck_has_no_seed(job):
     text = screen.deck(job)
     assert ".lib cornerMOShv.lib mos_ss\n" in text and "seed" not in text
 
 
-def test_monte_carlo_gives_every_cell_its_own_seeds(monkeypatch, tmp_path):
-    # the pool is replaced by a map in this process, so the stand-in ngspice runs here
-    decks = stand_in(monkeypatch, screen_tables())
-
-    class Pool:
-        def __init__(self, max_workers):
-            pass
-
-        def __enter__(self):
-            return self
-
-        def __exit__(self, *args):
-            return False
-
-        def map(self, function, work):
-            return map(function, work)
-
-    monkeypatch.setattr(screen.concurrent.futures, "ProcessPoolExecutor", Pool)
-    entries = [("cell_a", NETLIST, NODES), ("cell_b", NETLIST, NODES)]
-    current = screen.monte_carlo(entries, 3.3, [-20, 27, 80], tmp_path, 1, 3, 1)
-    assert current.shape == (3, 2, 3)
-    seeds = sorted(int(deck.read_text().split(".option seed=")[1].split()[0]) for deck in decks)
-    assert seeds == [1, 2, 3, 1001, 1002, 1003]
-    assert len({deck.parent for deck in decks}) == 6

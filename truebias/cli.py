@@ -59,6 +59,7 @@ def parser():
     sub.add_argument("--model", default=MODEL)
     sub.add_argument("--build", default="build")
     sub.add_argument("--misses", default="tests/proof_misses.txt")
+    sub.add_argument("--signoff", default=proof.SIGNOFF_CONFIG, help="signoff configuration of the Monte Carlo")
     sub.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
 
     sub = commands.add_parser("model", help="print the fitted parameters of one device")
@@ -141,7 +142,8 @@ def main(argv=None):
         elif args.command == "size-check":
             return size_check(args)
         elif args.command == "proof":
-            return proof.main(args.design, args.model, args.targets, args.build, args.misses, args.jobs)
+            return proof.main(args.design, args.model, args.targets, args.build, args.misses, args.jobs,
+                              signoff_config=args.signoff)
         elif args.command == "bench-size":
             return benchsize.main(args.model, args.targets, args.build)
         elif args.command == "model":

@@ -10,11 +10,24 @@ KIT = "ihp-sg13g2"
 DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 # devices each cell template draws
-TEMPLATES = {
-    "bmult": {"mp1": "pmos", "mp1c": "pmos", "mp2": "pmos", "mp2c": "pmos",
-              "mp3": "pmos", "mp3c": "pmos", "m1": "nmos", "m1c": "nmos",
-              "m2": "nmos", "m2c": "nmos", "m5": "nmos", "m6": "nmos"},
+BMULT = {"mp1": "pmos", "mp1c": "pmos", "mp2": "pmos", "mp2c": "pmos",
+         "mp3": "pmos", "mp3c": "pmos", "m1": "nmos", "m1c": "nmos",
+         "m2": "nmos", "m2c": "nmos", "m5": "nmos", "m6": "nmos"}
+LOOPS = ("a", "b")
+CORE = {
+    **{f"{loop}_{name}": kind for loop in LOOPS for name, kind in BMULT.items()},
+    "alpha": "pmos", "alphac": "pmos", "beta": "pmos", "betac": "pmos",
+    "subd": "nmos", "subdc": "nmos", "sub": "nmos", "subc": "nmos",
+    "outnd": "nmos", "outndc": "nmos", "outn": "nmos", "outnc": "nmos",
+    "outn1": "nmos", "outn1c": "nmos",
+    "outpd": "pmos", "outpdc": "pmos", "outp": "pmos", "outpc": "pmos",
+    **{f"{loop}_{name}": kind for loop in LOOPS
+       for name, kind in (("sun", "nmos"), ("sup", "pmos"), ("supd", "nmos"))},
 }
+TEMPLATES = {"bmult": BMULT, "core": CORE}
+
+# stacks whose every unit is diode-connected
+DIODE_STACKS = {"core": {f"{loop}_sup" for loop in LOOPS}}
 
 # common-centroid arrays, or stacks laid end to end
 STYLES = ("centroid", "chain")
@@ -42,6 +55,7 @@ class Device:
     l: float
     m: int
     stack: int
+    diode: bool = False
 
     @property
     def units(self):
@@ -67,16 +81,7 @@ class Cell:
     ratio: float = field(init=False)
 
     def __post_init__(self):
-        self.ratio = self.devices["m2"].m / self.devices["m1"].m
-
-
-@dataclass
-class Core:
-    mirror_units: int
-    alpha_units: int
-    beta_units: int
-    output_ratio: int
-    devices: dict
+        self.ratio = self.devices["m2"].m / self.devices["m1"].m if self.template == "bmult" else None
 
 
 @dataclass
@@ -85,7 +90,6 @@ class Design:
     kit: str
     units: dict
     cells: dict
-    core: Core = None
     prediction: dict = field(default_factory=dict)
     trim: dict = field(default_factory=dict)
 
@@ -137,7 +141,7 @@ def load(path):
     except tomllib.TOMLDecodeError as err:
         raise DesignError(f"{path}: not valid TOML ({err})") from None
 
-    _only(data, ("kit", "unit", "cell", "core", "prediction", "trim"), str(path))
+    _only(data, ("kit", "unit", "cell", "prediction", "trim"), str(path))
     kit = _get(data, "kit", str(path), str)
     if kit != KIT:
         raise DesignError(f"{path}: kit '{kit}' is not supported, only '{KIT}'")
@@ -162,7 +166,6 @@ def load(path):
         raise DesignError(f"{path}: [cell] holds no cell")
     for name, entry in cell_table.items():
         cells[name] = _cell(path, name, entry)
-    core = _core(path, data["core"]) if "core" in data else None
     figures = {}
     for section in ("prediction", "trim"):
         figures[section] = {}
@@ -170,11 +173,11 @@ def load(path):
             table = _get(data, section, str(path), dict)
             for name in table:
                 figures[section][name] = _get(table, name, f"{path}: [{section}]", float)
-    return Design(path, kit, units, cells, core, figures["prediction"], figures["trim"])
+    return Design(path, kit, units, cells, figures["prediction"], figures["trim"])
 
 
 def _device(dwhere, dev):
-    _only(dev, ("type", "l", "m", "stack"), dwhere)
+    _only(dev, ("type", "l", "m", "stack", "diode"), dwhere)
     kind = _get(dev, "type", dwhere, str)
     if kind not in DEVICES:
         raise DesignError(f"{dwhere}: type '{kind}' is not one of {sorted(DEVICES)}")
@@ -182,18 +185,10 @@ def _device(dwhere, dev):
     low, high = LENGTH_RANGE[kind]
     if not low <= l <= high:
         raise DesignError(f"{dwhere}: l = {l} um lies outside {low} to {high} um")
-    return kind, l, _count(dev, "m", dwhere), _count(dev, "stack", dwhere, default=1)
-
-
-def _core(path, entry):
-    where = f"{path}: [core]"
-    _only(entry, ("mirror_units", "alpha_units", "beta_units", "output_ratio", "device"), where)
-    devices = {}
-    for name, dev in _get(entry, "device", where, dict).items():
-        kind, l, m, stack = _device(f"{where} device '{name}'", dev)
-        devices[name] = Device(name, kind, l, m, stack)
-    return Core(*(_count(entry, name, where) for name in
-                  ("mirror_units", "alpha_units", "beta_units", "output_ratio")), devices)
+    diode = dev.get("diode", False)
+    if not isinstance(diode, bool):
+        raise DesignError(f"{dwhere}: key 'diode' must be true or false, not {diode!r}")
+    return kind, l, _count(dev, "m", dwhere), _count(dev, "stack", dwhere, default=1), diode
 
 
 def _cell(path, name, entry):
@@ -206,8 +201,11 @@ def _cell(path, name, entry):
 
     devices = {}
     for dev_name, dev in _get(entry, "device", where, dict).items():
-        kind, l, m, stack = _device(f"{where} device '{dev_name}'", dev)
-        devices[dev_name] = Device(dev_name, kind, l, m, stack)
+        kind, l, m, stack, diode = _device(f"{where} device '{dev_name}'", dev)
+        if diode != (dev_name in DIODE_STACKS.get(template, ())):
+            raise DesignError(f"{where} device '{dev_name}': diode must be "
+                              f"{'left out' if diode else 'true'} for template '{template}'")
+        devices[dev_name] = Device(dev_name, kind, l, m, stack, diode)
 
     arrays = {}
     placed = set()

@@ -18,23 +18,24 @@ from .weighting import SizerError
 def rows_for(kind, w, l, counts, odd, style="centroid", template=None):
     """Rows of an array whose ring is nearest to square.
 
-    counts is a tuple of (device, m, stack). The layout writer puts tap rows
-    into the array so that every active unit lies within TIE_REACH of a tie,
-    and an array that still does not is refused. The routing of the layout
+    counts is a tuple of (device, m, stack), with diode as a fourth entry
+    where it is set. The layout writer puts tap rows into the array so that
+    every active unit lies within TIE_REACH of a tie, and an array that
+    still does not is refused. The routing of the layout
     writer's template sets the row pitch; without a template each device
     has a drain net of its own and shares gate and source. Odd groups need
     an odd row count.
     """
-    devices = [design_file.Device(name, kind, l, m, stack) for name, m, stack in counts]
+    devices = [design_file.Device(name, kind, l, *entry) for name, *entry in counts]
     if template is None:
-        topology = {name: (f"d{k}", "g", "s") for k, (name, _, _) in enumerate(counts)}
+        topology = {dev.name: (f"d{k}", "g", "s") for k, dev in enumerate(devices)}
         rail, keep = "rail", set()
     else:
         topology = layout.TOPOLOGY[template]
         rail = layout.RAILS[kind]
         keep = set(layout.PORTS[template]) | set(layout.PROBES[template]) | set(layout.RAILS.values())
     shape = geometry.UnitShape(kind, w, l)
-    total = sum(m * stack for _, m, stack in counts)
+    total = sum(dev.units for dev in devices)
     best = None
     for rows in range(1, min(total, 40) + 1):
         if odd and rows % 2 == 0:
@@ -112,15 +113,6 @@ def design_cells(cells, units):
     return out
 
 
-def array_area(kind, w, l, counts, rows, style="centroid"):
-    """Area inside the outer edge of a bordered, ringed array, um^2."""
-    devices = [design_file.Device(name, kind, l, count, 1) for name, count in counts.items()]
-    topology = {name: (f"d{k}", "g", "s") for k, name in enumerate(counts)}
-    built = geometry.build_array("estimate", kind, style, geometry.UnitShape(kind, w, l), devices,
-                                 topology, rows, "rail", set(), 0.0)
-    x1, y1, x2, y2 = geometry.ring_outer(built)
-    return (x2 - x1) * (y2 - y1)
-
 
 def cells_area(cells, units):
     """Bounding boxes of the cells as the layout writer draws them, um^2."""
@@ -129,24 +121,3 @@ def cells_area(cells, units):
         x1, y1, x2, y2 = layout.build(cell, units).bbox
         total += (x2 - x1) * (y2 - y1)
     return total
-
-
-def area(cells, units, output, n_a, n_b):
-    """Both cells as the layout writer draws them, and an estimate of the
-    core's arrays with the same array geometry; routing between the core's
-    arrays is not counted."""
-    total = cells_area(cells, units)
-    w_p, w_n = units["pmos"].w, units["nmos"].w
-    ratio = output["output_ratio"]
-    copies = {"alpha": n_a, "beta": n_b, "alpha_c": n_a, "beta_c": n_b}
-    total += array_area("pmos", w_p, 10.0, copies,
-                        rows_for("pmos", w_p, 10.0, tuple((n, c, 1) for n, c in copies.items()), False, "chain"),
-                        "chain")
-    for kind, w in (("pmos", w_p), ("nmos", w_n)):
-        stack = output[f"{kind}_stack"]
-        counts = {"diode": stack, "copy": ratio * stack, "cascode": ratio}
-        total += array_area(kind, w, 10.0, counts,
-                            rows_for(kind, w, 10.0, tuple((n, c, 1) for n, c in counts.items()), False, "chain"),
-                            "chain")
-    return total
-

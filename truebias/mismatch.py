@@ -3,7 +3,7 @@
 # ============================================================================
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -85,6 +85,25 @@ def cell_parameters(coefficients, sub, mirror_units, w_n, w_p, prefix=""):
     return out
 
 
+def scale_pair(sub, count=1, length=1):
+    """M1 and M2 with count times the units, then both units and length
+    times length. The length step keeps W/L and so the inversion of both
+    devices, and divides their offsets by length."""
+    return replace(sub, m1=sub.m1 * count * length, l1=sub.l1 * length)
+
+
+def copy_units(weights, mirror_units, units_min, copy_max):
+    """Whole alpha and beta copy units of weights for a mirror of
+    mirror_units, or SizerError where one leaves units_min to copy_max."""
+    copies = tuple(round(weight * mirror_units) for weight in weights)
+    for name, count in zip(("alpha", "beta"), copies):
+        if count > copy_max:
+            raise SizerError(f"{count} {name} copy units pass copy_max = {copy_max}")
+        if count < units_min:
+            raise SizerError(f"{count} {name} copy units fall below units_min = {units_min}")
+    return copies
+
+
 def mirror_gm_per_id(model, corner, current, units, w_p, temps_c):
     """gm / I of a pMOS mirror device of units 10 um units at current."""
     p = loop.parameters(model, loop.PMOS, corner, MIRROR_L, temps_c)
@@ -160,16 +179,19 @@ def figures_of(outputs, temps_c, limit=TC_LIMIT):
 
 
 def sample(nominal_a, nominal_b, sens_a, sens_b, weights, params_a, params_b, weight_params,
-           gm_a, gm_b, dies=DIES, seed=SEED):
+           gm_a, gm_b, dies=DIES, seed=SEED, mirrors=()):
     """Outputs of sampled dies, shape (dies, temps), of the linear model.
 
     nominal_a and nominal_b are the loop currents over temperature, sens_a
     and sens_b the sensitivities of each cell, weights (weight_a, weight_b),
     and weight_params the offsets of the alpha and beta copies, which
-    mirror each cell's diode MP2 with gm / I of gm_a and gm_b.
+    mirror each cell's diode MP2 with gm / I of gm_a and gm_b. mirrors holds
+    the core's own mirrors as Mirror entries, each a ratio error on the beta
+    branch or on the output.
     """
     weight_a, weight_b = weights
-    names = sorted(p.name for p in list(params_a) + list(params_b) + list(weight_params))
+    mirror_params = [p for m in mirrors for p in m.params]
+    names = sorted(p.name for p in list(params_a) + list(params_b) + list(weight_params) + mirror_params)
     if len(set(names)) != len(names):
         raise SizerError("two offsets of the sampled model share one name")
     # one stream a parameter, in name order, so the order given does not matter
@@ -191,7 +213,36 @@ def sample(nominal_a, nominal_b, sens_a, sens_b, weights, params_a, params_b, we
     x = draws(weight_params)
     ratio_a = 1.0 + (x["alpha.beta"] - beta2_a)[:, None] - gm_a[None, :] * (x["alpha.vt"] - vt2_a)[:, None]
     ratio_b = 1.0 + (x["beta.beta"] - beta2_b)[:, None] - gm_b[None, :] * (x["beta.vt"] - vt2_b)[:, None]
-    return weight_a * current_a * ratio_a - weight_b * current_b * ratio_b
+    ratio = {"b": np.ones((dies, 1)), "out": np.ones((dies, 1))}
+    for m in mirrors:
+        y = draws(m.params)
+        d, c = f"{m.name}.diode", f"{m.name}.copy"
+        ratio[m.target] = ratio[m.target] * (1.0 + (y[c + ".beta"] - y[d + ".beta"])
+                                             - m.gm_per_id * (y[c + ".vt"] - y[d + ".vt"]))[:, None]
+    return (weight_a * current_a * ratio_a - weight_b * current_b * ratio_b * ratio["b"]) * ratio["out"]
+
+
+@dataclass
+class Mirror:
+    """A mirror of the core: its diode's and copy's offsets, gm / I of the
+    pair, and what it scales, 'b' for the beta branch or 'out' for the output."""
+    name: str
+    params: list
+    gm_per_id: float
+    target: str
+
+
+def core_mirror(coefficients, name, kind, w, l, diode, copy, gm_per_id, target):
+    """A Mirror whose diode and copy are (m, stack) of units of W x L."""
+    device = loop.NMOS if kind == "nmos" else loop.PMOS
+    params = []
+    for part, (m, stack) in (("diode", diode), ("copy", copy)):
+        sigma_vt, sigma_beta = device_sigma(coefficients, device, w, l, m * stack, stack)
+        params += [Parameter(f"{name}.{part}.vt", f"{name}.{part}", "vt", sigma_vt),
+                   Parameter(f"{name}.{part}.beta", f"{name}.{part}", "beta", sigma_beta)]
+    if target not in ("b", "out"):
+        raise SizerError(f"mirror {name} scales '{target}', not the beta branch 'b' or the output 'out'")
+    return Mirror(name, params, gm_per_id, target)
 
 
 def weight_parameters(coefficients, alpha_units, beta_units, w_p):
@@ -203,7 +254,7 @@ def weight_parameters(coefficients, alpha_units, beta_units, w_p):
 
 
 def pair_figures(model, corner, sub_a, sub_b, temps_c, units, mirror_units, alpha_units, beta_units,
-                 coefficients, dies=DIES, seed=SEED, balance=False, nominal=None, weights=None):
+                 coefficients, dies=DIES, seed=SEED, balance=False, nominal=None, weights=None, mirrors=()):
     """Sampled figures of the weighted pair at one corner.
 
     The weights are alpha and beta units over the mirror units, or weights
@@ -228,7 +279,8 @@ def pair_figures(model, corner, sub_a, sub_b, temps_c, units, mirror_units, alph
         gain, _ = best_gain(nominal_a[None] / nominal_a[k], nominal_b[None] / nominal_b[k], temps_c)
         weights = (float(gain[0]), float(gain[0] - 1.0) * nominal_a[k] / nominal_b[k])
     outputs = sample(nominal_a, nominal_b, sens_a, sens_b, weights, params_a, params_b,
-                     weight_parameters(coefficients, alpha_units, beta_units, w_p), gm_a, gm_b, dies, seed)
+                     weight_parameters(coefficients, alpha_units, beta_units, w_p), gm_a, gm_b, dies, seed,
+                     mirrors)
     return figures_of(outputs, temps_c), (nominal_a, sens_a, params_a), (nominal_b, sens_b, params_b)
 
 
@@ -288,14 +340,14 @@ def choose(candidates, area_budget, limit=SIGMA_LIMIT):
 
 def front_lines(candidates, area_budget, limit=SIGMA_LIMIT):
     """The front as printed: every candidate with its area, G and figures."""
-    lines = [f"{'pair':<64} {'G':>5} {'area um2':>9} {'sigma %':>8} {'yield %':>8} {'p90 ppm/C':>10}"]
+    lines = [f"{'pair':<72} {'G':>5} {'area um2':>9} {'sigma %':>8} {'yield %':>8} {'p90 ppm/C':>10}"]
     for c in sorted(candidates, key=lambda c: (c.area_um2, c.label)):
         flags = []
         if c.area_um2 > area_budget:
             flags.append("over the budget")
         if not c.figures.sigma_rel <= limit:
             flags.append("past the linear model")
-        lines.append(f"{c.label:<64} {c.gain:5.2f} {c.area_um2:9.0f} {100 * c.figures.sigma_rel:8.1f} "
+        lines.append(f"{c.label:<72} {c.gain:5.2f} {c.area_um2:9.0f} {100 * c.figures.sigma_rel:8.1f} "
                      f"{100 * c.figures.yield_:8.1f} {c.figures.tc_p90:10.0f}"
                      + (f"  ({', '.join(flags)})" if flags else ""))
     return lines

@@ -3,12 +3,14 @@
 # ============================================================================
 
 import math
+import shutil
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import design as design_file, ekv, loop, mismatch, screen, spice
+from . import design as design_file, ekv, loop, screen, spice
 from .search import screened
 from .targets import load_model, load_targets
 from .weighting import CORNERS, SizerError, box_tc, index27
@@ -16,7 +18,8 @@ from .weighting import CORNERS, SizerError, box_tc, index27
 
 # relative error allowed for each kind of figure, and the difference in
 # ppm/C allowed for a weighted TC
-TOLERANCE = {"current": 0.15, "gm": 0.15, "tc": 0.25, "line": 0.30, "trim_current": 0.02, "sigma": 0.25}
+TOLERANCE = {"current": 0.15, "gm": 0.15, "tc": 0.25, "line": 0.30, "trim_current": 0.02, "sigma": 0.25,
+             "noise": 0.30, "startup": 0.10}
 PPM_TOLERANCE = {"weighted": 150.0, "trim_tc": 10.0}
 # kinds held in percentage points, within the binomial spread of the samples
 POINTS = {"yield"}
@@ -30,12 +33,25 @@ ROWS = ([("i_a_na", "tt", "current"), ("i_b_na", "tt", "current"), ("i_core_na",
         + [("line_pct_v", "tt", "line"), ("trim_i_core_na", "tt", "trim_current")]
         + [(f"trim_tc_ppm_{corner}", corner, "trim_tc") for corner in CORNERS]
         + [(f"sigma_{figure}", "tt", "sigma") for figure in ("i_a_pct", "i_b_pct", "tc_a_ppm", "tc_b_ppm")]
-        + [("yield_pct", "tt", "yield")])
+        + [("yield_pct", "tt", "yield")]
+        + [("core_iout_na", "tt", "current"), ("core_tc_ppm", "tt", "weighted"),
+           ("trim_core_iout_na", "tt", "trim_current"), ("trim_core_tc_ppm", "tt", "trim_tc"),
+           ("inoise_na", "tt", "noise"), ("startup_na", "ff_hot", "startup")])
 
-# the mismatch figures come from a Monte Carlo of the rendered cells at tt
+# mismatch figures from signoff's Monte Carlo at tt, with its default seeds
+SIGNOFF_CONFIG = "signoff/nanobias.toml"
 MC_SAMPLES = 30
-MC_SEED = 1
-YIELD_TC = 400.0
+MC_LEAST = 27
+SPREADS = {"sigma_i_a_pct": "i_a_na", "sigma_i_b_pct": "i_b_na",
+           "sigma_tc_a_ppm": "tc_a_ppm", "sigma_tc_b_ppm": "tc_b_ppm"}
+
+# iref_core's benches, nominal, at the corners the rows name: each row's
+# figure is (corner, bench, printed name)
+CORE_FIGURES = {
+    "core_iout_na": ("tt", "core_dc", "iout_n_na"), "trim_core_iout_na": ("tt", "core_dc", "iout_n_na"),
+    "core_tc_ppm": ("tt", "core_temp", "tc_n_ppm"), "trim_core_tc_ppm": ("tt", "core_temp", "tc_n_ppm"),
+    "inoise_na": ("tt", "core_noise", "inoise_n_na"), "startup_na": ("ff_hot", "core_dc", "startup_na"),
+}
 
 RUN_TIMEOUT_S = 120
 
@@ -118,7 +134,15 @@ def predictions(design):
     missing = [name for name in wanted if name not in trim]
     if missing:
         raise ProofError(f"{design.path}: [trim] has no {', '.join(missing)}")
-    return {**design.prediction, **{f"trim_{name}": trim[name] for name in wanted}}
+    if "i_out_na" not in trim:
+        raise ProofError(f"{design.path}: [trim] has no i_out_na")
+    found = {**design.prediction, **{f"trim_{name}": trim[name] for name in wanted},
+             "trim_core_iout_na": trim["i_out_na"], "trim_core_tc_ppm": trim["tc_ppm_tt"]}
+    if "i_core_na" in design.prediction and "output_ratio" in design.prediction:
+        found["core_iout_na"] = design.prediction["i_core_na"] * design.prediction["output_ratio"]
+    if "tc_ppm_tt" in design.prediction:
+        found["core_tc_ppm"] = design.prediction["tc_ppm_tt"]
+    return found
 
 
 def binomial_spread(percent, samples):
@@ -310,38 +334,6 @@ def _entries(design, netlists, model, targets, corners):
     return names, subs, entries
 
 
-def monte_carlo(design, netlists, model, targets, build, jobs):
-    """Currents of both cells over MC_SAMPLES dies at tt, shape (samples,
-    cells, temps), each cell with its own fixed seeds."""
-    _, _, entries = _entries(design, netlists, model, targets, ("tt",))
-    tt = [(name, netlist, nodes["tt"]) for name, netlist, nodes in entries]
-    current = screen.monte_carlo(tt, targets.vdd, targets.temps_c, Path(build) / "proof" / "mc", jobs,
-                                 MC_SAMPLES, MC_SEED)
-    if not np.isfinite(current).all():
-        raise ProofError("a Monte Carlo sweep of the proof holds a current that is not a number")
-    return current
-
-
-def mc_figures(design, temps_c, current):
-    """Spread of each cell and the trimmed pair's yield at 400 ppm/C over
-    the sampled dies; a die whose output reaches zero counts as failed."""
-    temps_c = np.asarray(temps_c, dtype=float)
-    samples = len(current)
-    if current.ndim != 3 or current.shape[1] != 2 or samples < 3:
-        raise ProofError(f"Monte Carlo currents of shape {current.shape}, expected (samples, 2, temps)")
-    k = index27(temps_c)
-    figures = {}
-    for index, cell in enumerate(("a", "b")):
-        i27 = current[:, index, k]
-        tcs = box_tc(current[:, index], temps_c)
-        figures[(f"sigma_i_{cell}_pct", "tt")] = float(100 * np.std(i27, ddof=1) / np.mean(i27))
-        figures[(f"sigma_tc_{cell}_ppm", "tt")] = float(np.std(tcs, ddof=1))
-    trim_a, trim_b = trim_weights(design)
-    tcs = mismatch.box_tcs(trim_a * current[:, 0] - trim_b * current[:, 1], temps_c)
-    figures[("yield_pct", "tt")] = float(100 * np.count_nonzero(tcs <= YIELD_TC) / samples)
-    return figures
-
-
 def sweep_cells(design, netlists, model, targets, build, jobs):
     """Temperature sweeps of both cells at every corner, of shape (corners,
     cells, temps), and the operating point and supply sweep of each at tt.
@@ -362,14 +354,6 @@ def sweep_cells(design, netlists, model, targets, build, jobs):
     points = [run_point((name, netlists[name], entries[index][2]["tt"], Path(build) / "proof" / f"{name}_point"))
               for index, name in enumerate(names)]
     return current, points
-
-
-def simulate(design, netlists, model, targets, build, jobs):
-    """Figures of the rendered cells, keyed (figure, corner)."""
-    figures = figures_from(design, targets, *sweep_cells(design, netlists, model, targets, build, jobs))
-    figures.update(mc_figures(design, targets.temps_c,
-                              monte_carlo(design, netlists, model, targets, build, jobs)))
-    return figures
 
 
 def trim_weights(design):
@@ -419,7 +403,161 @@ def figures_from(design, targets, current, points):
     return figures
 
 
-def main(design_path, model_path, targets_path, build, misses_path, jobs, say=print):
+# ----------------------------------------------------------------------------
+# signoff's Monte Carlo
+# ----------------------------------------------------------------------------
+
+def run_signoff(config, folder, benches, corner, jobs, samples=0):
+    """signoff sim of benches at one corner, over samples when given.
+    signoff empties folder first, so its output is kept beside it in
+    folder.log. A nominal run must pass; for samples, status 1 is returned
+    for mc_figures to judge."""
+    folder = Path(folder)
+    # removed first, so that a run that writes nothing leaves nothing to read
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    log = folder.with_name(f"{folder.name}.log")
+    command = ["signoff", "sim", str(config), *benches, "--corner", corner, "--schematic"]
+    if samples:
+        command += ["--samples", str(samples)]
+    command += ["-j", str(jobs), "--out", str(folder)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except OSError as err:
+        raise ProofError(f"cannot run signoff sim ({err.strerror})") from None
+    log.write_text(f"{' '.join(command)}\n{result.stdout}{result.stderr}")
+    # Status 1 says that some run failed, as a sample out of its working
+    # state does. mc_figures then finds every sample's log and counts the
+    # samples that gave each figure, so that status is left to it.
+    if result.returncode not in ((0, 1) if samples else (0,)):
+        failed = [line.strip() for line in (result.stdout + result.stderr).splitlines() if "fail" in line.lower()]
+        raise ProofError(f"signoff sim ended with status {result.returncode}, see {log}"
+                         + "".join(f": {line}" for line in failed[:1]))
+    return result.returncode
+
+
+def run_signoff_mc(config, folder, jobs):
+    """signoff sim of bmult_temp and bmult_pair at tt over MC_SAMPLES samples."""
+    return run_signoff(config, folder, ("bmult_temp", "bmult_pair"), "tt", jobs, MC_SAMPLES)
+
+
+def core_spread(folder):
+    """sigma / mean of IREFN over the samples of core_dc that printed it, in
+    %, with the count of those samples. It is printed and judges nothing:
+    core_dc voids a sample whose output falls under 50 nA, so the low tail
+    is left out."""
+    logs = [Path(folder) / "spec" / "core_dc" / f"tt_sample_{sample}" / "run.log"
+            for sample in range(1, MC_SAMPLES + 1)]
+    values = np.array([v for v in (read_run(path, ("iout_n_na",)).get("iout_n_na") for path in logs)
+                       if v is not None])
+    if len(values) < 3 or np.mean(values) <= 0:
+        raise ProofError(f"{folder}: {len(values)} of {MC_SAMPLES} samples of core_dc gave iout_n_na")
+    return 100 * float(np.std(values, ddof=1) / np.mean(values)), len(values)
+
+
+def simulate_core(config, build, jobs):
+    """The core's figures, each corner's benches in one nominal signoff sim."""
+    folders = {}
+    for corner in sorted({corner for corner, _, _ in CORE_FIGURES.values()}):
+        folders[corner] = Path(build) / "proof" / f"core_{corner}"
+        benches = sorted({bench for at, bench, _ in CORE_FIGURES.values() if at == corner})
+        run_signoff(config, folders[corner], benches, corner, jobs)
+    return core_figures(folders)
+
+
+def core_figures(folders):
+    """The core's figures from nominal signoff sim runs, folders mapping
+    each corner to its --out folder."""
+    figures = {}
+    for row, (corner, bench, name) in CORE_FIGURES.items():
+        path = Path(folders[corner]) / "spec" / bench / corner / "run.log"
+        value = read_run(path, (name,)).get(name)
+        if value is None:
+            raise ProofError(f"{path}: {bench} printed no {name}")
+        # a box TC is judged by its size, whatever its slope
+        figures[(row, corner)] = abs(value) if name.startswith("tc_") else value
+    return figures
+
+
+def read_run(path, names):
+    """Figures of one run's log among names, each printed as 'name = number'.
+    A name printed with no number maps to None, and a name that is not
+    printed is left out."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise ProofError(f"{path}: cannot read ({err.strerror})") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        name, equals, value = line.partition("=")
+        name, value = name.strip(), value.strip()
+        if not equals or name not in names:
+            continue
+        if name in found:
+            raise ProofError(f"{path}:{number}: {name} is printed twice")
+        if not value:
+            found[name] = None
+            continue
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise ProofError(f"{path}:{number}: {name} is '{value}', not a number") from None
+        if not math.isfinite(found[name]):
+            raise ProofError(f"{path}:{number}: {name} is {value}")
+    return found
+
+
+def mc_figures(folder):
+    """Spreads of both cells and the pair's yield from the samples that
+    signoff sim left in folder, and the number of samples behind each.
+
+    A spread leaves out a sample that printed no figure and needs MC_LEAST
+    of them. A sample of bmult_pair without yield_pair is a failed die.
+    """
+    spec = Path(folder) / "spec"
+    logs = {bench: [spec / bench / f"tt_sample_{sample}" / "run.log" for sample in range(1, MC_SAMPLES + 1)]
+            for bench in ("bmult_temp", "bmult_pair")}
+    temp = [read_run(path, SPREADS.values()) for path in logs["bmult_temp"]]
+    pair = [read_run(path, ("yield_pair",)) for path in logs["bmult_pair"]]
+
+    # spreads of each cell
+    figures, used = {}, {}
+    for figure, name in SPREADS.items():
+        if not any(name in run for run in temp):
+            raise ProofError(f"{spec / 'bmult_temp'}: no sample printed {name}")
+        values = np.array([run[name] for run in temp if run.get(name) is not None])
+        if len(values) < MC_LEAST:
+            raise ProofError(f"{spec / 'bmult_temp'}: {len(values)} of {MC_SAMPLES} samples gave {name}, "
+                             f"fewer than {MC_LEAST}")
+        spread = float(np.std(values, ddof=1))
+        if figure.endswith("_pct"):
+            if np.mean(values) <= 0:
+                raise ProofError(f"{spec / 'bmult_temp'}: the mean of {name} is not positive")
+            spread = 100 * spread / float(np.mean(values))
+        figures[(figure, "tt")] = spread
+        used[figure] = len(values)
+
+    # yield of the pair
+    if not any("yield_pair" in run for run in pair):
+        raise ProofError(f"{spec / 'bmult_pair'}: no sample printed yield_pair")
+    for path, run in zip(logs["bmult_pair"], pair):
+        if run.get("yield_pair") not in (None, 0.0, 1.0):
+            raise ProofError(f"{path}: yield_pair is {run['yield_pair']:g}, not 0 or 1")
+    figures[("yield_pct", "tt")] = 100 * sum(run.get("yield_pair") or 0.0 for run in pair) / MC_SAMPLES
+    used["yield_pct"] = sum(run.get("yield_pair") is not None for run in pair)
+    return figures, used
+
+
+def mc_note(used):
+    spreads = ", ".join(f"{figure} from {used[figure]}" for figure in SPREADS)
+    failed = MC_SAMPLES - used["yield_pct"]
+    return (f"proof: signoff sim at tt, {MC_SAMPLES} samples: {spreads}; yield_pct over all {MC_SAMPLES}, "
+            f"{failed} without yield_pair counted as failed")
+
+
+def main(design_path, model_path, targets_path, build, misses_path, jobs, say=print,
+         signoff_config=SIGNOFF_CONFIG):
     """Print the proof table and return 0 when every miss is listed and
     every listed miss still misses. Any failure to simulate or read fails."""
     try:
@@ -434,12 +572,24 @@ def main(design_path, model_path, targets_path, build, misses_path, jobs, say=pr
                 netlists[name] = path.read_text()
             except OSError as err:
                 raise ProofError(f"{path}: cannot read ({err.strerror}); run make netlists") from None
-        simulated = simulate(design, netlists, model, targets, build, jobs)
+        simulated = figures_from(design, targets, *sweep_cells(design, netlists, model, targets, build, jobs))
+        folder = Path(build) / "proof" / "signoff_mc"
+        run_signoff_mc(signoff_config, folder, jobs)
+        found, used = mc_figures(folder)
+        simulated.update(found)
+        simulated.update(simulate_core(signoff_config, build, jobs))
+        core_mc = Path(build) / "proof" / "core_mc"
+        run_signoff(signoff_config, core_mc, ("core_dc",), "tt", jobs, MC_SAMPLES)
+        spread, counted = core_spread(core_mc)
         rows = judge(predictions(design), simulated)
     except (ProofError, design_file.DesignError, SizerError, loop.LoopError, ekv.FitError,
             screen.ScreenError) as err:
         say(f"proof: FAIL, {err}")
         return 1
+    say(mc_note(used))
+    say(f"proof: core_dc at tt over {MC_SAMPLES} samples: sigma(IREFN) / IREFN {spread:.1f} % from the "
+        f"{counted} samples at 50 nA or more, against the sampled model's {design.prediction.get('sigma_core_pct', math.nan):.1f} % "
+        "of the core; printed, judged by no row")
     for line in table(rows):
         say(line)
     unlisted, stale = compare(rows, listed)

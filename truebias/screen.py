@@ -16,10 +16,6 @@ from . import design as design_file, ekv, loop, render, spice
 from .floorplan import design_cells
 
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
-MISMATCH_SECTION = "mos_tt_mismatch"
-
-# seeds of one cell's samples lie apart from the other cell's
-SEED_STRIDE = 1000
 RUN_TIMEOUT_S = 120
 
 # ngspice's default reltol of 1e-3 leaves errors of a few 0.1 % in the loop
@@ -42,17 +38,14 @@ class Job:
     vdd: float
     nodes: dict
     folder: Path
-    section: str = ""
-    seed: int = 0
 
 
 def deck(job):
     nodesets = " ".join(f"v(x.{node})={value:.4f}" for node, value in job.nodes.items())
-    seed = f"\n.option seed={job.seed}" if job.seed else ""
     return f"""* {job.cell} at {job.corner}: screening sweep of the sizer
-.lib cornerMOShv.lib {job.section or SECTIONS[job.corner]}
+.lib cornerMOShv.lib {SECTIONS[job.corner]}
 {job.netlist}
-.options reltol={RELTOL:g}{seed}
+.options reltol={RELTOL:g}
 vdd vdd 0 {job.vdd}
 x vdd 0 nbias pbias {job.cell}
 .nodeset v(nbias)={job.nodes['NBIAS']:.4f} v(pbias)={job.nodes['PBIAS']:.4f} {nodesets}
@@ -124,25 +117,6 @@ def screen(cells, solutions, model, units, vdd, temps_c, folder, jobs, say=print
     if len(cells) > 1:
         say(f"size: screened {len(cells)} subcircuits in {len(cells) * len(corners)} ngspice runs")
     return found
-
-
-def monte_carlo(entries, vdd, temps_c, folder, jobs, samples, seed):
-    """Temperature sweeps of rendered cells at tt with the kit's mismatch,
-    one fixed seed a cell and sample, so that each cell draws its own dies.
-
-    entries are (name, netlist, nodesets at tt). Returns the current of
-    shape (samples, cells, temps).
-    """
-    work = [Job(j * len(entries) + k, "tt", netlist, name, vdd, nodes, Path(folder) / f"{name}_mc{j}",
-                MISMATCH_SECTION, seed + SEED_STRIDE * k + j)
-            for j in range(samples) for k, (name, netlist, nodes) in enumerate(entries)]
-    current = np.full((samples, len(entries), len(temps_c)), np.nan)
-    wanted = np.asarray(temps_c, dtype=float)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
-        for index, _, temps, i, _, _ in pool.map(run, work):
-            pick = [int(np.flatnonzero(np.isclose(temps, t))[0]) for t in wanted]
-            current[index // len(entries), index % len(entries)] = i[pick]
-    return current
 
 
 def sweep(entries, vdd, temps_c, folder, jobs, corners=tuple(SECTIONS)):

@@ -4,18 +4,18 @@
 
 import math
 import os
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import design as design_file, loop, matching, mismatch, screen, trim
-from .floorplan import CellSizes, area, cell_table, cells_area, centroid_ready
+from . import core as core_cell, design as design_file, layout, loop, matching, mismatch, screen, trim
+from .floorplan import CellSizes, cell_table, cells_area, centroid_ready, design_cells
 from .pairing import rank_pairs, show, supply_ua
 from .rounding import resolve, whole_units
 from .search import grid, in_window, screen_pairs, screened, solve_all
 from .stage import Tables, device_parameters, gm, line_fraction, mirror_noise, output_stage
-from .targets import Targets, load_model, load_targets
+from .targets import Targets, load_model, load_targets, scaled_length
 from .weighting import CORNERS, SizerError, box_tc, index27
 
 # ----------------------------------------------------------------------------
@@ -25,7 +25,7 @@ from .weighting import CORNERS, SizerError, box_tc, index27
 PREDICTIONS = ("i_a_na", "i_b_na", "weight_a", "weight_b", "gain_g", "i_core_na", "output_ratio",
                "tc_a_ppm", "tc_b_ppm", "tc_diff_ppm", "tc_ppm_tt", "tc_ppm_ss", "tc_ppm_ff", "tc_ppm_sf",
                "tc_ppm_fs", "gm_m1_us", "gm_m2_us", "line_pct_v", "inoise_na", "isupply_ua",
-               "area_um2", "sigma_i_a_pct", "sigma_i_b_pct", "sigma_tc_a_ppm", "sigma_tc_b_ppm",
+               "area_um2", "startup_na", "sigma_i_a_pct", "sigma_i_b_pct", "sigma_tc_a_ppm", "sigma_tc_b_ppm",
                "sigma_core_pct", "yield_pct", "tc_p90_ppm")
 
 
@@ -34,7 +34,7 @@ class Result:
     targets: Targets
     units: dict
     cells: list
-    core: dict
+    core: tuple
     prediction: dict
     trim: trim.Trim
     best: list
@@ -84,15 +84,16 @@ def size(model_path, targets_path, build, say=print):
         f"{simulated[0][best.b, k] * 1e9:.2f} nA, TC_B {box_tc(currents[0][best.b], temps):.0f} and "
         f"{box_tc(simulated[0][best.b], temps):.0f} ppm/C")
 
-    # the best pairs with M1 and M2 scaled, judged by their sampled mismatch
+    # the best pairs with M1, M2 and the mirror scaled, judged by their sampled mismatch
     core = targets.core_na * 1e-9
-    best, sub_a, sub_b, sim_a, sim_b = mismatch_choice(model, targets, units, subs, ranked, simulated, temps,
-                                                       build, say)
+    best, sub_a, sub_b, sim_a, sim_b, mirror_choice = mismatch_choice(model, targets, units, subs, ranked,
+                                                                      simulated, temps, build, say)
 
     # whole units, each choice re-solved in ngspice, the least box TC kept
     ideal_a = best.gain * core / sim_a[k]
     ideal_b = (best.gain - 1.0) * core / sim_b[k]
     even_min = targets.units_min + targets.units_min % 2
+    resolve_mirror = mirror_choice or even_min
     simulated_cache = {}
 
     def simulated_a(sub):
@@ -101,7 +102,7 @@ def size(model_path, targets_path, build, say=print):
             simulated_cache[sub] = None
             solutions = {"tt": loop.solve(model, "tt", [sub], temps, w)}
             if solutions["tt"].ok.all():
-                cell = CellSizes(f"resolve_k{sub.ratio}", sub.label, sub, even_min)
+                cell = CellSizes(f"resolve_k{sub.ratio}", sub.label, sub, resolve_mirror)
                 found = screen.screen([cell], solutions, model, units, targets.vdd, temps,
                                       Path(build) / "size" / "resolve", 1, say, corners=("tt",))
                 result = screened(*(np.repeat(found[j][:, 0], len(CORNERS), axis=0) for j in range(3)),
@@ -110,8 +111,15 @@ def size(model_path, targets_path, build, say=print):
                     simulated_cache[sub] = found[0][0, 0]
         return simulated_cache[sub]
 
+    # the mirror count of the mismatch objective, where it reached the goal
+    steps = whole_units(ideal_a, ideal_b, even_min, max(targets.units_max, mirror_choice or 0), targets.copy_max)
+    if mirror_choice:
+        steps = [step for step in steps if step[0] == mirror_choice]
+        if not steps:
+            raise SizerError(f"no whole-unit weights fit the {mirror_choice} mirror units that the mismatch "
+                             "objective took")
     chosen = None
-    for mirror, n_a, n_b in whole_units(ideal_a, ideal_b, even_min, targets.units_max, targets.copy_max):
+    for mirror, n_a, n_b in steps:
         weight_a, weight_b = n_a / mirror, n_b / mirror
         residual_a = (weight_a - ideal_a) / ideal_a
         residual_b = (weight_b - ideal_b) / ideal_b
@@ -161,13 +169,28 @@ def size(model_path, targets_path, build, say=print):
 
     # output stage at the trimmed core current
     output = output_stage(model, units, targets, output_core, trimmed.output_ratio)
-
-    # predictions
     cells = [CellSizes("bmult_a", "beta-multiplier A, larger K2/K1", sub_a, mirror),
              CellSizes("bmult_b", "beta-multiplier B, smaller K2/K1", sub_b, mirror)]
     if sub_a.ratio <= sub_b.ratio:
         cells[0].about, cells[1].about = ("beta-multiplier A, the flatter current",
                                           "beta-multiplier B, the steeper current")
+
+    # iref_core: both cells, the subtraction, the outputs and one start-up a loop
+    i_beta = trimmed.beta_units / mirror * final_sim[0, 1, k]
+    stacks = {"nmos": output["nmos_stack"], "pmos": output["pmos_stack"],
+              "sub": core_cell.sub_stack(model, units, targets, i_beta)}
+    ends = (targets.temps_c[0], targets.temps_c[-1])
+    pullup, pullup_worst = core_cell.pullup_stack(units["pmos"], targets.vdd_max, ends, targets.pullup_na * 1e-9,
+                                                  Path(build) / "size" / "pullup")
+    say(f"size: start-up pull-up of {pullup} diode-connected units, at most {pullup_worst * 1e12:.1f} pA at "
+        f"{core_cell.PULLUP_CORNER}, {targets.vdd_max:g} V and {ends[0]:g} to {ends[1]:g} C in ngspice")
+    trim_units = {"mirror_units": mirror, "alpha_units": trimmed.alpha_units,
+                  "beta_units": trimmed.beta_units, "output_ratio": trimmed.output_ratio}
+    core_devices, core_arrays = core_cell.core_table(design_cells(cells, units), trim_units, stacks, pullup, units)
+    x1, y1, x2, y2 = layout.build(core_cell.design_cell(core_devices, core_arrays), units).bbox
+    startup_hand = 2 * max(core_cell.pullup_hand(model, units["pmos"], pullup, targets.vdd_max, t) for t in ends)
+
+    # predictions
     is_sq, n1, _ = device_parameters(model, "nmos", "tt", sub_a.l1, 27.0)
     specific1 = sub_a.m1 * w / sub_a.l1 * is_sq
     tables = Tables(build)
@@ -191,13 +214,12 @@ def size(model_path, targets_path, build, say=print):
         "line_pct_v": 100 * (gain * line[0] - (gain - 1) * line[1]),
         "inoise_na": math.sqrt(noise) * 1e9,
         "isupply_ua": float(supply_ua(targets, i_a[k], i_b[k], gain)),
-        "area_um2": area(cells, units, output, alpha, beta),
+        "area_um2": (x2 - x1) * (y2 - y1),
+        "startup_na": startup_hand * 1e9,
         **mismatch_figures(model, sub_a, sub_b, temps, units, mirror, alpha, beta, (final_sim[0, 0], final_sim[0, 1]),
-                           say),
+                           say, (core_devices, i_beta, output_core)),
     }
-    core_table = {"mirror_units": mirror, "alpha_units": trimmed.alpha_units,
-                  "beta_units": trimmed.beta_units, **output}
-    return Result(targets, units, cells, core_table, prediction, trimmed,
+    return Result(targets, units, cells, (core_devices, core_arrays), prediction, trimmed,
                   [(subs[p.a], subs[p.b], p, i27[p.a], i27[p.b]) for p in pairs[:5]])
 
 
@@ -208,83 +230,128 @@ def kit_coefficients():
         raise SizerError(str(error)) from None
 
 
-def mismatch_choice(model, targets, units, subs, ranked, simulated, temps, build, say=print):
-    """The pair and M1-M2 scale of least 90th-percentile box TC within the
-    area budget, among the best ngspice pairs scaled by every pair_scale.
+def scaled_cells(model, targets, cells, say=print):
+    """Each cell with M1 and M2 scaled by every pair_scale and length_scale:
+    a dict of (cell, count, length) to its subcircuit.
 
-    Every scaled cell is swept in ngspice at every corner first, because
-    the size of M1 and M2 moves a cell's TC; a scaled pair that leaves the
-    working state or the worst-corner margin is left out. The sampled dies
-    carry the model's relative sensitivities about ngspice's currents.
-    Returns (pair, sub_a, sub_b, I_A and I_B at tt).
+    A length_scale that puts M1 and M2 on a length the model is not fitted
+    at is left out with a message, and so is a scaled cell whose M1 and M2
+    cannot share a point-symmetric array.
+    """
+    out = {}
+    refused = {}
+    for cell, sub in cells.items():
+        for count in targets.pair_scale:
+            for length in targets.length_scale:
+                try:
+                    scaled_length(model, sub.l1, length)
+                except SizerError as error:
+                    refused[(sub.l1, length)] = str(error)
+                    continue
+                scaled = mismatch.scale_pair(sub, count, length)
+                if centroid_ready(scaled):
+                    out[(cell, count, length)] = scaled
+    for key in sorted(refused):
+        say(f"size: left out of the mismatch front: {refused[key]}")
+    return out
+
+
+def mismatch_choice(model, targets, units, subs, ranked, simulated, temps, build, say=print):
+    """The pair, M1-M2 scale and mirror count of least 90th-percentile box
+    TC within the area budget, among the best ngspice pairs.
+
+    Every scaled cell is swept in ngspice at every corner and mirror count
+    first, because the size of M1 and M2 moves a cell's TC and the mirror
+    count changes the rendered cell; a scaled pair that leaves the working
+    state, the current window or the worst-corner margin is left out. The
+    sampled dies carry the model's relative sensitivities about ngspice's
+    currents.
+    Returns (pair, sub_a, sub_b, I_A and I_B at tt, mirror units), the
+    mirror units None where the goal is out of reach and the best nominal
+    pair is kept.
     """
     coefficients = kit_coefficients()
     k = index27(temps)
     w = units["nmos"].w
     core = targets.core_na * 1e-9
-    # the mirror is not sized yet; its largest count gives the least spread
-    mirror = targets.units_max
     bases = [pair for pair in ranked[:targets.candidates] if pair.worst <= targets.tc_margin_ppm]
+    variants = scaled_cells(model, targets, {i: subs[i] for pair in bases for i in (pair.a, pair.b)}, say)
 
-    # every scaled cell once, in one ngspice screen
-    scaled = {}
-    for pair in bases:
-        for scale in targets.pair_scale:
-            for index in (pair.a, pair.b):
-                sub = replace(subs[index], m1=subs[index].m1 * scale)
-                if scale > 1 and centroid_ready(sub):
-                    scaled.setdefault(sub, None)
-    cells = [CellSizes(f"scaled{j}", sub.label, sub, targets.units_min) for j, sub in enumerate(scaled)]
-    if cells:
-        picked = list(scaled)
-        solutions = {c: loop.solve(model, c, picked, temps, w) for c in CORNERS}
+    # the model seeds each sweep, so a cell it cannot solve is not swept
+    distinct = list(dict.fromkeys(variants.values()))
+    seeded = np.ones(len(distinct), dtype=bool)
+    for corner in CORNERS:
+        seeded &= loop.solve(model, corner, distinct, temps, w).ok.all(axis=1)
+    for sub in (s for s, ok in zip(distinct, seeded) if not ok):
+        say(f"size: {sub.label} left out of the mismatch front: the model finds no working state to seed "
+            "its ngspice sweep")
+
+    # every scaled cell at every mirror count once, in one ngspice screen
+    picked = [(sub, mirror) for sub, ok in zip(distinct, seeded) if ok for mirror in targets.mirror_units]
+    swept = {}
+    if picked:
+        cells = [CellSizes(f"scaled{j}", sub.label, sub, mirror) for j, (sub, mirror) in enumerate(picked)]
+        solutions = {c: loop.solve(model, c, [sub for sub, _ in picked], temps, w) for c in CORNERS}
         found = screen.screen(cells, solutions, model, units, targets.vdd, temps,
                               Path(build) / "size" / "scaled", len(os.sched_getaffinity(0)), say)
-        for j, sub in enumerate(picked):
-            if screened(found[0][:, j], found[1][:, j], found[2][:, j], sub.ratio, temps, targets)["ok"]:
-                scaled[sub] = found[0][:, j]
-    for index in {i for pair in bases for i in (pair.a, pair.b)}:
-        scaled[subs[index]] = simulated[:, index]
+        for j, (sub, mirror) in enumerate(picked):
+            figures = (found[0][:, j], found[1][:, j], found[2][:, j], sub.ratio, temps, targets)
+            if screened(*figures)["ok"]:
+                swept[(sub, mirror)] = found[0][:, j]
+            elif screened(*figures, window=False)["ok"]:
+                swept[(sub, mirror)] = (f"{sub.label} leaves the current window of {targets.current_na[0]:g} to "
+                                        f"{targets.current_na[1]:g} nA at tt in ngspice")
+            else:
+                swept[(sub, mirror)] = f"{sub.label} leaves the working state in ngspice"
 
+    # one line for every mirror count left out for the same reason
+    left_out = {}
     candidates = []
     for pair in bases:
-        for scale in targets.pair_scale:
-            sub_a, sub_b = (replace(subs[i], m1=subs[i].m1 * scale) for i in (pair.a, pair.b))
-            label = f"{sub_a.label} and {sub_b.label}"
-            current = [scaled.get(sub_a), scaled.get(sub_b)]
-            if current[0] is None or current[1] is None:
-                say(f"size: {label} left out of the mismatch front: a cell leaves the working state in ngspice")
-                continue
-            again = [p for p in rank_pairs(np.stack(current, axis=1), np.ones(2, dtype=bool), targets,
-                                           lambda line: None) if (p.a, p.b) == (0, 1)]
-            if not again or again[0].worst > targets.tc_margin_ppm:
-                say(f"size: {label} left out of the mismatch front: no weighting within "
-                    f"{targets.tc_margin_ppm:g} ppm/C at every corner in ngspice")
-                continue
-            gain = again[0].gain
-            alpha = max(targets.units_min, round(gain * core / current[0][0, k] * mirror))
-            beta = max(targets.units_min, round((gain - 1.0) * core / current[1][0, k] * mirror))
-            try:
-                figures = mismatch.pair_figures(
-                    model, "tt", sub_a, sub_b, temps, units, mirror, alpha, beta, coefficients,
-                    nominal=(current[0][0], current[1][0]),
-                    weights=(gain * core / current[0][0, k], (gain - 1.0) * core / current[1][0, k]))[0]
-                area_um2 = cells_area([CellSizes("bmult_a", "", sub_a, mirror),
-                                       CellSizes("bmult_b", "", sub_b, mirror)], units)
-            except SizerError as error:
-                say(f"size: {label} left out of the mismatch front: {error}")
-                continue
-            candidates.append(mismatch.Candidate(label, gain, area_um2, figures,
-                                                 (again[0], scale, sub_a, sub_b, current)))
-    say(f"size: mismatch front at tt, {mismatch.DIES} sampled dies a pair with {mirror} mirror units, "
-        f"budget {targets.area_um2:g} um2 for both cells")
+        for count in targets.pair_scale:
+            for length in targets.length_scale:
+                if (pair.a, count, length) not in variants or (pair.b, count, length) not in variants:
+                    continue
+                sub_a, sub_b = variants[(pair.a, count, length)], variants[(pair.b, count, length)]
+                for mirror in targets.mirror_units:
+                    label = f"{sub_a.label} and {sub_b.label} MP={mirror}"
+                    found = [swept.get((sub, mirror), f"{sub.label} has no ngspice sweep") for sub in (sub_a, sub_b)]
+                    reasons = [x for x in found if isinstance(x, str)]
+                    if reasons:
+                        left_out.setdefault((sub_a.label, sub_b.label, "; ".join(reasons)), []).append(mirror)
+                        continue
+                    again = [p for p in rank_pairs(np.stack(found, axis=1), np.ones(2, dtype=bool), targets,
+                                                   lambda line: None) if (p.a, p.b) == (0, 1)]
+                    if not again or again[0].worst > targets.tc_margin_ppm:
+                        reason = f"no weighting within {targets.tc_margin_ppm:g} ppm/C at every corner in ngspice"
+                        left_out.setdefault((sub_a.label, sub_b.label, reason), []).append(mirror)
+                        continue
+                    gain = again[0].gain
+                    weights = (gain * core / found[0][0, k], (gain - 1.0) * core / found[1][0, k])
+                    try:
+                        alpha, beta = mismatch.copy_units(weights, mirror, targets.units_min, targets.copy_max)
+                        figures = mismatch.pair_figures(
+                            model, "tt", sub_a, sub_b, temps, units, mirror, alpha, beta, coefficients,
+                            nominal=(found[0][0], found[1][0]), weights=weights)[0]
+                        area_um2 = cells_area([CellSizes("bmult_a", "", sub_a, mirror),
+                                               CellSizes("bmult_b", "", sub_b, mirror)], units)
+                    except SizerError as error:
+                        left_out.setdefault((sub_a.label, sub_b.label, str(error)), []).append(mirror)
+                        continue
+                    candidates.append(mismatch.Candidate(label, gain, area_um2, figures,
+                                                         (again[0], count, length, mirror, sub_a, sub_b, found)))
+    for (label_a, label_b, reason), mirrors in left_out.items():
+        say(f"size: {label_a} and {label_b} MP={'/'.join(str(m) for m in mirrors)} left out of the mismatch "
+            f"front: {reason}")
+    say(f"size: mismatch front at tt, {mismatch.DIES} sampled dies a pair, budget {targets.area_um2:g} um2 "
+        "for both cells")
     for line in mismatch.front_lines(candidates, targets.area_um2):
         say("    " + line)
     chosen, reached = mismatch.choose(candidates, targets.area_um2)
-    pair, scale, sub_a, sub_b, current = chosen.payload
-    say(f"size: the mismatch objective takes {chosen.label} ({scale} times M1 and M2, G = {pair.gain:.2f}, "
-        f"{pair.worst:.0f} ppm/C at the worst corner in ngspice), {100 * chosen.figures.yield_:.1f} % at or "
-        f"under {mismatch.TC_LIMIT:g} ppm/C"
+    pair, count, length, mirror, sub_a, sub_b, found = chosen.payload
+    say(f"size: the mismatch objective takes {chosen.label} (pair_scale {count}, length_scale {length}, "
+        f"G = {pair.gain:.2f}, {pair.worst:.0f} ppm/C at the worst corner in ngspice), "
+        f"{100 * chosen.figures.yield_:.1f} % at or under {mismatch.TC_LIMIT:g} ppm/C"
         + ("" if reached else f"; no pair within the budget keeps the core within "
                               f"{100 * mismatch.SIGMA_LIMIT:g} %, so the goal is out of reach"))
     if not reached:
@@ -292,16 +359,20 @@ def mismatch_choice(model, targets, units, subs, ranked, simulated, temps, build
         # nominal pair is kept
         best = ranked[0]
         say(f"size: the best nominal pair {subs[best.a].label} and {subs[best.b].label} is kept")
-        return best, subs[best.a], subs[best.b], simulated[0][best.a], simulated[0][best.b]
-    return pair, sub_a, sub_b, current[0][0], current[1][0]
+        return best, subs[best.a], subs[best.b], simulated[0][best.a], simulated[0][best.b], None
+    return pair, sub_a, sub_b, found[0][0], found[1][0], mirror
 
 
-def mismatch_figures(model, sub_a, sub_b, temps, units, mirror, alpha, beta, nominal, say=print):
+def mismatch_figures(model, sub_a, sub_b, temps, units, mirror, alpha, beta, nominal, say=print, core=None):
     """Sampled mismatch of the chosen cells and the trimmed weights at tt,
-    from the kit's coefficients, about ngspice's nominal currents."""
+    from the kit's coefficients, about ngspice's nominal currents. core, when
+    given, is (devices, I_beta, I_core) of iref_core, whose own mirrors then
+    add their ratio errors."""
     coefficients = kit_coefficients()
+    mirrors = core_cell.mismatch_mirrors(model, units, coefficients, *core) if core else ()
     pair, (nominal_a, sens_a, params_a), (nominal_b, sens_b, params_b) = mismatch.pair_figures(
-        model, "tt", sub_a, sub_b, temps, units, mirror, alpha, beta, coefficients, nominal=nominal)
+        model, "tt", sub_a, sub_b, temps, units, mirror, alpha, beta, coefficients, nominal=nominal,
+        mirrors=mirrors)
     sigma_i_a, sigma_tc_a = mismatch.cell_sigmas(nominal_a, sens_a, params_a, temps)
     sigma_i_b, sigma_tc_b = mismatch.cell_sigmas(nominal_b, sens_b, params_b, temps)
     say(f"size: mismatch at tt over {mismatch.DIES} sampled dies: sigma(I)/I {100 * sigma_i_a:.1f} % (A) and "
@@ -310,7 +381,7 @@ def mismatch_figures(model, sub_a, sub_b, temps, units, mirror, alpha, beta, nom
         f"or under {mismatch.TC_LIMIT:g} ppm/C, and the 90th percentile is {pair.tc_p90:.0f} ppm/C")
     if pair.sigma_rel > mismatch.SIGMA_LIMIT:
         say(f"size: the core's sigma(I)/I passes {100 * mismatch.SIGMA_LIMIT:g} %, where the linear model no "
-            "longer holds; the sizing for mismatch is not built yet")
+            "longer holds, so the mismatch goal is out of reach with these cells")
     return {"sigma_i_a_pct": 100 * sigma_i_a, "sigma_i_b_pct": 100 * sigma_i_b, "sigma_tc_a_ppm": sigma_tc_a,
             "sigma_tc_b_ppm": sigma_tc_b, "sigma_core_pct": 100 * pair.sigma_rel, "yield_pct": 100 * pair.yield_,
             "tc_p90_ppm": pair.tc_p90}
@@ -360,13 +431,6 @@ def _decimal(value):
     return repr(round(float(value), 4))
 
 
-def _device_line(name, kind, l, m, stack=1):
-    fields = f'type = "{kind}", l = {_decimal(l)}, m = {m}'
-    if stack > 1:
-        fields += f", stack = {stack}"
-    return f"{name:<10} = {{ {fields} }}"
-
-
 def _figure(value):
     return f"{value:.4g}"
 
@@ -386,39 +450,23 @@ def format_design(result):
         lines += _rule(cell.name)
         lines += [f"[cell.{cell.name}]", 'template = "bmult"', f'about    = "{cell.about}"', "",
                   f"[cell.{cell.name}.device]"]
-        lines += [_device_line(name, *spec) for name, spec in devices.items()]
+        lines += [core_cell.device_line(name, *spec) for name, spec in devices.items()]
         lines.append("")
         for name, (kind, style, rows, members) in arrays.items():
             listed = ", ".join(f'"{m}"' for m in members)
             lines += [f"[cell.{cell.name}.array.{name}]", f'type    = "{kind}"', f'style   = "{style}"',
                       f"rows    = {rows}", f"devices = [{listed}]", ""]
-    core = result.core
-    ratio = core["output_ratio"]
-    lines += _rule("Core")
-    lines += ["# Subtraction and output stage, drawn in a later release. The weights",
-              "# are copies of each cell's pMOS mirror of mirror_units units, as the",
-              "# trim below chose them.", "",
-              "[core]",
-              f"mirror_units = {core['mirror_units']}",
-              f"alpha_units  = {core['alpha_units']}",
-              f"beta_units   = {core['beta_units']}",
-              f"output_ratio = {ratio}", "",
-              "[core.device]",
-              _device_line("alpha", "pmos", 10.0, core["alpha_units"]),
-              _device_line("alphac", "pmos", 10.0, core["alpha_units"]),
-              _device_line("beta", "pmos", 10.0, core["beta_units"]),
-              _device_line("betac", "pmos", 10.0, core["beta_units"]),
-              _device_line("outp_diode", "pmos", 10.0, 1, core["pmos_stack"]),
-              _device_line("outp", "pmos", 10.0, ratio, core["pmos_stack"]),
-              _device_line("outpc", "pmos", 10.0, ratio),
-              _device_line("outn_diode", "nmos", 10.0, 1, core["nmos_stack"]),
-              _device_line("outn", "nmos", 10.0, ratio, core["nmos_stack"]),
-              _device_line("outnc", "nmos", 10.0, ratio), ""]
+    lines += _rule("iref_core")
+    lines += ["# The two cells drawn again inside the core with the loop as prefix,",
+              "# each weight a copy of its cell's mirror in that cell's array, the",
+              "# outputs at the trim's ratio and one start-up circuit a loop.", ""]
+    lines += core_cell.format_cell(*result.core).splitlines()
     lines += _rule("Predictions")
     lines += ["# Appendix C model at tt, 27 C and 3.3 V unless named. TCs are box",
               "# TCs from -20 C to 80 C, the weighted ones with weight_a and weight_b,",
               "# the weights of the whole-unit step before the trim. output_ratio is",
-              "# the trimmed one that [core] builds.", "",
+              "# the trimmed one that iref_core builds, area_um2 iref_core's drawn box",
+              "# and startup_na both pull-ups at ff and vdd_max by hand from the model.", "",
               "[prediction]"]
     lines += [f"{name:<12} = {_figure(result.prediction[name])}" for name in PREDICTIONS]
     tr = result.trim

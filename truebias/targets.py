@@ -45,20 +45,24 @@ class Targets:
     startup_na: float
     area_um2: float
     pair_scale: tuple
+    length_scale: tuple
+    mirror_units: tuple
     candidates: int
     tc_margin_ppm: float
+    vdd_max: float
+    pullup_na: float
 
 
 SECTIONS = {
-    "conditions": ("vdd", "vdd_min", "temp_low", "temp_high", "temp_step"),
+    "conditions": ("vdd", "vdd_min", "vdd_max", "temp_low", "temp_high", "temp_step"),
     "search": ("ratio", "m1_units", "m1_length", "m5_stack", "m5_length", "m6_stack", "m6_length",
                "current_na"),
     "core": ("core_na", "output_na", "gain_max", "units_min", "units_max", "copy_max", "gm_id_max",
              "resolve"),
-    "budget": ("isupply_ua", "cascode_na", "tree_na", "startup_na"),
-    "mismatch": ("area_um2", "pair_scale", "candidates", "tc_margin_ppm"),
+    "budget": ("isupply_ua", "cascode_na", "tree_na", "startup_na", "pullup_na"),
+    "mismatch": ("area_um2", "pair_scale", "length_scale", "mirror_units", "candidates", "tc_margin_ppm"),
 }
-INTEGER_LISTS = ("ratio", "m1_units", "m5_stack", "m6_stack", "pair_scale")
+INTEGER_LISTS = ("ratio", "m1_units", "m5_stack", "m6_stack", "pair_scale", "length_scale", "mirror_units")
 PAIRS = ("current_na", "resolve")
 
 
@@ -98,16 +102,26 @@ def load_targets(path):
             raise SizerError(f"{path}: {name} must be a whole number of at least 1")
     if values["units_min"] > values["units_max"]:
         raise SizerError(f"{path}: [core] units_min exceeds units_max")
+    for count in values["mirror_units"]:
+        if count < values["units_min"] or count % 2:
+            raise SizerError(f"{path}: [mismatch] mirror_units {count} must be even and at least "
+                             f"units_min = {int(values['units_min'])}")
     if values["core_na"] <= 0 or values["output_na"] <= 0 or values["gain_max"] <= 1:
         raise SizerError(f"{path}: [core] needs positive currents and gain_max above 1")
+    if not values["vdd_min"] <= values["vdd"] <= values["vdd_max"]:
+        raise SizerError(f"{path}: [conditions] needs vdd_min <= vdd <= vdd_max")
+    if not 0 < values["pullup_na"] <= values["startup_na"] / 2:
+        raise SizerError(f"{path}: [budget] pullup_na must be positive and at most half of startup_na, "
+                         "which holds both loops")
     return Targets(path, values["vdd"], values["vdd_min"], temps,
                    *(tuple(values[n]) for n in ("ratio", "m1_units", "m1_length", "m5_stack", "m6_stack")),
                    values["m5_length"], values["m6_length"], tuple(values["current_na"]), values["core_na"],
                    values["output_na"], values["gain_max"], int(values["units_min"]),
                    int(values["units_max"]), int(values["copy_max"]), values["gm_id_max"], tuple(values["resolve"]),
                    values["isupply_ua"], values["cascode_na"], values["tree_na"], values["startup_na"],
-                   values["area_um2"], tuple(values["pair_scale"]), int(values["candidates"]),
-                   values["tc_margin_ppm"])
+                   values["area_um2"], tuple(values["pair_scale"]), tuple(values["length_scale"]),
+                   tuple(values["mirror_units"]), int(values["candidates"]),
+                   values["tc_margin_ppm"], values["vdd_max"], values["pullup_na"])
 
 
 def _value(path, section, name, value):
@@ -136,6 +150,17 @@ def _number(where, value, whole=False):
 # ----------------------------------------------------------------------------
 # Model file
 # ----------------------------------------------------------------------------
+
+def scaled_length(model, l, scale, device=design_file.DEVICES["nmos"]):
+    """Length of M1 and M2 after a length_scale, which must be a length the
+    model is fitted at, because the sensitivities come from the fit rows."""
+    fitted = sorted({float(row["l_um"]) for row in model[device]["fit"]})
+    length = l * scale
+    if not any(math.isclose(length, x, rel_tol=1e-9) for x in fitted):
+        raise SizerError(f"length_scale {scale} takes M1 and M2 from {l:g} to {length:g} um, which is not "
+                         f"a fitted length of {device} ({', '.join(f'{x:g}' for x in fitted)} um)")
+    return length
+
 
 def load_model(path):
     try:

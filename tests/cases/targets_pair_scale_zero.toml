@@ -11,6 +11,7 @@
 [conditions]
 vdd       = 3.3
 vdd_min   = 3.0
+vdd_max   = 3.6
 temp_low  = -20
 temp_high = 80
 temp_step = 5
@@ -62,6 +63,7 @@ isupply_ua = 1.15
 cascode_na = 50.0
 tree_na    = 400.0
 startup_na = 10.0
+pullup_na  = 0.5
 
 # ----------------------------------------------------------------------------
 # Mismatch

@@ -25,9 +25,47 @@ TOPOLOGY = {
         "m6": ("g5", "g5", "VSS"),
     },
 }
-PORTS = {"bmult": ["VDD", "VSS", "NBIAS", "PBIAS"]}
-PROBES = {"bmult": ["s2", "g5"]}
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
+
+
+def _loop_nets(loop, nets):
+    """A beta-multiplier's nets inside the core: ports and inner nets get
+    the loop's prefix, the rails stay."""
+    return tuple(net if net in RAILS.values() else f"{loop}_{net.lower()}" for net in nets)
+
+
+TOPOLOGY["core"] = {
+    **{f"{loop}_{name}": _loop_nets(loop, nets)
+       for loop in ("a", "b") for name, nets in TOPOLOGY["bmult"].items()},
+    **{f"{loop}_{name}": nets
+       for loop in ("a", "b") for name, nets in (
+           ("sun", (f"{loop}_su", f"{loop}_nbias", "VSS")),
+           ("sup", (f"{loop}_su", f"{loop}_su", "VDD")),
+           ("supd", (f"{loop}_pcas", f"{loop}_su", "VSS")))},
+    "alpha": ("a_copy", "a_pbias", "VDD"),
+    "alphac": ("x", "a_pcas", "a_copy"),
+    "beta": ("b_copy", "b_pbias", "VDD"),
+    "betac": ("sb", "b_pcas", "b_copy"),
+    "subdc": ("sb", "sb", "sbm"),
+    "subd": ("sbm", "sbm", "VSS"),
+    "subc": ("x", "sb", "sx"),
+    "sub": ("sx", "sbm", "VSS"),
+    "outndc": ("x", "x", "xm"),
+    "outnd": ("xm", "xm", "VSS"),
+    "outnc": ("IREFN", "x", "on"),
+    "outn": ("on", "xm", "VSS"),
+    "outn1c": ("y", "x", "on1"),
+    "outn1": ("on1", "xm", "VSS"),
+    "outpdc": ("y", "y", "ym"),
+    "outpd": ("ym", "ym", "VDD"),
+    "outpc": ("IREFP", "y", "op"),
+    "outp": ("op", "ym", "VDD"),
+}
+PORTS = {"bmult": ["VDD", "VSS", "NBIAS", "PBIAS"], "core": ["VDD", "VSS", "IREFN", "IREFP"]}
+# nets the benches probe, labelled in the top cell
+PROBES = {"bmult": ["s2", "g5"],
+          "core": [f"{loop}_{net}" for loop in ("a", "b") for net in ("s2", "g5", "nbias", "pbias", "pcas", "su")]
+          + ["x", "xm", "y", "ym", "sb", "sbm"]}
 
 
 def build(cell, units):

@@ -120,12 +120,13 @@ class ArrayLayout:
 # ----------------------------------------------------------------------------
 
 def terminals(device, index, nets):
-    """Nets of unit `index` of a device with (drain, gate, source) nets."""
+    """Nets of unit `index` of a device with (drain, gate, source) nets;
+    every unit of a diode stack has its gate on its own drain."""
     drain, gate, source = nets
     stage = index // device.m
     top = drain if stage == 0 else f"{device.name}_n{stage}"
     bottom = source if stage == device.stack - 1 else f"{device.name}_n{stage + 1}"
-    return (top, gate, bottom)
+    return (top, top if device.diode else gate, bottom)
 
 
 def build_array(name, kind, style, unit_shape, devices, topology, rows, rail, keep, origin_y):

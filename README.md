@@ -2,11 +2,11 @@
 
 truebias sizes, draws and signs off nanoampere current references and their bias distribution on IHP SG13G2, using the 3.3 V devices sg13_hv_nmos, sg13_hv_pmos and cap_cmim. The reference is the one of Chapter 5 of the doctoral dissertation "Research on area-efficient, low power reference circuit" (Osaka University, 2012). Two beta-multipliers, whose resistor is an nMOS (M5) held in deep triode by a diode-connected nMOS (M6), give two currents that both rise with temperature at different rates, and the weighted difference of the two cancels the temperature coefficient.
 
-This release holds the characterisation of the kit's hv devices with the fit of the all-region model of Appendix C of the same work with a strong-inversion temperature law, the sizer with its simulation trim and its proof against ngspice, and the two beta-multipliers, bmult_a and bmult_b, from the sizer's design file to a signed-off layout. The sizer also writes the weights and the output stage of the reference core, and the trimmed weighting of the two cells is held in sign-off. The reference core and the distribution tree follow in later releases, and every part not built yet stands in signoff/pending.
+This release holds the characterisation of the kit's hv devices with the fit of the all-region model of Appendix C of the same work with a strong-inversion temperature law, the sizer with its simulation trim and its proof against ngspice, the two beta-multipliers, bmult_a and bmult_b, and the reference core iref_core, each from the sizer's design file to a layout that passes DRC, LVS and the cell's own rows after extraction. The distribution tree and the top cell, which the specification is held on, follow in later releases, and every part not built yet stands in signoff/pending.
 
 ## 1 Cells
 
-Both cells have the same topology and differ in their sizes. The table lists their ports in netlist order.
+The two beta-multipliers have the same topology and differ in their sizes. The table lists their ports in netlist order.
 
 | Port | Direction | Meaning |
 | --- | --- | --- |
@@ -17,13 +17,15 @@ Both cells have the same topology and differ in their sizes. The table lists the
 
 M1 is a diode, and M2, with K2/K1 times its width, has M5 in its source. A cascoded pMOS mirror forces equal currents into M1, M2 and M6, and M2 is cascoded by an nMOS so that its drain no longer follows the supply. Section 1 of docs/bmult.md gives the schematic in words, the sizes and the measured figures.
 
+iref_core draws both loops again with the subtraction alpha I_A - beta I_B, a cascoded output stage and one start-up circuit a loop. Its ports are VDD, VSS, IREFN, which sinks about 100 nA, and IREFP, which sources about 100 nA. docs/iref_core.md is its datasheet.
+
 ## 2 Set-up
 
 Two commands do all the set-up on a fresh machine, from the repository's root.
 
 | Command | What it does |
 | --- | --- |
-| `make` | the main job: sizes both cells into design/nanobias.toml, renders and lays them out, and runs `signoff run signoff/nanobias.toml` |
+| `make` | the main job: sizes the cells into design/nanobias.toml, renders and lays them out, and runs `signoff run signoff/nanobias.toml` |
 | `make test` | builds the Python environment in build/venv, characterises the devices, renders the cells and runs the tests |
 
 `bash .ci/run` does what CI does on a fresh machine: it installs what is missing, builds every netlist and layout, characterises the devices, checks the fit against model/ekv_fit.toml and a fresh sizing against design/nanobias.toml, runs `make test` and `make proof`, and then `signoff run` whole.
@@ -51,11 +53,11 @@ Each stage reads files and writes files that the next stage reads. The renderer 
 | Sizer | design/targets.toml, model/ekv_fit.toml, build/char (gds tables), the kit's mismatch library, templates/cells | design/nanobias.toml (committed, generated), build/size | `make size` |
 | Rendering | design/nanobias.toml, templates/cells, templates/benches | build/cells/CELL.spice, build/benches/bmult_pair.sp | `make netlists` |
 | Layout | design/nanobias.toml | build/mag/CELL.tcl, build/layout/CELL.json, build/gds/CELL.gds | `make layout` |
-| Proof | design/nanobias.toml (predictions), build/cells, tests/proof_misses.txt | build/proof | `make proof` |
+| Proof | design/nanobias.toml (predictions), build/cells, tests/proof_misses.txt, `signoff sim` of the benches | build/proof | `make proof` |
 | Tests | truebias, tests | | `make test` |
 | Sign-off | build, benches, signoff | build/signoff/nanobias/report.json | `make signoff` |
 
-`make fit-check` refits the tables into build/model and fails when a figure moves by more than 0.5 % from the committed model file, and `make size-check` sizes again into build/size and fails when the result differs from design/nanobias.toml. CI runs both. `make layoutcheck`, which CI also runs, reads each cell's GDS and placement report with KLayout and fails unless every array lies in a closed tap ring of its type, every N+ area outside NWell lies within 20 um of a substrate tie (LU.b) and the space beside every wide line keeps to the kit's wide-metal rules, and it prints the worst value of each figure with its place. `truebias model DEVICE --corner C --temp T --l L` prints the fitted parameters of one device, `make bench-char` times the batched sweeps against one deck a bias point, and `make bench-size` times the sizer's model search against one ngspice deck a candidate, and then the short and the full ngspice screen side by side. Section 1 of docs/characterisation.md gives the fitted figures, and docs/sizer.md the sizer's steps, choices and predictions. `make clean` removes build/. GDS, Magic views, waveforms and extraction output are never committed.
+`make fit-check` refits the tables into build/model and fails when a figure moves by more than 0.5 % from the committed model file, and `make size-check` sizes again into build/size and fails when the result differs from design/nanobias.toml. CI runs both. `make layoutcheck`, which CI also runs, reads each cell's GDS and placement report with KLayout and fails unless every array lies in a closed tap ring of its type, every N+ area outside NWell lies within 20 um of a substrate tie (LU.b) and the space beside every wide line keeps to the kit's wide-metal rules, and it prints the worst value of each figure with its place. `truebias model DEVICE --corner C --temp T --l L` prints the fitted parameters of one device, `make bench-char` times the batched sweeps against one deck a bias point, and `make bench-size` times the sizer's model search against one ngspice deck a candidate, and then the short and the full ngspice screen side by side. `make crossings`, outside CI, runs core_startup on the extracted core at the crossings of the specification's ranges (signoff/crossings.toml) with supply ramps of 1 us, 10 us and 1 ms. Section 1 of docs/characterisation.md gives the fitted figures, and docs/sizer.md the sizer's steps, choices and predictions. `make clean` removes build/. GDS, Magic views, waveforms and extraction output are never committed.
 
 ## 4 Repository
 
@@ -71,5 +73,5 @@ The folders hold the following.
 | benches | ngspice benches that signoff runs on the extracted cells |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | pytest tests, with their inputs in tests/cases |
-| docs | cell datasheet, device characterisation and the sizer |
+| docs | cell datasheets, device characterisation and the sizer |
 | doc | design_review.rst, the table of every review finding with its fix and test |

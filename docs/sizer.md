@@ -103,7 +103,7 @@ The weighted TC predictions miss by two orders of magnitude, because the model's
 
 `make proof` reads the [prediction] and [trim] tables and the rendered netlists of build/cells, sweeps both cells from -20 C to 80 C at every corner, takes the operating point and a supply sweep of each at tt, and prints one row for each figure. The model's currents and gm must agree within 15 %, the TCs of the subcircuits within 25 %, the weighted TC within 150 ppm/C and the line figure within 30 %. These weighted figures use the predicted weights. The trim's own core current and box TCs are compared on the same sweeps with the trim's units, within 2 % and 10 ppm/C, because both come from ngspice on the same netlists and temperature grid. A miss that is understood is listed in tests/proof_misses.txt with its error and reason, and it must keep that error within the same tolerance, so that a new fault on top of a known model error is still caught. An unlisted or moved miss, a listed row that no longer misses, a failed or garbled simulation, a cell out of its working state at any point of the sweeps, a weighted output at or below zero, a missing figure or a missing prediction fails the proof. .ci/run runs it.
 
-The first table is the output of `make JOBS=8 proof` on this release, after `make size` with the model of this release. The second gives the same rows on main at 03b1c3f, before the strong-inversion law, from the proof of that release.
+The first table is the output of `make JOBS=5 proof` on this release, after `make size` with the model of this release. The second gives the same rows on main at 03b1c3f, before the strong-inversion law, from the proof of that release.
 
 | Figure | Corner | Predicted | Simulated | Error | Tolerance | Verdict |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -120,14 +120,20 @@ The first table is the output of `make JOBS=8 proof` on this release, after `mak
 | tc_ppm_ff | ff | 3150 | 21.34 | +3129 ppm/C | 150 ppm/C | listed miss |
 | tc_ppm_sf | sf | 3204 | 39.89 | +3164 ppm/C | 150 ppm/C | listed miss |
 | tc_ppm_fs | fs | 3177 | 25.45 | +3152 ppm/C | 150 ppm/C | listed miss |
-| line_pct_v | tt | 0.01511 | 0.01494 | +1.1 % | 30 % | pass |
+| line_pct_v | tt | 0.01511 | 0.01493 | +1.2 % | 30 % | pass |
 | trim_i_core_na | tt | 16.52 | 16.52 | +0.0 % | 2 % | pass |
 | trim_tc_ppm_tt .. trim_tc_ppm_fs | each | 45.69, 45.52, 25.49, 46.7, 37.34 | the same to 0.05 ppm/C | | 10 ppm/C | pass |
-| sigma_i_a_pct | tt | 11.5 | 14.17 | -18.8 % | 25 % | pass |
-| sigma_i_b_pct | tt | 13.4 | 17.38 | -22.9 % | 25 % | pass |
-| sigma_tc_a_ppm | tt | 441.3 | 821.2 | -46.3 % | 25 % | listed miss |
-| sigma_tc_b_ppm | tt | 531.6 | 981.4 | -45.8 % | 25 % | listed miss |
-| yield_pct | tt | 27.65 | 16.67 | +11.0 points | 16.3 points | pass |
+| sigma_i_a_pct | tt | 11.5 | 12.88 | -10.7 % | 25 % | pass |
+| sigma_i_b_pct | tt | 13.4 | 13.94 | -3.9 % | 25 % | pass |
+| sigma_tc_a_ppm | tt | 441.3 | 731.8 | -39.7 % | 25 % | listed miss |
+| sigma_tc_b_ppm | tt | 531.6 | 787.5 | -32.5 % | 25 % | listed miss |
+| yield_pct | tt | 26.67 | 6.667 | +20.0 points | 16.1 points | listed miss |
+| core_iout_na | tt | 102.1 | 99.06 | +3.1 % | 15 % | pass |
+| core_tc_ppm | tt | 3207 | 44.97 | +3162 ppm/C | 150 ppm/C | listed miss |
+| trim_core_iout_na | tt | 99.11 | 99.06 | +0.1 % | 2 % | pass |
+| trim_core_tc_ppm | tt | 45.69 | 44.97 | +0.7 ppm/C | 10 ppm/C | pass |
+| inoise_na | tt | 0.585 | 1.162 | -49.7 % | 30 % | listed miss |
+| startup_na | ff_hot | 0.03819 | 0.1429 | -73.3 % | 10 % | listed miss |
 
 | Figure | Predicted at 03b1c3f | Simulated | Error | Verdict |
 | --- | --- | --- | --- | --- |
@@ -138,7 +144,11 @@ The first table is the output of `make JOBS=8 proof` on this release, after `mak
 | tc_ppm_tt .. tc_ppm_fs | 4707 to 4743 | 19.5 to 47.7 | +4667 to +4720 ppm/C | listed misses |
 | line_pct_v | 0.06961 | 0.01489 | +367.3 % | listed miss |
 
-The currents, gm, TC_B and line now pass, and TC_A, TC_B - TC_A and the five weighted TCs stay listed with their reasons (section 2). The last five rows compare the mismatch figures of section 6 with the proof's own Monte Carlo of the rendered cells: 30 dies at tt in section mos_tt_mismatch of the kit, each cell with its own fixed seeds, swept from -20 C to 80 C as the other sweeps are. The spreads must agree within 25 %, and the yield of the trimmed pair at 400 ppm/C within two binomial sigmas of 30 dies, with a die whose output reaches zero counted as failed. The line figure passes because the prediction now takes G times the supply slope of A less G - 1 times that of B, where it added them before. The trim's rows show that the written [trim] table belongs to the cells as rendered. With one beta unit less (16/14 for 17/14), tests/test_proof_sim.py finds every trim row moved, the core current by about 18 %.
+The currents, gm, TC_B and line now pass, and TC_A, TC_B - TC_A and the five weighted TCs stay listed with their reasons (section 2). The line figure passes because the prediction now takes G times the supply slope of A less G - 1 times that of B, where it added them before. The trim's rows show that the written [trim] table belongs to the cells as rendered. With one beta unit less (16/14 for 17/14), tests/test_proof_sim.py finds every trim row moved, the core current by about 18 %.
+
+The five rows from sigma_i_a_pct to yield_pct compare the mismatch figures of section 6 with signoff's Monte Carlo of the rendered cells. The proof runs `signoff sim signoff/nanobias.toml bmult_temp bmult_pair --corner tt --schematic --samples 30 -j JOBS --out build/proof/signoff_mc` with signoff's default seeds and reads each sample's figures from its log (spec/BENCH/tt_sample_N/run.log in that folder). sigma(I)/I is the sample standard deviation of i_a_na or i_b_na over its mean, and sigma(TC) is the sample standard deviation of tc_a_ppm or tc_b_ppm. A sample that prints a figure's name with no value is left out of that spread, and at least 27 of the 30 samples must give each figure. The yield is the share of the 30 samples of bmult_pair that print yield_pair = 1, and a sample without yield_pair counts as a failed die. The line above the proof's table gives the number of samples behind each figure. The spreads must agree within 25 %, and the yield within two binomial sigmas of 30 samples. signoff sim ends with status 1 when a sample's run is voided, as a die out of its working state is, and the count of samples then decides. Any other status, a missing log, a garbled, nan or infinite figure, a figure that no sample printed and a yield_pair other than 0 or 1 each fail the proof. In this release sample 29 of bmult_temp takes cell A out of its working state, so I_A and TC_A use 29 samples, and 2 of the 30 samples of bmult_pair pass. The TC spreads miss as the model's TCs do (section 2), and the yield misses because the model's dies carry those low TC spreads.
+
+The last six rows hold iref_core (docs/iref_core.md) to the sizer. The proof runs core_dc, core_temp and core_noise at tt and core_dc at ff_hot with `signoff sim ... --schematic`, each run required to pass. The core's current at tt is held to the model's core current times the output ratio within 15 %, and its box TC to the model's weighted TC within 150 ppm/C, which misses as tc_ppm_tt does. The trim's output current and TC at tt hold within 2 % and 10 ppm/C, so the drawn subtraction and output mirrors follow the arithmetic of the trim. The sizer's noise holds the mirrors only and misses the bench by half. The start-up current at ff_hot is held to a figure worked from the pull-up's sizes through the fitted weak-inversion law, within 10 % of its listed error of -73.3 %, so a bench off by a factor of 2 either way fails. Last, the proof runs core_dc over signoff's 30 samples at tt and prints sigma(IREFN) / IREFN, which judges no row: 38.9 % from the 25 samples whose output stays at 50 nA or more, against the sampled model's 66.8 % for the core. core_dc voids a sample under 50 nA, so the printed spread leaves out the low tail.
 
 The fault template_ratios_swapped of signoff/nanobias.toml patches a copy of the renderer so that each cell takes the other cell's K2/K1 (M2 of 32 units in bmult_a and 10 in bmult_b), re-renders and runs `make proof`. In `signoff run` of this release the proof fails with bmult_b out of its working state (V_DS5 of 0.90 to 0.91 times U_T ln(K2/K1) of the design), and the clean copy passes. The fault is judged by that message, so a later check of the proof cannot catch it in place of the window.
 
@@ -152,7 +162,7 @@ Two damaged copies of model/ekv_fit.toml test the proof against a model error, e
 
 ## 6 Mismatch
 
-The sizer predicts the spread of both cells and of the weighted core from the kit's matching coefficients (docs/characterisation.md, section 5). The loop is solved again with a threshold step of 1 mV and a current-factor step of 1 % on each current-setting device in turn, and the central differences give each offset's effect on I_A(T) and I_B(T) at every temperature. M1 and M2 share their gate, so their thresholds act through the difference of their pinch-off voltages. The pMOS mirror enters as the errors of the currents into M1 and M6 against the diode MP2, each gm / I times a threshold difference less a current-factor difference. The cascodes pass the current of the device under them and are left out. The alpha and beta copies mirror each cell's MP2 and carry their own offsets. Each device's sigma is A / sqrt(m W L), with the kit's W and L draws added once per netlist instance.
+The sizer predicts the spread of both cells and of the weighted core from the kit's matching coefficients (docs/characterisation.md, section 5). The loop is solved again with a threshold step of 1 mV and a current-factor step of 1 % on each current-setting device in turn, and the central differences give each offset's effect on I_A(T) and I_B(T) at every temperature. M1 and M2 share their gate, so their thresholds act through the difference of their pinch-off voltages. The pMOS mirror enters as the errors of the currents into M1 and M6 against the diode MP2, each gm / I times a threshold difference less a current-factor difference. The cascodes pass the current of the device under them and are left out. The alpha and beta copies mirror each cell's MP2 and carry their own offsets, and iref_core's 1:1 mirror of beta I_B and its IREFN mirror each add a ratio error of the same form, on the beta branch and on the output. Each device's sigma is A / sqrt(m W L), with the kit's W and L draws added once per netlist instance.
 
 From that linear model, 4 000 dies are drawn with a fixed seed, and each die's weighted core is formed over temperature. The model's own TCs miss (section 2), and its TC_B - TC_A has the wrong sign, so no weighting cancels its nominal TC. The dies therefore carry the model's relative sensitivities about ngspice's nominal currents of the same cells. A die whose core reaches zero is lost, counts as failed and takes an infinite TC. The figures are the yield at 400 ppm/C, the 90th-percentile box TC and sigma(I)/I of the core at 27 C. The table compares the model with signoff's Monte Carlo of bmult_temp on the cells of this release (`signoff sim signoff/nanobias.toml bmult_temp --corner tt --schematic --samples 30`, of which 29 samples gave I_A and TC_A and 30 gave I_B and TC_B).
 
@@ -163,16 +173,29 @@ From that linear model, 4 000 dies are drawn with a fixed seed, and each die's w
 | sigma(TC_A) | 441 ppm/C | 732 ppm/C |
 | sigma(TC_B) | 532 ppm/C | 788 ppm/C |
 
-The current spreads agree within 11 %, but the TC spreads are 33 % to 40 % low, which is the temperature error of the model of section 2 seen through its offsets. The proof's own Monte Carlo of 30 dies (section 4) gives 14.2 %, 17.4 %, 821 ppm/C and 981 ppm/C for the same four figures, so the current spreads pass and the TC spreads are listed misses. For the weighted core of the built pair the model gives sigma(I)/I of 66.5 %, 307 of the 4 000 dies reach zero, 27.7 % are at or under 400 ppm/C, and the 90th percentile is 8 567 ppm/C. The proof's 30 dies give 5 of 30 (16.7 %), within the binomial spread, and bmult_pair's yield row 4 of 30 on the extracted cells (docs/bmult.md, section 4).
+The current spreads agree within 11 %, but the TC spreads are 33 % to 40 % low, which is the temperature error of the model of section 2 seen through its offsets. The same command with both benches is the proof's Monte Carlo (section 4), and the samples that `make proof` on this tree left give the same four figures, so the current spreads pass and the TC spreads are listed misses. For the weighted core of the built pair, with iref_core's own mirrors, the model gives sigma(I)/I of 66.8 %, 298 of the 4 000 dies reach zero, 26.7 % are at or under 400 ppm/C, and the 90th percentile is 8 185 ppm/C (`make size` of this release). The proof's 30 samples of bmult_pair on the schematics give 2 of 30 (6.7 %), outside the binomial spread and listed as a miss, and bmult_pair's yield row 4 of 30 on the extracted cells (docs/bmult.md, section 4).
 
-The sizer's objective takes the five best ngspice pairs within 150 ppm/C at every corner, each with M1 and M2 scaled by 1, 2, 4 and 8, and the mirror at its largest count of 16 units. Every scaled cell is swept in ngspice at every corner, and a scaled pair is kept only if a weighting still holds 150 ppm/C at every corner. Among those within 60 000 um2 for the two cells (design/targets.toml, [mismatch]), the pair of least 90th-percentile TC is taken, but only among pairs whose core stays within sigma(I)/I of 10 %, where the linear model holds. Where none does, the goal is out of reach, and the best nominal pair is kept. The table gives the front printed by the `make size` run that wrote the committed design file.
+The sizer's objective starts from the five best ngspice pairs within 150 ppm/C at every corner and scales each in three ways, all set in [mismatch] of design/targets.toml. The unit count of M1 and M2 is multiplied by every pair_scale (1, 2, 4 and 8). Both the unit count and the length of M1 and M2 are then multiplied by every length_scale (1 and 2), which keeps W/L and so the inversion of both devices, multiplies their gate area by the square of the scale and divides their offsets by the scale. Last, the pMOS mirror takes every count of mirror_units (14, 16, 24 and 32), and the alpha and beta copies scale with it. The mirror count does not enter the model's loop, because MP1, MP2 and MP3 scale together, but it changes the rendered cell, so every scaled cell is swept in ngspice at every corner and every mirror count. A scaled pair is kept only if both cells keep the working state and the current window of 5 to 50 nA at tt, a weighting still holds 150 ppm/C at every corner, and both copies lie within 8 to 64 units (units_min and copy_max of [core]). Among those within 60 000 um2 for the two cells, the pair of least 90th-percentile TC is taken, but only among pairs whose core stays within sigma(I)/I of 10 %, where the linear model holds. Where none does, the goal is out of reach, and the best nominal pair is kept.
 
-| Pair | G | Area (um2) | sigma(I)/I | Yield at 400 ppm/C | 90th percentile (ppm/C) |
-| --- | --- | --- | --- | --- | --- |
-| K=3 M1=4x5 M5=3x9 M6=18x10 and K=8 M1=1x5 M5=6x9 M6=14x10 | 3.72 | 50 947 | 91.4 % | 19.6 % | infinite |
-| K=5 M1=2x5 M5=6x9 M6=24x10 and K=8 M1=1x5 M5=4x9 M6=8x10 | 2.94 | 52 347 | 69.1 % | 26.1 % | 11 870 |
-| K=5 M1=4x5 M5=5x9 M6=24x10 and K=6 M1=2x5 M5=5x9 M6=16x10 | 4.08 | 52 722 | 70.4 % | 24.8 % | 13 556 |
-| K=5 M1=4x5 M5=5x9 M6=24x10 and K=8 M1=2x5 M5=5x9 M6=14x10 (built) | 4.20 | 52 951 | 67.9 % | 25.1 % | 11 210 |
-| K=6 M1=4x10 M5=5x9 M6=16x10 and K=4 M1=1x10 M5=4x9 M6=8x10 | 2.25 | 55 434 | 47.6 % | 17.7 % | 5 946 |
+A scaled length must be one that the model is fitted at, because the sensitivities come from the fit rows of each length. The nMOS fit holds 0.45, 0.6, 1, 2, 5 and 10 um, so length_scale 2 takes M1 of 5 um to 10 um. The pair with M1 of 10 um (K=6 and K=4) would need 20 um, past both the fit and the longest unit that the design file takes, so the sizer prints that and leaves length_scale 2 out for it. length_scale holds whole numbers, so no length between the fitted ones is tried.
 
-Every scaled pair was left out: with M1 and M2 two to eight times larger the cells' TCs move so far that no weighting holds 150 ppm/C at every corner, because M1 and M2 go deeper into weak inversion. The least spread within the budget is 47.6 %, almost five times the 10 % limit, so the goal of 90 % of dies at 400 ppm/C is out of reach with these cells, and the built pair stays. The review's figure of M1 and M2 about 31 times and the mirror about 7 times larger at G = 2 is beyond both the budget and the cells' working window, where the M1 offset of 1 mV already takes a loop with 32 units of M1 out of its window of 1 to 2 U_T ln(K2/K1). A per-die trim of beta in whole units, as the plan names, or a new search of K2/K1 and M5 and M6 with larger M1 and M2, is the next step. The figures are written under [prediction] as sigma_i_a_pct, sigma_i_b_pct, sigma_tc_a_ppm, sigma_tc_b_ppm, sigma_core_pct, yield_pct and tc_p90_ppm.
+The table gives the front printed by `taskset -c 2,3,4 make JOBS=3 size`, which left design/nanobias.toml unchanged, and `make size-check` printed the same front. Scale gives pair_scale and length_scale, and each row lists its figures at the mirror counts of the MP column, in that order.
+
+| Pair | Scale | MP | G | Area (um2) | sigma(I)/I (%) | Yield at 400 ppm/C (%) | 90th percentile (ppm/C) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| K=3 M1=4x5 M5=3x9 M6=18x10 and K=8 M1=1x5 M5=6x9 M6=14x10 | 1, 1 | 14, 16, 24, 32 | 3.72 | 46 071, 50 947, 56 052, 62 307 | 91.8, 91.4, 90.4, 89.8 | 19.6, 19.6, 19.9, 20.0 | infinite |
+| K=5 M1=2x5 M5=6x9 M6=24x10 and K=8 M1=1x5 M5=4x9 M6=8x10 | 1, 1 | 14, 16, 24, 32 | 2.94 | 47 369, 52 347, 57 512, 62 172 | 69.4, 69.1, 68.3, 67.8 | 26.0, 26.1, 26.5, 26.9 | 12 333, 11 872, 11 134, 11 064 |
+| K=5 M1=4x5 M5=5x9 M6=24x10 and K=6 M1=2x5 M5=5x9 M6=16x10 | 1, 1 | 14, 16, 24, 32 | 4.08 | 48 052, 52 722, 58 052, 64 498 | 70.8, 70.4, 69.4, 68.8 | 24.6, 24.8, 25.2, 25.7 | 13 756, 13 554, 12 968, 11 667 |
+| K=5 M1=4x5 M5=5x9 M6=24x10 and K=8 M1=2x5 M5=5x9 M6=14x10 (built) | 1, 1 | 14, 16, 24, 32 | 4.20 | 48 281, 52 951, 58 298, 66 041 | 68.3, 67.9, 66.8, 66.2 | 24.9, 25.1, 25.9, 26.3 | 11 295, 11 207, 9 683, 9 210 |
+| K=6 M1=4x10 M5=5x9 M6=16x10 and K=4 M1=1x10 M5=4x9 M6=8x10 | 1, 1 | 14, 16, 24, 32 | 2.25 | 50 655, 55 434, 59 364, 65 907 | 48.0, 47.6, 46.5, 45.8 | 17.5, 17.7, 19.0, 19.3 | 6 159, 5 947, 5 524, 5 286 |
+| K=3 M1=16x10 M5=3x9 M6=18x10 and K=8 M1=4x10 M5=6x9 M6=14x10 | 2, 2 | 14, 16, 24 | 3.57 | 61 755, 67 512, 71 323 | 36.5, 35.9, 34.2 | 52.4, 53.0, 55.1 | 1 222, 1 178, 1 076 |
+| K=5 M1=16x10 M5=5x9 M6=24x10 and K=6 M1=8x10 M5=5x9 M6=16x10 | 2, 2 | 14, 16, 24 | 4.03 | 71 214, 77 050, 80 526 | 31.9, 31.2, 29.4 | 56.1, 57.3, 59.8 | 1 057, 1 012, 923 |
+| K=5 M1=16x10 M5=5x9 M6=24x10 and K=8 M1=8x10 M5=5x9 M6=14x10 | 2, 2 | 14, 16, 24 | 4.05 | 73 860, 77 155, 80 635 | 30.7, 30.1, 28.3 | 57.0, 57.8, 60.8 | 1 000, 973, 888 |
+
+Three ways of scaling have been tried, and the run above holds all three.
+
+1. Unit count alone (pair_scale 2 to 8, length_scale 1). Every such pair is left out, because no weighting holds 150 ppm/C at every corner. With M1 and M2 two to eight times wider the cells' TCs move too far, as M1 and M2 go deeper into weak inversion.
+2. Constant inversion (length_scale 2). With pair_scale 1 no pair is kept. K=5 M1=8x10, K=8 M1=4x10 and K=3 M1=8x10 pass 50 nA at tt (51.1, 54.3 and 56.6 nA at 27 C with 14 mirror units, in the sweep tables under build/size/scaled), and K=8 M1=2x10 M5=4x9 M6=8x10 leaves the working state, with V_DS5 above 2 U_T ln(K2/K1) from -20 C to -15 C at tt. With pair_scale 2 as well, three pairs hold the margin and the current window. They spread by 28 to 37 % and put 52 to 61 % of dies at 400 ppm/C, but they take 61 755 to 80 635 um2, all past the budget.
+3. Mirror count (mirror_units 14 to 32). The mirror moves the spread little, because M1 and M2 set most of it. From 14 to 32 units sigma(I)/I of each unscaled pair falls by 1.6 to 2.2 points, while the area of the two cells grows by 14 800 to 17 800 um2, and 32 units put every pair past the budget. From 14 to 24 units that of the pairs of attempt 2 falls by 2.3 to 2.5 points. With 32 units the three pairs of attempt 2 need 67 to 72 copy units, past copy_max, and are left out.
+
+The goal of 90 % of dies at 400 ppm/C is therefore out of reach within 60 000 um2. The best yield within the budget is 26.5 % (K=5 M1=2x5 and K=8 M1=1x5 with 24 mirror units, 57 512 um2), 63.5 points short of 90 %. The least spread within the budget is 46.5 % (K=6 M1=4x10 and K=4 M1=1x10 with 24 mirror units, 59 364 um2), 4.7 times the 10 % limit, so no pair is ranked and the built pair stays with its 14 mirror units. Past the budget, K=5 M1=16x10 and K=8 M1=8x10 with 24 mirror units reach 60.8 % and a spread of 28.3 % at 80 635 um2, still 2.8 times the limit. The review's figure of M1 and M2 about 31 times and the mirror about 7 times larger at G = 2 is beyond both the budget and the cells' working window, where the M1 offset of 1 mV already takes a loop with 32 units of M1 out of its window of 1 to 2 U_T ln(K2/K1). A per-die trim of beta in whole units, as the plan names, or a new search of K2/K1 and M5 and M6 with larger M1 and M2, is the next step. The figures are written under [prediction] as sigma_i_a_pct, sigma_i_b_pct, sigma_tc_a_ppm, sigma_tc_b_ppm, sigma_core_pct, yield_pct and tc_p90_ppm.
