@@ -9,7 +9,7 @@ BUILD    := build
 VENV     := $(BUILD)/venv
 PYTHON   := $(VENV)/bin/python
 DESIGN   := design/nanobias.toml
-CELLS    := bmult_a bmult_b iref_core
+CELLS    := bmult_a bmult_b iref_core ibias_tree iref_top
 
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/benches/bmult_pair.sp
 SCRIPTS  := $(CELLS:%=$(BUILD)/mag/%.tcl)

@@ -7,12 +7,13 @@
 * and 1.0 V, so that no output junction is forward biased while VDD is
 * low. Each output current is read through a zero-volt source.
 *
-* The transient starts from 0 V on every node (uic), so no nodeset reaches
-* it. Its final value is the mean over the last 50 us, because single
-* points at the end carry numerical ringing. The settling time is the last
-* time the output lies 1 % or more from that final value, counted from the
-* start of the ramp; tsettle_ramp_*_us counts it from the ramp's end. The
-* transient runs 1.5 ms past the ramp.
+* The transient starts from 0 V on every node (uic), and the nodesets are
+* set to 0 V before it, so none reaches it. Its final value is the mean
+* over the last 50 us, because single points at the end carry numerical
+* ringing. The settling time is the last time the output lies 1 % or more
+* from that final value, counted from the start of the ramp;
+* tsettle_ramp_*_us counts it from the ramp's end. The transient runs
+* 1.5 ms past the ramp.
 *
 * An operating point with the nodesets comes first, at VDD. It is reached
 * from 27 C by a temperature sweep, as in core_dc, because none was found
@@ -29,12 +30,15 @@ vloadp loadp 0 pwl(0 1 1 1)
 vsensep irefp loadp 0
 xdut vdd 0 irefn irefp iref_core
 
-.nodeset v(xdut.a_s2)=0.050 v(xdut.a_g5)=1.28 v(xdut.a_nbias)=0.572 v(xdut.a_su)=0
-.nodeset v(xdut.a_pbias)={vdd-0.629} v(xdut.a_pcas)={vdd-1.652}
-.nodeset v(xdut.b_s2)=0.070 v(xdut.b_g5)=1.12 v(xdut.b_nbias)=0.606 v(xdut.b_su)=0
-.nodeset v(xdut.b_pbias)={vdd-0.628} v(xdut.b_pcas)={vdd-1.649}
-.nodeset v(xdut.x)=1.654 v(xdut.xm)=0.836 v(xdut.sb)=1.806 v(xdut.sbm)=0.903
-.nodeset v(xdut.y)={vdd-1.972} v(xdut.ym)={vdd-0.907}
+* ngspice copies nodesets into the starting point of a uic transient, so
+* each one is scaled by guess, which is set to 0 before the transient.
+.param guess = 1
+.nodeset v(xdut.a_s2)={guess*0.050} v(xdut.a_g5)={guess*1.28} v(xdut.a_nbias)={guess*0.572} v(xdut.a_su)=0
+.nodeset v(xdut.a_pbias)={guess*(vdd-0.629)} v(xdut.a_pcas)={guess*(vdd-1.652)}
+.nodeset v(xdut.b_s2)={guess*0.070} v(xdut.b_g5)={guess*1.12} v(xdut.b_nbias)={guess*0.606} v(xdut.b_su)=0
+.nodeset v(xdut.b_pbias)={guess*(vdd-0.628)} v(xdut.b_pcas)={guess*(vdd-1.649)}
+.nodeset v(xdut.x)={guess*1.654} v(xdut.xm)={guess*0.836} v(xdut.sb)={guess*1.806} v(xdut.sbm)={guess*0.903}
+.nodeset v(xdut.y)={guess*(vdd-1.972)} v(xdut.ym)={guess*(vdd-0.907)}
 
 * a tighter reltol fails to converge below about 5 C at ss; cshunt puts
 * 0.1 fF on every node, because on the schematic the node between MP1 and
@@ -70,6 +74,10 @@ let op_ok_a = (op_na gt 1) and (op_na lt 2) and (v(xdut.a_g5)[last] lt vfinal - 
 let op_ok_b = (op_nb gt 1) and (op_nb lt 2) and (v(xdut.b_g5)[last] lt vfinal - 1)
 
 * supply ramp, then the transient from 0 V
+* with the nodesets at 0 V uic starts every node at 0 V; reset keeps the
+* plots and rebuilds the circuit, so the ramps are set after it
+alterparam guess = 0
+reset
 alter @vsup[pwl] = [ 0 0 $&tramp $&vfinal ]
 alter @vloadn[pwl] = [ 0 0 $&tramp $&nfinal ]
 alter @vloadp[pwl] = [ 0 0 $&tramp 1 ]

@@ -66,10 +66,15 @@ def test_mirror_stacks_round_up_to_even(nanobias, stack, expected):
 def test_output_copies_follow_the_ratio(table):
     devices, _ = table
     assert devices["outn"][2] == devices["outp"][2] == TRIM["output_ratio"]
-    assert devices["outnd"][2] == devices["outn1"][2] == devices["outpd"][2] == 1
+    assert devices["outnd"][2] == 1
+    # the pMOS diode and its feed carry FEED times the core current, so
+    # IREFP is FEED x output_ratio / FEED times the core too
+    assert devices["outn1"][2] == devices["outpd"][2] == core.FEED
+    assert devices["outp"][2] / devices["outpd"][2] * devices["outn1"][2] / devices["outnd"][2] == TRIM["output_ratio"]
     # each cascode carries its copy's current at the diode's density
     assert devices["outnc"][2] / devices["outndc"][2] == TRIM["output_ratio"]
-    assert devices["outpc"][2] / devices["outpdc"][2] == TRIM["output_ratio"]
+    assert devices["outn1c"][2] / devices["outndc"][2] == core.FEED
+    assert devices["outpc"][2] / devices["outpdc"][2] == TRIM["output_ratio"] / core.FEED
 
 
 @pytest.mark.parametrize("copies, mirror, expected", [(14, 14, 2), (15, 14, 4), (22, 14, 4), (29, 14, 6)])

@@ -19,6 +19,9 @@ from truebias import layoutcheck
 spec = importlib.util.spec_from_file_location("layoutcheck_cases", CASES / "layoutcheck_cases.py")
 cases = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cases)
+cap_spec = importlib.util.spec_from_file_location("layoutcheck_cap_cases", CASES / "layoutcheck_cap_cases.py")
+cap_cases = importlib.util.module_from_spec(cap_spec)
+cap_spec.loader.exec_module(cap_cases)
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
 
@@ -243,6 +246,58 @@ def test_least_space_in_either_order(tmp_path, capsys, least_first):
     value, x, y = figure(out, "Mn.e")
     assert value == pytest.approx(0.26, abs=1e-6)
     assert 0.0 < x < 4.0 and y == pytest.approx(cases.AWAY + 0.4 + 0.13, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Capacitor blocks
+# ----------------------------------------------------------------------------
+
+def test_capacitor_block_needs_no_ring(tmp_path, capsys):
+    status, out = run(tmp_path, capsys, cap_cases.beside())
+    assert status == 0, out
+    text, _, _ = figure(out, "ring")
+    assert text == "open 0 of 1 arrays, 0 of 1 capacitor blocks with Activ, limit 0"
+
+
+def test_array_beside_a_capacitor_still_needs_its_ring(tmp_path, capsys):
+    status, out = run(tmp_path, capsys, cap_cases.beside(ring=False))
+    assert status == 1
+    assert "ring: array core of case has no closed p+ tap ring, no p+ tap on its outline" in out
+    assert "0 of 1 capacitor blocks with Activ" in out
+
+
+def test_unit_inside_a_capacitor_block_fails(tmp_path, capsys):
+    status, out = run(tmp_path, capsys, cap_cases.beside(unit_in_block=True))
+    assert status == 1
+    assert "ring: capacitor block filter of case holds Activ at (20.000, 0.000), which no ring encloses" in out
+    assert "1 of 1 capacitor blocks with Activ" in out
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda caps: caps["filter"].update(type="mim"), "capacitor filter has no type cap"),
+    (lambda caps: caps["filter"].pop("outline_um"), "outline_um must be four finite numbers"),
+    (lambda caps: caps["filter"].update(outline_um=[10.0, -10.0, 30.0]), "outline_um must be four"),
+    (lambda caps: caps["filter"].update(outline_um=[30.0, -10.0, 10.0, 10.0]), "with x1 < x2 and y1 < y2"),
+    (lambda caps: caps["filter"].update(outline_um=[10.0, -10.0, 30.0, float("nan")]), "four finite numbers"),
+    (lambda caps: caps.update(filter=[10.0, -10.0, 30.0, 10.0]), "capacitor filter has no type cap"),
+])
+def test_report_with_an_unusable_capacitor_block_fails(tmp_path, capsys, change, says):
+    gds, report = cap_cases.beside().write(tmp_path, "case")
+    data = json.loads(report.read_text())
+    change(data["caps"])
+    report.write_text(json.dumps(data))
+    assert layoutcheck.main([str(gds), str(report)]) == 1
+    out = capsys.readouterr().out
+    assert f"FAIL {report}: " in out and says in out, out
+
+
+def test_report_whose_caps_are_no_table_fails(tmp_path, capsys):
+    gds, report = cap_cases.beside().write(tmp_path, "case")
+    data = json.loads(report.read_text())
+    data["caps"] = ["filter"]
+    report.write_text(json.dumps(data))
+    assert layoutcheck.main([str(gds), str(report)]) == 1
+    assert f"FAIL {report}: caps must be a table of capacitor blocks" in capsys.readouterr().out
 
 
 # ----------------------------------------------------------------------------

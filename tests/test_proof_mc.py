@@ -207,6 +207,8 @@ def sweeps_as_predicted(monkeypatch):
     monkeypatch.setattr(proof, "figures_from", figures)
     monkeypatch.setattr(proof, "core_figures", lambda folders: {})
     monkeypatch.setattr(proof, "core_spread", lambda folder: (38.9, 25))
+    monkeypatch.setattr(proof, "drawn_area", lambda gds: proof.design_file.load(
+        ROOT / "design" / "nanobias.toml").prediction["area_um2"])
 
 
 def run_main(tmp_path):
@@ -258,7 +260,10 @@ def core_runs(tmp_path, printed):
 GOOD_CORE = {("tt", "core_dc"): ["iout_n_na = 99.03", "iout_p_na = 99.1", "startup_na = 0.2"],
              ("tt", "core_temp"): ["tc_n_ppm = -46.3", "tc_p_ppm = 45.9"],
              ("tt", "core_noise"): ["inoise_n_na = 0.61"],
-             ("ff_hot", "core_dc"): ["iout_n_na = 105", "startup_na = 0.143"]}
+             ("ff_hot", "core_dc"): ["iout_n_na = 105", "startup_na = 0.143"],
+             ("ss_cold", "startup"): [f"tsettle_us = {v}" for v in (300, 310, 320, 330, 340, 350, 410, 360)],
+             ("tt", "line"): [f"line_pct_v = {v}" for v in (0.10, 0.12, 0.11, 0.09, 0.02, 0.018, 0.019, 0.03)],
+             ("ff_hot", "line"): [f"line_pct_v = {v}" for v in (0.08, 0.07, 0.076, 0.075, 0.031, 0.04, 0.03, 0.032)]}
 
 
 def test_core_figures_by_hand(tmp_path):
@@ -269,12 +274,36 @@ def test_core_figures_by_hand(tmp_path):
     assert found[("inoise_na", "tt")] == 0.61
     # the start-up current is the ff_hot run's, not the tt run's
     assert found[("startup_na", "ff_hot")] == 0.143
+    # the top's figures: the slowest output, the largest source and sink line
+    assert found[("top_startup_us", "ss_cold")] == 410
+    assert found[("line_src_pct_v", "tt")] == 0.12 and found[("line_snk_pct_v", "tt")] == 0.03
+    assert found[("line_src_pct_v", "ff_hot")] == 0.08 and found[("line_snk_pct_v", "ff_hot")] == 0.04
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_core_figures_pick_the_largest_in_both_orders(tmp_path, reverse):
+    printed = dict(GOOD_CORE)
+    order = [0.05, 0.25, 0.1, 0.2]
+    if reverse:
+        order = order[::-1]
+    printed[("tt", "line")] = [f"line_pct_v = {v}" for v in order + order[::-1]]
+    found = proof.core_figures(core_runs(tmp_path, printed))
+    assert found[("line_src_pct_v", "tt")] == found[("line_snk_pct_v", "tt")] == 0.25
+
+
+@pytest.mark.parametrize("count", [7, 9])
+def test_core_figures_need_one_value_for_each_output(tmp_path, count):
+    printed = dict(GOOD_CORE)
+    printed[("ss_cold", "startup")] = [f"tsettle_us = {300 + k}" for k in range(count)]
+    with pytest.raises(proof.ProofError, match=f"printed {count} values of tsettle_us"):
+        proof.core_figures(core_runs(tmp_path, printed))
 
 
 @pytest.mark.parametrize("lines, message", [
-    (["iout_p_na = 99.1"], "core_dc printed no iout_n_na"),
-    (["iout_n_na = "], "core_dc printed no iout_n_na"),
-    (["iout_n_na = 9x9"], "iout_n_na"),
+    (["iout_p_na = 99.1"], "core_dc printed 0 values of iout_n_na"),
+    (["iout_n_na = "], "iout_n_na is '', not a number"),
+    (["iout_n_na = 9x9"], "iout_n_na is '9x9', not a number"),
+    (["iout_n_na = 99", "iout_n_na = 98"], "core_dc printed 2 values of iout_n_na"),
 ])
 def test_core_figures_refuse_a_missing_or_garbled_figure(tmp_path, lines, message):
     printed = dict(GOOD_CORE)
@@ -284,7 +313,7 @@ def test_core_figures_refuse_a_missing_or_garbled_figure(tmp_path, lines, messag
 
 
 def test_core_figures_refuse_a_missing_run(tmp_path):
-    printed = {key: value for key, value in GOOD_CORE.items() if key != ("ff_hot", "core_dc")}
+    printed = {key: value for key, value in GOOD_CORE.items() if key[0] != "ff_hot"}
     folders = core_runs(tmp_path, printed)
     folders["ff_hot"] = tmp_path / "core_ff_hot"
     with pytest.raises(proof.ProofError, match="cannot read"):
@@ -331,3 +360,25 @@ def test_core_spread_refuses_too_few_samples(tmp_path):
 def test_core_spread_refuses_a_missing_sample(tmp_path):
     with pytest.raises(proof.ProofError, match="cannot read"):
         proof.core_spread(core_samples(tmp_path, [100.0] * 29))
+
+
+def test_drawn_area_by_hand(tmp_path):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("box")
+    top.shapes(layout.layer(1, 0)).insert(db.Box(-1000, 2000, 119000, 52000))
+    path = tmp_path / "box.gds"
+    layout.write(str(path))
+    # 120 x 50 um
+    assert proof.drawn_area(path) == pytest.approx(6000.0)
+
+
+def test_drawn_area_refuses_a_missing_gds(tmp_path):
+    with pytest.raises(proof.ProofError, match="run make layout"):
+        proof.drawn_area(tmp_path / "iref_top.gds")
+
+
+def test_top_start_up_prediction_is_the_window_estimate():
+    design = proof.design_file.load(ROOT / "design" / "nanobias.toml")
+    assert proof.predictions(design)["top_startup_us"] == design.prediction["startup_us"]

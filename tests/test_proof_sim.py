@@ -57,6 +57,8 @@ def test_weak_inversion_mobility_exponent_moves_tc_a_out_of_tolerance(tmp_path):
     (build / "cells").mkdir(parents=True)
     for name in ("bmult_a", "bmult_b"):
         shutil.copyfile(BUILD / "cells" / f"{name}.spice", build / "cells" / f"{name}.spice")
+    (build / "gds").mkdir()
+    shutil.copyfile(BUILD / "gds" / "iref_top.gds", build / "gds" / "iref_top.gds")
     said = []
     status = proof.main(copy, tmp_path / "model" / "ekv_fit.toml", ROOT / "design" / "targets.toml", build,
                         ROOT / "tests" / "proof_misses.txt", 2, said.append)
@@ -98,6 +100,7 @@ def planted_rows(tmp_path):
     mismatch, _ = proof.mc_figures(folder)
     simulated.update(mismatch)
     simulated.update(proof.simulate_core(ROOT / "signoff" / "nanobias.toml", tmp_path / "build", 2))
+    simulated[("area_um2", "drawn")] = proof.drawn_area(BUILD / "gds" / "iref_top.gds")
     predicted = proof.predictions(design)
     return (design, targets, temps, (current, mismatch), points, predicted,
             proof.judge({**predicted, **clean}, simulated), proof.judge({**predicted, **moved}, simulated))

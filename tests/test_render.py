@@ -2,6 +2,7 @@
 # test_render.py   cell netlists rendered from the design file
 # ============================================================================
 
+import importlib.util
 import re
 import shutil
 
@@ -137,8 +138,10 @@ def test_sizes_on_the_limits_load(tmp_path, old, new, kind, size):
         assert loaded.units[kind].w == size
     else:
         name = "m1" if kind == "nmos" else "mp1"
-        for cell in loaded.cells.values():
-            # the core draws both loops again under their prefixes
+        holding = [cell for cell in loaded.cells.values() if {name, f"a_{name}"} & set(cell.devices)]
+        assert len(holding) == 4
+        for cell in holding:
+            # the core and the top draw both loops again under their prefixes
             assert cell.devices[name if name in cell.devices else f"a_{name}"].l == size
 
 
@@ -170,3 +173,64 @@ def test_dummy_count_agrees_with_the_placement(style, units, rows):
     array = design.Array("case", "nmos", style, rows, names)
     placed = pattern.dummy_count(style, dict(zip(names, units)), rows)
     assert render.dummy_count(array, devices) == placed
+
+
+# ----------------------------------------------------------------------------
+# MIM capacitors
+# ----------------------------------------------------------------------------
+
+spec = importlib.util.spec_from_file_location("capmirror", CASES / "capmirror.py")
+capmirror_cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(capmirror_cases)
+
+
+@pytest.fixture
+def capmirror(monkeypatch):
+    capmirror_cases.register(monkeypatch.setitem)
+
+
+def capacitor_lines(netlist):
+    return [line.split() for line in netlist.splitlines() if line.startswith("XC")]
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("design_capmirror.toml", [["XCfilter_1", "dm", "VSS", "cap_cmim", "w=30.0u", "l=20.0u"],
+                               ["XCfilter_2", "dm", "VSS", "cap_cmim", "w=30.0u", "l=20.0u"]]),
+    ("design_cap_at_mimg.toml", [["XCfilter", "dm", "VSS", "cap_cmim", "w=75.0u", "l=75.0u"]]),
+])
+def test_capacitor_lines_follow_the_entry(capmirror, case, expected):
+    loaded = design.load(CASES / case)
+    netlist = render.render_cell(loaded, "capmirror", CASES)
+    assert capacitor_lines(netlist) == expected
+    # and against the entry itself: one line a MIM device, top plate first
+    cap = loaded.cells["capmirror"].caps["filter"]
+    for words in capacitor_lines(netlist):
+        assert words[1:4] == [cap.top, cap.bottom, "cap_cmim"]
+        assert (words[4], words[5]) == (f"w={cap.w}u", f"l={cap.l}u")
+    assert len(capacitor_lines(netlist)) == cap.count
+
+
+def test_changed_capacitor_reaches_the_netlist(capmirror, tmp_path):
+    text = (CASES / "design_capmirror.toml").read_text()
+    changed = text.replace('w = 30.0, l = 20.0, top = "dm", bottom = "VSS", count = 2',
+                           'w = 20.0, l = 30.0, top = "IN", bottom = "VSS", count = 3')
+    assert changed != text
+    path = tmp_path / "design_capmirror.toml"
+    path.write_text(changed)
+    lines = capacitor_lines(render.render_cell(design.load(path), "capmirror", CASES))
+    assert lines == [[f"XCfilter_{k}", "IN", "VSS", "cap_cmim", "w=20.0u", "l=30.0u"] for k in (1, 2, 3)]
+
+
+def test_capmirror_names_its_template_and_ports(capmirror):
+    netlist = render.render_cell(design.load(CASES / "design_capmirror.toml"), "capmirror", CASES)
+    assert "from tests/cases/design_capmirror.toml and tests/cases/capmirror.spice.j2." in netlist
+    assert re.search(r"^\.subckt capmirror VSS IN OUT$", netlist, re.M)
+
+
+def test_capacitor_that_the_template_leaves_out_is_refused():
+    loaded = design.load(CASES / "design_cap_bmult.toml")
+    assert set(loaded.cells["bmult_a"].caps) == {"filter"}
+    with pytest.raises(design.DesignError) as caught:
+        render.render_cell(loaded, "bmult_a")
+    assert str(caught.value) == (f"{CASES / 'design_cap_bmult.toml'}: [cell.bmult_a] cap 'filter' "
+                                 f"is not drawn by template 'bmult'")

@@ -640,7 +640,11 @@ def test_committed_arrays_keep_every_unit_near_a_tie():
 @pytest.mark.parametrize("name", [
     "bmult_a", "bmult_b",
     pytest.param("iref_core", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: 13 arrays in two rows with one channel of 19 buses; 1.75 times the rings")))])
+        "listed miss: 13 arrays in two rows with one channel of 19 buses; 1.64 times the rings"))),
+    pytest.param("ibias_tree", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: two filter capacitors of about 51 um a side beside small arrays; 2.39 times the rings"))),
+    pytest.param("iref_top", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: 17 arrays and two capacitors in two rows; 1.98 times the rings")))])
 def test_committed_cells_within_1_6_times_their_rings(name):
     design = design_file.load(ROOT / "design" / "nanobias.toml")
     built = layout.build(design.cells[name], design.units)

@@ -14,6 +14,10 @@ from .weighting import SizerError
 LOOPS = design_file.LOOPS
 LENGTH = 10.0
 
+# The pMOS output diode carries FEED times the core current, because its
+# gate holds the IREFP copies and its charge sets how fast IREFP settles.
+FEED = 2
+
 # the pull-up of the start-up inverter is sized where it conducts most
 PULLUP_CORNER = "ff"
 PULLUP_STACK_MOST = 12
@@ -62,14 +66,15 @@ def core_table(cells, trim, stacks, pullup_stack, units):
                    subdc=("nmos", LENGTH, 2, 1, False), subc=("nmos", LENGTH, 2, 1, False))
     arrays["sub"] = ["nmos", "centroid", None, ["subd", "sub", "subdc", "subc"]]
 
-    # output mirrors, a diode of one unit and copies of output_ratio units
+    # output mirrors: an nMOS diode of one unit with copies of output_ratio
+    # units, and a pMOS diode of FEED units fed by FEED nMOS units
     ratio = int(trim["output_ratio"])
     nout, pout = even(stacks["nmos"]), even(stacks["pmos"])
     devices.update(outnd=("nmos", LENGTH, 1, nout, False), outn=("nmos", LENGTH, ratio, nout, False),
-                   outn1=("nmos", LENGTH, 1, nout, False), outndc=("nmos", LENGTH, 2, 1, False),
-                   outnc=("nmos", LENGTH, 2 * ratio, 1, False), outn1c=("nmos", LENGTH, 2, 1, False))
-    devices.update(outpd=("pmos", LENGTH, 1, pout, False), outp=("pmos", LENGTH, ratio, pout, False),
-                   outpdc=("pmos", LENGTH, 2, 1, False), outpc=("pmos", LENGTH, 2 * ratio, 1, False))
+                   outn1=("nmos", LENGTH, FEED, nout, False), outndc=("nmos", LENGTH, 2, 1, False),
+                   outnc=("nmos", LENGTH, 2 * ratio, 1, False), outn1c=("nmos", LENGTH, 2 * FEED, 1, False))
+    devices.update(outpd=("pmos", LENGTH, FEED, pout, False), outp=("pmos", LENGTH, ratio, pout, False),
+                   outpdc=("pmos", LENGTH, 2 * FEED, 1, False), outpc=("pmos", LENGTH, 2 * ratio, 1, False))
     arrays["outn"] = ["nmos", "centroid", None, ["outnd", "outn", "outn1", "outndc", "outnc", "outn1c"]]
     arrays["outp"] = ["pmos", "centroid", None, ["outpd", "outp", "outpdc", "outpc"]]
 
@@ -90,12 +95,14 @@ def core_table(cells, trim, stacks, pullup_stack, units):
     return devices, arrays
 
 
-def design_cell(devices, arrays, about="current reference with start-up"):
-    """design.Cell of iref_core for the layout writer, without a file."""
+def design_cell(devices, arrays, about="current reference with start-up", name="iref_core", template="core",
+                caps=None):
+    """design.Cell for the layout writer, without a file."""
     return design_file.Cell(
-        "iref_core", "core", about,
+        name, template, about,
         {n: design_file.Device(n, t, l, m, s, d) for n, (t, l, m, s, d) in devices.items()},
-        {n: design_file.Array(n, t, st, r, list(ds)) for n, (t, st, r, ds) in arrays.items()})
+        {n: design_file.Array(n, t, st, r, list(ds)) for n, (t, st, r, ds) in arrays.items()},
+        {n: design_file.Capacitor(n, w, l, top, bottom) for n, (w, l, top, bottom) in (caps or {}).items()})
 
 
 # ----------------------------------------------------------------------------
@@ -169,15 +176,20 @@ def device_line(name, kind, l, m, stack=1, diode=False):
     return f"{name:<10} = {{ {fields} }}"
 
 
-def format_cell(devices, arrays, about="current reference with start-up"):
-    """[cell.iref_core] of design/nanobias.toml."""
-    lines = ["[cell.iref_core]", 'template = "core"', f'about    = "{about}"', "", "[cell.iref_core.device]"]
-    lines += [device_line(name, *spec) for name, spec in devices.items()]
+def format_cell(devices, arrays, about="current reference with start-up", name="iref_core", template="core",
+                caps=None):
+    """[cell.NAME] of design/nanobias.toml; caps maps each capacitor to (w,
+    l, top net, bottom net)."""
+    lines = [f"[cell.{name}]", f'template = "{template}"', f'about    = "{about}"', "", f"[cell.{name}.device]"]
+    lines += [device_line(device, *spec) for device, spec in devices.items()]
     lines.append("")
-    for name, (kind, style, rows, members) in arrays.items():
+    for array, (kind, style, rows, members) in arrays.items():
         listed = ", ".join(f'"{m}"' for m in members)
-        lines += [f"[cell.iref_core.array.{name}]", f'type    = "{kind}"', f'style   = "{style}"',
+        lines += [f"[cell.{name}.array.{array}]", f'type    = "{kind}"', f'style   = "{style}"',
                   f"rows    = {rows}", f"devices = [{listed}]", ""]
+    for cap, (w, l, top, bottom) in (caps or {}).items():
+        lines += [f"[cell.{name}.cap.{cap}]", f"w      = {round(float(w), 2)!r}", f"l      = {round(float(l), 2)!r}",
+                  f'top    = "{top}"', f'bottom = "{bottom}"', ""]
     return "\n".join(lines) + "\n"
 
 

@@ -2,6 +2,7 @@
 # design.py   reads and checks design/nanobias.toml
 # ============================================================================
 
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -24,10 +25,16 @@ CORE = {
     **{f"{loop}_{name}": kind for loop in LOOPS
        for name, kind in (("sun", "nmos"), ("sup", "pmos"), ("supd", "nmos"))},
 }
-TEMPLATES = {"bmult": BMULT, "core": CORE}
+OUTPUTS = 4
+TREE = {
+    "tpd": "pmos", "tpdc": "pmos", "tpr": "pmos", **{f"tps{k}": "pmos" for k in range(1, OUTPUTS + 1)},
+    "tnd": "nmos", "tndc": "nmos", "tnr": "nmos", **{f"tns{k}": "nmos" for k in range(1, OUTPUTS + 1)},
+    **{f"tnsc{k}": "nmos" for k in range(1, OUTPUTS + 1)},
+}
+TEMPLATES = {"bmult": BMULT, "core": CORE, "tree": TREE, "top": {**CORE, **TREE}}
 
 # stacks whose every unit is diode-connected
-DIODE_STACKS = {"core": {f"{loop}_sup" for loop in LOOPS}}
+DIODE_STACKS = {"core": {f"{loop}_sup" for loop in LOOPS}, "top": {f"{loop}_sup" for loop in LOOPS}}
 
 # common-centroid arrays, or stacks laid end to end
 STYLES = ("centroid", "chain")
@@ -35,6 +42,13 @@ STYLES = ("centroid", "chain")
 # drawn length range of the hv models, um
 LENGTH_RANGE = {"nmos": (0.45, 10.0), "pmos": (0.4, 10.0)}
 WIDTH_RANGE = (0.3, 10.0)
+
+# MIM capacitor cap_cmim: the kit generator's least side (it covers MIM.a
+# and MIM.f), the area cap of one MIM device (MIM.g), and a side grid that
+# keeps the generator's centred plates on Magic's 5 nm grid, um
+CAP_SIDE_MIN = 2.0
+CAP_AREA_MAX = 5625.0
+CAP_GRID = 0.01
 
 
 class DesignError(Exception):
@@ -63,6 +77,20 @@ class Device:
 
 
 @dataclass
+class Capacitor:
+    name: str
+    w: float
+    l: float
+    top: str            # TopMetal1 plate, PLUS of cap_cmim
+    bottom: str         # Metal5 plate
+    count: int = 1      # MIM devices in parallel
+
+    @property
+    def area(self):
+        return self.count * self.w * self.l
+
+
+@dataclass
 class Array:
     name: str
     type: str
@@ -79,6 +107,7 @@ class Cell:
     devices: dict
     arrays: dict
     ratio: float = field(init=False)
+    caps: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.ratio = self.devices["m2"].m / self.devices["m1"].m if self.template == "bmult" else None
@@ -193,7 +222,7 @@ def _device(dwhere, dev):
 
 def _cell(path, name, entry):
     where = f"{path}: [cell.{name}]"
-    _only(entry, ("template", "about", "device", "array"), where)
+    _only(entry, ("template", "about", "device", "array", "cap"), where)
     template = _get(entry, "template", where, str)
     if template not in TEMPLATES:
         raise DesignError(f"{where}: template '{template}' is not one of {sorted(TEMPLATES)}")
@@ -245,4 +274,60 @@ def _cell(path, name, entry):
     extra = sorted(set(devices) - set(TEMPLATES[template]))
     if extra:
         raise DesignError(f"{where}: devices {extra} are not drawn by template '{template}'")
-    return Cell(name, template, about, devices, arrays)
+
+    caps = {}
+    cap_table = _get(entry, "cap", where, dict) if "cap" in entry else {}
+    if "cap" in entry and not cap_table:
+        raise DesignError(f"{where}: [cap] holds no capacitor")
+    for cap_name, cap in cap_table.items():
+        caps[cap_name] = _capacitor(f"{where} cap '{cap_name}'", cap_name, cap)
+
+    # instances as the netlist names them, where SPICE does not tell case apart
+    seen = {f"x{label}".lower(): f"device '{dev.name}'"
+            for dev in devices.values() for label in instance_labels(dev.name, dev.stack)}
+    for cap in caps.values():
+        for label in instance_labels(cap.name, cap.count):
+            instance = f"xc{label}".lower()
+            if instance in seen:
+                raise DesignError(f"{where} cap '{cap.name}': instance XC{label} is also that of "
+                                  f"{seen[instance]}")
+            seen[instance] = f"cap '{cap.name}'"
+    return Cell(name, template, about, devices, arrays, caps)
+
+
+def instance_labels(name, count):
+    return [name] if count == 1 else [f"{name}_{k}" for k in range(1, count + 1)]
+
+
+def _name(value, where, key):
+    if not (value and value[0].isascii() and value[0].isalpha()
+            and value.isascii() and value.replace("_", "a").isalnum()):
+        raise DesignError(f"{where}: {key} '{value}' must be letters, digits and '_', "
+                          f"starting with a letter")
+    return value
+
+
+def _capacitor(where, name, cap):
+    _name(name, where, "name")
+    _only(cap, ("w", "l", "top", "bottom", "count"), where)
+    sides = {}
+    for key in ("w", "l"):
+        side = _get(cap, key, where, float)
+        if not math.isfinite(side):
+            raise DesignError(f"{where}: {key} must be a finite number, not {side}")
+        if side < CAP_SIDE_MIN:
+            raise DesignError(f"{where}: {key} = {side} um is under the kit's least side "
+                              f"of {CAP_SIDE_MIN} um")
+        if abs(side / CAP_GRID - round(side / CAP_GRID)) > 1e-6:
+            raise DesignError(f"{where}: {key} = {side} um is no multiple of {CAP_GRID} um")
+        sides[key] = side
+    area = sides["w"] * sides["l"]
+    if area > CAP_AREA_MAX * (1 + 1e-9):
+        raise DesignError(f"{where}: one MIM device of {sides['w']} x {sides['l']} um "
+                          f"covers {area:g} um2, over {CAP_AREA_MAX:g} um2 (MIM.g); "
+                          f"split it with count")
+    top = _name(_get(cap, "top", where, str), where, "top")
+    bottom = _name(_get(cap, "bottom", where, str), where, "bottom")
+    if top == bottom:
+        raise DesignError(f"{where}: top and bottom are both '{top}'")
+    return Capacitor(name, sides["w"], sides["l"], top, bottom, _count(cap, "count", where, default=1))

@@ -92,7 +92,8 @@ def _pair(value, positive=False):
 
 
 def load_report(path):
-    """Cell name and [(array, type, centre, size)] of a placement report."""
+    """Cell name, [(array, type, centre, size)] and [(capacitor, outline)]
+    of a placement report."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such placement report")
@@ -125,7 +126,26 @@ def load_report(path):
         if min(size) <= 2 * RING_PLACE:
             raise CheckError(f"{where}: ring of {size[0]:g} x {size[1]:g} um is too small to check")
         placed.append((name, array["type"], centre, size))
-    return report["cell"], placed
+    return report["cell"], placed, _load_caps(report.get("caps", {}), path)
+
+
+def _load_caps(caps, path):
+    """Capacitor blocks, which hold no unit and so have no ring."""
+    if not isinstance(caps, dict):
+        raise CheckError(f"{path}: caps must be a table of capacitor blocks")
+    blocks = []
+    for name, cap in caps.items():
+        where = f"{path}: capacitor {name}"
+        if not isinstance(cap, dict) or cap.get("type") != "cap":
+            raise CheckError(f"{where} has no type cap")
+        box = cap.get("outline_um")
+        corners = (_pair(box[:2]), _pair(box[2:])) if isinstance(box, list) and len(box) == 4 else None
+        if corners is None or None in corners or not (corners[0][0] < corners[1][0]
+                                                      and corners[0][1] < corners[1][1]):
+            raise CheckError(f"{where}: outline_um must be four finite numbers x1, y1, x2, y2 "
+                             f"with x1 < x2 and y1 < y2")
+        blocks.append((name, corners[0] + corners[1]))
+    return blocks
 
 
 def load_layout(path, cell_name):
@@ -207,8 +227,9 @@ def _closes(tap, inner, outer):
     return False
 
 
-def rings(derived, arrays, cell, dbu):
-    """Each array of the report enclosed by a closed tap ring of its type."""
+def rings(derived, arrays, cell, dbu, caps=(), activ=None):
+    """Each array of the report enclosed by a closed tap ring of its type,
+    and no Activ in a capacitor block, which has no ring."""
     failures = []
     first = None
     for name, kind, (cx, cy), (width, height) in arrays:
@@ -232,7 +253,18 @@ def rings(derived, arrays, cell, dbu):
         failures.append(f"ring: array {name} of {cell} has no closed {tap} tap ring, {why}, "
                         f"outline centre ({cx:.3f}, {cy:.3f}) size {width:.3f} x {height:.3f} um")
         first = first or f" at {name} ({cx:.3f}, {cy:.3f})"
-    return Figure("ring", f"open {len(failures)} of {len(arrays)} arrays{first or ''}", "0", failures)
+    text = f"open {len(failures)} of {len(arrays)} arrays{first or ''}"
+
+    if caps:
+        holding = []
+        for name, (x1, y1, x2, y2) in caps:
+            inside = activ & db.Region(db.Box(_um(x1, dbu), _um(y1, dbu), _um(x2, dbu), _um(y2, dbu)))
+            if not inside.is_empty():
+                holding.append(name)
+                failures.append(f"ring: capacitor block {name} of {cell} holds Activ at "
+                                f"{_place(inside.bbox().center(), dbu)}, which no ring encloses")
+        text += f", {len(holding)} of {len(caps)} capacitor blocks with Activ"
+    return Figure("ring", text, "0", failures)
 
 
 def _circle(radius):
@@ -326,10 +358,10 @@ def wide_space(shapes, rule, dbu):
 
 def check(gds, report):
     """Every figure of one cell, or CheckError for an input that can't be read."""
-    cell, arrays = load_report(report)
+    cell, arrays, caps = load_report(report)
     dbu, shapes = load_layout(gds, cell)
     derived = derive(shapes)
-    figures = [rings(derived, arrays, cell, dbu), latchup(derived, dbu)]
+    figures = [rings(derived, arrays, cell, dbu, caps, shapes["Activ"]), latchup(derived, dbu)]
     figures += [wide_space(shapes, rule, dbu) for rule in WIDE_RULES]
     return cell, figures
 

@@ -19,7 +19,7 @@ from .weighting import CORNERS, SizerError, box_tc, index27
 # relative error allowed for each kind of figure, and the difference in
 # ppm/C allowed for a weighted TC
 TOLERANCE = {"current": 0.15, "gm": 0.15, "tc": 0.25, "line": 0.30, "trim_current": 0.02, "sigma": 0.25,
-             "noise": 0.30, "startup": 0.10}
+             "noise": 0.30, "startup": 0.10, "startup_estimate": 0.20, "area": 0.15}
 PPM_TOLERANCE = {"weighted": 150.0, "trim_tc": 10.0}
 # kinds held in percentage points, within the binomial spread of the samples
 POINTS = {"yield"}
@@ -36,7 +36,10 @@ ROWS = ([("i_a_na", "tt", "current"), ("i_b_na", "tt", "current"), ("i_core_na",
         + [("yield_pct", "tt", "yield")]
         + [("core_iout_na", "tt", "current"), ("core_tc_ppm", "tt", "weighted"),
            ("trim_core_iout_na", "tt", "trim_current"), ("trim_core_tc_ppm", "tt", "trim_tc"),
-           ("inoise_na", "tt", "noise"), ("startup_na", "ff_hot", "startup")])
+           ("inoise_na", "tt", "noise"), ("startup_na", "ff_hot", "startup")]
+        + [("top_startup_us", "ss_cold", "startup_estimate")]
+        + [(f"line_{kind}_pct_v", corner, "line") for kind in ("src", "snk") for corner in ("tt", "ff_hot")]
+        + [("area_um2", "drawn", "area")])
 
 # mismatch figures from signoff's Monte Carlo at tt, with its default seeds
 SIGNOFF_CONFIG = "signoff/nanobias.toml"
@@ -45,13 +48,23 @@ MC_LEAST = 27
 SPREADS = {"sigma_i_a_pct": "i_a_na", "sigma_i_b_pct": "i_b_na",
            "sigma_tc_a_ppm": "tc_a_ppm", "sigma_tc_b_ppm": "tc_b_ppm"}
 
-# iref_core's benches, nominal, at the corners the rows name: each row's
-# figure is (corner, bench, printed name)
-CORE_FIGURES = {
-    "core_iout_na": ("tt", "core_dc", "iout_n_na"), "trim_core_iout_na": ("tt", "core_dc", "iout_n_na"),
-    "core_tc_ppm": ("tt", "core_temp", "tc_n_ppm"), "trim_core_tc_ppm": ("tt", "core_temp", "tc_n_ppm"),
-    "inoise_na": ("tt", "core_noise", "inoise_n_na"), "startup_na": ("ff_hot", "core_dc", "startup_na"),
+# the benches of iref_core and iref_top, nominal on the schematics, at the
+# corner each row names: (bench, printed name, which of its values). A
+# figure printed once a run is 'one'; the top's benches print one a output,
+# the four sources first, and a row takes the largest of all, of the sources
+# or of the sinks.
+SIM_FIGURES = {
+    ("core_iout_na", "tt"): ("core_dc", "iout_n_na", "one"),
+    ("trim_core_iout_na", "tt"): ("core_dc", "iout_n_na", "one"),
+    ("core_tc_ppm", "tt"): ("core_temp", "tc_n_ppm", "one"),
+    ("trim_core_tc_ppm", "tt"): ("core_temp", "tc_n_ppm", "one"),
+    ("inoise_na", "tt"): ("core_noise", "inoise_n_na", "one"),
+    ("startup_na", "ff_hot"): ("core_dc", "startup_na", "one"),
+    ("top_startup_us", "ss_cold"): ("startup", "tsettle_us", "all"),
+    **{(f"line_{kind}_pct_v", corner): ("line", "line_pct_v", kind) for kind in ("src", "snk")
+       for corner in ("tt", "ff_hot")},
 }
+PICKS = {"all": slice(0, 8), "src": slice(0, 4), "snk": slice(4, 8)}
 
 RUN_TIMEOUT_S = 120
 
@@ -142,6 +155,8 @@ def predictions(design):
         found["core_iout_na"] = design.prediction["i_core_na"] * design.prediction["output_ratio"]
     if "tc_ppm_tt" in design.prediction:
         found["core_tc_ppm"] = design.prediction["tc_ppm_tt"]
+    if "startup_us" in design.prediction:
+        found["top_startup_us"] = design.prediction["startup_us"]
     return found
 
 
@@ -456,27 +471,68 @@ def core_spread(folder):
 
 
 def simulate_core(config, build, jobs):
-    """The core's figures, each corner's benches in one nominal signoff sim."""
+    """The figures of SIM_FIGURES, each corner's benches in one nominal
+    signoff sim on the schematics."""
     folders = {}
-    for corner in sorted({corner for corner, _, _ in CORE_FIGURES.values()}):
-        folders[corner] = Path(build) / "proof" / f"core_{corner}"
-        benches = sorted({bench for at, bench, _ in CORE_FIGURES.values() if at == corner})
+    for corner in sorted({corner for _, corner in SIM_FIGURES}):
+        folders[corner] = Path(build) / "proof" / f"sim_{corner}"
+        benches = sorted({bench for (_, at), (bench, _, _) in SIM_FIGURES.items() if at == corner})
         run_signoff(config, folders[corner], benches, corner, jobs)
     return core_figures(folders)
 
 
+def read_values(path, name):
+    """Every value printed under name in one run's log, in order."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise ProofError(f"{path}: cannot read ({err.strerror})") from None
+    values = []
+    for number, line in enumerate(text.splitlines(), 1):
+        key, equals, value = line.partition("=")
+        if not equals or key.strip() != name:
+            continue
+        try:
+            values.append(float(value))
+        except ValueError:
+            raise ProofError(f"{path}:{number}: {name} is '{value.strip()}', not a number") from None
+        if not math.isfinite(values[-1]):
+            raise ProofError(f"{path}:{number}: {name} is {value.strip()}")
+    return values
+
+
 def core_figures(folders):
-    """The core's figures from nominal signoff sim runs, folders mapping
-    each corner to its --out folder."""
+    """The figures of SIM_FIGURES from nominal signoff sim runs, folders
+    mapping each corner to its --out folder."""
     figures = {}
-    for row, (corner, bench, name) in CORE_FIGURES.items():
+    for (row, corner), (bench, name, pick) in SIM_FIGURES.items():
         path = Path(folders[corner]) / "spec" / bench / corner / "run.log"
-        value = read_run(path, (name,)).get(name)
-        if value is None:
-            raise ProofError(f"{path}: {bench} printed no {name}")
+        values = read_values(path, name)
+        if pick == "one":
+            if len(values) != 1:
+                raise ProofError(f"{path}: {bench} printed {len(values)} values of {name}, expected one")
+            value = values[0]
+        else:
+            if len(values) != 8:
+                raise ProofError(f"{path}: {bench} printed {len(values)} values of {name}, one for each of "
+                                 "the eight outputs expected")
+            value = max(values[PICKS[pick]], key=abs)
         # a box TC is judged by its size, whatever its slope
         figures[(row, corner)] = abs(value) if name.startswith("tc_") else value
     return figures
+
+
+def drawn_area(gds):
+    """Bounding box of the GDS's top cell, um2, read with KLayout."""
+    import klayout.db as db
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as err:
+        raise ProofError(f"{gds}: cannot read ({err}); run make layout") from None
+    box = layout.top_cell().dbbox()
+    return box.width() * box.height()
 
 
 def read_run(path, names):
@@ -578,6 +634,7 @@ def main(design_path, model_path, targets_path, build, misses_path, jobs, say=pr
         found, used = mc_figures(folder)
         simulated.update(found)
         simulated.update(simulate_core(signoff_config, build, jobs))
+        simulated[("area_um2", "drawn")] = drawn_area(Path(build) / "gds" / "iref_top.gds")
         core_mc = Path(build) / "proof" / "core_mc"
         run_signoff(signoff_config, core_mc, ("core_dc",), "tt", jobs, MC_SAMPLES)
         spread, counted = core_spread(core_mc)

@@ -40,7 +40,8 @@ def dummies(cell, units):
 
 
 def _template(folder, name):
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(folder),
+    folders = [folder] if Path(folder) == TEMPLATES else [folder, TEMPLATES]
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(folders),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return env.get_template(name)
 
@@ -53,12 +54,27 @@ def _source(design):
         return design.path.as_posix()
 
 
-def render_cell(design, name):
+def render_cell(design, name, folder=TEMPLATES):
+    """The cell's netlist from its template in folder, which may import
+    devices.j2 of templates/cells."""
     cell = design.cells[name]
     template_name = f"{cell.template}.spice.j2"
-    return _template(TEMPLATES, template_name).render(
+    try:
+        shown = (Path(folder).resolve() / template_name).relative_to(ROOT).as_posix()
+    except ValueError:
+        shown = (Path(folder) / template_name).as_posix()
+    netlist = _template(folder, template_name).render(
         cell=cell, units=design.units, dummies=dummies(cell, design.units), source=_source(design),
-        template=f"templates/cells/{template_name}")
+        template=shown)
+
+    # the layout draws every capacitor of the design file, the netlist only
+    # those its template asks for
+    lines = {line.split()[0].lower() for line in netlist.splitlines() if line.strip()}
+    for cap in cell.caps.values():
+        if any(f"xc{label}".lower() not in lines for label in design_file.instance_labels(cap.name, cap.count)):
+            raise design_file.DesignError(f"{design.path}: [cell.{name}] cap '{cap.name}' is not drawn "
+                                          f"by template '{cell.template}'")
+    return netlist
 
 
 def render_pair_bench(design):

@@ -9,12 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import core as core_cell, design as design_file, layout, loop, matching, mismatch, screen, trim
+from . import core as core_cell, design as design_file, layout, loop, matching, mismatch, render, screen, trim, tree
 from .floorplan import CellSizes, cell_table, cells_area, centroid_ready, design_cells
 from .pairing import rank_pairs, show, supply_ua
 from .rounding import resolve, whole_units
 from .search import grid, in_window, screen_pairs, screened, solve_all
-from .stage import Tables, device_parameters, gm, line_fraction, mirror_noise, output_stage
+from .stage import Tables, device_parameters, gm, gm_per_id, line_fraction, mirror_noise, output_stage
 from .targets import Targets, load_model, load_targets, scaled_length
 from .weighting import CORNERS, SizerError, box_tc, index27
 
@@ -24,9 +24,11 @@ from .weighting import CORNERS, SizerError, box_tc, index27
 
 PREDICTIONS = ("i_a_na", "i_b_na", "weight_a", "weight_b", "gain_g", "i_core_na", "output_ratio",
                "tc_a_ppm", "tc_b_ppm", "tc_diff_ppm", "tc_ppm_tt", "tc_ppm_ss", "tc_ppm_ff", "tc_ppm_sf",
-               "tc_ppm_fs", "gm_m1_us", "gm_m2_us", "line_pct_v", "inoise_na", "isupply_ua",
-               "area_um2", "startup_na", "sigma_i_a_pct", "sigma_i_b_pct", "sigma_tc_a_ppm", "sigma_tc_b_ppm",
-               "sigma_core_pct", "yield_pct", "tc_p90_ppm")
+               "tc_ppm_fs", "gm_m1_us", "gm_m2_us", "line_pct_v", "line_src_pct_v", "line_snk_pct_v",
+               "inoise_na", "isupply_ua", "area_um2", "startup_na", "tau_min_us", "tau_max_us", "tau_p_us",
+               "tau_n_us", "core_settle_us", "startup_us", "top_noise_na", "gm_tree_p_us", "gm_tree_n_us",
+               "sigma_i_a_pct", "sigma_i_b_pct",
+               "sigma_tc_a_ppm", "sigma_tc_b_ppm", "sigma_core_pct", "yield_pct", "tc_p90_ppm")
 
 
 @dataclass
@@ -35,6 +37,8 @@ class Result:
     units: dict
     cells: list
     core: tuple
+    tree: tuple
+    top: tuple
     prediction: dict
     trim: trim.Trim
     best: list
@@ -187,8 +191,13 @@ def size(model_path, targets_path, build, say=print):
     trim_units = {"mirror_units": mirror, "alpha_units": trimmed.alpha_units,
                   "beta_units": trimmed.beta_units, "output_ratio": trimmed.output_ratio}
     core_devices, core_arrays = core_cell.core_table(design_cells(cells, units), trim_units, stacks, pullup, units)
-    x1, y1, x2, y2 = layout.build(core_cell.design_cell(core_devices, core_arrays), units).bbox
     startup_hand = 2 * max(core_cell.pullup_hand(model, units["pmos"], pullup, targets.vdd_max, t) for t in ends)
+
+    # ibias_tree: the filter window from the rendered core, then the filter sizes
+    tree_sizes = size_tree(model, targets, units, (core_devices, core_arrays), Path(build) / "size" / "tree", say)
+    top_devices, top_arrays, top_caps = tree_sizes["top"]
+    x1, y1, x2, y2 = layout.build(core_cell.design_cell(top_devices, top_arrays, name="iref_top", template="top",
+                                                        caps=top_caps), units).bbox
 
     # predictions
     is_sq, n1, _ = device_parameters(model, "nmos", "tt", sub_a.l1, 27.0)
@@ -212,15 +221,73 @@ def size(model_path, targets_path, build, say=print):
         "gm_m1_us": float(gm(i_a[k], specific1, n1, 27.0)) * 1e6,
         "gm_m2_us": float(gm(i_a[k], specific1 * sub_a.ratio, n1, 27.0)) * 1e6,
         "line_pct_v": 100 * (gain * line[0] - (gain - 1) * line[1]),
+        **{f"line_{kind}_pct_v": 100 * (gain * line[0] - (gain - 1) * line[1] + added)
+           for kind, added in tree.copy_line(tables, units, targets.vdd).items()},
         "inoise_na": math.sqrt(noise) * 1e9,
         "isupply_ua": float(supply_ua(targets, i_a[k], i_b[k], gain)),
         "area_um2": (x2 - x1) * (y2 - y1),
+        **tree_sizes["prediction"],
         "startup_na": startup_hand * 1e9,
         **mismatch_figures(model, sub_a, sub_b, temps, units, mirror, alpha, beta, (final_sim[0, 0], final_sim[0, 1]),
                            say, (core_devices, i_beta, output_core)),
     }
-    return Result(targets, units, cells, (core_devices, core_arrays), prediction, trimmed,
+    return Result(targets, units, cells, (core_devices, core_arrays), tree_sizes["tree"], tree_sizes["top"],
+                  prediction, trimmed,
                   [(subs[p.a], subs[p.b], p, i27[p.a], i27[p.b]) for p in pairs[:5]])
+
+
+def size_tree(model, targets, units, core, folder, say=print):
+    """The filter window and the sizes of ibias_tree and iref_top.
+
+    The window's noise end takes the rendered core's IREFN noise at ff, the
+    highest temperature and vdd_max, the tree's copies added, against
+    noise_na; its start-up end takes what startup_us leaves after the core's
+    own settling at ss, the lowest temperature and vdd_min. Returns the tree's
+    and the top's tables and the predictions.
+    """
+    netlist = render.render_cell(design_file.Design(Path(targets.path), design_file.KIT, units,
+                                                    {"iref_core": core_cell.design_cell(*core)}), "iref_core")
+    folder = Path(folder)
+    hot = ("ff", float(targets.temps_c[-1]), targets.vdd_max)
+    cold = ("ss", float(targets.temps_c[0]), targets.vdd_min)
+    resistance_hot = tree.series_resistance(units, *hot, folder / "series_hot")
+    resistance_cold = tree.series_resistance(units, *cold, folder / "series_cold")
+    freq, density = tree.core_noise(netlist, *hot, folder / "noise")
+    settle = tree.core_settle(netlist, *cold, folder / "startup")
+
+    # the copies' own noise and gm/ID at the output current
+    copies = 0.0
+    gm_id = {}
+    for kind in ("pmos", "nmos"):
+        copies = max(copies, math.sqrt(mirror_noise(model, kind, tree.LENGTH, units[kind].w,
+                                                     tree.MIRROR_STACK, 1, 1, targets.output_na * 1e-9)))
+        is_sq, n, _ = device_parameters(model, kind, "tt", tree.LENGTH, 27.0)
+        gm_id[kind] = float(gm_per_id(targets.output_na * 1e-9, units[kind].w / tree.LENGTH * is_sq
+                                      / tree.MIRROR_STACK, n, 27.0))
+    win = tree.window(freq, density, targets.noise_na * 1e-9, copies, settle, targets.startup_us * 1e-6,
+                      max(gm_id.values()))
+    say(f"size: filter window {win.tau_min * 1e6:.1f} to {win.tau_max * 1e6:.1f} us: noise at ff and "
+        f"{hot[1]:g} C {tree.filtered_noise(freq, density, 0.0, copies) * 1e9:.3f} nA unfiltered against "
+        f"{targets.noise_na:g} nA, the core settles in {settle * 1e6:.0f} us at ss and {cold[1]:g} C, and a "
+        f"filter takes {win.settle_factor:.2f} tau of the {targets.startup_us:g} us")
+    series, sides, taus = tree.choose(win, resistance_hot, resistance_cold, targets.filter_margin)
+    for kind, name in (("p", "source"), ("n", "sink")):
+        say(f"size: {name} filter {series[kind]} series units and {sides[kind]:g} x {sides[kind]:g} um, tau "
+            f"{taus[kind][0] * 1e6:.1f} us at ff with cap bcs and {taus[kind][1] * 1e6:.1f} us at ss with cap wcs; "
+            f"margins {taus[kind][0] / win.tau_min if win.tau_min else math.inf:.2f} times tau_min and "
+            f"{win.tau_max / taus[kind][1]:.2f} times under tau_max")
+    devices, arrays, caps = tree.tree_table(series, sides, units)
+    arrays = tree.with_rows(devices, arrays, units, "tree")
+    slowest = max(taus[kind][1] for kind in taus)
+    filtered = tree.filtered_noise(freq, density, min(taus[kind][0] for kind in taus), copies)
+    prediction = {"tau_min_us": win.tau_min * 1e6, "tau_max_us": win.tau_max * 1e6,
+                  "tau_p_us": taus["p"][0] * 1e6, "tau_n_us": taus["n"][0] * 1e6,
+                  "core_settle_us": settle * 1e6, "startup_us": (settle + win.settle_factor * slowest) * 1e6,
+                  "top_noise_na": filtered * 1e9,
+                  "gm_tree_p_us": gm_id["pmos"] * targets.output_na * 1e-3,
+                  "gm_tree_n_us": gm_id["nmos"] * targets.output_na * 1e-3}
+    top = tree.top_table(core, (devices, arrays, caps))
+    return {"tree": (devices, arrays, caps), "top": top, "prediction": prediction}
 
 
 def kit_coefficients():
@@ -461,11 +528,22 @@ def format_design(result):
               "# each weight a copy of its cell's mirror in that cell's array, the",
               "# outputs at the trim's ratio and one start-up circuit a loop.", ""]
     lines += core_cell.format_cell(*result.core).splitlines()
+    lines += _rule("ibias_tree")
+    lines += ["# A pMOS diode fed by IREFN and an nMOS diode fed by IREFP, each with a",
+              "# bias diode under it that sets its series device's gate, four copies",
+              "# of each, the sinks cascoded, and one filter on each gate line.", ""]
+    lines += core_cell.format_cell(*result.tree[:2], about="bias tree of four sources and four sinks",
+                                   name="ibias_tree", template="tree", caps=result.tree[2]).splitlines()
+    lines += _rule("iref_top")
+    lines += ["# iref_core and ibias_tree drawn whole, the core's outputs joined to the",
+              "# tree's diodes inside the cell.", ""]
+    lines += core_cell.format_cell(*result.top[:2], about="reference with its bias tree",
+                                   name="iref_top", template="top", caps=result.top[2]).splitlines()
     lines += _rule("Predictions")
     lines += ["# Appendix C model at tt, 27 C and 3.3 V unless named. TCs are box",
               "# TCs from -20 C to 80 C, the weighted ones with weight_a and weight_b,",
               "# the weights of the whole-unit step before the trim. output_ratio is",
-              "# the trimmed one that iref_core builds, area_um2 iref_core's drawn box",
+              "# the trimmed one that iref_core builds, area_um2 iref_top's drawn box",
               "# and startup_na both pull-ups at ff and vdd_max by hand from the model.", "",
               "[prediction]"]
     lines += [f"{name:<12} = {_figure(result.prediction[name])}" for name in PREDICTIONS]

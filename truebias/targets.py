@@ -51,6 +51,9 @@ class Targets:
     tc_margin_ppm: float
     vdd_max: float
     pullup_na: float
+    noise_na: float
+    startup_us: float
+    filter_margin: float
 
 
 SECTIONS = {
@@ -61,6 +64,7 @@ SECTIONS = {
              "resolve"),
     "budget": ("isupply_ua", "cascode_na", "tree_na", "startup_na", "pullup_na"),
     "mismatch": ("area_um2", "pair_scale", "length_scale", "mirror_units", "candidates", "tc_margin_ppm"),
+    "tree": ("noise_na", "startup_us", "filter_margin"),
 }
 INTEGER_LISTS = ("ratio", "m1_units", "m5_stack", "m6_stack", "pair_scale", "length_scale", "mirror_units")
 PAIRS = ("current_na", "resolve")
@@ -110,6 +114,8 @@ def load_targets(path):
         raise SizerError(f"{path}: [core] needs positive currents and gain_max above 1")
     if not values["vdd_min"] <= values["vdd"] <= values["vdd_max"]:
         raise SizerError(f"{path}: [conditions] needs vdd_min <= vdd <= vdd_max")
+    if values["noise_na"] <= 0 or values["startup_us"] <= 0 or values["filter_margin"] < 1:
+        raise SizerError(f"{path}: [tree] needs positive noise_na and startup_us and a filter_margin of 1 or more")
     if not 0 < values["pullup_na"] <= values["startup_na"] / 2:
         raise SizerError(f"{path}: [budget] pullup_na must be positive and at most half of startup_na, "
                          "which holds both loops")
@@ -121,7 +127,8 @@ def load_targets(path):
                    values["isupply_ua"], values["cascode_na"], values["tree_na"], values["startup_na"],
                    values["area_um2"], tuple(values["pair_scale"]), tuple(values["length_scale"]),
                    tuple(values["mirror_units"]), int(values["candidates"]),
-                   values["tc_margin_ppm"], values["vdd_max"], values["pullup_na"])
+                   values["tc_margin_ppm"], values["vdd_max"], values["pullup_na"], values["noise_na"],
+                   values["startup_us"], values["filter_margin"])
 
 
 def _value(path, section, name, value):

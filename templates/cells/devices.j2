@@ -1,5 +1,5 @@
 {#- ============================================================================
-    devices.j2   unit device lines shared by the cell netlists
+    devices.j2   unit device and capacitor lines of the cell netlists
     ============================================================================ -#}
 {%- macro device(cell, units, name, drain, gate, source) %}
 {%- set dev = cell.devices[name] %}
@@ -17,4 +17,16 @@ X{{ label }} {{ top }} {{ top if dev.diode else gate }} {{ bottom }} {{ bulk }} 
 {%- for dummy in dummies %}
 Xdummy_{{ dummy.array }} {{ dummy.rail }} {{ dummy.rail }} {{ dummy.rail }} {{ dummy.rail }} {{ dummy.model }} w={{ dummy.w }}u l={{ dummy.l }}u ng=1 m={{ dummy.count }}
 {%- endfor %}
+{%- endmacro %}
+
+{%- macro capacitor(cell, name) %}
+{%- set cap = cell.caps[name] %}
+{%- for index in range(cap.count) %}
+{%- set label = name if cap.count == 1 else name ~ "_" ~ (index + 1) %}
+XC{{ label }} {{ cap.top }} {{ cap.bottom }} cap_cmim w={{ cap.w }}u l={{ cap.l }}u
+{%- endfor %}
+{%- endmacro %}
+
+{%- macro capacitors(cell) %}
+{%- for name in cell.caps %}{{ capacitor(cell, name) }}{% endfor %}
 {%- endmacro %}

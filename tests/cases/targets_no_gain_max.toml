@@ -61,3 +61,8 @@ cascode_na = 50.0
 tree_na    = 400.0
 startup_na = 10.0
 pullup_na  = 0.5
+
+[tree]
+noise_na      = 1.0
+startup_us    = 500.0
+filter_margin = 1.2

@@ -78,3 +78,8 @@ area_um2      = 60000.0
 pair_scale    = [0, 2]
 candidates    = 5
 tc_margin_ppm = 150.0
+
+[tree]
+noise_na      = 1.0
+startup_us    = 500.0
+filter_margin = 1.2

@@ -61,11 +61,35 @@ TOPOLOGY["core"] = {
     "outpc": ("IREFP", "y", "op"),
     "outp": ("op", "ym", "VDD"),
 }
-PORTS = {"bmult": ["VDD", "VSS", "NBIAS", "PBIAS"], "core": ["VDD", "VSS", "IREFN", "IREFP"]}
+OUTPUT_PORTS = [f"ISRC{k}" for k in range(1, 5)] + [f"ISNK{k}" for k in range(1, 5)]
+TOPOLOGY["tree"] = {
+    "tpd": ("pg", "pg", "VDD"),
+    "tpdc": ("IREFN", "IREFN", "pg"),
+    "tpr": ("pf", "IREFN", "pg"),
+    **{f"tps{k}": (f"ISRC{k}", "pf", "VDD") for k in range(1, 5)},
+    "tnd": ("ng", "ng", "VSS"),
+    "tndc": ("IREFP", "IREFP", "ng"),
+    "tnr": ("nf", "IREFP", "ng"),
+    **{f"tns{k}": (f"ns{k}", "nf", "VSS") for k in range(1, 5)},
+    **{f"tnsc{k}": (f"ISNK{k}", "IREFP", f"ns{k}") for k in range(1, 5)},
+}
+
+
+def _inside_top(nets):
+    """The core's and the tree's outputs are inner nets of iref_top."""
+    return tuple({"IREFN": "irefn", "IREFP": "irefp"}.get(net, net) for net in nets)
+
+
+TOPOLOGY["top"] = {name: _inside_top(nets) for template in ("core", "tree")
+                   for name, nets in TOPOLOGY[template].items()}
+PORTS = {"bmult": ["VDD", "VSS", "NBIAS", "PBIAS"], "core": ["VDD", "VSS", "IREFN", "IREFP"],
+         "tree": ["VDD", "VSS", "IREFN", "IREFP", *OUTPUT_PORTS], "top": ["VDD", "VSS", *OUTPUT_PORTS]}
 # nets the benches probe, labelled in the top cell
 PROBES = {"bmult": ["s2", "g5"],
           "core": [f"{loop}_{net}" for loop in ("a", "b") for net in ("s2", "g5", "nbias", "pbias", "pcas", "su")]
           + ["x", "xm", "y", "ym", "sb", "sbm"]}
+PROBES["tree"] = ["pg", "pf", "ng", "nf"]
+PROBES["top"] = PROBES["core"] + ["irefn", "irefp"] + PROBES["tree"]
 
 
 def build(cell, units):
@@ -94,10 +118,26 @@ def report(layout):
                      "centre_um": list(array.ring[:2]), "size_um": list(array.ring[2:])},
         }
     x1, y1, x2, y2 = layout.bbox
-    return {"cell": layout.name, "bbox_um": [round(v, 3) for v in layout.bbox],
-            "area_um2": round((x2 - x1) * (y2 - y1), 1),
-            "ring_area_um2": round(sum(a.ring[2] * a.ring[3] for a in layout.arrays), 1),
-            "gate_area_um2": round(gate_area(layout), 1), "arrays": arrays}
+    placed = {"cell": layout.name, "bbox_um": [round(v, 3) for v in layout.bbox],
+              "area_um2": round((x2 - x1) * (y2 - y1), 1),
+              "ring_area_um2": round(sum(a.ring[2] * a.ring[3] for a in layout.arrays), 1),
+              "gate_area_um2": round(gate_area(layout), 1), "arrays": arrays}
+    if layout.caps:
+        placed["caps"] = {cap.name: cap_report(cap) for cap in layout.caps}
+    return placed
+
+
+def cap_report(cap):
+    """A capacitor block: its MIM devices, plates and outline, which holds no unit."""
+    x1, y1, x2, y2 = cap.outline
+    plate = (cap.w + 2 * geometry.CAP_BOTTOM) * (cap.l + 2 * geometry.CAP_BOTTOM)
+    return {"type": "cap", "device": "cap_cmim", "unit": {"w": cap.w, "l": cap.l}, "count": len(cap.centres),
+            "plates": {"top": cap.top, "bottom": cap.bottom},
+            "centres_um": [[x, y] for x, y in cap.centres],
+            "outline_um": [x1, y1, x2, y2],
+            "mim_um2": round(len(cap.centres) * cap.w * cap.l, 1),
+            "metal5_um2": round(len(cap.centres) * plate, 1),
+            "outline_area_um2": round((x2 - x1) * (y2 - y1), 1)}
 
 
 def gate_area(layout):
@@ -121,4 +161,6 @@ def main(design_path, build_dir):
         print(f"layout: wrote {build_dir}/mag/{name}.tcl and {build_dir}/layout/{name}.json; "
               f"{x2 - x1:.1f} x {y2 - y1:.1f} um, {placed['area_um2']:.0f} um2, rings "
               f"{placed['ring_area_um2']:.0f} um2 ({placed['area_um2'] / placed['ring_area_um2']:.2f} times), "
-              f"gates {placed['gate_area_um2']:.0f} um2")
+              f"gates {placed['gate_area_um2']:.0f} um2"
+              + "".join(f", capacitor {cap} MIM {entry['mim_um2']:.0f} um2 in {entry['outline_area_um2']:.0f} um2"
+                        for cap, entry in placed.get("caps", {}).items()))

@@ -26,6 +26,14 @@ BUS_W = 0.40         # Metal5 bus in the channel between the rows
 BUS_PITCH = 1.00
 CHANNEL_GAP = 1.00   # ring to the first bus
 
+# MIM capacitor block; the plates are those of sg13g2::cap_cmim_draw
+CAP_BOTTOM = 0.60    # Metal5 plate past the MIM (MIM.c)
+CAP_GAP = 2.00       # Metal5 plate to plate between the devices of a block
+CAP_MARGIN = 1.00    # Metal5 plate to the block's outline
+TAB_W = 0.40         # Metal5 tab from the bottom plate to its trunk
+TOP_TAB_W = 1.64     # TopMetal1 tab from the top plate to its trunk (TM1.a)
+TOPVIA = 0.62        # Magic via5, one TopVia1 of 0.42 in 0.1 of Metal5
+
 # latch-up: largest distance from an active unit to a tie, um, 1 um inside
 # the kit's 20 um of LU.a and LU.b
 TIE_REACH = 19.0
@@ -333,6 +341,58 @@ def _route_stubs(layout, stubbed):
         _via(layout, "via2", x, track_y)
 
 
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+
+@dataclass
+class CapLayout:
+    name: str
+    w: float
+    l: float
+    top: str
+    bottom: str
+    centres: list            # (x, y) of each MIM device
+    outline: tuple           # Metal5 plates with the block's margin
+
+
+def build_cap(cap):
+    """MIM devices of a capacitor stacked upwards, the block's outline at 0, 0."""
+    width = cap.w + 2 * CAP_BOTTOM
+    height = cap.l + 2 * CAP_BOTTOM
+    centres = [(snap(CAP_MARGIN + width / 2), snap(CAP_MARGIN + height / 2 + k * (height + CAP_GAP)))
+               for k in range(cap.count)]
+    outline = (0.0, 0.0, snap(width + 2 * CAP_MARGIN),
+               snap(cap.count * height + (cap.count - 1) * CAP_GAP + 2 * CAP_MARGIN))
+    return CapLayout(cap.name, cap.w, cap.l, cap.top, cap.bottom, centres, outline)
+
+
+def cap_nets(built):
+    """The bottom plate's trunk comes first, so that its Metal5 tab stops
+    short of the top plate's TopVia1."""
+    return [built.bottom, built.top]
+
+
+def _cap_plates(built, trunk_x):
+    """Tabs from each device's plates to the trunks: Metal5 from the bottom
+    plate, TopMetal1 from the top plate down a TopVia1 to Metal5 and Metal4.
+
+    Returns the rects, the vias and the y of each net's tabs.
+    """
+    rects, vias, spans = [], [], {}
+    half_plate = built.w / 2 + CAP_BOTTOM
+    bottom_x, top_x = trunk_x[built.bottom], trunk_x[built.top]
+    for x, y in built.centres:
+        rects.append(Rect("metal5", x + half_plate - PAD, y - TAB_W / 2, bottom_x + PAD / 2, y + TAB_W / 2))
+        vias.append(("via4", bottom_x, y))
+        rects.append(Rect("metal6", x, y - TOP_TAB_W / 2, top_x + TOP_TAB_W / 2, y + TOP_TAB_W / 2))
+        vias.append(("via4", top_x, y))
+        vias.append(("via5", top_x, y))
+        for net in (built.bottom, built.top):
+            spans.setdefault(net, []).append(y)
+    return rects, vias, spans
+
+
 def ring_outer(layout):
     # the pMOS ring's own NWell reaches 0.62 um past its tap; the nMOS ring
     # is given the same margin
@@ -349,12 +409,13 @@ def ring_outer(layout):
 class CellLayout:
     name: str
     arrays: list
-    trunks: dict              # net -> [(x, y1, y2)], one trunk beside each array
+    trunks: dict              # net -> [(x, y1, y2)], one trunk beside each block
     rects: list
     vias: list
     labels: list              # (net, x, y, port index or None, layer)
     bbox: tuple
     buses: dict = field(default_factory=dict)   # net -> (y, x1, x2) in the channel
+    caps: list = field(default_factory=list)
 
 
 def shift(layout, dx, dy):
@@ -373,6 +434,25 @@ def shift(layout, dx, dy):
     layout.vias = [(kind, snap(x + dx), snap(y + dy)) for kind, x, y in layout.vias]
 
 
+def move(block, dx, dy):
+    """Move an array or a capacitor block by (dx, dy)."""
+    if isinstance(block, CapLayout):
+        block.centres = [(snap(x + dx), snap(y + dy)) for x, y in block.centres]
+        x1, y1, x2, y2 = block.outline
+        block.outline = (snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy))
+    else:
+        shift(block, dx, dy)
+
+
+def outline(block):
+    """Box of a block without its trunks: an array's ring or a capacitor's plates."""
+    return block.outline if isinstance(block, CapLayout) else ring_outer(block)
+
+
+def block_nets(block):
+    return cap_nets(block) if isinstance(block, CapLayout) else array_nets(block)
+
+
 def array_nets(built):
     nets = []
     for channel in built.channels.values():
@@ -383,9 +463,9 @@ def array_nets(built):
 
 
 def footprint(built):
-    """Width and height of an array with its ring and its trunks."""
-    x1, y1, x2, y2 = ring_outer(built)
-    return (x2 - x1) + TRUNK_OFFSET + len(array_nets(built)) * TRUNK_PITCH, y2 - y1
+    """Width and height of a block with its ring or plates and its trunks."""
+    x1, y1, x2, y2 = outline(built)
+    return (x2 - x1) + TRUNK_OFFSET + len(block_nets(built)) * TRUNK_PITCH, y2 - y1
 
 
 def shelves(sizes, gap=ARRAY_GAP, channel=0.0):
@@ -412,13 +492,17 @@ def shelves(sizes, gap=ARRAY_GAP, channel=0.0):
 
 
 def build_cell(cell, units, topology, rails, ports, probes):
-    """Pack the cell's arrays in two rows with one channel between them.
+    """Pack the cell's arrays and capacitors in two rows with one channel
+    between them.
 
-    Each array's tracks end on Metal4 trunks at its right side. A net that
-    more than one array or the cell's ports need runs on Metal5 in the
-    channel, and a port leaves the cell at the channel's nearer end.
+    Each array's tracks and each capacitor's plates end on Metal4 trunks at
+    the block's right side. A net that more than one block or the cell's
+    ports need runs on Metal5 in the channel, and a port leaves the cell at
+    the channel's nearer end.
     """
-    keep = set(ports) | set(probes) | set(rails.values())
+    caps = sorted(cell.caps.values(), key=lambda c: c.name)
+    plates = {net for cap in caps for net in (cap.top, cap.bottom)}
+    keep = set(ports) | set(probes) | set(rails.values()) | plates
     order = sorted(cell.arrays.values(), key=lambda a: (a.type != "nmos", a.name))
     arrays = []
     for array in order:
@@ -426,41 +510,50 @@ def build_cell(cell, units, topology, rails, ports, probes):
         unit_shape = UnitShape(array.type, units[array.type].w, devices[0].l)
         arrays.append(build_array(array.name, array.type, array.style, unit_shape, devices, topology,
                                   array.rows, rails[array.type], keep, 0.0))
-    # nets on the channel: every port and every net of two or more arrays
+    # a plate on a net of its own would pass LVS as a dangling net on both sides
+    reached = set(ports) | {net for built in arrays for net in array_nets(built)}
+    for cap in caps:
+        for net in (cap.top, cap.bottom):
+            if net not in reached:
+                raise ValueError(f"{cell.name}: capacitor {cap.name} has its plate on {net}, "
+                                 f"which is no port and meets no array")
+    blocks = arrays + [build_cap(cap) for cap in caps]
+
+    # nets on the channel: every port and every net of two or more blocks
     users = {}
-    for built in arrays:
-        for net in array_nets(built):
+    for built in blocks:
+        for net in block_nets(built):
             users[net] = users.get(net, 0) + 1
     bus_nets = sorted((n for n in users if users[n] > 1 or n in ports),
                       key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
     channel = 2 * CHANNEL_GAP + (len(bus_nets) - 1) * BUS_PITCH
-    sizes = [footprint(built) for built in arrays]
+    sizes = [footprint(built) for built in blocks]
     lower, upper = shelves(sizes, ARRAY_GAP, channel)
 
     # lower row, then the upper row above the channel, kept off the lower row's trunks
     lower_top = 0.0
     x = 0.0
     for k in lower:
-        x1, y1, x2, y2 = ring_outer(arrays[k])
-        shift(arrays[k], x - x1, -y1)
+        x1, y1, x2, y2 = outline(blocks[k])
+        move(blocks[k], x - x1, -y1)
         x += sizes[k][0] + ARRAY_GAP
-        lower_top = max(lower_top, ring_outer(arrays[k])[3])
+        lower_top = max(lower_top, outline(blocks[k])[3])
     bus_y = {net: snap(lower_top + CHANNEL_GAP + j * BUS_PITCH) for j, net in enumerate(bus_nets)}
-    busy = [_trunk_span(arrays[k]) for k in lower]
+    busy = [_trunk_span(blocks[k]) for k in lower]
     x = 0.0
     for k in upper:
         # each step clears one lower bundle; one grid step more, because the
         # shift snaps to the grid
         for _ in range(len(busy) + 1):
-            x1, y1, _, _ = ring_outer(arrays[k])
-            shift(arrays[k], x - x1, lower_top + channel - y1)
-            span = _trunk_span(arrays[k])
+            x1, y1, _, _ = outline(blocks[k])
+            move(blocks[k], x - x1, lower_top + channel - y1)
+            span = _trunk_span(blocks[k])
             clash = [b for b in busy if span[0] < b[1] and b[0] < span[1]]
             if not clash:
                 break
             x += max(b[1] for b in clash) - span[0] + GRID
         else:
-            raise ValueError(f"{cell.name}: the trunks of array {arrays[k].name} cannot clear the lower row's")
+            raise ValueError(f"{cell.name}: the trunks of block {blocks[k].name} cannot clear the lower row's")
         busy.append(span)
         x += sizes[k][0] + ARRAY_GAP
 
@@ -489,22 +582,22 @@ def build_cell(cell, units, topology, rails, ports, probes):
             rects.append(Rect("metal2", cx + w / 2 - PAD / 2, channel_nets[rail] - 0.25,
                               cx + w / 2 + PAD / 2, channel_nets[rail] + 0.25))
 
-        # a trunk that meets a single track still gets room for its label
-        for net, (low, high) in spans.items():
-            tx = trunk_x[net]
-            if net in bus_y:
-                low, high = min(low, bus_y[net]), max(high, bus_y[net])
-                vias.append(("via4", tx, bus_y[net]))
-            low, high = low - PAD / 2, high + PAD / 2
-            if high - low < 2.0:
-                high = low + 2.0
-            trunks.setdefault(net, []).append((tx, snap(low), snap(high)))
-            rects.append(Rect("metal4", tx - TRUNK_W / 2, low, tx + TRUNK_W / 2, high))
+        _trunks(spans, trunk_x, bus_y, rects, vias, trunks)
 
-    x1 = min(ring_outer(a)[0] for a in arrays)
-    y1 = min(ring_outer(a)[1] for a in arrays)
-    x2 = max(t[0] for spans in trunks.values() for t in spans) + TRUNK_W
-    y2 = max(ring_outer(a)[3] for a in arrays)
+    cap_blocks = blocks[len(arrays):]
+    for built in cap_blocks:
+        right = built.outline[2]
+        trunk_x = {net: snap(right + TRUNK_OFFSET + k * TRUNK_PITCH) for k, net in enumerate(cap_nets(built))}
+        tabs, tab_vias, ys = _cap_plates(built, trunk_x)
+        rects += tabs
+        vias += tab_vias
+        _trunks({net: (min(y), max(y)) for net, y in ys.items()}, trunk_x, bus_y, rects, vias, trunks)
+
+    x1 = min(outline(b)[0] for b in blocks)
+    y1 = min(outline(b)[1] for b in blocks)
+    x2 = max([t[0] + TRUNK_W for spans in trunks.values() for t in spans]
+             + [r.x2 for r in rects if r.layer == "metal6"])
+    y2 = max(outline(b)[3] for b in blocks)
 
     # channel buses; a port runs on to the nearer edge of the cell
     buses = {}
@@ -519,6 +612,8 @@ def build_cell(cell, units, topology, rails, ports, probes):
         buses[net] = (bus_y[net], snap(low - PAD / 2), snap(high + PAD / 2))
         rects.append(Rect("metal5", low - PAD / 2, bus_y[net] - BUS_W / 2,
                           high + PAD / 2, bus_y[net] + BUS_W / 2))
+    # a cell of one row has its channel above the row
+    y2 = max([y2] + [snap(y + BUS_W / 2) for y, _, _ in buses.values()])
 
     labels = []
     for net in ports:
@@ -534,11 +629,28 @@ def build_cell(cell, units, topology, rails, ports, probes):
         elif net in trunks:
             tx, low, high = trunks[net][0]
             labels.append((net, tx, snap((low + high) / 2), None, "metal4"))
-    return CellLayout(cell.name, arrays, trunks, rects, vias, labels, (x1, y1, x2, y2), buses)
+    return CellLayout(cell.name, arrays, trunks, rects, vias, labels, (x1, y1, x2, y2), buses, cap_blocks)
+
+
+def _trunks(spans, trunk_x, bus_y, rects, vias, trunks):
+    """Metal4 trunks over each net's span, down or up to its channel bus.
+
+    A trunk that meets a single track still gets room for its label.
+    """
+    for net, (low, high) in spans.items():
+        tx = trunk_x[net]
+        if net in bus_y:
+            low, high = min(low, bus_y[net]), max(high, bus_y[net])
+            vias.append(("via4", tx, bus_y[net]))
+        low, high = low - PAD / 2, high + PAD / 2
+        if high - low < 2.0:
+            high = low + 2.0
+        trunks.setdefault(net, []).append((tx, snap(low), snap(high)))
+        rects.append(Rect("metal4", tx - TRUNK_W / 2, low, tx + TRUNK_W / 2, high))
 
 
 def _trunk_span(built):
-    """x range of an array's trunks."""
-    right = ring_outer(built)[2]
-    count = len(array_nets(built))
+    """x range of a block's trunks."""
+    right = outline(built)[2]
+    count = len(block_nets(built))
     return (right + TRUNK_OFFSET - TRUNK_PITCH, right + TRUNK_OFFSET + count * TRUNK_PITCH)

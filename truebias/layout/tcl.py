@@ -2,9 +2,9 @@
 # tcl.py   writes the Magic Tcl script of a cell layout
 # ============================================================================
 
-from .geometry import PAD, RING_DIFF, VIA, snap
+from .geometry import PAD, RING_DIFF, TOPVIA, VIA, snap
 
-GENERATORS = {"nmos": "sg13g2::sg13_hv_nmos", "pmos": "sg13g2::sg13_hv_pmos"}
+GENERATORS = {"nmos": "sg13g2::sg13_hv_nmos", "pmos": "sg13g2::sg13_hv_pmos", "cap": "sg13g2::cap_cmim"}
 
 # ring tap and substrate of the kit's own hv guard rings
 RINGS = {
@@ -78,6 +78,13 @@ def write(cell_layout, gds_path):
                 f"set {shape.key} [magic::gencell_makecell {GENERATORS[shape.type]} "
                 f"w {_fmt(shape.w)} l {_fmt(shape.l)} nf 1 m 1 "
                 f"viasrc 0 viadrn 0 viagate 0 doports 0 guard 0]")
+    # guard 1 would make the device a cap_rfcmim
+    for cap in cell_layout.caps:
+        key = _cap_key(cap)
+        if key not in unit_cells:
+            unit_cells[key] = f"${key}"
+            lines.append(f"set {key} [magic::gencell_makecell {GENERATORS['cap']} "
+                         f"w {_fmt(cap.w)} l {_fmt(cap.l)} nx 1 ny 1 doports 0 guard 0]")
     lines += ["", f"load {cell_layout.name}", "select top cell", ""]
 
     for array in cell_layout.arrays:
@@ -93,10 +100,22 @@ def write(cell_layout, gds_path):
         lines += _taps(array)
         lines.append("")
 
+    for cap in cell_layout.caps:
+        lines.append(f"# capacitor {cap.name}")
+        for x, y in cap.centres:
+            lines.append(f"place {unit_cells[_cap_key(cap)]} {_fmt(x)} {_fmt(y)}")
+        lines.append("")
+
     lines.append("# tracks and trunks")
     for rect in cell_layout.rects:
         lines.append(f"rect {rect.layer} {_fmt(rect.x1)} {_fmt(rect.y1)} {_fmt(rect.x2)} {_fmt(rect.y2)}")
+    # a TopVia1 is the whole Magic contact, pads included, and is painted
+    # after the Via4 it stands on so that the two stack
     for kind, x, y in cell_layout.vias:
+        if kind == "via5":
+            h = TOPVIA / 2
+            lines.append(f"rect via5 {_fmt(x - h)} {_fmt(y - h)} {_fmt(x + h)} {_fmt(y + h)}")
+            continue
         lower, upper = VIA_METALS[kind]
         lines.append(f"via {kind} {lower} {upper} {_fmt(x)} {_fmt(y)}")
 
@@ -120,6 +139,10 @@ def write(cell_layout, gds_path):
         "",
     ]
     return "\n".join(lines)
+
+
+def _cap_key(cap):
+    return f"cap_w{cap.w:g}_l{cap.l:g}".replace(".", "p")
 
 
 def _ring(array):

@@ -1,0 +1,129 @@
+* temp: box TC of every iref_top output from -20 C to 80 C
+* ============================================================================
+* temp.sp   temperature sweep of iref_top
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supply, loads and device under test
+* ----------------------------------------------------------------------------
+
+vsup vdd 0 {vdd}
+vloadsrc loadsrc 0 1
+vloadsnk loadsnk 0 {vdd-1}
+visrc1 isrc1 loadsrc 0
+visrc2 isrc2 loadsrc 0
+visrc3 isrc3 loadsrc 0
+visrc4 isrc4 loadsrc 0
+visnk1 loadsnk isnk1 0
+visnk2 loadsnk isnk2 0
+visnk3 loadsnk isnk3 0
+visnk4 loadsnk isnk4 0
+xdut vdd 0 isrc1 isrc2 isrc3 isrc4 isnk1 isnk2 isnk3 isnk4 iref_top
+
+* ----------------------------------------------------------------------------
+* Nodesets near the working point at 27 C
+* ----------------------------------------------------------------------------
+
+.nodeset v(xdut.a_s2)=0.050 v(xdut.a_g5)=1.28 v(xdut.a_nbias)=0.572 v(xdut.a_su)=0
+.nodeset v(xdut.a_pbias)={vdd-0.629} v(xdut.a_pcas)={vdd-1.652}
+.nodeset v(xdut.b_s2)=0.070 v(xdut.b_g5)=1.12 v(xdut.b_nbias)=0.606 v(xdut.b_su)=0
+.nodeset v(xdut.b_pbias)={vdd-0.628} v(xdut.b_pcas)={vdd-1.649}
+.nodeset v(xdut.x)=1.654 v(xdut.xm)=0.836 v(xdut.sb)=1.806 v(xdut.sbm)=0.903
+.nodeset v(xdut.y)={vdd-1.972} v(xdut.ym)={vdd-0.907}
+
+* a tighter reltol fails to converge below about 5 C at ss
+.options reltol=1e-3
+
+.control
+* this ngspice is built with OpenMP and ignores OMP_NUM_THREADS
+set num_threads = 1
+set outputs = ( isrc1 isrc2 isrc3 isrc4 isnk1 isnk2 isnk3 isnk4 )
+
+* K2/K1 of each loop, which must equal m2/m1 of design/nanobias.toml
+let ratio_a = 5
+let ratio_b = 8
+
+* ----------------------------------------------------------------------------
+* Sweep in two halves from 27 C
+* ----------------------------------------------------------------------------
+* The lower half runs first and the upper half second, so that every point
+* starts from its neighbour at the working point.
+
+dc temp 27 -20 -1
+let tcel = 27 - vector(length(v(vdd)))
+let na = v(xdut.a_s2)/(8.617333e-5*(tcel + 273.15)*ln(ratio_a))
+let nb = v(xdut.b_s2)/(8.617333e-5*(tcel + 273.15)*ln(ratio_b))
+let g5a = v(xdut.a_g5)
+let g5b = v(xdut.b_g5)
+foreach out $outputs
+  let i_{$out} = i(v{$out})
+end
+
+dc temp 27 80 1
+let tcel = 27 + vector(length(v(vdd)))
+let na = v(xdut.a_s2)/(8.617333e-5*(tcel + 273.15)*ln(ratio_a))
+let nb = v(xdut.b_s2)/(8.617333e-5*(tcel + 273.15)*ln(ratio_b))
+let g5a = v(xdut.a_g5)
+let g5b = v(xdut.b_g5)
+foreach out $outputs
+  let i_{$out} = i(v{$out})
+end
+
+* ----------------------------------------------------------------------------
+* Extremes over both halves
+* ----------------------------------------------------------------------------
+* max(x, y) = (x + y + |x - y|)/2 and min(x, y) = (x + y - |x - y|)/2
+
+let namax = (vecmax(na) + vecmax(dc1.na) + abs(vecmax(na) - vecmax(dc1.na)))/2
+let namin = (vecmin(na) + vecmin(dc1.na) - abs(vecmin(na) - vecmin(dc1.na)))/2
+let nbmax = (vecmax(nb) + vecmax(dc1.nb) + abs(vecmax(nb) - vecmax(dc1.nb)))/2
+let nbmin = (vecmin(nb) + vecmin(dc1.nb) - abs(vecmin(nb) - vecmin(dc1.nb)))/2
+let g5amax = (vecmax(g5a) + vecmax(dc1.g5a) + abs(vecmax(g5a) - vecmax(dc1.g5a)))/2
+let g5bmax = (vecmax(g5b) + vecmax(dc1.g5b) + abs(vecmax(g5b) - vecmax(dc1.g5b)))/2
+foreach out $outputs
+  let up = i_{$out}
+  let down = dc1.i_{$out}
+  let max_{$out} = (vecmax(up) + vecmax(down) + abs(vecmax(up) - vecmax(down)))/2
+  let min_{$out} = (vecmin(up) + vecmin(down) - abs(vecmin(up) - vecmin(down)))/2
+end
+
+* ----------------------------------------------------------------------------
+* Working window and output floor over the whole sweep
+* ----------------------------------------------------------------------------
+
+* V_DS5 near n U_T ln(K2/K1) with 1 < n < 2, and the gate of M6 at least
+* 1 V below VDD
+let roof = v(vdd)[0] - 1
+let ok_a = (namin gt 1) and (namax lt 2) and (g5amax lt roof)
+let ok_b = (nbmin gt 1) and (nbmax lt 2) and (g5bmax lt roof)
+
+* every output at half its nominal 100 nA or more, because a state with
+* both loops in their windows and the subtraction collapsed exists at ss
+let ok_out = 1
+foreach out $outputs
+  let ok_out = ok_out and (min_{$out} ge 50e-9)
+end
+
+* a failed check moves its crossing out of the upper half, so the measure
+* that every figure uses fails; the crossing is not in the first step,
+* where meas finds nothing
+let tgate_a = tcel - 1000*(1 - ok_a)
+let tgate_b = tcel - 1000*(1 - ok_b)
+let tgate_out = tcel - 1000*(1 - ok_out)
+meas dc gate_a find tcel when tgate_a=30.5
+meas dc gate_b find tcel when tgate_b=30.5
+meas dc gate_out find tcel when tgate_out=30.5
+let gates = 0*gate_a + 0*gate_b + 0*gate_out + 0*ok_a + 0*ok_b + 0*ok_out
+
+* ----------------------------------------------------------------------------
+* Box TC of each output, unsigned
+* ----------------------------------------------------------------------------
+
+foreach out $outputs
+  unlet tc_ppm
+  let tc_ppm = (max_{$out} - min_{$out})/(i_{$out}[0]*100)*1e6 + gates
+  echo "tc_ppm = $&tc_ppm"
+end
+.endc
+
+.end

@@ -2,7 +2,7 @@
 
 truebias sizes, draws and signs off nanoampere current references and their bias distribution on IHP SG13G2, using the 3.3 V devices sg13_hv_nmos, sg13_hv_pmos and cap_cmim. The reference is the one of Chapter 5 of the doctoral dissertation "Research on area-efficient, low power reference circuit" (Osaka University, 2012). Two beta-multipliers, whose resistor is an nMOS (M5) held in deep triode by a diode-connected nMOS (M6), give two currents that both rise with temperature at different rates, and the weighted difference of the two cancels the temperature coefficient.
 
-This release holds the characterisation of the kit's hv devices with the fit of the all-region model of Appendix C of the same work with a strong-inversion temperature law, the sizer with its simulation trim and its proof against ngspice, the two beta-multipliers, bmult_a and bmult_b, and the reference core iref_core, each from the sizer's design file to a layout that passes DRC, LVS and the cell's own rows after extraction. The distribution tree and the top cell, which the specification is held on, follow in later releases, and every part not built yet stands in signoff/pending.
+This release holds the characterisation of the kit's hv devices with the fit of the all-region model of Appendix C of the same work with a strong-inversion temperature law, the sizer with its simulation trim and its proof against ngspice, the two beta-multipliers, bmult_a and bmult_b, the reference core iref_core, the bias tree ibias_tree with its gate filters and the block iref_top, which holds the core and the tree and on which the specification is held. Each goes from the sizer's design file to a layout that passes DRC, LVS and extraction. Every row of the specification that is not met yet, and every part not built yet, stands in signoff/pending with its best figure.
 
 ## 1 Cells
 
@@ -19,13 +19,15 @@ M1 is a diode, and M2, with K2/K1 times its width, has M5 in its source. A casco
 
 iref_core draws both loops again with the subtraction alpha I_A - beta I_B, a cascoded output stage and one start-up circuit a loop. Its ports are VDD, VSS, IREFN, which sinks about 100 nA, and IREFP, which sources about 100 nA. docs/iref_core.md is its datasheet.
 
+iref_top joins iref_core to ibias_tree, which copies IREFN into four pMOS sources (ISRC1 to ISRC4) and IREFP into four cascoded nMOS sinks (ISNK1 to ISNK4), with one series device and cap_cmim filter on each gate line. docs/iref_top.md is the block's datasheet.
+
 ## 2 Set-up
 
 Two commands do all the set-up on a fresh machine, from the repository's root.
 
 | Command | What it does |
 | --- | --- |
-| `make` | the main job: sizes the cells into design/nanobias.toml, renders and lays them out, and runs `signoff run signoff/nanobias.toml` |
+| `make` | the main job: sizes the cells and the gate filters into design/nanobias.toml, renders and lays them out, and runs `signoff run signoff/nanobias.toml` |
 | `make test` | builds the Python environment in build/venv, characterises the devices, renders the cells and runs the tests |
 
 `bash .ci/run` does what CI does on a fresh machine: it installs what is missing, builds every netlist and layout, characterises the devices, checks the fit against model/ekv_fit.toml and a fresh sizing against design/nanobias.toml, runs `make test` and `make proof`, and then `signoff run` whole.

@@ -73,6 +73,19 @@ The table gives the cells of this release against those of the previous release 
 | Mn.e, space beside a line wider than 0.39 um (um) | at least 0.24 | 0.600 at (102.920, 56.110), Metal4 | 0.600 at (102.920, 56.110), Metal4 |
 | M1.e, M1.f, Mn.f, TM2.bR | 0.22, 0.6, 0.6, 5 um | no wide line with a neighbour within 2 um | no wide line with a neighbour within 2 um |
 
+A cell may also hold MIM capacitors, which neither beta-multiplier has. Each is an entry `NAME = { w, l, top, bottom, count }` under [cell.CELL.cap] of the design file, in um, with count MIM devices in parallel. The capacitor macro of templates/cells/devices.j2 writes one cap_cmim line for each device, top plate first, and truebias.render refuses a capacitor that the cell's template does not render. The design reader refuses a side under 2 um (the least side of the kit's generator), a device over 5625 um2 (MIM.g) and a side off the 0.01 um grid, on which the generator's centred plates stay on Magic's 5 nm grid.
+
+Each capacitor is a block of its own in the two rows, without a ring. Its devices are stacked upwards, each drawn by sg13g2::cap_cmim with guard 0, because a guard ring would make it a cap_rfcmim. The bottom plate (Metal5, 0.6 um past the MIM) leaves on a Metal5 tab, and the top plate (TopMetal1) on a TopMetal1 tab 1.64 um wide that drops through a TopVia1 and a Via4. Both end on Metal4 trunks at the block's right side, the bottom plate's trunk nearer, and reach the channel's buses as an array's nets do. The block's outline lies 1 um outside the Metal5 plates, so a plate stays 1.8 um from the nearest bus. A plate net that is neither a port nor a net of an array is refused, because LVS would pass it as a dangling net on both sides. truebias.layoutcheck fails any Activ inside a capacitor block, and every transistor array still needs its closed ring.
+
+The test cell capmirror is a cascoded nMOS mirror whose gate line holds the capacitor. Its netlist, script and report are written by `build/venv/bin/python tests/cases/capmirror.py build/FOLDER tests/cases/DESIGN`, and its GDS by Magic as `make layout` runs it. `signoff run tests/cases/signoff_capmirror.toml -D build=build/FOLDER --only drc,lvs,pex` and truebias.layoutcheck passed on each design file of the table below. The areas of the table are those of the placement report, the block's with its two trunks, and the cell's as `signoff run` measures it.
+
+| Design file | W x L x count (um) | MIM (um2) | Metal5 plates (um2) | Block (um2) | Cell, signoff (um2) |
+| --- | --- | --- | --- | --- | --- |
+| design_capmirror.toml | 30 x 20 x 2 | 1 200 | 1 322.9 | 1 726.1 | 2 737 |
+| design_cap_at_mimg.toml | 75 x 75 x 1 | 5 625 | 5 806.4 | 6 428.0 | 9 028 |
+| design_cap_least.toml | 2 x 2 x 1 | 4 | 10.2 | 47.8 | 1 088 |
+| design_cap_upper.toml | 20 x 10 x 1 | 200 | 237.4 | 359.0 | 1 246 |
+
 ## 4 Figures
 
 The figures below come from `signoff run signoff/nanobias.toml` on the extracted netlists of this release, the run that .ci/run makes. bmult_temp sweeps -20 C to 80 C and bmult_line sweeps the supply from 3.0 V to 3.6 V, so the corner gives the process and the other condition.

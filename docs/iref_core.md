@@ -4,7 +4,7 @@
 
 iref_core is the 100 nA reference of the nanobias block. It holds the two beta-multipliers of docs/bmult.md as loops A and B, the subtraction I_REF = alpha I_A - beta I_B, a cascoded output stage with one sink and one source output, and one start-up circuit for each loop. The cell is drawn flat from design/nanobias.toml ([cell.iref_core]), which `make size` writes. The netlist template (templates/cells/core.spice.j2) and the layout writer (truebias/layout) read that table apart from each other, so LVS compares two renderings of the same sizes.
 
-Each weight is a copy of its loop's pMOS mirror, drawn inside that loop's common-centroid mirror array and cascoded from the loop's own cascode diode, so that the copy's drain sits at the diode's voltage. alpha I_A flows into node x. beta I_B is turned round by a 1:1 nMOS mirror and drawn out of x. The difference feeds the nMOS output diode, whose gate line mirrors it out at output_ratio to IREFN and at one unit to the pMOS output diode, which mirrors it out at output_ratio to IREFP. Every mirror carries a cascode whose gate is a diode stacked on its own diode, so that every copy sees its diode's drain voltage.
+Each weight is a copy of its loop's pMOS mirror, drawn inside that loop's common-centroid mirror array and cascoded from the loop's own cascode diode, so that the copy's drain sits at the diode's voltage. alpha I_A flows into node x. beta I_B is turned round by a 1:1 nMOS mirror and drawn out of x. The difference feeds the nMOS output diode, whose gate line mirrors it out at output_ratio to IREFN and at two units to a pMOS output diode of two units, which mirrors it out at output_ratio to IREFP. The pMOS diode carries twice the core current because its gate holds the IREFP copies, and its charge sets how fast IREFP settles. Every mirror carries a cascode whose gate is a diode stacked on its own diode, so that every copy sees its diode's drain voltage.
 
 A loop also holds its zero-current state. The start-up inverter of each loop senses NBIAS with an nMOS of at least the W/L of M1, and its pull-up is a stack of diode-connected pMOS units. While NBIAS is low the inverter's output rises and turns on a pull-down that draws current from the loop's cascode diode (pcas), which turns on both pMOS diodes of the loop's mirror. The pull-down is placed on pcas and not on PBIAS, because with PBIAS pulled low the cascodes MP1C and MP3C lose their gate drive and the loop stays off. Once the loop runs, the inverter's output sits a few microvolts above VSS and the pull-down is off.
 
@@ -28,9 +28,9 @@ Every device is built from the unit of its type (sg13_hv_nmos of W = 0.5 um, sg1
 | alpha, alphac | pMOS | 22, 4 | weight of I_A and its cascode, in loop A's mirror array |
 | beta, betac | pMOS | 17, 4 | weight of I_B and its cascode, in loop B's mirror array |
 | subd, sub, subdc, subc | nMOS | 2 in series each, 2, 2 | 1:1 mirror of beta I_B with its cascode diode and cascode |
-| outnd, outn, outn1 | nMOS | 8 in series, 6 x 8, 8 | output diode, IREFN copy and the copy that feeds the pMOS diode |
-| outndc, outnc, outn1c | nMOS | 2, 12, 2 | cascode diode and cascodes |
-| outpd, outp, outpdc, outpc | pMOS | 6 in series, 6 x 6, 2, 12 | pMOS output diode, IREFP copy, cascode diode and cascode |
+| outnd, outn, outn1 | nMOS | 8 in series, 6 x 8, 2 x 8 | output diode, IREFN copy and the copy that feeds the pMOS diode |
+| outndc, outnc, outn1c | nMOS | 2, 12, 4 | cascode diode and cascodes |
+| outpd, outp, outpdc, outpc | pMOS | 2 x 6, 6 x 6, 4, 12 | pMOS output diode, IREFP copy, cascode diode and cascode |
 | a_sun, b_sun | nMOS | 8, 4 | start-up inverter nMOS, W/L of M1 of its loop |
 | a_sup, b_sup | pMOS | 5 diode-connected in series | start-up pull-up |
 | a_supd, b_supd | nMOS | 1 | start-up pull-down on the loop's pcas |
@@ -45,27 +45,27 @@ The rows below hold iref_core to the design's own targets, on the extracted layo
 | --- | --- | --- | --- | --- | --- | --- |
 | core_iout_n (nA) | 90 to 110 at tt | 99.06 | | | | |
 | core_iout_p (nA) | 90 to 110 at tt | 99.06 | | | | |
-| core_tc_n (ppm/C) | -150 to 150 | -45.0 | -44.5 | -24.0 | -46.0 | -36.4 |
+| core_tc_n (ppm/C) | -150 to 150 | -44.9 | -44.5 | -24.1 | -46.0 | -36.5 |
 | core_tc_p (ppm/C) | -150 to 150 | -44.9 | -42.7 | -24.1 | -45.9 | -36.4 |
-| core_line_n (%/V) | -1.0 to 1.0 | 0.0172 | 0.0293 | 0.0322 | 0.0162 | 0.0197 |
-| core_line_p (%/V) | -1.0 to 1.0 | 0.0154 | 0.106 | 0.0285 | 0.0147 | 0.0176 |
-| core_tsettle_n (us) | 500 | 229.5 | 390.0 | 158.3 | 234.1 | 219.4 |
-| core_tsettle_p (us) | 500 | 280.5 | 449.9 | 345.3 | 284.8 | 272.4 |
+| core_line_n (%/V) | -1.0 to 1.0 | 0.0175 | 0.0284 | 0.0324 | 0.0166 | 0.0198 |
+| core_line_p (%/V) | -1.0 to 1.0 | 0.0156 | 0.105 | 0.0287 | 0.0151 | 0.0177 |
+| core_tsettle_n (us) | 500 | 204.4 | 223.8 | 133.1 | 173.4 | 250.4 |
+| core_tsettle_p (us) | 500 | 157.5 | 397.8 | 151.0 | 223.4 | 185.4 |
 | core_startup (nA) | 10 | 0.00122 | 0.0000042 | 0.143 | 0.00246 | 0.00061 |
 
-The worst margins are those of the settling rows at ss_cold, 50 us under the limit for IREFP, and of the output currents at tt, 9 % inside the window. The TC of the outputs is negative at every corner because the trim's weights leave a small negative slope, and the row judges its size.
+The worst margins are those of core_tsettle_p at ss_cold, 102 us under the limit, and of the output currents at tt, 9 % inside the window. The TC of the outputs is negative at every corner because the trim's weights leave a small negative slope, and the row judges its size.
 
 The figures that no row holds come from `signoff sim signoff/nanobias.toml core_dc core_noise --corner CORNER --out build/datasheet/CORNER` on the extracted layout, one run a corner. Noise is integrated from 10 Hz to 100 kHz through an H-source transresistance, and the start-up current is that of both pull-ups with each inverter's output held at 0 V.
 
 | Figure | tt | ss_cold | ff_hot | sf | fs |
 | --- | --- | --- | --- | --- | --- |
-| IREFN at 27 C or the corner (nA) | 99.06 | 93.61 | 104.99 | 96.46 | 102.07 |
+| IREFN at 27 C or the corner (nA) | 99.06 | 93.61 | 104.99 | 96.47 | 102.07 |
 | IREFP (nA) | 99.06 | 93.57 | 104.99 | 96.46 | 102.07 |
-| Supply current (uA) | 0.492 | 0.419 | 0.556 | 0.477 | 0.508 |
-| Noise of IREFN (nA rms) | 0.933 | 0.920 | 0.919 | 0.909 | 0.960 |
-| Noise of IREFP (nA rms) | 0.868 | 0.864 | 0.847 | 0.847 | 0.893 |
+| Supply current (uA) | 0.508 | 0.435 | 0.574 | 0.493 | 0.525 |
+| Noise of IREFN (nA rms) | 0.917 | 0.903 | 0.903 | 0.894 | 0.944 |
+| Noise of IREFP (nA rms) | 0.888 | 0.876 | 0.869 | 0.866 | 0.913 |
 
-The unfiltered core is close to the specification's 1 nA rms on its own, as section 2.4 of the plan expects, so the tree's gate filters must carry the noise row of iref_top. On the schematic the same bench gives 1.159 nA for IREFN at tt, because the extracted nodes add capacitance that lowers the core's bandwidth. The spectrum at tt falls as 1/f from 0.076 nA/rtHz at 10 Hz to a floor near 0.012 nA/rtHz from 1 kHz to 4 kHz and rolls off above about 6 kHz (schematic, ngspice .noise with 5 points a decade).
+The unfiltered core is close to the specification's 1 nA rms on its own, as section 2.4 of the plan expects, so the tree's gate filters must carry the noise row of iref_top. On the schematic the same bench gives 1.142 nA for IREFN at tt (`make proof`), and the extracted nodes add capacitance that lowers the core's bandwidth. The spectrum at tt falls as 1/f from 0.076 nA/rtHz at 10 Hz to a floor near 0.012 nA/rtHz from 1 kHz to 4 kHz and rolls off above about 6 kHz (schematic, ngspice .noise with 5 points a decade).
 
 The spread of the reference itself comes from `make proof`, which runs core_dc over signoff's 30 fixed-seed samples at tt on the schematic: sigma(IREFN) / IREFN is 38.9 % over the 25 samples whose output stays at 50 nA or more. core_dc voids a sample under 50 nA, so the low tail is left out, and the sampled model of the sizer gives 66.8 % for the same core (docs/sizer.md, section 6). The mismatch goal is out of reach with these cells, as docs/sizer.md records.
 
@@ -86,22 +86,22 @@ The cap corner does not move the core, which holds no MIM capacitor. The 1 us ra
 
 ## 6 Proof and second sources
 
-`make proof` (docs/sizer.md, section 4) holds the drawn core to the sizer at tt. The output current and box TC agree with the trim's arithmetic on the two cells within 0.1 % and 0.7 ppm/C, which shows that the drawn subtraction and output mirrors carry the trimmed weights. The model's own weighted TC misses as it does for the two cells. The sizer's noise of 0.585 nA holds the alpha, beta and output mirrors only and misses core_noise at tt (1.162 nA on the schematic) by -49.7 %, a listed miss. A first-order figure of the loops' own noise, each device's gate noise through its offset sensitivity of section 6 of docs/sizer.md, gives 0.536 nA of flicker noise and 0.862 nA of thermal noise with the thermal part cut at 8 kHz, 1.17 nA in all with the mirrors. That figure is a worked check, not yet the sizer's prediction, because the sizer has no estimate of the core's bandwidth.
+`make proof` (docs/sizer.md, section 4) holds the drawn core to the sizer at tt. The output current and box TC agree with the trim's arithmetic on the two cells within 0.1 % and 0.7 ppm/C, which shows that the drawn subtraction and output mirrors carry the trimmed weights. The model's own weighted TC misses as it does for the two cells. The sizer's noise of 0.585 nA holds the alpha, beta and output mirrors only and misses core_noise at tt (1.142 nA on the schematic) by -48.8 %, a listed miss. A first-order figure of the loops' own noise, each device's gate noise through its offset sensitivity of section 6 of docs/sizer.md, gives 0.536 nA of flicker noise and 0.862 nA of thermal noise with the thermal part cut at 8 kHz, 1.17 nA in all with the mirrors. That figure is a worked check, not yet the sizer's prediction, because the sizer has no estimate of the core's bandwidth.
 
 The start-up current at ff_hot (0.143 nA in core_dc) is held to a figure worked from the pull-up's sizes with the fitted weak-inversion law of the pMOS: five diode-connected units share 3.6 V, each unit's drop is found from the one above it with the same current, and the current is bisected until the drops add up. It gives 0.038 nA for both loops, -73.3 %, a listed miss. The law takes the body effect as linear through n, which the lower units of the stack, up to 2.9 V above their bulk, pay for. The ngspice sweep of the stand-alone stack that sizes the pull-up in `make size` gives 71.4 pA a loop at 80 C, which is core_dc's figure at ff_hot to 0.1 %.
 
 ## 7 Layout
 
-The cell is one flat layout of 13 arrays in two rows with one routing channel, as the layout writer draws every cell (docs/bmult.md). The loops' arrays keep their own patterns, and the weights sit in the loops' mirror arrays. `make layout` gives 617.3 x 225.1 um (138 974 um2) with rings of 79 452 um2, 1.75 times the rings, where the two cells alone hold 1.52 and 1.59. The output nMOS array is the largest, 140 x 140 um, because its stacks of eight units in series give 21 inner nets a track each. tests/test_sizer.py keeps the 1.6 times of the cells as a strict expected failure for iref_core. DRC, LVS and extraction pass in `signoff run`, and `make layoutcheck` finds every unit within 19 um of a tie and every ring closed.
+The cell is one flat layout of 13 arrays in two rows with one routing channel, as the layout writer draws every cell (docs/bmult.md). The loops' arrays keep their own patterns, and the weights sit in the loops' mirror arrays. `make layout` of this release gives 602.7 x 233.1 um (140 506 um2) with rings of 85 532 um2, 1.64 times the rings, where the two cells alone hold 1.52 and 1.59. The output nMOS array is the largest, because its stacks of eight units in series give each inner net a track. tests/test_sizer.py keeps the 1.6 times of the cells as a strict expected failure for iref_core. DRC, LVS and extraction pass in `signoff run`, and `make layoutcheck` finds every unit within 19 um of a tie and every ring closed.
 
 ## 8 Faults
 
-Three planted faults of signoff/nanobias.toml test the core's rows, each a patch under tests/faults applied to a copy. `signoff run` of this release catches all three.
+Three planted faults of signoff/nanobias.toml test the core, each a patch under tests/faults applied to a copy. `signoff run` of this release catches all three.
 
 | Fault | Patch | Caught by |
 | --- | --- | --- |
-| startup_open | the layout writer leaves out loop A's pull-down; loop A stays at zero | core_tsettle_n |
-| startup_open_b | the same for loop B; loop A runs and the outputs settle near 410 nA | core_tsettle_n |
-| triode_l_short | M5 of loop A inside the core is 8.8 um long for 9.14 um, which takes the TC to about 450 ppm/C | core_tc_n |
+| startup_open | the layout writer leaves out loop A's pull-down; loop A stays at zero | spec:startup of iref_top |
+| startup_open_b | the same for loop B; loop A runs and the outputs settle near 410 nA | spec:startup of iref_top |
+| triode_l_short | M5 of loop A 8.8 um long for 9.14 um in iref_core and iref_top, which takes the TC to about 450 ppm/C | spec:tc of iref_top |
 
-At ff and 80 C both pull-down faults still start from leakage, so each fault is caught at the cooler corners. The specification's rows spec:tc and spec:startup take these faults once iref_top is built.
+At ff and 80 C both pull-down faults still start from leakage, so each fault is caught at the cooler corners. The three faults now aim at the specification's rows spec:tc and spec:startup of iref_top, which this release meets.

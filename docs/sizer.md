@@ -199,3 +199,21 @@ Three ways of scaling have been tried, and the run above holds all three.
 3. Mirror count (mirror_units 14 to 32). The mirror moves the spread little, because M1 and M2 set most of it. From 14 to 32 units sigma(I)/I of each unscaled pair falls by 1.6 to 2.2 points, while the area of the two cells grows by 14 800 to 17 800 um2, and 32 units put every pair past the budget. From 14 to 24 units that of the pairs of attempt 2 falls by 2.3 to 2.5 points. With 32 units the three pairs of attempt 2 need 67 to 72 copy units, past copy_max, and are left out.
 
 The goal of 90 % of dies at 400 ppm/C is therefore out of reach within 60 000 um2. The best yield within the budget is 26.5 % (K=5 M1=2x5 and K=8 M1=1x5 with 24 mirror units, 57 512 um2), 63.5 points short of 90 %. The least spread within the budget is 46.5 % (K=6 M1=4x10 and K=4 M1=1x10 with 24 mirror units, 59 364 um2), 4.7 times the 10 % limit, so no pair is ranked and the built pair stays with its 14 mirror units. Past the budget, K=5 M1=16x10 and K=8 M1=8x10 with 24 mirror units reach 60.8 % and a spread of 28.3 % at 80 635 um2, still 2.8 times the limit. The review's figure of M1 and M2 about 31 times and the mirror about 7 times larger at G = 2 is beyond both the budget and the cells' working window, where the M1 offset of 1 mV already takes a loop with 32 units of M1 out of its window of 1 to 2 U_T ln(K2/K1). A per-die trim of beta in whole units, as the plan names, or a new search of K2/K1 and M5 and M6 with larger M1 and M2, is the next step. The figures are written under [prediction] as sigma_i_a_pct, sigma_i_b_pct, sigma_tc_a_ppm, sigma_tc_b_ppm, sigma_core_pct, yield_pct and tc_p90_ppm.
+
+## 7 Bias tree and gate filters
+
+The tree's mirrors are fixed by rule: each diode and copy is a pair of units in series, which holds gm/ID at or under 8 /V at 100 nA, and each line's bias diode is four units in parallel. What the sizer chooses is the gate filter of each line, a series device of whole even units and one cap_cmim. Its time constant must lie in a window. The lower end is the least tau whose filtered noise of IREFN, with the tree's copies added, stays within noise_na of [tree] in design/targets.toml, taken from ngspice's .noise of the rendered iref_core at ff, 80 C and 3.6 V through a single pole. The upper end is what startup_us leaves after the core's own settling at ss, -20 C and 3.0 V (a transient of the rendered core from 0 V), divided by ln((gm/ID) dV / 0.01) for a gate step dV of 1.2 V. One series unit's resistance is taken in ngspice at both corners with its diodes at 100 nA. Each line then takes filter_margin (1.2) times tau_min at the noise corner with cap bcs, from the fewest even series units whose capacitor stays within one MIM device, and that filter at the start-up corner with cap wcs must stay within tau_max. An empty window, or a filter past tau_max, stops the sizer with a message.
+
+The window of this release, from `make size`, is given below. The start-up estimate, the core's settling plus ln((gm/ID) dV / 0.01) times the slower filter, is written as startup_us under [prediction].
+
+| Figure | Value |
+| --- | --- |
+| IREFN noise of the core, unfiltered, ff and 80 C | 1.127 nA rms |
+| tau_min for 1 nA | 15.7 us |
+| The core's settling, ss and -20 C | 161 us |
+| tau_max for 500 us | 51.6 us |
+| Source filter | 2 series units, 51.4 x 51.4 um, 18.8 us (ff, bcs) and 19.4 us (ss, wcs) |
+| Sink filter | 2 series units, 51.9 x 51.9 um, 18.9 us (ff, bcs) and 20.6 us (ss, wcs) |
+| Start-up estimate | 296 us |
+
+Both ends come from the schematic. After extraction the core is quieter and slower, so the noise end has margin and the start-up end has less than the estimate shows (docs/iref_top.md, section 4). The first cut fed IREFP's pMOS diode with one unit at the core current, and the core then settled in 206 us on the schematic, the window was 16.9 to 44.8 us, and the extracted iref_top missed the start-up row at ss_cold with 533.7 us for the sinks. The pMOS output diode and its feed now carry twice the core current (core.FEED), which charges the gate of the IREFP copies twice as fast, and that row is met.
