@@ -77,12 +77,12 @@ The crossings of the specification's ranges were run once, outside CI, by `make 
 
 | Crossing | 1 us ramp | 10 us ramp | 1 ms ramp |
 | --- | --- | --- | --- |
-| ss, -20 C, 3.0 V | 433, 482 us | 380, 440 us | 264, 307 us |
-| ff, 80 C, 3.0 V | 213, 258 us | 186, 237 us | 48, 127 us |
-| ss, -20 C, 3.0 V, cap bcs | 433, 482 us | 380, 440 us | 264, 307 us |
-| ff, 80 C, 3.6 V, cap wcs | 184, 226 us | 148, 335 us | 95, 123 us |
+| ss, -20 C, 3.0 V | 289, 357 us | 214, 388 us | 76, 91 us |
+| ff, 80 C, 3.0 V | 221, 243 us | 192, 198 us | 97, 112 us |
+| ss, -20 C, 3.0 V, cap bcs | 289, 357 us | 214, 388 us | 76, 91 us |
+| ff, 80 C, 3.6 V, cap wcs | 184, 154 us | 123, 141 us | 104, 118 us |
 
-The cap corner does not move the core, which holds no MIM capacitor. The 1 us ramp at ss and -20 C is the slowest case, 18 us inside 500 us, and the 10 us ramp of the rows gives 440 us there, so ss and -20 C also sets the margin of the core_tsettle rows.
+The cap corner does not move the core, which holds no MIM capacitor. The slowest case is IREFP after a 10 us ramp at ss and -20 C, 388 us from the end of the ramp and 112 us inside 500 us. An earlier cut, whose pMOS output diode carried the core current alone, took 482 us there after a 1 us ramp.
 
 ## 6 Proof and second sources
 
