@@ -106,8 +106,12 @@ let gates = 0*gate_a + 0*gate_b + 0*gate_out + 0*ok_a + 0*ok_b + 0*ok_out
 * Noise of each output
 * ----------------------------------------------------------------------------
 
+* a refused run skips the analyses, whose figures are void anyway
+let ok_all = ok_a and ok_b and ok_out
 foreach out $outputs
-  noise v(noise_{$out}) vsup dec 20 10 100k
+  if dc1.ok_all
+    noise v(noise_{$out}) vsup dec 20 10 100k
+  end
   unlet inoise_na
   let inoise_na = onoise_total + dc1.gates
   echo "inoise_na = $&inoise_na"
