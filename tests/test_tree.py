@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from truebias import design, layout, tree
+from truebias import design, floorplan, layout, tree
 from truebias.weighting import SizerError
 
 FREQ = np.linspace(10.0, 1e5, 20001)
@@ -167,7 +167,7 @@ def test_tree_table_matches_the_templates(units):
     assert sorted(m for _, _, members in arrays.values() for m in members) == sorted(devices)
     assert devices["tpr"][3] == 4 and devices["tnr"][3] == 6
     assert caps["cp"] == (50.0, 50.0, "pf", "VDD") and caps["cn"] == (40.0, 40.0, "nf", "VSS")
-    rows = tree.with_rows(devices, arrays, units, "tree")
+    rows = floorplan.with_rows(devices, arrays, units, "tree")
     for name, (kind, style, count, members) in rows.items():
         assert count >= 1 and members == arrays[name][2]
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import design as design_file, ekv, loop, mismatch, spice, stage
-from .floorplan import rows_for
+from .floorplan import with_rows
 from .weighting import SizerError
 
 LOOPS = design_file.LOOPS
@@ -50,7 +50,7 @@ def core_table(cells, trim, stacks, pullup_stack, units):
         for name, dev in cell.devices.items():
             devices[f"{side}_{name}"] = (dev.type, dev.l, dev.m, dev.stack, False)
         for name, array in cell.arrays.items():
-            arrays[f"{side}_{name}"] = [array.type, array.style, None, [f"{side}_{m}" for m in array.devices]]
+            arrays[f"{side}_{name}"] = [array.type, array.style, [f"{side}_{m}" for m in array.devices]]
 
     # weights, each a copy of its cell's mirror inside that cell's array
     mirror = int(trim["mirror_units"])
@@ -58,13 +58,13 @@ def core_table(cells, trim, stacks, pullup_stack, units):
         copies = int(trim[units_key])
         devices[name] = ("pmos", LENGTH, copies, 1, False)
         devices[f"{name}c"] = ("pmos", LENGTH, cascode_units(copies, mirror), 1, False)
-        arrays[f"{side}_mirror"][3] += [name, f"{name}c"]
+        arrays[f"{side}_mirror"][2] += [name, f"{name}c"]
 
     # beta I_B turned round by a 1:1 nMOS mirror
     sub = even(stacks["sub"])
     devices.update(subd=("nmos", LENGTH, 1, sub, False), sub=("nmos", LENGTH, 1, sub, False),
                    subdc=("nmos", LENGTH, 2, 1, False), subc=("nmos", LENGTH, 2, 1, False))
-    arrays["sub"] = ["nmos", "centroid", None, ["subd", "sub", "subdc", "subc"]]
+    arrays["sub"] = ["nmos", "centroid", ["subd", "sub", "subdc", "subc"]]
 
     # output mirrors: an nMOS diode of one unit with copies of output_ratio
     # units, and a pMOS diode of FEED units fed by FEED nMOS units
@@ -75,8 +75,8 @@ def core_table(cells, trim, stacks, pullup_stack, units):
                    outnc=("nmos", LENGTH, 2 * ratio, 1, False), outn1c=("nmos", LENGTH, 2 * FEED, 1, False))
     devices.update(outpd=("pmos", LENGTH, FEED, pout, False), outp=("pmos", LENGTH, ratio, pout, False),
                    outpdc=("pmos", LENGTH, 2 * FEED, 1, False), outpc=("pmos", LENGTH, 2 * ratio, 1, False))
-    arrays["outn"] = ["nmos", "centroid", None, ["outnd", "outn", "outn1", "outndc", "outnc", "outn1c"]]
-    arrays["outp"] = ["pmos", "centroid", None, ["outpd", "outp", "outpdc", "outpc"]]
+    arrays["outn"] = ["nmos", "centroid", ["outnd", "outn", "outn1", "outndc", "outnc", "outn1c"]]
+    arrays["outp"] = ["pmos", "centroid", ["outpd", "outp", "outpdc", "outpc"]]
 
     # start-up: the inverter's nMOS at the W/L of M1 or more
     for side, cell in zip(LOOPS, (cells["bmult_a"], cells["bmult_b"])):
@@ -84,15 +84,10 @@ def core_table(cells, trim, stacks, pullup_stack, units):
         devices[f"{side}_sun"] = ("nmos", LENGTH, math.ceil(m1.m * LENGTH / m1.l - 1e-9), 1, False)
         devices[f"{side}_sup"] = ("pmos", LENGTH, 1, pullup_stack, True)
         devices[f"{side}_supd"] = ("nmos", LENGTH, 1, 1, False)
-    arrays["startn"] = ["nmos", "chain", None, [f"{side}_{n}" for n in ("sun", "supd") for side in LOOPS]]
-    arrays["startp"] = ["pmos", "chain", None, [f"{side}_sup" for side in LOOPS]]
+    arrays["startn"] = ["nmos", "chain", [f"{side}_{n}" for n in ("sun", "supd") for side in LOOPS]]
+    arrays["startp"] = ["pmos", "chain", [f"{side}_sup" for side in LOOPS]]
 
-    for name, (kind, style, _, members) in arrays.items():
-        counts = tuple((m, devices[m][2], devices[m][3], devices[m][4]) for m in members)
-        odd = style == "centroid" and any(m * s % 2 for _, m, s, _ in counts)
-        arrays[name] = (kind, style, rows_for(kind, units[kind].w, devices[members[0]][1], counts, odd,
-                                              style, "core"), members)
-    return devices, arrays
+    return devices, with_rows(devices, arrays, units, "core")
 
 
 def design_cell(devices, arrays, about="current reference with start-up", name="iref_core", template="core",

@@ -54,6 +54,19 @@ def rows_for(kind, w, l, counts, odd, style="centroid", template=None):
     return best[1]
 
 
+def with_rows(devices, arrays, units, template):
+    """arrays, each (type, style, members), with the row count of each as
+    (type, style, rows, members); devices are (type, l, m, stack, diode).
+    An array of centroid style with an odd group needs an odd row count."""
+    out = {}
+    for name, (kind, style, members) in arrays.items():
+        counts = tuple((m, devices[m][2], devices[m][3], devices[m][4]) for m in members)
+        odd = style == "centroid" and any(m * s % 2 for _, m, s, _ in counts)
+        out[name] = (kind, style, rows_for(kind, units[kind].w, devices[members[0]][1], counts, odd, style,
+                                           template), members)
+    return out
+
+
 def centroid_ready(sub):
     """M1 and M2 can share one point-symmetric array only if at most one is odd."""
     return not (sub.m1 % 2 and (sub.ratio * sub.m1) % 2)

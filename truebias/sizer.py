@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import core as core_cell, design as design_file, layout, loop, matching, mismatch, render, screen, trim, tree
-from .floorplan import CellSizes, cell_table, cells_area, centroid_ready, design_cells
+from .floorplan import CellSizes, cell_table, cells_area, centroid_ready, design_cells, with_rows
 from .pairing import rank_pairs, show, supply_ua
 from .rounding import resolve, whole_units
 from .search import grid, in_window, screen_pairs, screened, solve_all
@@ -277,7 +277,7 @@ def size_tree(model, targets, units, core, folder, say=print):
             f"margins {taus[kind][0] / win.tau_min if win.tau_min else math.inf:.2f} times tau_min and "
             f"{win.tau_max / taus[kind][1]:.2f} times under tau_max")
     devices, arrays, caps = tree.tree_table(series, sides, units)
-    arrays = tree.with_rows(devices, arrays, units, "tree")
+    arrays = with_rows(devices, arrays, units, "tree")
     slowest = max(taus[kind][1] for kind in taus)
     filtered = tree.filtered_noise(freq, density, min(taus[kind][0] for kind in taus), copies)
     prediction = {"tau_min_us": win.tau_min * 1e6, "tau_max_us": win.tau_max * 1e6,

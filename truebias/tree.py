@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .floorplan import rows_for
 from .weighting import SizerError
 
 LENGTH = 10.0
@@ -78,17 +77,6 @@ def tree_table(series, cap_sides, units):
     }
     caps = {"cp": (cap_sides["p"], cap_sides["p"], "pf", "VDD"), "cn": (cap_sides["n"], cap_sides["n"], "nf", "VSS")}
     return devices, arrays, caps
-
-
-def with_rows(devices, arrays, units, template):
-    """arrays with the row count of each, as core.core_table gives them."""
-    out = {}
-    for name, (kind, style, members) in arrays.items():
-        counts = tuple((m, devices[m][2], devices[m][3], devices[m][4]) for m in members)
-        odd = style == "centroid" and any(m * s % 2 for _, m, s, _ in counts)
-        out[name] = (kind, style, rows_for(kind, units[kind].w, devices[members[0]][1], counts, odd, style,
-                                           template), members)
-    return out
 
 
 def top_table(core, tree):
