@@ -126,14 +126,19 @@ test: $(VENV)/.done $(BUILD)/char/.done $(NETLISTS)
 signoff: netlists layout
 	signoff run signoff/nanobias.toml
 
-# not in CI: core_startup on the extracted core at the crossings of the
-# specification's ranges, with supply ramps of 1 us, 10 us and 1 ms
+# not in CI: the start-up benches of iref_core and iref_top, with supply
+# ramps of 1 us, 10 us and 1 ms, and the tree bench, on the extracted cells
+# at the crossings of the specification's ranges (signoff/crossings.toml)
 CROSSINGS := ss_cold_nominal_cap ff_hot_low_supply ss_cold_cap_bcs ff_hot_cap_wcs
 
 crossings: netlists layout
 	@status=0; for corner in $(CROSSINGS); do \
-	    signoff sim signoff/crossings.toml core_startup --corner $$corner --at ramp=1e-6,1e-5,1e-3 \
-	        -j $(JOBS) --out $(BUILD)/crossings/$$corner || status=1; \
+	    for bench in core_startup startup; do \
+	        signoff sim signoff/crossings.toml $$bench --corner $$corner --at ramp=1e-6,1e-5,1e-3 \
+	            -j $(JOBS) --out $(BUILD)/crossings/$$bench/$$corner || status=1; \
+	    done; \
+	    signoff sim signoff/crossings.toml tree --corner $$corner \
+	        -j $(JOBS) --out $(BUILD)/crossings/tree/$$corner || status=1; \
 	done; exit $$status
 
 clean:

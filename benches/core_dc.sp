@@ -75,8 +75,10 @@ let ok_a = ok_a and (v(xdut.a_g5)[last] lt roof) and (dc1.v(xdut.a_g5)[last] lt 
 let ok_b = (nb gt 1) and (nb lt 2) and (nb_open gt 1) and (nb_open lt 2)
 let ok_b = ok_b and (v(xdut.b_g5)[last] lt roof) and (dc1.v(xdut.b_g5)[last] lt roof)
 
-* each output at half its nominal 100 nA or more, because a state with both
-* loops in their windows and the subtraction collapsed exists at ss
+* each output at half its nominal 100 nA or more. At ss the dc solver can
+* return both loops in their windows with the subtraction collapsed, and a
+* transient started from that point at ss_cold reached 93.3 nA within 1 ms
+* (review of f975922), so the gate keeps out an unstable solution
 let ok_out = (dc1.i(vsensen)[last] ge 50e-9) and (dc1.i(vsensep)[last] ge 50e-9)
 
 * a failed check keeps its gate vector below the crossing, which fails the

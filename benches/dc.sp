@@ -74,37 +74,50 @@ let roof = v(vdd)[last] - 1
 let ok_a = (na gt 1) and (na lt 2) and (v(xdut.a_g5)[last] lt roof)
 let ok_b = (nb gt 1) and (nb lt 2) and (v(xdut.b_g5)[last] lt roof)
 
-* every output at half its nominal 100 nA or more, because a state with
-* both loops in their windows and the subtraction collapsed exists at ss
+* A die runs when both loops lie in their windows and every output carries
+* 1 nA or more. Its deviations are ratios and are kept on any such die. A
+* die under the floor of half the nominal 100 nA voids iout_na and
+* isupply_ua only, and prints under_floor = 1.
+let ok_live = 1
 let ok_out = 1
 foreach out $outputs
   let i_{$out} = i(v{$out})[last]
+  let ok_live = ok_live and (i_{$out} ge 1e-9)
   let ok_out = ok_out and (i_{$out} ge 50e-9)
 end
 
-* a failed check keeps its gate vector below the crossing, so the measure
-* that every figure uses fails
+* a failed check keeps its gate vector below the crossing, so its measure
+* fails; gate_out is the bench's may_fail, and the figures that rest on it
+* are left out without an ngspice error
 let sweep = vector(length(v(vdd)))/last
 let gate_vec_a = sweep - 10*(1 - ok_a)
 let gate_vec_b = sweep - 10*(1 - ok_b)
+let gate_vec_live = sweep - 10*(1 - ok_live)
 let gate_vec_out = sweep - 10*(1 - ok_out)
 meas dc gate_a when gate_vec_a=0.75
 meas dc gate_b when gate_vec_b=0.75
+meas dc gate_live when gate_vec_live=0.75
 meas dc gate_out when gate_vec_out=0.75
-let gates = 0*gate_a + 0*gate_b + 0*gate_out + 0*ok_a + 0*ok_b + 0*ok_out
+let gates = 0*gate_a + 0*gate_b + 0*gate_live + 0*ok_a + 0*ok_b + 0*ok_live
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
 
-foreach out $outputs
-  unlet iout_na
-  let iout_na = i_{$out}*1e9 + gates
-  echo "iout_na = $&iout_na"
+if ok_out
+  let floor = gates + 0*gate_out
+  foreach out $outputs
+    unlet iout_na
+    let iout_na = i_{$out}*1e9 + floor
+    echo "iout_na = $&iout_na"
+  end
+  let isupply_ua = i(vsense)[last]*1e6 + floor
+  echo "isupply_ua = $&isupply_ua"
+else
+  echo "dc: an output lies under 50 nA, so iout_na and isupply_ua are left out"
 end
-
-let isupply_ua = i(vsense)[last]*1e6 + gates
-echo "isupply_ua = $&isupply_ua"
+let under_floor = 1 - ok_out + gates
+echo "under_floor = $&under_floor"
 
 * each output against the mean of its own kind, in percent
 let mean_src = (i_isrc1 + i_isrc2 + i_isrc3 + i_isrc4)/4

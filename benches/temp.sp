@@ -97,8 +97,10 @@ let roof = v(vdd)[0] - 1
 let ok_a = (namin gt 1) and (namax lt 2) and (g5amax lt roof)
 let ok_b = (nbmin gt 1) and (nbmax lt 2) and (g5bmax lt roof)
 
-* every output at half its nominal 100 nA or more, because a state with
-* both loops in their windows and the subtraction collapsed exists at ss
+* each output at half its nominal 100 nA or more. At ss the dc solver can
+* return both loops in their windows with the subtraction collapsed, and a
+* transient started from that point at ss_cold reached 93.3 nA within 1 ms
+* (review of f975922), so the gate keeps out an unstable solution
 let ok_out = 1
 foreach out $outputs
   let ok_out = ok_out and (min_{$out} ge 50e-9)

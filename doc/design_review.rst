@@ -8,10 +8,13 @@ truebias design review findings
 The plan and every later change to it were read for failing cases. The first
 review gave R1 to R11, the second review of the plan gave S1 and S2, and the
 review of the landed work at commit 0b65d8b gave T1 to T6. U1 to U5 were
-found while the sizer, its trim and its proof were built, and X1 to X11 by
+found while the sizer, its trim and its proof were built, and M1 to M11 by
 mutations of the sizer, the trim and the proof of commit 03b1c3f on a copy.
-The review of the budgets and the start-up gave V1 to V5, and the review of
-the mismatch section W1 to W5. Each case is kept
+The review of the budgets and the start-up gave V1 to V5, the review of
+the mismatch section W1 to W5, and the review of the plan's changes after
+the first release X1 to X5. A review of the measurements of commit f975922,
+with benches run on the schematic of iref_top and mutations of the new code
+on a copy, gave Z1 to Z6. Each case is kept
 until the test or run that covers it has been made. "Not built yet" means that
 the part the test needs does not exist, and that part stands in
 signoff/pending. Severity is high for a case that lets a block miss a row of
@@ -282,7 +285,7 @@ the named test prints.
      - tests/test_trim.py: 11/6 and 10/5 of 10 mirror units, in both
        orders, give 105 nA and 100 nA out, and the second is chosen. The
        test fails on the old expression and passes on the new one.
-   * - X1
+   * - M1
      - The working-state window of the screen and of the loop solver was
        tested only on figures equal at every corner and temperature, so a
        check at tt and 27 C alone, or a loop limit moved up by 1, passed
@@ -292,7 +295,7 @@ the named test prints.
        (one point out at ss, -20 C or at fs, 80 C), and tests/test_loop.py,
        the window's upper and lower limits and the gate of M6 at one
        temperature only, on each side. Pass, and fail on each mutation.
-   * - X2
+   * - M2
      - The proof's refusal of a cell out of its working state could be
        removed, because template_ratios_swapped was caught by a later check
        of the proof
@@ -303,7 +306,7 @@ the named test prints.
        at one corner for each limit and cell, and a case just inside. Pass,
        and seven cases fail with the check removed. In `signoff run` the
        fault is caught with that message.
-   * - X3
+   * - M3
      - A listed proof miss could move by 1.45 times its tolerance, or change
        sign, unseen
      - high
@@ -311,7 +314,7 @@ the named test prints.
      - tests/test_proof.py, a % row and a ppm/C row moved by the tolerance
        less and more 0.1 point either way, and a sign flip of each. Pass,
        and fail on each mutation.
-   * - X4
+   * - M4
      - The proof's figures were held only by the listed errors, so a wrong
        temperature, a scaled current or gm of the wrong device passed
      - high
@@ -320,7 +323,7 @@ the named test prints.
        corner and line figure are worked by hand, and an output below zero
        at ss and 80 C with each set of weights. Pass, and fail on each
        mutation.
-   * - X5
+   * - M5
      - The pair ranking and the trim could pick their worst over fewer
        corners, or drop the test that A is flatter and rising, unseen
      - high
@@ -328,7 +331,7 @@ the named test prints.
      - tests/test_sizer.py and tests/test_trim.py, the worst value placed at
        sf and at fs with two candidates in both orders. Pass, and fail on
        each mutation.
-   * - X6
+   * - M6
      - Each limit of bmult_pair's working-state window could be moved or
        dropped, for either cell or for either half of the sweep, unseen
      - high
@@ -336,7 +339,7 @@ the named test prints.
      - tests/test_benches.py, each limit just inside and just past, for each
        cell, over both halves and over the cold or hot half alone. Pass,
        and fail on each of the five mutations.
-   * - X7
+   * - M7
      - A failed ngspice run of the screen or the proof passed, and a nan in
        a screening table dropped the candidate as out of its window
      - high
@@ -345,7 +348,7 @@ the named test prints.
      - tests/test_runs.py with ngspice stubbed: a non-zero exit, a missing
        table, nan or inf rows and a missing gm raise, naming the deck. Pass.
        The 3 010 screening tables of `make size-check` hold no nan.
-   * - X8
+   * - M8
      - trim.choose could judge positivity at tt and 27 C only, and drop its
        tie-break on size
      - medium
@@ -353,7 +356,7 @@ the named test prints.
      - tests/test_trim.py, a core on target at tt but below zero at ss and
        80 C, and two choices of equal TC and different size in both orders.
        Pass, and fail on each mutation.
-   * - X9
+   * - M9
      - whole_units could return its choices unsorted or ranked by A alone,
        and rank_pairs could drop weights_buildable
      - medium
@@ -361,7 +364,7 @@ the named test prints.
      - tests/test_sizer.py, choices whose rounding order is the reverse of
        the mirror order, and each condition of weights_buildable on each
        side. Pass, and fail on each mutation.
-   * - X10
+   * - M10
      - Words and figures that did not match their source: R11's area, U1's
        proof, speed figures without their run, a predicted output ratio of
        5 where 6 is built, and the dissertation cited by author and year
@@ -370,7 +373,7 @@ the named test prints.
        and the dissertation is cited by title.
      - `make size-check` equals the committed design file. None else, as the
        case is documentation.
-   * - X11
+   * - M11
      - The trim's result had no row, so [trim] beta of 16/14 for 17/14
        moved the pair from 46.8 to 333.6 ppm/C and its current by 18 %
        unseen
@@ -508,3 +511,102 @@ the named test prints.
        0. Pass. The stretch row bmult_pair_yield reads 4 of 30 in
        `signoff run`, all 30 samples counted. mc500 on the temp bench is
        not built yet (build:step:mc500).
+   * - X1
+     - The branch mismatch row is set by the tree's sinks, and no step
+       sizes them
+     - high
+     - The sinks, their cascodes and their diode are sized for the row.
+       Not built yet.
+     - `signoff sim signoff/nanobias.toml dc --corner tt --samples 30`:
+       the row reads 2.258 % over all 30 samples against 1 %, the sinks
+       1.39 % to 1.65 % each and the sources 0.53 % to 0.68 %. Missed, in
+       signoff/pending (stretch:mismatch).
+   * - X2
+     - The area estimate does not follow from its numbers
+     - medium
+     - The layout step prints the partition's floor. Not built yet.
+     - None yet. The area row stands in signoff/pending at 200 922 um2.
+   * - X3
+     - The core's own turnaround breaks the headroom rule whatever the
+       tree's load
+     - high
+     - A bias circuit for the core's output cascodes and the tree's
+       diodes, read by a reviewer before it is built. Not built yet.
+     - None yet. The tree bench prints the sinks' room to VSS, 0.426 V at
+       ss_cold, which the new bias must keep.
+   * - X4
+     - The share of reversed dies used the wrong mean
+     - medium
+     - The share is counted from the samples, in mc500's report. Not built
+       yet.
+     - None yet (build:step:mc500 in signoff/pending).
+   * - X5
+     - The crossings ran on iref_core only, before the redraw
+     - medium
+     - `make crossings` runs the start-up benches of iref_core and iref_top
+       and the tree bench at every crossing, the cap corners included. It is
+       run again after each redraw.
+     - `make crossings JOBS=6` on this release: iref_top settles in 444.7
+       us at most (ss, -20 C, 3.0 V, cap typ, 1 us ramp) against 500 us,
+       and every tree row is met (docs/iref_top.md, section 7). Pass.
+   * - Z1
+     - The dc bench voided the 6 of 30 samples at tt whose output lay under
+       50 nA, so the mismatch row was not measured
+     - high
+     - A sample is voided only where a loop is out of its window or an
+       output is under 1 nA. The 50 nA floor leaves out iout and isupply
+       only, and the figure under_floor counts such dies in the stretch row
+       mismatch_floor.
+     - tests/test_top_benches.py: an output at 49.9 nA keeps its eight
+       deviations, prints under_floor 1 and leaves out iout and isupply, at
+       50.1 nA it prints all, and at 0.9 nA every figure is void where 1.1
+       nA keeps them. Pass. `signoff sim ... dc --samples 30`: the row
+       reads 2.258 % over 30 samples and mismatch_floor 0.2 (6 of 30).
+   * - Z2
+     - The benches' comments stated a state of the solver as a state of
+       the circuit
+     - low
+     - The comments give what was run. The state at ss with both loops in
+       their windows and the subtraction collapsed is an unstable solution
+       (a transient from it at ss_cold reached 93.3 nA within 1 ms), and the
+       50 nA gate stays.
+     - Read in benches/temp.sp, line.sp, core_dc.sp, core_temp.sp and
+       core_line.sp.
+   * - Z3
+     - The crossings' cap corners proved nothing, as iref_core holds no
+       MIM capacitor
+     - medium
+     - As X5.
+     - As X5. Pass.
+   * - Z4
+     - ibias_tree had no bench, and signoff named it among the cells that
+       no bench measured
+     - high
+     - benches/tree.sp with rows at every corner: each output against its
+       100 nA input within 2 %, each output's room to the rails within 1 %
+       of its nominal-load current at most 0.5 V, and each filter's time
+       constant within 20 % of the sizer's at the corner.
+     - tests/test_tree_bench.py: copies, edges of both kinds in both
+       directions, the nearer of two edges, a notch just inside and just
+       past the 1 % band, and tau = RC on both lines in both orders, on a
+       stand-in. tests/test_treebench.py: the sizer's tau by hand and at its
+       noise corner against the design file, and every missing or garbled
+       input fails. Pass. `signoff sim ... tree` at the five corners: every
+       row met (docs/iref_top.md, section 6).
+   * - Z5
+     - Nine mutations of mismatch.py, tree.py, core.py and weighting.py
+       left the tests green
+     - medium
+     - One test for each: the fallback's ranking, the yield's TC limit, the
+       spread read at 27 C, the stacks' geometry draws, the sign of the
+       beta copy's threshold term, the slower output's settling, the live
+       core's floor, the subtraction mirror's gain and a dead output's
+       infinite TC.
+     - tests/test_mismatch.py, test_tree.py, test_core.py and
+       test_weighting.py. Each new test failed on a copy with its one
+       mutation and passes on the clean code.
+   * - Z6
+     - A deck run by hand loads the kit that the environment's PDK names
+     - low
+     - The README gives the way to run a bench by hand on this kit.
+     - README.md, section 3.1.

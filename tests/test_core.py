@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from truebias import core, design, layout, render
+from truebias import core, design, layout, loop, mismatch, render, targets
 from truebias.layout import pattern
 from truebias.weighting import SizerError
 
@@ -197,3 +197,31 @@ def test_pullup_deck_ties_each_gate_to_its_drain(nanobias):
     assert units[0][3] == "top" and units[-1][1] == "bottom"
     assert [units[k][1] for k in range(2)] == [units[k + 1][3] for k in range(2)]
     assert math.isclose(float(deck.split("vdd top 0 ")[1].split()[0]), 3.6)
+
+
+# ----------------------------------------------------------------------------
+# Mismatch of the core's own mirrors
+# ----------------------------------------------------------------------------
+
+def test_subtraction_mirror_error_carries_the_subtraction_gain(nanobias, table):
+    # flat cells of 40 nA with weights 5 and 4 give G = 5 x 40 / (5 x 40 - 4 x 40) = 5:
+    # an error of the 1:1 mirror on beta I_B reaches the output G - 1 = 4 times
+    model = targets.load_model(ROOT / "model" / "ekv_fit.toml")
+    devices, _ = table
+    coefficients = {loop.NMOS: (0.007, 0.005), loop.PMOS: (0.0045, 0.004)}
+    mirrors = core.mismatch_mirrors(model, nanobias.units, coefficients, devices, 160e-9, 40e-9)
+    assert [(m.name, m.target) for m in mirrors] == [("sub", "b"), ("outn", "out")]
+    sub = mirrors[0]
+    ratio = math.sqrt(sum((sub.gm_per_id * p.sigma if p.kind == "vt" else p.sigma) ** 2 for p in sub.params))
+
+    temps = np.array([-20.0, 27.0, 80.0])
+    nominal = np.full(3, 40e-9)
+    zero = np.zeros(3)
+    sens = {"mp2": (zero, zero)}
+    cell = {side: [mismatch.Parameter(f"{side}.mp2.{kind}", "mp2", kind, 0.0) for kind in ("vt", "beta")]
+            for side in "ab"}
+    weights = [mismatch.Parameter(f"{name}.{kind}", name, kind, 0.0) for name in ("alpha", "beta")
+               for kind in ("vt", "beta")]
+    out = mismatch.sample(nominal, nominal, sens, sens, (5.0, 4.0), cell["a"], cell["b"], weights, zero, zero,
+                          dies=20000, mirrors=[sub])
+    assert np.std(out[:, 1]) / np.mean(out[:, 1]) == pytest.approx(4 * ratio, rel=0.03)

@@ -115,6 +115,19 @@ def test_core_mirror_spread_by_hand(target, gain):
     assert np.std(out[:, 2]) / np.mean(out[:, 2]) == pytest.approx(gain * ratio, rel=0.03)
 
 
+@pytest.mark.parametrize("slope, spread", [(-25.0, 0.0), (25.0, 4 * 2 * 25.0 * 1e-3)])
+def test_beta_copy_follows_the_threshold_of_mp2(slope, spread):
+    # the beta copy shares the gate of MP2, so it carries I_B (1 + gm / I x VT_MP2):
+    # at gm / I of 25 /V, a cell current that falls 25 /V with MP2's threshold leaves
+    # the copy still, and one that rises 25 /V moves it 2 x 25 x 1 mV, 4 times on the output
+    nominal_a, nominal_b, sa, sb, pa, pb, weights = stand_in(np.zeros(5), np.zeros(5), 0.0, 0.0)
+    pb[1] = mismatch.Parameter("b.mp2.vt", "mp2", "vt", 1e-3)
+    sb["mp2"] = (np.full(5, slope), np.zeros(5))
+    gm = np.full(5, 25.0)
+    out = mismatch.sample(nominal_a, nominal_b, sa, sb, (5.0, 4.0), pa, pb, weights, gm, gm, dies=20000)
+    assert np.std(out[:, 2]) / np.mean(out[:, 2]) == pytest.approx(spread, abs=0.01)
+
+
 def test_core_mirror_with_an_unknown_target_is_refused():
     with pytest.raises(weighting.SizerError, match="scales 'a'"):
         mismatch.core_mirror({"sg13_hv_nmos": (7e-3, 0.005)}, "m", "nmos", 0.5, 10.0, (1, 2), (6, 2), 8.0, "a")
@@ -155,6 +168,22 @@ def test_lost_die_counts_as_failed():
     found = mismatch.figures_of(outputs, TEMPS)
     assert found.lost == 1 and found.yield_ == pytest.approx(0.9)
     assert math.isinf(found.tcs[3])
+
+
+def test_live_die_past_the_limit_counts_as_failed():
+    # five dies at 100 ppm/C and five alive at 2000 ppm/C
+    outputs = np.array([10e-9 * (1 + tc * 1e-6 * (TEMPS - 27)) for tc in [100.0] * 5 + [2000.0] * 5])
+    found = mismatch.figures_of(outputs, TEMPS)
+    assert found.lost == 0
+    assert found.yield_ == pytest.approx(0.5)
+
+
+def test_spread_is_read_at_27_c():
+    # all dies meet at -20 C and part by +-10 % at 27 C
+    outputs = np.full((10, len(TEMPS)), 10e-9)
+    outputs[:, 2] *= 1 + 0.1 * np.array([1, -1] * 5)
+    found = mismatch.figures_of(outputs, TEMPS)
+    assert found.sigma_rel == pytest.approx(0.1, rel=1e-9)
 
 
 @pytest.mark.parametrize("lost, p90_finite", [(1, True), (2, False)])
@@ -241,6 +270,19 @@ def test_count_scale_divides_the_offset_by_its_root_only():
     assert (both.m1, both.l1) == (8, 10.0)
 
 
+def test_stack_geometry_draws_average_over_its_units():
+    # M5 is a stack of 5 units of 0.5 x 9 um, one instance each: 0.6 % on W and
+    # 0.03 % on L fall by 5 beside 0.5 % / sqrt(22.5 um2); M1 is one instance of 2 units
+    coefficients = {loop.NMOS: (0.007, 0.005, 0.003, 0.003), loop.PMOS: (0.0045, 0.004, 0.0, 0.0)}
+    found = {p.name: p.sigma for p in mismatch.cell_parameters(coefficients, STAND_IN, 14, 0.5, 1.0)}
+    geometry = 0.006 ** 2 + (0.003 / 9.0) ** 2
+    assert found["m5.beta"] == pytest.approx(math.sqrt(0.005 ** 2 / 22.5 + geometry / 5), rel=1e-9)
+    geometry = 0.006 ** 2 + (0.003 / 10.0) ** 2
+    assert found["m6.beta"] == pytest.approx(math.sqrt(0.005 ** 2 / 120.0 + geometry / 24), rel=1e-9)
+    geometry = 0.006 ** 2 + (0.003 / 5.0) ** 2
+    assert found["m1.beta"] == pytest.approx(math.sqrt(0.005 ** 2 / 5.0 + geometry), rel=1e-9)
+
+
 @pytest.mark.parametrize("alpha, ok", [(64, True), (65, False)])
 def test_copies_at_copy_max(alpha, ok):
     weights = (alpha / 32, 0.5)
@@ -304,6 +346,14 @@ def test_rejection_just_inside_and_just_past(sigma, chosen_label, reached):
     given = [candidate("good", 100.0, 50.0, sigma=sigma), candidate("fair", 300.0, 100.0, sigma=0.12)]
     chosen, found = mismatch.choose(given, 60000.0)
     assert (chosen.label, found) == (chosen_label, reached)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_fallback_keeps_the_least_spread_over_the_least_tc(reverse):
+    # both past 10 %: the pair of 11 % is kept though the other's 90th percentile is lower
+    given = [candidate("steady", 500.0, 100.0, sigma=0.11), candidate("flat", 100.0, 50.0, sigma=0.20)]
+    chosen, reached = mismatch.choose(given[::-1] if reverse else given, 60000.0)
+    assert (chosen.label, reached) == ("steady", False)
 
 
 @pytest.mark.parametrize("reverse", [False, True])

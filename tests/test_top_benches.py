@@ -38,7 +38,7 @@ for index, output in enumerate(OUTPUTS):
 # the figures of each bench, each printed once for every output except the
 # supply current and the largest deviation
 FIGURES = {
-    DC: ["iout_na", "isupply_ua", "branch_dev_pct"] + [f"dev_i{output}_pct" for output in OUTPUTS],
+    DC: ["iout_na", "isupply_ua", "branch_dev_pct", "under_floor"] + [f"dev_i{output}_pct" for output in OUTPUTS],
     TEMP: ["tc_ppm"],
     LINE: ["line_pct_v"],
     NOISE: ["inoise_na"],
@@ -114,6 +114,7 @@ def test_dc_figures_match_hand_calculation(tmp_path, temp):
     for output, deviation in zip(OUTPUTS, expected):
         assert printed(run, f"dev_i{output}_pct") == pytest.approx([deviation], rel=1e-3)
     assert printed(run, "branch_dev_pct") == pytest.approx([max(expected, key=abs)], rel=1e-3)
+    assert printed(run, "under_floor") == [0.0]
 
 
 # the isupply row is held at 3.0 V and 3.6 V as well, through {vdd}
@@ -273,13 +274,47 @@ def test_temp_headroom_at_each_end(tmp_path, loop, end, headroom, expected):
 # ----------------------------------------------------------------------------
 
 # the low output has no slope, so its floor holds over every sweep
-@pytest.mark.parametrize("bench", [DC, TEMP, LINE, NOISE])
+@pytest.mark.parametrize("bench", [TEMP, LINE, NOISE])
 @pytest.mark.parametrize("low", [FIRST, LAST])
 @pytest.mark.parametrize("current, expected", [(49.9e-9, False), (50.1e-9, True)])
 def test_output_floor(tmp_path, bench, low, current, expected):
     run = top_run(tmp_path, bench, **{f"{low}_i0": current, f"{low}_tc": 0.0})
     assert complete(run, bench) == expected
     assert bool(refused(run, OUTPUT_GATES[bench])) != expected, run.log
+
+
+# dc keeps the deviations of a die under the floor and leaves out only its
+# output and supply figures
+@pytest.mark.parametrize("low", [FIRST, LAST])
+@pytest.mark.parametrize("current, expected", [(49.9e-9, False), (50.1e-9, True)])
+def test_dc_output_floor(tmp_path, low, current, expected):
+    run = top_run(tmp_path, DC, **{f"{low}_i0": current, f"{low}_tc": 0.0})
+    assert run.status == 0, run.log
+    currents = [current if output == low else value for output, value in zip(OUTPUTS, CURRENTS)]
+    expected_deviations = deviations(currents)
+    for output, deviation in zip(OUTPUTS, expected_deviations):
+        assert printed(run, f"dev_i{output}_pct") == pytest.approx([deviation], rel=1e-3)
+    assert printed(run, "branch_dev_pct") == pytest.approx([max(expected_deviations, key=abs)], rel=1e-3)
+    assert printed(run, "under_floor") == [0.0 if expected else 1.0]
+    assert len(printed(run, "iout_na")) == (8 if expected else 0)
+    assert len(printed(run, "isupply_ua")) == (1 if expected else 0)
+    assert bool(refused(run, "gate_out")) != expected, run.log
+    assert not refused(run, "gate_live"), run.log
+
+
+# a die with an output at zero does not run, so every figure is void
+@pytest.mark.parametrize("low", [FIRST, LAST])
+@pytest.mark.parametrize("current, expected", [(0.9e-9, False), (1.1e-9, True)])
+def test_dc_live_floor(tmp_path, low, current, expected):
+    run = top_run(tmp_path, DC, **{f"{low}_i0": current, f"{low}_tc": 0.0})
+    assert run.status == 0, run.log
+    assert bool(refused(run, "gate_live")) != expected, run.log
+    assert printed(run, "iout_na") == []
+    if expected:
+        assert printed(run, "under_floor") == [1.0]
+        assert len(printed(run, "branch_dev_pct")) == 1
+    else:
+        assert all(value is None for name in FIGURES[DC] for value in printed(run, name)), run.log
 
 
 # the temperature and supply sweeps judge the floor at their far ends: a

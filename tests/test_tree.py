@@ -157,6 +157,34 @@ def test_settle_refuses_a_low_final_value(final, passes):
             tree.settle_time(time, current)
 
 
+def ran(table_name, rows, log=""):
+    """A run_deck stand-in that writes the table ngspice would and prints log."""
+    def run_deck(name, text, folder):
+        np.savetxt(folder / table_name, rows)
+        return folder / f"{name}.sp", log
+    return run_deck
+
+
+def test_core_settle_takes_the_slower_output(tmp_path, monkeypatch):
+    # IREFN settles at 100 us, IREFP at 400 us
+    time, irefn = wave([(0.0, 100e-6)])
+    _, irefp = wave([(0.0, 400e-6)])
+    monkeypatch.setattr(tree, "run_deck", ran("outputs.txt", np.column_stack([time, irefn, -irefp])))
+    assert tree.core_settle("", "ss", -20.0, 3.0, tmp_path) == pytest.approx(400e-6, abs=1.5e-6)
+
+
+@pytest.mark.parametrize("iout, live", [(50.1e-9, True), (49.9e-9, False)])
+def test_core_noise_refuses_a_core_under_50_na(tmp_path, monkeypatch, iout, live):
+    spectrum = np.column_stack([FREQ[:20], np.full(20, 1e-13)])
+    monkeypatch.setattr(tree, "run_deck", ran("spectrum.txt", spectrum, f"iout = {iout!r}\n"))
+    if live:
+        freq, density = tree.core_noise("", "ff", 80.0, 3.6, tmp_path)
+        assert freq.tolist() == FREQ[:20].tolist() and np.all(density == 1e-13)
+    else:
+        with pytest.raises(SizerError, match="IREFN carries 49.90 nA"):
+            tree.core_noise("", "ff", 80.0, 3.6, tmp_path)
+
+
 # ----------------------------------------------------------------------------
 # Table and ngspice estimates
 # ----------------------------------------------------------------------------

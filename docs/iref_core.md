@@ -73,7 +73,7 @@ The spread of the reference itself comes from `make proof`, which runs core_dc o
 
 core_startup ramps the supply from 0 V in 10 us and runs 1.5 ms past the ramp from 0 V on every node, so no nodeset reaches the transient. The final value is the mean of the last 50 us, and tsettle is the last time outside 1 % of it. The run fails unless both loops end in their working window, each output ends at 50 nA or more and within 1 % of an operating point taken in the same deck, and that point is in the working window too.
 
-The crossings of the specification's ranges were run once, outside CI, by `make JOBS=2 crossings` on this release: core_startup on the extracted layout with ramps of 1 us, 10 us and 1 ms (signoff/crossings.toml). Every case starts both loops into their working window. The table gives tsettle from the end of the ramp, IREFN and IREFP.
+The crossings of the specification's ranges were run outside CI by `make crossings JOBS=6` on this release: core_startup on the extracted layout with ramps of 1 us, 10 us and 1 ms (signoff/crossings.toml). The same target runs iref_top and ibias_tree, whose figures are in docs/iref_top.md, section 7. Every case starts both loops into their working window. The table gives tsettle from the end of the ramp, IREFN and IREFP.
 
 | Crossing | 1 us ramp | 10 us ramp | 1 ms ramp |
 | --- | --- | --- | --- |

@@ -46,21 +46,58 @@ The table gives every row of the specification on the extracted iref_top at the 
 
 The worst margins are those of startup at ss_cold, 36.8 us or 7.4 % under its limit, of iout at tt, 9.1 % inside its window, of noise, 16 % under its limit at fs, and of isupply, 27 % under its limit at ff_hot, 80 C and 3.6 V. The sinks settle last at every corner (463.2 us at ss_cold against 442.4 us for the sources), because their path through the core holds one more mirror. The sources' line figure is the larger, 0.350 %/V at ss_cold, because they are not cascoded.
 
-The stretch rows are printed and gate nothing. tc_stretch is met at every corner. The mismatch row is not measured, because the dc bench voids the 6 of 30 samples at tt whose output falls under 50 nA, a reference whose own spread is about 39 % (docs/iref_core.md, section 4). The area row misses: the bounding box of iref_top is 200 922 um2 in `signoff run` against 20 000 um2.
+The stretch rows are printed and gate nothing. tc_stretch is met at every corner. The mismatch row, the sigma of each output against the mean of its kind, is measured over all 30 samples at tt and misses with 2.258 % against 1 % (`signoff sim signoff/nanobias.toml dc --corner tt --samples 30` of this release). The sinks set it, with a sigma of 1.39 % to 1.65 % each, where the sources give 0.53 % to 0.68 %, because the sinks are not yet sized for the row. A die whose output lies under 50 nA runs and keeps its deviations, and leaves out only iout and isupply. The row mismatch_floor gives the share of such dies, 0.2 (6 of 30, samples 1, 3, 10, 16, 20 and 28), a reference whose own spread is about 39 % (docs/iref_core.md, section 4). Only a die with a loop out of its window or an output under 1 nA voids the sample, and none of the 30 does. The area row misses: the bounding box of iref_top is 200 922 um2 in `signoff run` against 20 000 um2.
 
 ## 5 Gate filters
 
 The sizer takes each filter's time constant from a window (docs/sizer.md, section 7): at least the tau that brings the core's IREFN noise at ff and 80 C under 1 nA rms, and at most what 500 us leaves after the core's own settling at ss and -20 C. For this release the window is 15.7 to 51.6 us, and each filter takes 1.2 times its lower end, 18.8 us (sources) and 18.9 us (sinks) at ff with cap bcs, and 19.4 us and 20.6 us at ss with cap wcs. Each series device is two units in series, whose resistance at ff and 80 C comes from ngspice with its diodes at 100 nA.
 
-## 6 Proof and second sources
+## 6 Bias tree bench
+
+benches/tree.sp holds ibias_tree on its own. Ideal current sources draw 100 nA from IREFN and feed 100 nA into IREFP, as the core does, and every source output is held at 1.0 V and every sink output at VDD - 1.0 V. Three figures are read for each output. copy_pct is the output against its 100 nA input. room_vss_v and room_vdd_v are the voltages that the output's compliance range leaves to each rail, where the range is the span around the nominal load over which the output stays within 1 % of its nominal-load current (a load swept over the supply in 10 mV steps). tau_p_us and tau_n_us come from the -3 dB point of each gate line's transfer from the diode's gate to the filtered gate, and a post step (truebias/treebench.py) divides each by the sizer's time constant at the same corner, the series units times one unit's resistance from the sizer's own ngspice deck times the MIM capacitance at the corner's cap. At the sizer's noise corner that time constant equals the design file's tau_p_us and tau_n_us (tests/test_treebench.py).
+
+The table gives the rows on the extracted ibias_tree at the five corners, as `signoff run signoff/nanobias.toml` of this release measured them (build/signoff/nanobias/spec/values.csv). Each figure is the worst of the outputs it covers. Every row is met.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- |
+| tree_copy (%), sources | -2 to 2 | 0.090 | 0.066 | 0.114 | 0.093 | 0.087 |
+| tree_copy (%), sinks | -2 to 2 | 0.001 | 0.000 | 0.003 | 0.001 | 0.001 |
+| tree_room_vss (V), sinks | 0.5 | 0.390 | 0.426 | 0.372 | 0.397 | 0.383 |
+| tree_room_vdd (V), sources | 0.5 | 0.271 | 0.246 | 0.299 | 0.269 | 0.273 |
+| tree_tau_p, bench over sizer | 0.8 to 1.2 | 1.107 | 1.095 | 1.123 | 1.108 | 1.106 |
+| tree_tau_n, bench over sizer | 0.8 to 1.2 | 1.065 | 1.058 | 1.074 | 1.064 | 1.065 |
+
+A source's range reaches VSS and a sink's reaches VDD at every corner, so the other room figure of each is 0 V. The sinks need the most room at ss_cold, 0.426 V, because their cascodes' gate follows the nMOS diode stack. The filters measure 6 % to 12 % slower than the sizer's figure, because the sizer counts the MIM device alone and leaves out the copies' gates and the extracted wiring on the filtered lines. The source filter measures 21.2 us at ff_hot against the sizer's 18.85 us.
+
+## 7 Crossings
+
+`make crossings` (outside CI) runs the start-up benches and the tree bench on the extracted cells at the crossings of signoff/crossings.toml, where the cap corners bear on iref_top and ibias_tree. It was run once on this release by `make crossings JOBS=6`, in 6 min 39 s. The table gives iref_top's tsettle from the end of each supply ramp, the worst of the eight outputs, against the limit of 500 us.
+
+| Crossing | 1 us ramp | 10 us ramp | 1 ms ramp |
+| --- | --- | --- | --- |
+| ss, -20 C, 3.0 V, cap typ | 444.7 | 442.4 | 186.6 |
+| ff, 80 C, 3.0 V, cap typ | 326.3 | 275.5 | 158.4 |
+| ss, -20 C, 3.0 V, cap bcs | 434.3 | 433.5 | 170.1 |
+| ff, 80 C, 3.6 V, cap wcs | 310.9 | 261.2 | 169.5 |
+
+Every case starts and settles within the limit, and the least margin is 55.3 us at ss and -20 C with the typical capacitor. The tree's rows are met at every crossing. The next table gives them, as above the worst of the outputs each covers.
+
+| Crossing | copy (%) | room_vss (V) | room_vdd (V) | tau_p ratio | tau_n ratio |
+| --- | --- | --- | --- | --- | --- |
+| ss, -20 C, 3.0 V, cap typ | 0.066 | 0.426 | 0.246 | 1.105 | 1.064 |
+| ff, 80 C, 3.0 V, cap typ | 0.085 | 0.372 | 0.298 | 1.110 | 1.066 |
+| ss, -20 C, 3.0 V, cap bcs | 0.066 | 0.426 | 0.246 | 1.117 | 1.072 |
+| ff, 80 C, 3.6 V, cap wcs | 0.114 | 0.372 | 0.299 | 1.100 | 1.059 |
+
+## 8 Proof and second sources
 
 `make proof` (docs/sizer.md, section 4) holds the tree's predictions against the schematic benches. The start-up estimate of 296 us agrees with the startup bench at ss_cold, 307.5 us, within 3.7 %. The line figure of each kind of output agrees with the line bench at tt within 0.5 % (sources) and 1.5 % (sinks), and misses at ff_hot by +41.0 % and -42.7 %, listed misses, because the prediction reads the device tables at tt and 27 C only. The sizer's area, iref_top as the layout writer draws it, agrees with the GDS's bounding box read with KLayout to 0.0 %, and `signoff run` gives 200 922 um2. The dc bench's deviations are held against hand calculations on stand-in outputs in tests/test_top_benches.py, and in `signoff run` the eight outputs lie within 0.09 % of each other at tt.
 
-## 7 Layout
+## 9 Layout
 
 iref_top is one flat layout of 17 arrays and two capacitor blocks in two rows with one routing channel, drawn by the same layout writer as the other cells. Each capacitor is one MIM device between Metal5 and TopMetal1, with its plates brought to Metal4 trunks and the channel's Metal5 buses. `make layout` gives 822.2 x 244.4 um (200 958 um2), 1.98 times the rings' area, and tests/test_sizer.py keeps the 1.6 times of the beta-multipliers as a strict expected failure for iref_top and ibias_tree. DRC, LVS and extraction pass in `signoff run` for all five cells. The stretch limit of 20 000 um2 is out of reach with this floorplan, and the row stands in signoff/pending with its figure.
 
-## 8 Faults
+## 10 Faults
 
 The faults of signoff/nanobias.toml that iref_top's rows catch are given below, each a patch under tests/faults applied to a copy. `signoff run` of this release catches each.
 
