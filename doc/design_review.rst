@@ -515,12 +515,20 @@ the named test prints.
      - The branch mismatch row is set by the tree's sinks, and no step
        sizes them
      - high
-     - The sinks, their cascodes and their diode are sized for the row.
-       Not built yet.
+     - The sizer sizes the copies for the row from the kit's matching
+       coefficients. Not landed yet.
      - `signoff sim signoff/nanobias.toml dc --corner tt --samples 30`:
        the row reads 2.258 % over all 30 samples against 1 %, the sinks
        1.39 % to 1.65 % each and the sources 0.53 % to 0.68 %. Missed, in
-       signoff/pending (stretch:mismatch).
+       signoff/pending (stretch:mismatch). One attempt, not landed: the
+       sizer chose sources of 2 by 4 units and sinks of 3 by 6 units for a
+       predicted row of 0.68 % (the coefficients predict 1.83 % for this
+       release), and counted the copies' gates in each filter. `signoff
+       run` passed every row, start-up at ss_cold in 423.3 us, with the
+       area at 288 153 um2. The row read 9.14 %, because two samples ended
+       the dc bench unsettled after gmin stepping failed, with the other
+       28 at a sigma of 0.82 %, and the proof's start-up on the schematic
+       at ss_cold aborted with a time step too small.
    * - X2
      - The area estimate does not follow from its numbers
      - medium
@@ -530,10 +538,14 @@ the named test prints.
      - The core's own turnaround breaks the headroom rule whatever the
        tree's load
      - high
-     - A bias circuit for the core's output cascodes and the tree's
-       diodes, read by a reviewer before it is built. Not built yet.
-     - None yet. The tree bench prints the sinks' room to VSS, 0.426 V at
-       ss_cold, which the new bias must keep.
+     - The tree's main diodes on the core's outputs, bias stacks of their
+       own, and outn1c biased wide-swing (docs/iref_core.md, section 9).
+       Chosen and read by one reviewer, not built yet. The review found one high case
+       (the sources wait for the IREFP path) that the build must take.
+     - ngspice operating points of a hand-edited schematic of iref_top
+       with the bias: the least margin is 0.092 V, on outn1's top unit at
+       ss, -20 C and 3.0 V, where this release has outnc at 3.6 mV of
+       V_DS. The dc bench's row is not built yet.
    * - X4
      - The share of reversed dies used the wrong mean
      - medium

@@ -105,3 +105,41 @@ Three planted faults of signoff/nanobias.toml test the core, each a patch under 
 | triode_l_short | M5 of loop A 8.8 um long for 9.14 um in iref_core and iref_top, which takes the TC to about 450 ppm/C | spec:tc of iref_top |
 
 At ff and 80 C both pull-down faults still start from leakage, so each fault is caught at the cooler corners. The three faults now aim at the specification's rows spec:tc and spec:startup of iref_top, which this release meets.
+
+## 9 Output bias inside iref_top
+
+Inside iref_top the core's outputs are held by the tree's diode stacks and not by the benches' loads. In this release the tree's bias diode (tpdc, tndc) is stacked on each main diode and carries the main current, so IREFN sits at VDD - 2.39 V (0.613 V) and IREFP at 1.963 V at ss, -20 C and 3.0 V, which leaves outnc, outpc and outn1c in triode. outn1c also sits between the pMOS output diode stack (y at 0.82 V) and the nMOS output diode (xm at 0.91 V), so it is in triode whatever the tree does. This section gives the bias circuit chosen for the next build, the review it had, and what the build must take from the review. None of it is drawn yet.
+
+### 9.1 Chosen circuit
+
+The core's outputs feed the tree's main diodes directly. IREFN is the drain and gate of tpd and IREFP those of tnd, so IREFN sits one pMOS stack below VDD (about 1.91 V at ss_cold) and IREFP one nMOS stack above VSS (about 0.96 V). Each bias diode gets a current of its own at the main diode's current density, a quarter of the output current. The nMOS bias stack tnb with tndc on it is fed by a pMOS copy of pg (tpbc), and its top node nb sets the gate of tnr and of the sink cascodes tnsc. The pMOS bias stack tpb with tpdc under it is drawn by an nMOS copy of ng (tnbc), and its bottom node pb sets the gate of tpr. The copies come from the unfiltered nodes pg and ng, so no output sees two filters in series.
+
+The turnaround outn1 and outn1c is biased wide-swing. A copy of loop A's mirror (twelve units with a cascode of two, about 35 nA at tt, more than the 2 I_REF that charges y) feeds a diode-connected stack of sixteen nMOS units, whose top node xw is the gate of outn1c. outn1's drain then sits near 0.35 V instead of xm, and outn1c has 0.5 V across it at ss_cold.
+
+Every cascode of iref_core and ibias_tree and the top unit of the stack under each must keep its V_DS at least 50 mV above its V_DSsat at every corner at 3.0 V. The table gives the least margin, from ngspice operating points of a hand-edited copy of the schematic of iref_top that holds this bias (PSP's vdss as V_DSsat, each process and temperature at 3.0 V, the tree's copies of this release).
+
+| Process, temperature | Least margin (V) | Device | xw (V) | outn1's drain (V) |
+| --- | --- | --- | --- | --- |
+| ss, -20 C | 0.092 | top unit of outn1 | 1.142 | 0.354 |
+| ss, 80 C | 0.142 | top unit of outn1 | 1.177 | 0.459 |
+| tt, 27 C | 0.118 | top unit of outn1 | 1.119 | 0.406 |
+| ff, -20 C | 0.096 | top unit of outn1 | 1.056 | 0.360 |
+| ff, 80 C | 0.144 | top unit of outn1 | 1.092 | 0.464 |
+| sf, 27 C | 0.118 | top unit of outn1 | 1.140 | 0.405 |
+| fs, 27 C | 0.119 | top unit of outn1 | 1.097 | 0.408 |
+
+The next device is a cascode of a loop (a_m2c or alphac) at 0.29 V or more. A stack of twelve units gave 0.045 V at ss, -20 C.
+
+### 9.2 Review
+
+One reviewer who had no part in the circuit read this section, the plan's sections 2.2 and 2.4 and review cases X1 and X3, and ran ngspice probes on the same hand-edited schematic. Nothing was run on an extracted netlist or on mismatch samples. The table gives the findings.
+
+| Finding | Severity | Case | Fix for the build |
+| --- | --- | --- | --- |
+| The sources wait for the IREFP path | high | tpr's gate pb is pulled down by a copy of ng, so the source filter stays shut until IREFP runs, and its capacitor, still at VDD, then kicks pg. The sources settle 34.5 us later on the schematic at ss, -20 C after a 10 us ramp (300.3 us against 265.8 us from the end of the ramp), which scaled as today's extraction scales puts them at 477 to 498 us against 500 us. | Feed the pMOS bias stack from an nMOS copy of the core (xm, cascoded from x), so that the source line waits for IREFN alone, and run the start-up crossings on the extracted block before the choice is kept. |
+| outn1's margin follows I_A and not I_REF | medium | xw is set by loop A, so a die whose reference current is high closes the margin: 0.073 V at 109 nA and 0.040 V at 141 nA at ss, -20 C, about one sigma of the core's spread. | A stack of twenty units (0.132 V at ss, -20 C), once a start-up transient shows that the second operating point seen with it at tt was the solver's, or xw taken from the output diode's line. |
+| The copies of the margin bench load the cell | medium | A kit device wired to the extracted nets runs beside the real one. Extraction keeps the stacks' inner net names but swaps drain and source on some devices. | Drive each copy's terminals from controlled sources on the nets, take V_DS as a magnitude, add xw's line and the tree's bias copies to the list, and leave the mismatch samples out of the row. |
+| Sinks and sources no longer see the same drain voltage | low | outn1's drain at 0.35 V against xm at 0.91 V puts the sinks 0.35 % to 0.48 % under the sources at ss, -20 C. No row is touched. | Section 1's statement that every copy sees its diode's drain voltage is mended with the build. |
+| The schematic benches need nodesets for the new nets | low | noise.sp's operating point fails at tt on the hand-edited schematic, and startup.sp aborts with a time step too small in some cases, which this release's schematic also does at tt with cshunt of 1 fF. | Nodesets on pg, pf, ng, nf, pb, nb, xw and outn1's drain, and the start-up bench's integration settings made robust before the build gates CI. |
+
+The reviewer found no failure in the remaining margins (0.31 V or more apart from outn1), the supply current (1.194 uA at ff, 80 C and 3.6 V), the line figure (0.08 %/V and 0.03 %/V at ss, -20 C), the schematic noise at tt (0.921 nA and 0.912 nA), the current density of the tree's bias copies (23.46 nA and 23.57 nA against a quarter of the main current) and the zero-current states at DC. A core bench loaded with stacks like tpd and tnd matches the tree at DC, and leaves out tpr and the filter, so only iref_top's start-up row sees the first finding.
