@@ -56,46 +56,30 @@ end
 * Each load is swept over the supply. An output's range is the span around
 * its nominal load in which it stays within 1 % of its nominal current, and
 * room_vss_v and room_vdd_v are the voltages that the range leaves to each
-* rail. An edge that no crossing bounds lies on the rail.
+* rail. An edge that no crossing bounds lies on the rail. The load's
+* vector is copied before the if, which does not expand {$kind}.
 
-dc vloadsrc 0 $top 10m
-foreach out $sources
-  let outside = abs(i(v{$out})/op1.i_{$out} - 1) - op1.band
-  let vnominal = op1.vnominal_src
-  let room_vss_v = 0
-  if vecmax(outside - 10*(v(loadsrc) gt vnominal)) gt 0
-    meas dc edge_low when outside=0 fall=last to=$&vnominal
-    let room_vss_v = edge_low
+foreach kind src snk
+  dc vload{$kind} 0 $top 10m
+  foreach k 1 2 3 4
+    let outside = abs(i(vi{$kind}{$k})/op1.i_i{$kind}{$k} - 1) - op1.band
+    let vnominal = op1.vnominal_{$kind}
+    let load = v(load{$kind})
+    let room_vss_v = 0
+    if vecmax(outside - 10*(load gt vnominal)) gt 0
+      meas dc edge_low when outside=0 fall=last to=$&vnominal
+      let room_vss_v = edge_low
+    end
+    let room_vdd_v = 0
+    if vecmax(outside - 10*(load lt vnominal)) gt 0
+      meas dc edge_high when outside=0 rise=1 from=$&vnominal
+      let room_vdd_v = op1.vtop - edge_high
+    end
+    echo "room_vss_i{$kind}{$k}_v = $&room_vss_v"
+    echo "room_vss_v = $&room_vss_v"
+    echo "room_vdd_i{$kind}{$k}_v = $&room_vdd_v"
+    echo "room_vdd_v = $&room_vdd_v"
   end
-  let room_vdd_v = 0
-  if vecmax(outside - 10*(v(loadsrc) lt vnominal)) gt 0
-    meas dc edge_high when outside=0 rise=1 from=$&vnominal
-    let room_vdd_v = op1.vtop - edge_high
-  end
-  echo "room_vss_{$out}_v = $&room_vss_v"
-  echo "room_vss_v = $&room_vss_v"
-  echo "room_vdd_{$out}_v = $&room_vdd_v"
-  echo "room_vdd_v = $&room_vdd_v"
-end
-
-dc vloadsnk 0 $top 10m
-foreach out $sinks
-  let outside = abs(i(v{$out})/op1.i_{$out} - 1) - op1.band
-  let vnominal = op1.vnominal_snk
-  let room_vss_v = 0
-  if vecmax(outside - 10*(v(loadsnk) gt vnominal)) gt 0
-    meas dc edge_low when outside=0 fall=last to=$&vnominal
-    let room_vss_v = edge_low
-  end
-  let room_vdd_v = 0
-  if vecmax(outside - 10*(v(loadsnk) lt vnominal)) gt 0
-    meas dc edge_high when outside=0 rise=1 from=$&vnominal
-    let room_vdd_v = op1.vtop - edge_high
-  end
-  echo "room_vss_{$out}_v = $&room_vss_v"
-  echo "room_vss_v = $&room_vss_v"
-  echo "room_vdd_{$out}_v = $&room_vdd_v"
-  echo "room_vdd_v = $&room_vdd_v"
 end
 
 * ----------------------------------------------------------------------------

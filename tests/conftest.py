@@ -52,6 +52,12 @@ class BenchRun:
         return self.status == 0 and re.search(rf"^\s*meas dc {measure} .* failed!$", self.log, re.M)
 
 
+def printed(run, name):
+    """Every value a run printed under name, in order, None where the line is empty."""
+    found = re.findall(rf"^{name} = (.*?)\s*$", run.log, re.M)
+    return [float(value) if value else None for value in found]
+
+
 def run_bench(tmp_path, bench, vdd=3.3, cells=("standin_bmult_a", "standin_bmult_b"), deck_text=None,
               **overrides):
     """Run a bench deck of benches/, or the text given, on the stand-in cells."""

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, bench_ratios, run_bench
+from conftest import ROOT, bench_ratios, printed, run_bench
 
 DC = "dc.sp"
 TEMP = "temp.sp"
@@ -55,12 +55,6 @@ def top_run(tmp_path, bench, temp=27, vdd=3.3, cells=("standin_iref_top",), text
     if temp is not None:
         lines.insert(1, f".temp {temp}")
     return run_bench(tmp_path, bench, vdd=vdd, cells=cells, deck_text="\n".join(lines), **dict(TOP, **overrides))
-
-
-def printed(run, name):
-    """Every value printed under name, in order, None where the line is empty."""
-    found = re.findall(rf"^{name} = (.*?)\s*$", run.log, re.M)
-    return [float(value) if value else None for value in found]
 
 
 def refused(run, measure):

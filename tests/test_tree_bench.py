@@ -2,11 +2,9 @@
 # test_tree_bench.py   ibias_tree bench figures on a stand-in
 # ============================================================================
 
-import re
-
 import pytest
 
-from conftest import run_bench
+from conftest import printed, run_bench
 
 BENCH = "tree.sp"
 SOURCES = ["src1", "src2", "src3", "src4"]
@@ -24,11 +22,6 @@ for index, output in enumerate(OUTPUTS):
 
 def tree_run(tmp_path, cells=("standin_ibias_tree",), **overrides):
     return run_bench(tmp_path, BENCH, vdd=VDD, cells=cells, **dict(TREE, **overrides))
-
-
-def printed(run, name):
-    found = re.findall(rf"^{name} = (.*?)\s*$", run.log, re.M)
-    return [float(value) if value else None for value in found]
 
 
 # ----------------------------------------------------------------------------
