@@ -127,8 +127,9 @@ signoff: netlists layout
 	signoff run signoff/nanobias.toml
 
 # not in CI: the start-up benches of iref_core and iref_top, with supply
-# ramps of 1 us, 10 us and 1 ms, and the tree bench, on the extracted cells
-# at the crossings of the specification's ranges (signoff/crossings.toml)
+# ramps of 1 us, 10 us and 1 ms, iref_top's restart after 100 us and 1 ms at
+# 0 V, and the tree bench, on the extracted cells at the crossings of the
+# specification's ranges (signoff/crossings.toml)
 CROSSINGS := ss_cold_nominal_cap ff_hot_low_supply ss_cold_cap_bcs ff_hot_cap_wcs
 
 crossings: netlists layout
@@ -137,6 +138,8 @@ crossings: netlists layout
 	        signoff sim signoff/crossings.toml $$bench --corner $$corner --at ramp=1e-6,1e-5,1e-3 \
 	            -j $(JOBS) --out $(BUILD)/crossings/$$bench/$$corner || status=1; \
 	    done; \
+	    signoff sim signoff/crossings.toml startup --corner $$corner --at off=1e-4,1e-3 \
+	        -j $(JOBS) --out $(BUILD)/crossings/restart/$$corner || status=1; \
 	    signoff sim signoff/crossings.toml tree --corner $$corner \
 	        -j $(JOBS) --out $(BUILD)/crossings/tree/$$corner || status=1; \
 	done; exit $$status

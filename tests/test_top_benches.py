@@ -30,10 +30,18 @@ TOP = {
     "ex1_t": 0.0, "ex1_w": 0.0, "ex1_h": 0.0, "ex2_t": 0.0, "ex2_w": 0.0, "ex2_h": 0.0,
     "a_n": 1.4, "a_n_tc": 0.0, "a_n_end": 1.4, "a_g5": 1.0, "a_g5_tc": 0.0, "a_g5_end": 1.0, "a_ratio": 5.0,
     "b_n": 1.4, "b_n_tc": 0.0, "b_n_end": 1.4, "b_g5": 1.0, "b_g5_tc": 0.0, "b_g5_end": 1.0, "b_ratio": 8.0,
+    "a_n_restart": 1.4, "a_g5_restart": 1.0, "b_n_restart": 1.4, "b_g5_restart": 1.0,
+    "down_t": 1515e-6, "back_t": 1540e-6,
 }
 for index, output in enumerate(OUTPUTS):
     TOP |= {f"{output}_i0": CURRENTS[index], f"{output}_tc": SLOPES[index], f"{output}_line": 0.0,
-            f"{output}_noise": (2 + index) * 1e-13, f"{output}_start": (20 + index) * 1e-6, f"{output}_dev": 0.0}
+            f"{output}_noise": (2 + index) * 1e-13, f"{output}_start": (20 + index) * 1e-6, f"{output}_dev": 0.0,
+            f"{output}_restart": (40 + index) * 1e-6, f"{output}_restart_dev": 0.0}
+
+# the start-up bench prints each figure for the start from 0 V, then for the
+# restart, and the stand-in's outputs return this long after back_t
+COLD, RESTART = slice(0, 8), slice(8, 16)
+RESTARTS_US = [40.0 + index for index in range(8)]
 
 # the figures of each bench, each printed once for every output except the
 # supply current and the largest deviation
@@ -42,7 +50,7 @@ FIGURES = {
     TEMP: ["tc_ppm"],
     LINE: ["line_pct_v"],
     NOISE: ["inoise_na"],
-    STARTUP: ["tsettle_us", "tsettle_ramp_us"],
+    STARTUP: ["tsettle_us", "tsettle_ramp_us", "restart_ramp_us"],
 }
 LOOP_GATES = {DC: ("gate_a", "gate_b"), TEMP: ("gate_a", "gate_b"), LINE: ("gate_a_v", "gate_b_v"),
               NOISE: ("gate_a", "gate_b"), STARTUP: ("gate_a", "gate_b")}
@@ -169,24 +177,43 @@ def test_noise_figures_match_hand_calculation(tmp_path, order):
     assert printed(run, "inoise_na") == pytest.approx([density * band * 1e9 for density in densities], rel=1e-3)
 
 
-# the transient steps at most 1 us, and meas interpolates between steps
+# the transient steps at most 1 us, and meas interpolates between steps; the
+# restart is counted from the start of the return ramp
 @pytest.mark.parametrize("first, last", [(600e-6, 400e-6), (400e-6, 600e-6)])
 def test_startup_figures_match_hand_calculation(tmp_path, first, last):
     starts = [(20 + index) * 1e-6 for index in range(8)]
     starts[0], starts[-1] = first, last
-    run = top_run(tmp_path, STARTUP, **{f"{output}_start": start for output, start in zip(OUTPUTS, starts)})
+    restarts = [(40 + index) * 1e-6 for index in range(8)]
+    restarts[0], restarts[-1] = last, first
+    run = top_run(tmp_path, STARTUP, **{f"{output}_start": start for output, start in zip(OUTPUTS, starts)},
+                  **{f"{output}_restart": start for output, start in zip(OUTPUTS, restarts)})
     assert run.clean, run.log
-    assert printed(run, "tsettle_us") == pytest.approx([start * 1e6 for start in starts], abs=1.5)
-    assert printed(run, "tsettle_ramp_us") == pytest.approx([start * 1e6 - 10 for start in starts], abs=1.5)
+    expected = [start * 1e6 for start in starts + restarts]
+    assert printed(run, "tsettle_us") == pytest.approx(expected, abs=1.5)
+    assert printed(run, "tsettle_ramp_us") == pytest.approx([time - 10 for time in expected], abs=1.5)
+    assert printed(run, "restart_ramp_us") == pytest.approx([time - 10 for time in expected[RESTART]], abs=1.5)
 
 
-# signoff's own ramp parameter follows the deck's and so replaces it
+# signoff's own ramp parameter follows the deck's and so replaces it, and
+# the return ramp takes the same time
 def test_startup_ramp_parameter(tmp_path):
     text = (ROOT / "benches" / STARTUP).read_text().replace("\n.end\n", "\n.param ramp=100u\n.end\n")
-    run = top_run(tmp_path, STARTUP, text=text, src1_start=300e-6)
+    run = top_run(tmp_path, STARTUP, text=text, src1_start=300e-6, src1_restart=250e-6,
+                  down_t=1605e-6, back_t=1630e-6)
     assert run.clean, run.log
     assert printed(run, "tsettle_us")[0] == pytest.approx(300.0, abs=1.5)
     assert printed(run, "tsettle_ramp_us")[0] == pytest.approx(200.0, abs=1.5)
+    assert printed(run, "tsettle_us")[8] == pytest.approx(250.0, abs=1.5)
+    assert printed(run, "restart_ramp_us")[0] == pytest.approx(150.0, abs=1.5)
+
+
+# signoff's off parameter moves the return, which the restart is counted from
+@pytest.mark.parametrize("off_us", [100, 1000])
+def test_startup_off_parameter(tmp_path, off_us):
+    text = (ROOT / "benches" / STARTUP).read_text().replace("\n.end\n", f"\n.param off={off_us}u\n.end\n")
+    run = top_run(tmp_path, STARTUP, text=text, back_t=(1520 + off_us) * 1e-6)
+    assert run.clean, run.log
+    assert printed(run, "tsettle_us")[RESTART] == pytest.approx(RESTARTS_US, abs=1.5)
 
 
 # two excursions of 5 %, the later one sets the time whichever is longer
@@ -195,7 +222,8 @@ def test_startup_takes_the_last_excursion(tmp_path, first_w, second_w):
     run = top_run(tmp_path, STARTUP, ex1_t=400e-6, ex1_w=first_w, ex1_h=0.05,
                   ex2_t=700e-6, ex2_w=second_w, ex2_h=-0.05)
     assert run.clean, run.log
-    assert printed(run, "tsettle_us") == pytest.approx([700.0 + second_w * 1e6] * 8, abs=1.5)
+    assert printed(run, "tsettle_us")[COLD] == pytest.approx([700.0 + second_w * 1e6] * 8, abs=1.5)
+    assert printed(run, "tsettle_us")[RESTART] == pytest.approx(RESTARTS_US, abs=1.5)
 
 
 # an excursion that ends 10 us before the last 50 us leaves the final value
@@ -203,7 +231,7 @@ def test_startup_takes_the_last_excursion(tmp_path, first_w, second_w):
 def test_startup_final_value_is_the_mean_of_the_last_50_us(tmp_path):
     run = top_run(tmp_path, STARTUP, ex1_t=1.2e-3, ex1_w=0.24e-3, ex1_h=0.05)
     assert run.clean, run.log
-    assert printed(run, "tsettle_us") == pytest.approx([1440.0] * 8, abs=1.5)
+    assert printed(run, "tsettle_us")[COLD] == pytest.approx([1440.0] * 8, abs=1.5)
 
 
 # an excursion just inside the 1 % band is not counted, so each output
@@ -213,7 +241,7 @@ def test_startup_band_edge(tmp_path, height, counted):
     run = top_run(tmp_path, STARTUP, ex1_t=500e-6, ex1_w=10e-6, ex1_h=height)
     assert run.clean, run.log
     expected = [510.0 if counted else 20.0 + index for index in range(8)]
-    assert printed(run, "tsettle_us") == pytest.approx(expected, abs=1.5)
+    assert printed(run, "tsettle_us")[COLD] == pytest.approx(expected, abs=1.5)
 
 
 # ----------------------------------------------------------------------------
@@ -337,18 +365,20 @@ def test_noise_refuses_a_dead_branch(tmp_path):
 # Start-up: the operating point and the end of the transient
 # ----------------------------------------------------------------------------
 
-# the window at the end of the transient alone, the operating point holds
+# the window at the end of either start alone, the operating point holds
+@pytest.mark.parametrize("start", ["end", "restart"])
 @pytest.mark.parametrize("loop", ["a", "b"])
 @pytest.mark.parametrize("n, expected", WINDOW_N)
-def test_startup_window_at_the_end(tmp_path, loop, n, expected):
-    run = top_run(tmp_path, STARTUP, **{f"{loop}_n_end": n})
+def test_startup_window_at_the_end(tmp_path, start, loop, n, expected):
+    run = top_run(tmp_path, STARTUP, **{f"{loop}_n_{start}": n})
     assert holds(run, STARTUP, loop) == expected
 
 
+@pytest.mark.parametrize("start", ["end", "restart"])
 @pytest.mark.parametrize("loop", ["a", "b"])
 @pytest.mark.parametrize("headroom, expected", [(0.99, False), (1.01, True)])
-def test_startup_headroom_at_the_end(tmp_path, loop, headroom, expected):
-    run = top_run(tmp_path, STARTUP, **{f"{loop}_g5_end": 3.3 - headroom})
+def test_startup_headroom_at_the_end(tmp_path, start, loop, headroom, expected):
+    run = top_run(tmp_path, STARTUP, **{f"{loop}_g5_{start}": 3.3 - headroom})
     assert holds(run, STARTUP, loop) == expected
 
 
@@ -365,7 +395,7 @@ def test_startup_window_at_the_operating_point(tmp_path, loop, n, expected):
 def test_startup_starts_from_zero(tmp_path):
     run = top_run(tmp_path, STARTUP, x_gain=1.0)
     assert run.clean, run.log
-    assert printed(run, "tsettle_us") == pytest.approx([20.0 + index for index in range(8)], abs=1.5)
+    assert printed(run, "tsettle_us")[COLD] == pytest.approx([20.0 + index for index in range(8)], abs=1.5)
 
 
 # every nodeset is scaled by guess, which is 0 from the transient on
@@ -395,17 +425,26 @@ def test_startup_refuses_a_dead_loop(tmp_path, loop, dev):
     assert not holds(run, STARTUP, loop)
 
 
-# one output off its operating point voids its own figures alone
-@pytest.mark.parametrize("output", [FIRST, LAST])
-@pytest.mark.parametrize("dev, expected", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
-def test_startup_final_against_operating_point(tmp_path, output, dev, expected):
-    run = top_run(tmp_path, STARTUP, **{f"{output}_dev": dev})
+def voids_one_output(run, output, expected):
+    """True when the output's figures of both starts printed and no other
+    output's were voided; expected False wants the output's own voided."""
     index = OUTPUTS.index(output)
     for name in FIGURES[STARTUP]:
         values = printed(run, name)
-        assert (values[index] is not None) == expected, run.log
-        assert all(value is not None for position, value in enumerate(values) if position != index), run.log
+        own = [index, index + 8] if len(values) == 16 else [index]
+        assert all((values[position] is not None) == expected for position in own), run.log
+        assert all(value is not None for position, value in enumerate(values) if position not in own), run.log
     assert bool(refused(run, f"gate_i{output}")) != expected, run.log
+
+
+# one output off its operating point at the end of either start voids its
+# own figures alone
+@pytest.mark.parametrize("setting", ["dev", "restart_dev"])
+@pytest.mark.parametrize("output", [FIRST, LAST])
+@pytest.mark.parametrize("dev, expected", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
+def test_startup_final_against_operating_point(tmp_path, setting, output, dev, expected):
+    run = top_run(tmp_path, STARTUP, **{f"{output}_{setting}": dev})
+    voids_one_output(run, output, expected)
 
 
 # one output below 50 nA voids its own figures alone
@@ -413,12 +452,16 @@ def test_startup_final_against_operating_point(tmp_path, output, dev, expected):
 @pytest.mark.parametrize("current, expected", [(49.9e-9, False), (50.1e-9, True)])
 def test_startup_final_floor(tmp_path, output, current, expected):
     run = top_run(tmp_path, STARTUP, **{f"{output}_i0": current})
-    index = OUTPUTS.index(output)
-    for name in FIGURES[STARTUP]:
-        values = printed(run, name)
-        assert (values[index] is not None) == expected, run.log
-        assert all(value is not None for position, value in enumerate(values) if position != index), run.log
-    assert bool(refused(run, f"gate_i{output}")) != expected, run.log
+    voids_one_output(run, output, expected)
+
+
+# the floor at the end of the restart alone, 0.5 % under an operating point
+# just over 50 nA
+@pytest.mark.parametrize("output", [FIRST, LAST])
+@pytest.mark.parametrize("current, expected", [(50.2e-9, False), (50.3e-9, True)])
+def test_startup_restart_floor(tmp_path, output, current, expected):
+    run = top_run(tmp_path, STARTUP, **{f"{output}_i0": current, f"{output}_restart_dev": -0.005})
+    voids_one_output(run, output, expected)
 
 
 # ----------------------------------------------------------------------------

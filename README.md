@@ -59,7 +59,7 @@ Each stage reads files and writes files that the next stage reads. The renderer 
 | Tests | truebias, tests | | `make test` |
 | Sign-off | build, benches, signoff | build/signoff/nanobias/report.json | `make signoff` |
 
-`make fit-check` refits the tables into build/model and fails when a figure moves by more than 0.5 % from the committed model file, and `make size-check` sizes again into build/size and fails when the result differs from design/nanobias.toml. CI runs both. `make layoutcheck`, which CI also runs, reads each cell's GDS and placement report with KLayout and fails unless every array lies in a closed tap ring of its type, every N+ area outside NWell lies within 20 um of a substrate tie (LU.b) and the space beside every wide line keeps to the kit's wide-metal rules, and it prints the worst value of each figure with its place. `truebias model DEVICE --corner C --temp T --l L` prints the fitted parameters of one device, `make bench-char` times the batched sweeps against one deck a bias point, and `make bench-size` times the sizer's model search against one ngspice deck a candidate, and then the short and the full ngspice screen side by side. `make crossings`, outside CI, runs the start-up benches of iref_core and iref_top with supply ramps of 1 us, 10 us and 1 ms, and the tree bench of ibias_tree, on the extracted cells at the crossings of the specification's ranges (signoff/crossings.toml). Section 1 of docs/characterisation.md gives the fitted figures, and docs/sizer.md the sizer's steps, choices and predictions. `make clean` removes build/. GDS, Magic views, waveforms and extraction output are never committed.
+`make fit-check` refits the tables into build/model and fails when a figure moves by more than 0.5 % from the committed model file, and `make size-check` sizes again into build/size and fails when the result differs from design/nanobias.toml. CI runs both. `make layoutcheck`, which CI also runs, reads each cell's GDS and placement report with KLayout and fails unless every array lies in a closed tap ring of its type, every N+ area outside NWell lies within 20 um of a substrate tie (LU.b) and the space beside every wide line keeps to the kit's wide-metal rules, and it prints the worst value of each figure with its place. `truebias model DEVICE --corner C --temp T --l L` prints the fitted parameters of one device, `make bench-char` times the batched sweeps against one deck a bias point, and `make bench-size` times the sizer's model search against one ngspice deck a candidate, and then the short and the full ngspice screen side by side. `make crossings`, outside CI, runs the start-up benches of iref_core and iref_top with supply ramps of 1 us, 10 us and 1 ms, iref_top's restart after 100 us and 1 ms at 0 V, and the tree bench of ibias_tree, on the extracted cells at the crossings of the specification's ranges (signoff/crossings.toml). Section 1 of docs/characterisation.md gives the fitted figures, and docs/sizer.md the sizer's steps, choices and predictions. `make clean` removes build/. GDS, Magic views, waveforms and extraction output are never committed.
 
 ### 3.1 A bench by hand
 
