@@ -43,8 +43,9 @@ xdut vdd 0 irefn irefp iref_core
 * a tighter reltol fails to converge below about 5 C at ss; cshunt puts
 * 0.1 fF on every node, because on the schematic the node between MP1 and
 * its cascode holds almost no charge and the step control stalls there
-* during some ramps
-.options reltol=1e-3 cshunt=1e-16
+* during some ramps; gear integration, because the trapezoidal rule rings
+* from point to point after the start-up kick's fast edge
+.options reltol=1e-3 cshunt=1e-16 method=gear
 
 .control
 * this ngspice is built with OpenMP and ignores OMP_NUM_THREADS

@@ -14,7 +14,8 @@ The review of the budgets and the start-up gave V1 to V5, the review of
 the mismatch section W1 to W5, and the review of the plan's changes after
 the first release X1 to X5. A review of the measurements of commit f975922,
 with benches run on the schematic of iref_top and mutations of the new code
-on a copy, gave Z1 to Z6. Each case is kept
+on a copy, gave Z1 to Z6, and a restart of iref_top after a short
+supply interruption gave Y1. Each case is kept
 until the test or run that covers it has been made. "Not built yet" means that
 the part the test needs does not exist, and that part stands in
 signoff/pending. Severity is high for a case that lets a block miss a row of
@@ -622,3 +623,9 @@ the named test prints.
      - low
      - The README gives the way to run a bench by hand on this kit.
      - README.md, section 3.1.
+   * - Y1
+     - Restart after 20 us at 0 V took 571 us at ss_cold, as g5
+       discharges and NBIAS does not
+     - high
+     - pMOS kick capacitor from VDD to each start-up inverter's output
+     - startup.sp restart in ``signoff run``: 258.1 us at ss_cold

@@ -77,6 +77,32 @@ def test_output_copies_follow_the_ratio(table):
     assert devices["outpc"][2] / devices["outpdc"][2] == TRIM["output_ratio"] / core.FEED
 
 
+# gate area on g5, by hand: loop A, M6 24 x 0.5 x 10 um and M5 5 x 0.5 x 9.14 um,
+# 142.85 um2, a quarter of it 3.57 pMOS units of 1 x 10 um; loop B, M6 14
+# units and M5 5 x 0.5 x 9.13 um, 92.825 um2, 2.32 units
+def test_kick_capacitor_follows_the_g5_gate_area(nanobias):
+    cells = nanobias.cells
+    assert core.KICK_SHARE == 0.25
+    assert cells["bmult_a"].devices["m6"].units == 24 and cells["bmult_b"].devices["m6"].units == 14
+    assert core.kick_units(cells["bmult_a"], nanobias.units) == 4
+    assert core.kick_units(cells["bmult_b"], nanobias.units) == 3
+
+
+# 80 um2 on g5 is exactly two units
+@pytest.mark.parametrize("m5_l, expected", [(10.0, 2), (10.01, 3)])
+def test_kick_units_round_up(nanobias, m5_l, expected):
+    devices = {"m5": design.Device("m5", "nmos", m5_l, 1, 8), "m6": design.Device("m6", "nmos", 10.0, 1, 8)}
+    cell = design.Cell("loop", "core", "", devices, {})
+    assert core.kick_units(cell, nanobias.units) == expected
+
+
+def test_kick_capacitor_sits_on_the_inverter_output(table):
+    devices, arrays = table
+    for side in design.LOOPS:
+        assert devices[f"{side}_suk"][0] == "pmos" and f"{side}_suk" in arrays["startp"][3]
+        assert layout.TOPOLOGY["core"][f"{side}_suk"] == ("VDD", f"{side}_su", "VDD")
+
+
 @pytest.mark.parametrize("copies, mirror, expected", [(14, 14, 2), (15, 14, 4), (22, 14, 4), (29, 14, 6)])
 def test_cascode_units(copies, mirror, expected):
     assert core.cascode_units(copies, mirror) == expected

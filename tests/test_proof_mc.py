@@ -261,7 +261,8 @@ GOOD_CORE = {("tt", "core_dc"): ["iout_n_na = 99.03", "iout_p_na = 99.1", "start
              ("tt", "core_temp"): ["tc_n_ppm = -46.3", "tc_p_ppm = 45.9"],
              ("tt", "core_noise"): ["inoise_n_na = 0.61"],
              ("ff_hot", "core_dc"): ["iout_n_na = 105", "startup_na = 0.143"],
-             ("ss_cold", "startup"): [f"tsettle_us = {v}" for v in (300, 310, 320, 330, 340, 350, 410, 360)],
+             ("ss_cold", "startup"): [f"tsettle_us = {v}" for v in (300, 310, 320, 330, 340, 350, 410, 360,
+                                                                     420, 430, 440, 450, 460, 470, 480, 490)],
              ("tt", "line"): [f"line_pct_v = {v}" for v in (0.10, 0.12, 0.11, 0.09, 0.02, 0.018, 0.019, 0.03)],
              ("ff_hot", "line"): [f"line_pct_v = {v}" for v in (0.08, 0.07, 0.076, 0.075, 0.031, 0.04, 0.03, 0.032)]}
 
@@ -274,7 +275,8 @@ def test_core_figures_by_hand(tmp_path):
     assert found[("inoise_na", "tt")] == 0.61
     # the start-up current is the ff_hot run's, not the tt run's
     assert found[("startup_na", "ff_hot")] == 0.143
-    # the top's figures: the slowest output, the largest source and sink line
+    # the top's figures: the slowest output of the start from 0 V, not of
+    # the restart, the largest source and sink line
     assert found[("top_startup_us", "ss_cold")] == 410
     assert found[("line_src_pct_v", "tt")] == 0.12 and found[("line_snk_pct_v", "tt")] == 0.03
     assert found[("line_src_pct_v", "ff_hot")] == 0.08 and found[("line_snk_pct_v", "ff_hot")] == 0.04
@@ -291,11 +293,14 @@ def test_core_figures_pick_the_largest_in_both_orders(tmp_path, reverse):
     assert found[("line_src_pct_v", "tt")] == found[("line_snk_pct_v", "tt")] == 0.25
 
 
-@pytest.mark.parametrize("count", [7, 9])
-def test_core_figures_need_one_value_for_each_output(tmp_path, count):
+@pytest.mark.parametrize("bench, name, count", [("startup", "tsettle_us", 15), ("startup", "tsettle_us", 17),
+                                                ("startup", "tsettle_us", 8), ("line", "line_pct_v", 7),
+                                                ("line", "line_pct_v", 9)])
+def test_core_figures_need_each_value_of_each_output(tmp_path, bench, name, count):
     printed = dict(GOOD_CORE)
-    printed[("ss_cold", "startup")] = [f"tsettle_us = {300 + k}" for k in range(count)]
-    with pytest.raises(proof.ProofError, match=f"printed {count} values of tsettle_us"):
+    corner = "ss_cold" if bench == "startup" else "tt"
+    printed[(corner, bench)] = [f"{name} = {300 + k}" for k in range(count)]
+    with pytest.raises(proof.ProofError, match=f"printed {count} values of {name}"):
         proof.core_figures(core_runs(tmp_path, printed))
 
 

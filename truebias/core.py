@@ -22,6 +22,10 @@ FEED = 2
 PULLUP_CORNER = "ff"
 PULLUP_STACK_MOST = 12
 
+# gate area of the start-up kick capacitor over the gate area on g5; a
+# larger kick overdrives the loops (docs/iref_core.md, section 5)
+KICK_SHARE = 0.25
+
 
 def even(count):
     return count + count % 2
@@ -78,14 +82,16 @@ def core_table(cells, trim, stacks, pullup_stack, units):
     arrays["outn"] = ["nmos", "centroid", ["outnd", "outn", "outn1", "outndc", "outnc", "outn1c"]]
     arrays["outp"] = ["pmos", "centroid", ["outpd", "outp", "outpdc", "outpc"]]
 
-    # start-up: the inverter's nMOS at the W/L of M1 or more
+    # start-up: the inverter's nMOS at the W/L of M1 or more, and a kick
+    # capacitor from VDD to its output
     for side, cell in zip(LOOPS, (cells["bmult_a"], cells["bmult_b"])):
         m1 = cell.devices["m1"]
         devices[f"{side}_sun"] = ("nmos", LENGTH, math.ceil(m1.m * LENGTH / m1.l - 1e-9), 1, False)
         devices[f"{side}_sup"] = ("pmos", LENGTH, 1, pullup_stack, True)
         devices[f"{side}_supd"] = ("nmos", LENGTH, 1, 1, False)
+        devices[f"{side}_suk"] = ("pmos", LENGTH, kick_units(cell, units), 1, False)
     arrays["startn"] = ["nmos", "chain", [f"{side}_{n}" for n in ("sun", "supd") for side in LOOPS]]
-    arrays["startp"] = ["pmos", "chain", [f"{side}_sup" for side in LOOPS]]
+    arrays["startp"] = ["pmos", "chain", [f"{side}_{n}" for n in ("sup", "suk") for side in LOOPS]]
 
     return devices, with_rows(devices, arrays, units, "core")
 
@@ -98,6 +104,19 @@ def design_cell(devices, arrays, about="current reference with start-up", name="
         {n: design_file.Device(n, t, l, m, s, d) for n, (t, l, m, s, d) in devices.items()},
         {n: design_file.Array(n, t, st, r, list(ds)) for n, (t, st, r, ds) in arrays.items()},
         {n: design_file.Capacitor(n, w, l, top, bottom) for n, (w, l, top, bottom) in (caps or {}).items()})
+
+
+def kick_units(cell, units):
+    """pMOS units of the start-up kick capacitor of one loop, the fewest
+    whose gate area reaches KICK_SHARE of the gate area on the loop's g5 net
+    (M5 and M6), which the start-up must charge.
+
+    After a short supply interruption NBIAS comes back charged and g5
+    discharged, so the inverter alone hardly fires. The capacitor lifts the
+    inverter's output on every rise of VDD.
+    """
+    g5_area = sum(units[dev.type].w * dev.l * dev.units for dev in (cell.devices["m5"], cell.devices["m6"]))
+    return math.ceil(KICK_SHARE * g5_area / (units["pmos"].w * LENGTH) - 1e-9)
 
 
 # ----------------------------------------------------------------------------

@@ -23,7 +23,7 @@ CORE = {
     "outn1": "nmos", "outn1c": "nmos",
     "outpd": "pmos", "outpdc": "pmos", "outp": "pmos", "outpc": "pmos",
     **{f"{loop}_{name}": kind for loop in LOOPS
-       for name, kind in (("sun", "nmos"), ("sup", "pmos"), ("supd", "nmos"))},
+       for name, kind in (("sun", "nmos"), ("sup", "pmos"), ("supd", "nmos"), ("suk", "pmos"))},
 }
 OUTPUTS = 4
 TREE = {

@@ -52,7 +52,9 @@ SPREADS = {"sigma_i_a_pct": "i_a_na", "sigma_i_b_pct": "i_b_na",
 # corner each row names: (bench, printed name, which of its values). A
 # figure printed once a run is 'one'; the top's benches print one a output,
 # the four sources first, and a row takes the largest of all, of the sources
-# or of the sinks.
+# or of the sinks. The startup bench prints its eight outputs for the start
+# from 0 V and then for the restart, and the sizer's estimate is of the
+# former.
 SIM_FIGURES = {
     ("core_iout_na", "tt"): ("core_dc", "iout_n_na", "one"),
     ("trim_core_iout_na", "tt"): ("core_dc", "iout_n_na", "one"),
@@ -60,11 +62,12 @@ SIM_FIGURES = {
     ("trim_core_tc_ppm", "tt"): ("core_temp", "tc_n_ppm", "one"),
     ("inoise_na", "tt"): ("core_noise", "inoise_n_na", "one"),
     ("startup_na", "ff_hot"): ("core_dc", "startup_na", "one"),
-    ("top_startup_us", "ss_cold"): ("startup", "tsettle_us", "all"),
+    ("top_startup_us", "ss_cold"): ("startup", "tsettle_us", "cold"),
     **{(f"line_{kind}_pct_v", corner): ("line", "line_pct_v", kind) for kind in ("src", "snk")
        for corner in ("tt", "ff_hot")},
 }
-PICKS = {"all": slice(0, 8), "src": slice(0, 4), "snk": slice(4, 8)}
+PICKS = {"cold": slice(0, 8), "src": slice(0, 4), "snk": slice(4, 8)}
+PRINTED = {"startup": 16}
 
 RUN_TIMEOUT_S = 120
 
@@ -514,9 +517,10 @@ def core_figures(folders):
                 raise ProofError(f"{path}: {bench} printed {len(values)} values of {name}, expected one")
             value = values[0]
         else:
-            if len(values) != 8:
-                raise ProofError(f"{path}: {bench} printed {len(values)} values of {name}, one for each of "
-                                 "the eight outputs expected")
+            expected = PRINTED.get(bench, 8)
+            if len(values) != expected:
+                raise ProofError(f"{path}: {bench} printed {len(values)} values of {name}, {expected} expected, "
+                                 f"{expected // 8} for each of the eight outputs")
             value = max(values[PICKS[pick]], key=abs)
         # a box TC is judged by its size, whatever its slope
         figures[(row, corner)] = abs(value) if name.startswith("tc_") else value

@@ -209,7 +209,7 @@ def core_startup_deck(netlist, corner, temp_c, vdd, ramp=10e-6, span=1.5e-3):
     lines = [f"* core start-up at {corner}, {temp_c:g} C", _lib(corner), netlist, f".temp {temp_c:g}",
              f"vsup vdd 0 pwl(0 0 {ramp} {vdd})", f"vloadn loadn 0 pwl(0 0 {ramp} {vdd - 1.0})",
              "vsensen loadn irefn 0", f"vloadp loadp 0 pwl(0 0 {ramp} 1.0)", "vsensep irefp loadp 0",
-             "xdut vdd 0 irefn irefp iref_core", ".options reltol=1e-3 cshunt=1e-16", ".control",
+             "xdut vdd 0 irefn irefp iref_core", ".options reltol=1e-3 cshunt=1e-16 method=gear", ".control",
              "set num_threads = 1", "set wr_singlescale", f"tran 0.1u {ramp + span} 0 1u uic",
              "wrdata outputs.txt i(vsensen) i(vsensep)", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -23,10 +23,13 @@
 {{- device(side ~ "_m6", side ~ "_g5", side ~ "_g5", "VSS") }}
 
 * start-up: the inverter senses NBIAS and its output pulls the mirror's
-* cascode diode down while the loop is off
+* cascode diode down while the loop is off; the kick capacitor lifts the
+* output on every rise of VDD, because after a short interruption NBIAS
+* comes back charged while g5 does not
 {{- device(side ~ "_sun", side ~ "_su", side ~ "_nbias", "VSS") }}
 {{- device(side ~ "_sup", side ~ "_su", side ~ "_su", "VDD") }}
 {{- device(side ~ "_supd", side ~ "_pcas", side ~ "_su", "VSS") }}
+{{- device(side ~ "_suk", "VDD", side ~ "_su", "VDD") }}
 {%- endfor %}
 
 * ----------------------------------------------------------------------------

@@ -41,7 +41,8 @@ TOPOLOGY["core"] = {
        for loop in ("a", "b") for name, nets in (
            ("sun", (f"{loop}_su", f"{loop}_nbias", "VSS")),
            ("sup", (f"{loop}_su", f"{loop}_su", "VDD")),
-           ("supd", (f"{loop}_pcas", f"{loop}_su", "VSS")))},
+           ("supd", (f"{loop}_pcas", f"{loop}_su", "VSS")),
+           ("suk", ("VDD", f"{loop}_su", "VDD")))},
     "alpha": ("a_copy", "a_pbias", "VDD"),
     "alphac": ("x", "a_pcas", "a_copy"),
     "beta": ("b_copy", "b_pbias", "VDD"),

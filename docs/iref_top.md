@@ -37,20 +37,23 @@ The table gives every row of the specification on the extracted iref_top at the 
 | Row | Limit | tt | ss_cold | ff_hot | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- |
 | iout (nA) | 90 to 110 at tt | 99.06 to 99.14 | | | | |
-| tc (ppm/C) | 400 | 44.9 | 43.7 | 24.1 | 45.9 | 36.5 |
-| line (%/V) | 2.0 | 0.109 | 0.350 | 0.077 | 0.078 | 0.155 |
+| tc (ppm/C) | 400 | 45.0 | 43.7 | 24.1 | 46.0 | 36.4 |
+| line (%/V) | 2.0 | 0.108 | 0.349 | 0.076 | 0.078 | 0.155 |
 | isupply (uA) | 1.5 | 1.033 | 0.978 | 1.099 | 1.005 | 1.066 |
-| noise (nA rms), 10 Hz to 100 kHz | 1.0 | 0.813 | 0.789 | 0.800 | 0.794 | 0.835 |
-| startup (us) | 500 | 318.5 | 463.2 | 246.1 | 321.3 | 300.9 |
-| tc_stretch (ppm/C), stretch | 100 | 44.9 | 43.7 | 24.1 | 45.9 | 36.5 |
+| noise (nA rms), 10 Hz to 100 kHz | 1.0 | 0.811 | 0.787 | 0.798 | 0.792 | 0.833 |
+| startup (us), from 0 V | 500 | 250.6 | 350.3 | 208.8 | 253.3 | 241.9 |
+| startup (us), restart after 20 us at 0 V | 500 | 222.5 | 258.1 | 256.3 | 220.2 | 226.8 |
+| tc_stretch (ppm/C), stretch | 100 | 45.0 | 43.7 | 24.1 | 46.0 | 36.4 |
 
-The worst margins are those of startup at ss_cold, 36.8 us or 7.4 % under its limit, of iout at tt, 9.1 % inside its window, of noise, 16 % under its limit at fs, and of isupply, 27 % under its limit at ff_hot, 80 C and 3.6 V. The sinks settle last at every corner (463.2 us at ss_cold against 442.4 us for the sources), because their path through the core holds one more mirror. The sources' line figure is the larger, 0.350 %/V at ss_cold, because they are not cascoded.
+The startup bench (benches/startup.sp) ramps the supply from 0 V in 10 us with every node at 0 V, holds it for 1.5 ms, lets it fall to 0 V in 10 us, holds 0 V for 20 us and ramps it again in 10 us, so that the block restarts with its filter capacitors and inner nodes still charged. Each output's tsettle is the last time it lies 1 % or more from its final value, the mean of the last 50 us before the fall or before the end, counted from the start of its own ramp. The startup row holds both starts.
 
-The stretch rows are printed and gate nothing. tc_stretch is met at every corner. The mismatch row, the sigma of each output against the mean of its kind, is measured over all 30 samples at tt and misses with 2.258 % against 1 % (`signoff sim signoff/nanobias.toml dc --corner tt --samples 30` of this release). The sinks set it, with a sigma of 1.39 % to 1.65 % each, where the sources give 0.53 % to 0.68 %, because the sinks are not yet sized for the row. A die whose output lies under 50 nA runs and keeps its deviations, and leaves out only iout and isupply. The row mismatch_floor gives the share of such dies, 0.2 (6 of 30, samples 1, 3, 10, 16, 20 and 28), a reference whose own spread is about 39 % (docs/iref_core.md, section 4). Only a die with a loop out of its window or an output under 1 nA voids the sample, and none of the 30 does. The area row misses: the bounding box of iref_top is 200 922 um2 in `signoff run` against 20 000 um2.
+The worst margins are those of iout at tt, 9.1 % inside its window, of noise, 17 % under its limit at fs, of isupply, 27 % under its limit at ff_hot, 80 C and 3.6 V, and of startup at ss_cold, 149.7 us or 30 % under its limit. The sinks settle last from 0 V at every corner but ff_hot (350.3 us at ss_cold against 331.7 us for the sources), because their path through the core holds one more mirror. The sources' line figure is the larger, 0.349 %/V at ss_cold, because they are not cascoded.
+
+The stretch rows are printed and gate nothing. tc_stretch is met at every corner. The mismatch row, the sigma of the largest deviation of an output from the mean of its kind over 30 samples at tt, is not measured in this release, and neither is mismatch_floor. On samples 6, 7, 26 and 27 ngspice finds no operating point by Newton, gmin or source stepping, and its 10 us transient operating point stops with g5 at about 2.0 V in loop A and 1.75 V in loop B, far above their working values, so the dc bench voids those samples. The other 26 give 1.66 % against 1 %, with a sigma of 0.91 % to 1.25 % for each sink and 0.47 % to 0.58 % for each source, because the sinks are not yet sized for the row (figures worked from the dc logs of `signoff run` of this release). A die whose output lies under 50 nA runs and keeps its deviations, and leaves out only iout and isupply. Of the 26, five are such dies (samples 1, 2, 10, 14 and 28), a reference whose own spread is about 36 % (docs/iref_core.md, section 4). The area row misses: the bounding box of iref_top is 212 510 um2 in `signoff run` against 20 000 um2.
 
 ## 5 Gate filters
 
-The sizer takes each filter's time constant from a window (docs/sizer.md, section 7): at least the tau that brings the core's IREFN noise at ff and 80 C under 1 nA rms, and at most what 500 us leaves after the core's own settling at ss and -20 C. For this release the window is 15.7 to 51.6 us, and each filter takes 1.2 times its lower end, 18.8 us (sources) and 18.9 us (sinks) at ff with cap bcs, and 19.4 us and 20.6 us at ss with cap wcs. Each series device is two units in series, whose resistance at ff and 80 C comes from ngspice with its diodes at 100 nA.
+The sizer takes each filter's time constant from a window (docs/sizer.md, section 7): at least the tau that brings the core's IREFN noise at ff and 80 C under 1 nA rms, and at most what 500 us leaves after the core's own settling at ss and -20 C. For this release the window is 15.7 to 53.4 us, and each filter takes 1.2 times its lower end, 18.8 us (sources) and 18.9 us (sinks) at ff with cap bcs, and 19.4 us and 20.6 us at ss with cap wcs. Each series device is two units in series, whose resistance at ff and 80 C comes from ngspice with its diodes at 100 nA.
 
 ## 6 Bias tree bench
 
@@ -71,16 +74,16 @@ A source's range reaches VSS and a sink's reaches VDD at every corner, so the ot
 
 ## 7 Crossings
 
-`make crossings` (outside CI) runs the start-up benches and the tree bench on the extracted cells at the crossings of signoff/crossings.toml, where the cap corners bear on iref_top and ibias_tree. It was run once on this release by `make crossings JOBS=6`, in 6 min 39 s. The table gives iref_top's tsettle from the end of each supply ramp, the worst of the eight outputs, against the limit of 500 us.
+`make crossings` (outside CI) runs the start-up benches and the tree bench on the extracted cells at the crossings of signoff/crossings.toml, where the cap corners bear on iref_top and ibias_tree, with supply ramps of 1 us, 10 us and 1 ms, and iref_top's restart again after 100 us and 1 ms at 0 V with a 10 us ramp. It was run once on this release by `make crossings JOBS=8`, in 21 min 25 s. The table gives iref_top's tsettle from the end of each supply ramp, the worst of the eight outputs, for the start from 0 V and for the restart after 20 us at 0 V, and then for the restart after 100 us and 1 ms at 0 V, against the limit of 500 us.
 
-| Crossing | 1 us ramp | 10 us ramp | 1 ms ramp |
-| --- | --- | --- | --- |
-| ss, -20 C, 3.0 V, cap typ | 444.7 | 442.4 | 186.6 |
-| ff, 80 C, 3.0 V, cap typ | 326.3 | 275.5 | 158.4 |
-| ss, -20 C, 3.0 V, cap bcs | 434.3 | 433.5 | 170.1 |
-| ff, 80 C, 3.6 V, cap wcs | 310.9 | 261.2 | 169.5 |
+| Crossing | 1 us ramp (us) | 10 us ramp (us) | 1 ms ramp (us) | 100 us at 0 V (us) | 1 ms at 0 V (us) |
+| --- | --- | --- | --- | --- | --- |
+| ss, -20 C, 3.0 V, cap typ | 337.7, 254.6 | 329.8, 242.5 | 190.1, 192.7 | 253.5 | 265.8 |
+| ff, 80 C, 3.0 V, cap typ | 160.6, 255.9 | 209.6, 232.3 | 165.3, 168.0 | 228.5 | 223.7 |
+| ss, -20 C, 3.0 V, cap bcs | 328.5, 250.1 | 320.1, 239.0 | 185.2, 187.6 | 247.9 | 259.4 |
+| ff, 80 C, 3.6 V, cap wcs | 257.2, 277.5 | 168.2, 257.8 | 175.8, 176.0 | 255.2 | 251.8 |
 
-Every case starts and settles within the limit, and the least margin is 55.3 us at ss and -20 C with the typical capacitor. The tree's rows are met at every crossing. The next table gives them, as above the worst of the outputs each covers.
+Every case starts and settles within the limit, and the least margin is 162.3 us, from 0 V after a 1 us ramp at ss and -20 C with the typical capacitor. Before the kick capacitor of iref_core (docs/iref_core.md, section 5) the restart after 20 us, 100 us and 1 ms at 0 V took 561.0, 543.8 and 507.7 us at ss_cold, and a start from 0 V after a 1 us ramp 444.7 us at ss, -20 C with the typical capacitor. The tree's rows are met at every crossing. The next table gives them, as above the worst of the outputs each covers.
 
 | Crossing | copy (%) | room_vss (V) | room_vdd (V) | tau_p ratio | tau_n ratio |
 | --- | --- | --- | --- | --- | --- |
@@ -91,11 +94,11 @@ Every case starts and settles within the limit, and the least margin is 55.3 us 
 
 ## 8 Proof and second sources
 
-`make proof` (docs/sizer.md, section 4) holds the tree's predictions against the schematic benches. The start-up estimate of 296 us agrees with the startup bench at ss_cold, 307.5 us, within 3.7 %. The line figure of each kind of output agrees with the line bench at tt within 0.5 % (sources) and 1.5 % (sinks), and misses at ff_hot by +41.0 % and -42.7 %, listed misses, because the prediction reads the device tables at tt and 27 C only. The sizer's area, iref_top as the layout writer draws it, agrees with the GDS's bounding box read with KLayout to 0.0 %, and `signoff run` gives 200 922 um2. The dc bench's deviations are held against hand calculations on stand-in outputs in tests/test_top_benches.py, and in `signoff run` the eight outputs lie within 0.09 % of each other at tt.
+`make proof` (docs/sizer.md, section 4) holds the tree's predictions against the schematic benches. The start-up estimate of 284.3 us agrees with the startup bench's start from 0 V at ss_cold, 296.5 us, within 4.1 %. The line figure of each kind of output agrees with the line bench at tt within 0.3 % (sources) and 0.4 % (sinks), and misses at ff_hot by +40.8 % and -42.9 %, listed misses, because the prediction reads the device tables at tt and 27 C only. The sizer's area, iref_top as the layout writer draws it, agrees with the GDS's bounding box read with KLayout to 0.0 %, and `signoff run` gives 212 510 um2. The dc bench's deviations are held against hand calculations on stand-in outputs in tests/test_top_benches.py, and in `signoff run` the eight outputs lie within 0.09 % of each other at tt.
 
 ## 9 Layout
 
-iref_top is one flat layout of 17 arrays and two capacitor blocks in two rows with one routing channel, drawn by the same layout writer as the other cells. Each capacitor is one MIM device between Metal5 and TopMetal1, with its plates brought to Metal4 trunks and the channel's Metal5 buses. `make layout` gives 822.2 x 244.4 um (200 958 um2), 1.98 times the rings' area, and tests/test_sizer.py keeps the 1.6 times of the beta-multipliers as a strict expected failure for iref_top and ibias_tree. DRC, LVS and extraction pass in `signoff run` for all five cells. The stretch limit of 20 000 um2 is out of reach with this floorplan, and the row stands in signoff/pending with its figure.
+iref_top is one flat layout of 17 arrays and two capacitor blocks in two rows with one routing channel, drawn by the same layout writer as the other cells. Each capacitor is one MIM device between Metal5 and TopMetal1, with its plates brought to Metal4 trunks and the channel's Metal5 buses. `make layout` gives 869.6 x 244.4 um (212 546 um2), 2.08 times the rings' area, and tests/test_sizer.py keeps the 1.6 times of the beta-multipliers as a strict expected failure for iref_top and ibias_tree. DRC, LVS and extraction pass in `signoff run` for all five cells. The stretch limit of 20 000 um2 is out of reach with this floorplan, and the row stands in signoff/pending with its figure.
 
 ## 10 Faults
 

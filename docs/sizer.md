@@ -103,7 +103,7 @@ The weighted TC predictions miss by two orders of magnitude, because the model's
 
 `make proof` reads the [prediction] and [trim] tables and the rendered netlists of build/cells, sweeps both cells from -20 C to 80 C at every corner, takes the operating point and a supply sweep of each at tt, and prints one row for each figure. The model's currents and gm must agree within 15 %, the TCs of the subcircuits within 25 %, the weighted TC within 150 ppm/C and the line figure within 30 %. These weighted figures use the predicted weights. The trim's own core current and box TCs are compared on the same sweeps with the trim's units, within 2 % and 10 ppm/C, because both come from ngspice on the same netlists and temperature grid. A miss that is understood is listed in tests/proof_misses.txt with its error and reason, and it must keep that error within the same tolerance, so that a new fault on top of a known model error is still caught. An unlisted or moved miss, a listed row that no longer misses, a failed or garbled simulation, a cell out of its working state at any point of the sweeps, a weighted output at or below zero, a missing figure or a missing prediction fails the proof. .ci/run runs it.
 
-The first table is the output of `make JOBS=4 proof` on this release, after `make size` with the model of this release. The second gives the same rows on main at 03b1c3f, before the strong-inversion law, from the proof of that release.
+The first table is the output of `make proof` on this release, after `make size` with the model of this release. The second gives the same rows on main at 03b1c3f, before the strong-inversion law, from the proof of that release.
 
 | Figure | Corner | Predicted | Simulated | Error | Tolerance | Verdict |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -129,15 +129,15 @@ The first table is the output of `make JOBS=4 proof` on this release, after `mak
 | sigma_tc_b_ppm | tt | 531.6 | 787.5 | -32.5 % | 25 % | listed miss |
 | yield_pct | tt | 26.67 | 6.667 | +20.0 points | 16.1 points | listed miss |
 | core_iout_na | tt | 102.1 | 99.06 | +3.1 % | 15 % | pass |
-| core_tc_ppm | tt | 3207 | 44.97 | +3162 ppm/C | 150 ppm/C | listed miss |
+| core_tc_ppm | tt | 3207 | 44.98 | +3162 ppm/C | 150 ppm/C | listed miss |
 | trim_core_iout_na | tt | 99.11 | 99.06 | +0.1 % | 2 % | pass |
-| trim_core_tc_ppm | tt | 45.69 | 44.97 | +0.7 ppm/C | 10 ppm/C | pass |
+| trim_core_tc_ppm | tt | 45.69 | 44.98 | +0.7 ppm/C | 10 ppm/C | pass |
 | inoise_na | tt | 0.585 | 1.142 | -48.8 % | 30 % | listed miss |
 | startup_na | ff_hot | 0.03819 | 0.1429 | -73.3 % | 10 % | listed miss |
-| top_startup_us | ss_cold | 296 | 307.5 | -3.7 % | 20 % | pass |
-| line_src_pct_v | tt, ff_hot | 0.1077 | 0.1083, 0.07638 | -0.5 %, +41.0 % | 30 % | pass, listed miss |
-| line_snk_pct_v | tt, ff_hot | 0.01798 | 0.01825, 0.0314 | -1.5 %, -42.7 % | 30 % | pass, listed miss |
-| area_um2 | drawn | 2.01e+05 | 2.009e+05 | +0.0 % | 15 % | pass |
+| top_startup_us | ss_cold | 284.3 | 296.5 | -4.1 % | 20 % | pass |
+| line_src_pct_v | tt, ff_hot | 0.1077 | 0.108, 0.07648 | -0.3 %, +40.8 % | 30 % | pass, listed miss |
+| line_snk_pct_v | tt, ff_hot | 0.01798 | 0.01806, 0.03151 | -0.4 %, -42.9 % | 30 % | pass, listed miss |
+| area_um2 | drawn | 2.125e+05 | 2.125e+05 | -0.0 % | 15 % | pass |
 
 | Figure | Predicted at 03b1c3f | Simulated | Error | Verdict |
 | --- | --- | --- | --- | --- |
@@ -152,7 +152,7 @@ The currents, gm, TC_B and line now pass, and TC_A, TC_B - TC_A and the five wei
 
 The five rows from sigma_i_a_pct to yield_pct compare the mismatch figures of section 6 with signoff's Monte Carlo of the rendered cells. The proof runs `signoff sim signoff/nanobias.toml bmult_temp bmult_pair --corner tt --schematic --samples 30 -j JOBS --out build/proof/signoff_mc` with signoff's default seeds and reads each sample's figures from its log (spec/BENCH/tt_sample_N/run.log in that folder). sigma(I)/I is the sample standard deviation of i_a_na or i_b_na over its mean, and sigma(TC) is the sample standard deviation of tc_a_ppm or tc_b_ppm. A sample that prints a figure's name with no value is left out of that spread, and at least 27 of the 30 samples must give each figure. The yield is the share of the 30 samples of bmult_pair that print yield_pair = 1, and a sample without yield_pair counts as a failed die. The line above the proof's table gives the number of samples behind each figure. The spreads must agree within 25 %, and the yield within two binomial sigmas of 30 samples. signoff sim ends with status 1 when a sample's run is voided, as a die out of its working state is, and the count of samples then decides. Any other status, a missing log, a garbled, nan or infinite figure, a figure that no sample printed and a yield_pair other than 0 or 1 each fail the proof. In this release sample 29 of bmult_temp takes cell A out of its working state, so I_A and TC_A use 29 samples, and 2 of the 30 samples of bmult_pair pass. The TC spreads miss as the model's TCs do (section 2), and the yield misses because the model's dies carry those low TC spreads.
 
-The six rows from core_iout_na to startup_na hold iref_core (docs/iref_core.md) to the sizer. The proof runs core_dc, core_temp and core_noise at tt and core_dc at ff_hot with `signoff sim ... --schematic`, each run required to pass. The core's current at tt is held to the model's core current times the output ratio within 15 %, and its box TC to the model's weighted TC within 150 ppm/C, which misses as tc_ppm_tt does. The trim's output current and TC at tt hold within 2 % and 10 ppm/C, so the drawn subtraction and output mirrors follow the arithmetic of the trim. The sizer's noise holds the mirrors only and misses the bench by half. The start-up current at ff_hot is held to a figure worked from the pull-up's sizes through the fitted weak-inversion law, within 10 % of its listed error of -73.3 %, so a bench off by a factor of 2 either way fails. Last, the proof runs core_dc over signoff's 30 samples at tt and prints sigma(IREFN) / IREFN, which judges no row: 38.9 % from the 25 samples whose output stays at 50 nA or more, against the sampled model's 66.8 % for the core. core_dc voids a sample under 50 nA, so the printed spread leaves out the low tail.
+The six rows from core_iout_na to startup_na hold iref_core (docs/iref_core.md) to the sizer. The proof runs core_dc, core_temp and core_noise at tt and core_dc at ff_hot with `signoff sim ... --schematic`, each run required to pass. The core's current at tt is held to the model's core current times the output ratio within 15 %, and its box TC to the model's weighted TC within 150 ppm/C, which misses as tc_ppm_tt does. The trim's output current and TC at tt hold within 2 % and 10 ppm/C, so the drawn subtraction and output mirrors follow the arithmetic of the trim. The sizer's noise holds the mirrors only and misses the bench by half. The start-up current at ff_hot is held to a figure worked from the pull-up's sizes through the fitted weak-inversion law, within 10 % of its listed error of -73.3 %, so a bench off by a factor of 2 either way fails. Last, the proof runs core_dc over signoff's 30 samples at tt and prints sigma(IREFN) / IREFN, which judges no row: 36.1 % from the 26 samples whose output stays at 50 nA or more, against the sampled model's 66.8 % for the core. core_dc voids a sample under 50 nA, so the printed spread leaves out the low tail.
 
 The last six rows hold iref_top and its window (section 7). The start-up estimate is held against the startup bench at ss_cold within 20 %, taking the slowest of the eight outputs. The line figure of each kind is held against the line bench at tt and ff_hot within 30 %, taking the largest of the four sources or sinks; it reads the device tables at tt and 27 C, so the ff_hot rows are listed misses. The sizer's area is held against the bounding box of build/gds/iref_top.gds, read with KLayout, within 15 %. These runs are `signoff sim ... --schematic` at tt, ss_cold and ff_hot, each required to pass.
 
@@ -216,10 +216,10 @@ The window of this release, from `make size`, is given below. The start-up estim
 | --- | --- |
 | IREFN noise of the core, unfiltered, ff and 80 C | 1.127 nA rms |
 | tau_min for 1 nA | 15.7 us |
-| The core's settling, ss and -20 C | 161 us |
-| tau_max for 500 us | 51.6 us |
+| The core's settling, ss and -20 C | 149.2 us |
+| tau_max for 500 us | 53.4 us |
 | Source filter | 2 series units, 51.4 x 51.4 um, 18.8 us (ff, bcs) and 19.4 us (ss, wcs) |
 | Sink filter | 2 series units, 51.9 x 51.9 um, 18.9 us (ff, bcs) and 20.6 us (ss, wcs) |
-| Start-up estimate | 296 us |
+| Start-up estimate | 284.3 us |
 
 Both ends come from the schematic. After extraction the core is quieter and slower, so the noise end has margin and the start-up end has less than the estimate shows (docs/iref_top.md, section 4). The first cut fed IREFP's pMOS diode with one unit at the core current, and the core then settled in 206 us on the schematic, the window was 16.9 to 44.8 us, and the extracted iref_top missed the start-up row at ss_cold with 533.7 us for the sinks. The pMOS output diode and its feed now carry twice the core current (core.FEED), which charges the gate of the IREFP copies twice as fast, and that row is met.
