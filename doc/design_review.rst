@@ -15,7 +15,8 @@ the mismatch section W1 to W5, and the review of the plan's changes after
 the first release X1 to X5. A review of the measurements of commit f975922,
 with benches run on the schematic of iref_top and mutations of the new code
 on a copy, gave Z1 to Z6, and a restart of iref_top after a short
-supply interruption gave Y1. Each case is kept
+supply interruption gave Y1, and a reading of the datasheets against
+mismatch runs Y2. Each case is kept
 until the test or run that covers it has been made. "Not built yet" means that
 the part the test needs does not exist, and that part stands in
 signoff/pending. Severity is high for a case that lets a block miss a row of
@@ -629,3 +630,11 @@ the named test prints.
      - high
      - pMOS kick capacitor from VDD to each start-up inverter's output
      - startup.sp restart in ``signoff run``: 258.1 us at ss_cold
+   * - Y2
+     - The datasheet gave the reference's spread without its set, and the
+       start-up row as met with no word on mismatch
+     - low
+     - docs/iref_top.md section 4 names the set, the dies with every output
+       off and the slow low tail
+     - ``signoff sim ... startup --corner ss_cold --samples 20``: 470 us at
+       53.9 nA

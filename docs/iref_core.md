@@ -70,7 +70,7 @@ The figures that no row holds come from `signoff sim signoff/nanobias.toml core_
 
 The unfiltered core is close to the specification's 1 nA rms on its own, as section 2.4 of the plan expects, so the tree's gate filters must carry the noise row of iref_top. On the schematic the same bench gives 1.142 nA for IREFN at tt (`make proof`), and the extracted nodes add capacitance that lowers the core's bandwidth. The spectrum at tt falls as 1/f from 0.076 nA/rtHz at 10 Hz to a floor near 0.012 nA/rtHz from 1 kHz to 4 kHz and rolls off above about 6 kHz (schematic, ngspice .noise with 5 points a decade).
 
-The spread of the reference itself comes from `make proof`, which runs core_dc over signoff's 30 fixed-seed samples at tt on the schematic: sigma(IREFN) / IREFN is 36.1 % over the 26 samples whose output stays at 50 nA or more. core_dc voids a sample under 50 nA, so the low tail is left out, and the sampled model of the sizer gives 66.8 % for the same core (docs/sizer.md, section 6). The mismatch goal is out of reach with these cells, as docs/sizer.md records.
+The spread of the reference itself comes from `make proof`, which runs core_dc over signoff's 30 fixed-seed samples at tt on the schematic: sigma(IREFN) / IREFN is 36.1 % over the 26 samples whose output stays at 50 nA or more. core_dc voids a sample under 50 nA, so the low tail is left out, and the sampled model of the sizer gives 66.8 % over every die of the same core (docs/sizer.md, section 6). On a die in that tail beta I_B can exceed alpha I_A, and then the output diode gets no current and both outputs are off. The mismatch goal is out of reach with these cells, as docs/sizer.md records.
 
 ## 5 Start-up
 

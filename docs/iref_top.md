@@ -47,9 +47,11 @@ The table gives every row of the specification on the extracted iref_top at the 
 
 The startup bench (benches/startup.sp) ramps the supply from 0 V in 10 us with every node at 0 V, holds it for 1.5 ms, lets it fall to 0 V in 10 us, holds 0 V for 20 us and ramps it again in 10 us, so that the block restarts with its filter capacitors and inner nodes still charged. Each output's tsettle is the last time it lies 1 % or more from its final value, the mean of the last 50 us before the fall or before the end, counted from the start of its own ramp. The startup row holds both starts.
 
+Every row is held on the nominal die. Over mismatch the start-up time grows as the reference falls, and at ss_cold dies in the low tail of the spread settle later than 500 us. Over samples 1 to 20 at ss_cold (`signoff sim signoff/nanobias.toml startup --corner ss_cold --samples 20` of this release) the 13 dies at 50 nA or more settle from 0 V in 247 to 470 us, the slowest at 53.9 nA, and restart in 201 to 334 us. The five under 50 nA, which the bench voids, settle from 0 V in 500 to 1058 us by the bench's own measure, the slowest at about 15 nA. Sample 6 gave no figure, because ngspice found no operating point for it (a time step too small). On sample 7 both loops run in their windows and every output stays off, under 0.1 pA at the end of both starts, a die on which beta I_B exceeds alpha I_A.
+
 The worst margins are those of iout at tt, 9.1 % inside its window, of noise, 17 % under its limit at fs, of isupply, 27 % under its limit at ff_hot, 80 C and 3.6 V, and of startup at ss_cold, 149.7 us or 30 % under its limit. The sinks settle last from 0 V at every corner but ff_hot (350.3 us at ss_cold against 331.7 us for the sources), because their path through the core holds one more mirror. The sources' line figure is the larger, 0.349 %/V at ss_cold, because they are not cascoded.
 
-The stretch rows are printed and gate nothing. tc_stretch is met at every corner. The mismatch row, the sigma of the largest deviation of an output from the mean of its kind over 30 samples at tt, is not measured in this release, and neither is mismatch_floor. On samples 6, 7, 26 and 27 ngspice finds no operating point by Newton, gmin or source stepping, and its 10 us transient operating point stops with g5 at about 2.0 V in loop A and 1.75 V in loop B, far above their working values, so the dc bench voids those samples. The other 26 give 1.66 % against 1 %, with a sigma of 0.91 % to 1.25 % for each sink and 0.47 % to 0.58 % for each source, because the sinks are not yet sized for the row (figures worked from the dc logs of `signoff run` of this release). A die whose output lies under 50 nA runs and keeps its deviations, and leaves out only iout and isupply. Of the 26, five are such dies (samples 1, 2, 10, 14 and 28), a reference whose own spread is about 36 % (docs/iref_core.md, section 4). The area row misses: the bounding box of iref_top is 212 510 um2 in `signoff run` against 20 000 um2.
+The stretch rows are printed and gate nothing. tc_stretch is met at every corner. The mismatch row, the sigma of the largest deviation of an output from the mean of its kind over 30 samples at tt, is not measured in this release, and neither is mismatch_floor. On samples 6, 7, 26 and 27 ngspice finds no operating point by Newton, gmin or source stepping, and its 10 us transient operating point stops with g5 at about 2.0 V in loop A and 1.75 V in loop B, far above their working values, so the dc bench voids those samples. The other 26 give 1.66 % against 1 %, with a sigma of 0.91 % to 1.25 % for each sink and 0.47 % to 0.58 % for each source, because the sinks are not yet sized for the row (figures worked from the dc logs of `signoff run` of this release). A die whose output lies under 50 nA runs and keeps its deviations, and leaves out only iout and isupply. Of the 26, five are such dies (samples 1, 2, 10, 14 and 28). The reference's own spread is 36.1 % over the dies at 50 nA or more (`make proof`, core_dc over the same 30 samples on the schematic, docs/iref_core.md, section 4), and 66.8 % over every die in the sizer's sampled model, so on some dies beta I_B exceeds alpha I_A, the output stage gets no current and every output is off. The dc bench voids a die with an output under 1 nA or a loop out of its window, which tells a working die from a dead one and is no floor of what a die gives. The area row misses: the bounding box of iref_top is 212 510 um2 in `signoff run` against 20 000 um2.
 
 ## 5 Gate filters
 
