@@ -15,7 +15,7 @@
 * waveforms by alter before the transient.
 
 .param ramp = 10u
-.param hold = 1.5m
+.param hold = 1m
 .param fall = 10u
 .param off  = 20u
 .param guess = 1
@@ -86,7 +86,7 @@ let tdown = tramp + v(hold)[last]
 let tzero = tdown + v(fall)[last]
 let tback = tzero + v(off)[last]
 let tup = tback + tramp
-let tstop = tup + 1.5m
+let tstop = tup + 1m
 let tcold = tdown - 50u
 let tlast = tstop - 50u
 foreach out $outputs

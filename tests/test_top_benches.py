@@ -31,7 +31,7 @@ TOP = {
     "a_n": 1.4, "a_n_tc": 0.0, "a_n_end": 1.4, "a_g5": 1.0, "a_g5_tc": 0.0, "a_g5_end": 1.0, "a_ratio": 5.0,
     "b_n": 1.4, "b_n_tc": 0.0, "b_n_end": 1.4, "b_g5": 1.0, "b_g5_tc": 0.0, "b_g5_end": 1.0, "b_ratio": 8.0,
     "a_n_restart": 1.4, "a_g5_restart": 1.0, "b_n_restart": 1.4, "b_g5_restart": 1.0,
-    "down_t": 1515e-6, "back_t": 1540e-6,
+    "down_t": 1015e-6, "back_t": 1040e-6,
 }
 for index, output in enumerate(OUTPUTS):
     TOP |= {f"{output}_i0": CURRENTS[index], f"{output}_tc": SLOPES[index], f"{output}_line": 0.0,
@@ -199,7 +199,7 @@ def test_startup_figures_match_hand_calculation(tmp_path, first, last):
 def test_startup_ramp_parameter(tmp_path):
     text = (ROOT / "benches" / STARTUP).read_text().replace("\n.end\n", "\n.param ramp=100u\n.end\n")
     run = top_run(tmp_path, STARTUP, text=text, src1_start=300e-6, src1_restart=250e-6,
-                  down_t=1605e-6, back_t=1630e-6)
+                  down_t=1105e-6, back_t=1130e-6)
     assert run.clean, run.log
     assert printed(run, "tsettle_us")[0] == pytest.approx(300.0, abs=1.5)
     assert printed(run, "tsettle_ramp_us")[0] == pytest.approx(200.0, abs=1.5)
@@ -211,7 +211,7 @@ def test_startup_ramp_parameter(tmp_path):
 @pytest.mark.parametrize("off_us", [100, 1000])
 def test_startup_off_parameter(tmp_path, off_us):
     text = (ROOT / "benches" / STARTUP).read_text().replace("\n.end\n", f"\n.param off={off_us}u\n.end\n")
-    run = top_run(tmp_path, STARTUP, text=text, back_t=(1520 + off_us) * 1e-6)
+    run = top_run(tmp_path, STARTUP, text=text, back_t=(1020 + off_us) * 1e-6)
     assert run.clean, run.log
     assert printed(run, "tsettle_us")[RESTART] == pytest.approx(RESTARTS_US, abs=1.5)
 
@@ -226,12 +226,13 @@ def test_startup_takes_the_last_excursion(tmp_path, first_w, second_w):
     assert printed(run, "tsettle_us")[RESTART] == pytest.approx(RESTARTS_US, abs=1.5)
 
 
-# an excursion that ends 10 us before the last 50 us leaves the final value
-# alone, so it sets the time and the operating point still agrees
+# an excursion that ends 10 us before the last 50 us ahead of the fall at
+# 1010 us leaves the final value alone, so it sets the time and the
+# operating point still agrees
 def test_startup_final_value_is_the_mean_of_the_last_50_us(tmp_path):
-    run = top_run(tmp_path, STARTUP, ex1_t=1.2e-3, ex1_w=0.24e-3, ex1_h=0.05)
+    run = top_run(tmp_path, STARTUP, ex1_t=0.71e-3, ex1_w=0.24e-3, ex1_h=0.05)
     assert run.clean, run.log
-    assert printed(run, "tsettle_us")[COLD] == pytest.approx([1440.0] * 8, abs=1.5)
+    assert printed(run, "tsettle_us")[COLD] == pytest.approx([950.0] * 8, abs=1.5)
 
 
 # an excursion just inside the 1 % band is not counted, so each output

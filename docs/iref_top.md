@@ -45,7 +45,7 @@ The table gives every row of the specification on the extracted iref_top at the 
 | startup (us), restart after 20 us at 0 V | 500 | 222.5 | 258.1 | 256.3 | 220.2 | 226.8 |
 | tc_stretch (ppm/C), stretch | 100 | 45.0 | 43.7 | 24.1 | 46.0 | 36.4 |
 
-The startup bench (benches/startup.sp) ramps the supply from 0 V in 10 us with every node at 0 V, holds it for 1.5 ms, lets it fall to 0 V in 10 us, holds 0 V for 20 us and ramps it again in 10 us, so that the block restarts with its filter capacitors and inner nodes still charged. Each output's tsettle is the last time it lies 1 % or more from its final value, the mean of the last 50 us before the fall or before the end, counted from the start of its own ramp. The startup row holds both starts.
+The startup bench (benches/startup.sp) ramps the supply from 0 V in 10 us with every node at 0 V, holds it for 1 ms, lets it fall to 0 V in 10 us, holds 0 V for 20 us, ramps it again in 10 us and runs 1 ms more, so that the block restarts with its filter capacitors and inner nodes still charged. Each output's tsettle is the last time it lies 1 % or more from its final value, the mean of the last 50 us before the fall or before the end, counted from the start of its own ramp. The startup row holds both starts.
 
 Every row is held on the nominal die. Over mismatch the start-up time grows as the reference falls, and at ss_cold dies in the low tail of the spread settle later than 500 us. Over samples 1 to 20 at ss_cold (`signoff sim signoff/nanobias.toml startup --corner ss_cold --samples 20` of this release) the 13 dies at 50 nA or more settle from 0 V in 247 to 470 us, the slowest at 53.9 nA, and restart in 201 to 334 us. The five under 50 nA, which the bench voids, settle from 0 V in 500 to 1058 us by the bench's own measure, the slowest at about 15 nA. Sample 6 gave no figure, because ngspice found no operating point for it (a time step too small). On sample 7 both loops run in their windows and every output stays off, under 0.1 pA at the end of both starts, a die on which beta I_B exceeds alpha I_A.
 
@@ -76,7 +76,7 @@ A source's range reaches VSS and a sink's reaches VDD at every corner, so the ot
 
 ## 7 Crossings
 
-`make crossings` (outside CI) runs the start-up benches and the tree bench on the extracted cells at the crossings of signoff/crossings.toml, where the cap corners bear on iref_top and ibias_tree, with supply ramps of 1 us, 10 us and 1 ms, and iref_top's restart again after 100 us and 1 ms at 0 V with a 10 us ramp. It was run once on this release by `make crossings JOBS=8`, in 21 min 25 s. The table gives iref_top's tsettle from the end of each supply ramp, the worst of the eight outputs, for the start from 0 V and for the restart after 20 us at 0 V, and then for the restart after 100 us and 1 ms at 0 V, against the limit of 500 us.
+`make crossings` (outside CI) runs the start-up benches and the tree bench on the extracted cells at the crossings of signoff/crossings.toml, where the cap corners bear on iref_top and ibias_tree, with supply ramps of 1 us, 10 us and 1 ms, and iref_top's restart again after 100 us and 1 ms at 0 V with a 10 us ramp. It was run once on this release by `make crossings JOBS=8`, in 21 min 25 s, while the startup bench still held 1.5 ms before the fall and after the return. Cut to 1 ms each, the bench moves the five corners of section 4 by 0.02 us at most. The table gives iref_top's tsettle from the end of each supply ramp, the worst of the eight outputs, for the start from 0 V and for the restart after 20 us at 0 V, and then for the restart after 100 us and 1 ms at 0 V, against the limit of 500 us.
 
 | Crossing | 1 us ramp (us) | 10 us ramp (us) | 1 ms ramp (us) | 100 us at 0 V (us) | 1 ms at 0 V (us) |
 | --- | --- | --- | --- | --- | --- |
