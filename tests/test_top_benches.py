@@ -21,6 +21,17 @@ BENCHES = [DC, TEMP, LINE, NOISE, STARTUP]
 OUTPUTS = ["src1", "src2", "src3", "src4", "snk1", "snk2", "snk3", "snk4"]
 FIRST, LAST = OUTPUTS[0], OUTPUTS[-1]
 
+# the startup bench's ramp, hold at VDD, fall and time at 0 V, us
+RAMP_US, HOLD_US, FALL_US, OFF_US = 10, 1000, 10, 20
+
+
+def supply_times(ramp_us=RAMP_US, off_us=OFF_US):
+    """The stand-in's down_t, halfway down the bench's fall, and back_t,
+    where the supply starts to return, s."""
+    down = ramp_us + HOLD_US
+    return {"down_t": (down + FALL_US / 2) * 1e-6, "back_t": (down + FALL_US + off_us) * 1e-6}
+
+
 # nominal stand-in, with unequal outputs so that a swap or a repeated value
 # shows, and small slopes of both signs
 CURRENTS = [101e-9, 97e-9, 104e-9, 99e-9, 103e-9, 96e-9, 100e-9, 98e-9]
@@ -31,7 +42,7 @@ TOP = {
     "a_n": 1.4, "a_n_tc": 0.0, "a_n_end": 1.4, "a_g5": 1.0, "a_g5_tc": 0.0, "a_g5_end": 1.0, "a_ratio": 5.0,
     "b_n": 1.4, "b_n_tc": 0.0, "b_n_end": 1.4, "b_g5": 1.0, "b_g5_tc": 0.0, "b_g5_end": 1.0, "b_ratio": 8.0,
     "a_n_restart": 1.4, "a_g5_restart": 1.0, "b_n_restart": 1.4, "b_g5_restart": 1.0,
-    "down_t": 1015e-6, "back_t": 1040e-6,
+    **supply_times(),
 }
 for index, output in enumerate(OUTPUTS):
     TOP |= {f"{output}_i0": CURRENTS[index], f"{output}_tc": SLOPES[index], f"{output}_line": 0.0,
@@ -199,7 +210,7 @@ def test_startup_figures_match_hand_calculation(tmp_path, first, last):
 def test_startup_ramp_parameter(tmp_path):
     text = (ROOT / "benches" / STARTUP).read_text().replace("\n.end\n", "\n.param ramp=100u\n.end\n")
     run = top_run(tmp_path, STARTUP, text=text, src1_start=300e-6, src1_restart=250e-6,
-                  down_t=1105e-6, back_t=1130e-6)
+                  **supply_times(ramp_us=100))
     assert run.clean, run.log
     assert printed(run, "tsettle_us")[0] == pytest.approx(300.0, abs=1.5)
     assert printed(run, "tsettle_ramp_us")[0] == pytest.approx(200.0, abs=1.5)
@@ -211,7 +222,7 @@ def test_startup_ramp_parameter(tmp_path):
 @pytest.mark.parametrize("off_us", [100, 1000])
 def test_startup_off_parameter(tmp_path, off_us):
     text = (ROOT / "benches" / STARTUP).read_text().replace("\n.end\n", f"\n.param off={off_us}u\n.end\n")
-    run = top_run(tmp_path, STARTUP, text=text, back_t=(1020 + off_us) * 1e-6)
+    run = top_run(tmp_path, STARTUP, text=text, **supply_times(off_us=off_us))
     assert run.clean, run.log
     assert printed(run, "tsettle_us")[RESTART] == pytest.approx(RESTARTS_US, abs=1.5)
 
